@@ -1,0 +1,309 @@
+"""Draw a CellSpec into a Canvas: rails, wells, devices, gate contacts, routes, pins.
+
+Rule values come from `rules.sky130()` (the kit via PDKMaster); row positions
+from the template.  Each helper draws one kind of thing.
+"""
+from __future__ import annotations
+
+import math
+
+from . import rules as _rules
+from . import template as _template
+from .canvas import Canvas, Rect, snap
+from .spec import CellSpec, Chain, Gate, PhysicalSpec
+
+BIAS_NETS = ("RFN", "RFP")
+
+
+class LayoutError(ValueError):
+    """A cell spec cannot be drawn within the template's rules."""
+
+
+class _Ctx:
+    def __init__(self, spec, tpl, r):
+        self.spec, self.t, self.r = spec, tpl, r
+        d = tpl["devices"]
+        self.dev = {k: float(v) for k, v in d.items()}
+        self.H = tpl.height
+        # met1 wire width and end extension that enclose an mcon by the kit's rule
+        self.m1w = r.mcon + 2 * r.m1_mcon_enc[0]
+        self.m1ext = r.mcon / 2 + r.m1_mcon_enc[1]
+        self.pad_row = {"RFN": self.dev["rfn_pad_y"], "RFP": self.dev["rfp_pad_y"]}
+
+
+# --------------------------------------------------------------------- frame
+def draw_frame(c: Canvas, ctx: _Ctx, *, implants: str = "row") -> None:
+    """prBoundary, met1+li1 rails with mcons, met2 bias tracks, nwell, implants."""
+    t, r, W, H = ctx.t, ctx.r, c.width, c.height
+    rails = t["rails"]
+    c.rect("prBoundary", 0, 0, W, H)
+    for net, y in (("VGND", rails["vgnd_y"]), ("VPWR", rails["vpwr_y"])):
+        m1 = c.rect("met1", 0, y - rails["met1_width"] / 2, W, y + rails["met1_width"] / 2, net)
+        c.rect("li1", 0, y - rails["li1_width"] / 2, W, y + rails["li1_width"] / 2, net)
+        x = rails["mcon_x_offset"]
+        while x + r.mcon / 2 <= W:
+            c.centred("mcon", x, y, r.mcon, r.mcon, net)
+            x += t.site_width
+        c.pin(net, "met1", _clip(m1, 0, H), "inout", "ground" if net == "VGND" else "power")
+    b = t["bias"]
+    for net, y in (("RFN", b["rfn_y"]), ("RFP", b["rfp_y"])):
+        m2 = c.rect("met2", 0, y - b["width"] / 2, W, y + b["width"] / 2, net)
+        c.pin(net, "met2", m2, "input", "bias")
+    wl = t["wells"]
+    nw = c.rect("nwell", 0, wl["nwell_y0"], W, H, "VPB")
+    if implants == "row":
+        c.rect("nsdm", 0, wl["nsdm_y0"], W, wl["nsdm_y1"])
+        c.rect("psdm", 0, wl["psdm_y0"], W, wl["psdm_y1"])
+    else:  # tap cell: implants swap so the taps get their own type
+        split = t.num("taps", "implant_split_y")
+        c.rect("psdm", 0, wl["nsdm_y0"], W, split)
+        c.rect("nsdm", 0, split, W, H)
+    if implants != "tap":
+        c.pin("VPB", "nwell", Rect("nwell", nw.x0, nw.y0, nw.x1, nw.y1, "VPB"), "inout", "power")
+        # substrate label: Magic attaches 122/16 text to the p-substrate
+        y = (wl["nsdm_y0"] + ctx.dev["ndiff_y0"]) / 2 + 0.2
+        c.pin("VNB", "pwell", Rect("pwell", 0.0, y, 0.0, y), "inout", "ground")
+
+
+def _clip(rect: Rect, y0: float, y1: float) -> Rect:
+    return Rect(rect.layer, rect.x0, max(rect.y0, y0), rect.x1, min(rect.y1, y1), rect.net)
+
+
+# ------------------------------------------------------------------- devices
+def _contact_pitch(ctx: _Ctx, g: Gate) -> float:
+    r, grid = ctx.r, ctx.dev["contact_grid"]
+    need = r.licon + 2 * r.contact_gate_space + g.l
+    p = math.ceil(round(need / grid, 6)) * grid
+    if g.pitch is not None:
+        if g.pitch + 1e-9 < need:
+            raise LayoutError(f"{ctx.spec.name}: gate {g.net} pitch {g.pitch} < {need:.3f}")
+        p = g.pitch
+    return snap(p)
+
+
+def _licon_rows(ctx: _Ctx, y0: float, y1: float) -> list[float]:
+    r = ctx.r
+    enc = r.licon_diff_enc[1] / 2  # 0.06: licon.5c, the wider enclosure across the strip
+    room = (y1 - y0) - 2 * enc - r.licon
+    if room < -1e-9:
+        raise LayoutError(f"{ctx.spec.name}: diffusion {y1 - y0:.3f} too narrow for a contact")
+    n = int(room // (r.licon + r.licon_space) + 1e-9) + 1
+    span = (n - 1) * (r.licon + r.licon_space)
+    yc = (y0 + y1) / 2
+    return [snap(yc - span / 2 + i * (r.licon + r.licon_space)) for i in range(n)]
+
+
+def draw_chain(c: Canvas, ctx: _Ctx, ch: Chain, gates_out: list) -> None:
+    r, d = ctx.r, ctx.dev
+    if ch.w + 1e-9 < r.min_w:
+        raise LayoutError(f"{ctx.spec.name}: W {ch.w} below the kit's {r.min_w}")
+    if ch.kind == "n":
+        y0, y1 = d["ndiff_y0"], d["ndiff_y0"] + ch.w
+        if y1 > d["ndiff_ymax"] + 1e-9:
+            raise LayoutError(f"{ctx.spec.name}: nmos W {ch.w} exceeds the template row")
+        rail, rail_y = "VGND", ctx.t.num("rails", "vgnd_y")
+    else:
+        y0, y1 = d["pdiff_y1"] - ch.w, d["pdiff_y1"]
+        if y0 < d["pdiff_ymin"] - 1e-9:
+            raise LayoutError(f"{ctx.spec.name}: pmos W {ch.w} exceeds the template row")
+        rail, rail_y = "VPWR", ctx.t.num("rails", "vpwr_y")
+    items = list(ch.items)
+    if not items or isinstance(items[0], Gate) or isinstance(items[-1], Gate):
+        raise LayoutError(f"{ctx.spec.name}: a chain starts and ends with a contact net")
+    x = ch.x0 if ch.x0 is not None else d["first_contact_x"]
+    cols: list[tuple[float, str]] = []
+    for i, it in enumerate(items):
+        if isinstance(it, Gate):
+            p = _contact_pitch(ctx, it)
+            gates_out.append((ch.kind, x + p / 2, it, y0, y1))
+            x += p
+        else:
+            cols.append((snap(x), it))
+    enc_end = r.licon_diff_enc[1] / 2
+    c.rect("diff", cols[0][0] - r.licon / 2 - enc_end, y0, cols[-1][0] + r.licon / 2 + enc_end, y1)
+    rows = _licon_rows(ctx, y0, y1)
+    lie = r.li_licon_enc[1]
+    tabs = dict(ch.tabs)
+    pitch = ctx.t.num("tracks", "x_pitch")
+    for i, (xc, net) in enumerate(cols):
+        for yc in rows:
+            c.centred("licon", xc, yc, r.licon, r.licon)
+        sy0, sy1 = rows[0] - r.licon / 2 - lie, rows[-1] + r.licon / 2 + lie
+        if net == rail:
+            sy0, sy1 = min(sy0, rail_y), max(sy1, rail_y)
+        c.rect("li1", xc - r.li_width / 2, sy0, xc + r.li_width / 2, sy1, net)
+        if net in tabs:
+            end = "left" if i == 0 else "right" if i == len(cols) - 1 else None
+            if tabs[net] != end:
+                raise LayoutError(f"{ctx.spec.name}: tab {net} must be on a chain end")
+            xt = xc - pitch / 2 if end == "left" else xc + pitch / 2
+            tab = c.rect("li1", min(xc, xt) - r.li_width / 2, sy0, max(xc, xt) + r.li_width / 2, sy1, net)
+            ctx.tabs[net] = (tab, xt)
+
+
+def draw_gates(c: Canvas, ctx: _Ctx, gates: list) -> None:
+    """Poly of every gate and one contact per gate column, in its net's pad row."""
+    r, d = ctx.r, ctx.dev
+    by_x: dict[float, list] = {}
+    for g in gates:
+        by_x.setdefault(snap(g[1]), []).append(g)
+    pad_h = r.licon + 2 * r.licon_poly_enc[1]
+    pad_w_min = r.licon + 2 * r.licon_poly_enc[0]
+    rows_used = set()
+    for x, gs in sorted(by_x.items()):
+        nets = {g[2].net for g in gs}
+        if len(nets) != 1 or len(gs) > 2 or (len(gs) == 2 and {g[0] for g in gs} != {"n", "p"}):
+            raise LayoutError(f"{ctx.spec.name}: gates at x={x} clash ({sorted(nets)})")
+        net = nets.pop()
+        l = max(g[2].l for g in gs)
+        if len(gs) == 2 and len({g[2].l for g in gs}) != 1:
+            raise LayoutError(f"{ctx.spec.name}: shared gate {net} needs one L")
+        py = ctx.pad_row.get(net, d["gate_pad_y"])
+        if net == "RFN" and any(g[0] != "n" for g in gs) or net == "RFP" and any(g[0] != "p" for g in gs):
+            raise LayoutError(f"{ctx.spec.name}: {net} gates belong to {'n' if net == 'RFN' else 'p'}mos")
+        ys = [py - pad_h / 2, py + pad_h / 2]
+        for _, _, _, y0, y1 in gs:
+            ys += [y0 - r.poly_endcap, y1 + r.poly_endcap]
+        c.rect("poly", x - l / 2, min(ys), x + l / 2, max(ys), net)
+        pw = max(l, pad_w_min)
+        c.centred("poly", x, py, pw, pad_h, net)
+        c.centred("licon", x, py, r.licon, r.licon)
+        lip = c.centred("li1", x, py, r.licon + 2 * r.li_licon_enc[1], r.li_width, net)
+        ctx.pads.setdefault(net, []).append((lip, x))
+        rows_used.add(py)
+        if net in BIAS_NETS:
+            _bias_via(c, ctx, x, py, net)
+    for py in rows_used:
+        half = r.licon / 2 + r.npc_enc_polycon
+        c.rect("npc", 0, py - half, c.width, py + half)
+
+
+def _bias_via(c: Canvas, ctx: _Ctx, x: float, y: float, net: str) -> None:
+    r = ctx.r
+    c.centred("mcon", x, y, r.mcon, r.mcon, net)
+    w = r.via + 2 * r.m1_via_enc[1]
+    h = r.via + 2 * r.m1_via_enc[0]
+    if w * h < r.m1_area:
+        h = r.m1_area / w
+    c.centred("met1", x, y, w, snap(h + 0.0049), net)
+    c.centred("via", x, y, r.via, r.via, net)
+
+
+# -------------------------------------------------------------------- routing
+def draw_links(c: Canvas, ctx: _Ctx) -> None:
+    r = ctx.r
+    for lk in ctx.spec.links:
+        if lk.net not in ctx.pads:
+            raise LayoutError(f"{ctx.spec.name}: link {lk.net} has no gate pad")
+        lip, x = ctx.pads[lk.net][0]
+        c.rect("li1", min(lip.x0, lk.x - r.li_width / 2), lip.y0,
+               max(lip.x1, lk.x + r.li_width / 2), lip.y1, lk.net)
+
+
+def draw_wires(c: Canvas, ctx: _Ctx) -> None:
+    r = ctx.r
+    w, e = ctx.m1w, ctx.m1ext
+    for wr in ctx.spec.wires:
+        if wr.x0 != wr.x1 and wr.y0 != wr.y1:
+            raise LayoutError(f"{ctx.spec.name}: wire {wr} is not straight")
+        x0, x1 = sorted((wr.x0, wr.x1))
+        y0, y1 = sorted((wr.y0, wr.y1))
+        vertical = wr.x0 == wr.x1 and wr.y0 != wr.y1
+        if vertical:
+            m = c.rect("met1", x0 - w / 2, y0 - e, x1 + w / 2, y1 + e, wr.net)
+        else:
+            m = c.rect("met1", x0 - e, y0 - w / 2, x1 + e, y1 + w / 2, wr.net)
+        placed = 0
+        for li in c.on("li1", wr.net):
+            hit = m.intersect(li)
+            if not hit:
+                continue
+            hx0, hy0, hx1, hy1 = hit
+            if vertical:
+                cx, cy = (x0 + x1) / 2, (hy0 + hy1) / 2
+            else:
+                cx, cy = (hx0 + hx1) / 2, (y0 + y1) / 2
+            half = r.mcon / 2
+            if hx1 - hx0 + 1e-9 < r.mcon or hy1 - hy0 + 1e-9 < r.mcon:
+                continue
+            if not (li.x0 - 1e-9 <= cx - half and cx + half <= li.x1 + 1e-9
+                    and li.y0 - 1e-9 <= cy - half and cy + half <= li.y1 + 1e-9):
+                continue
+            if any(abs(mc.x0 + half - cx) < r.mcon + r.mcon_space and abs(mc.y0 + half - cy) < r.mcon + r.mcon_space
+                   for mc in c.on("mcon", wr.net)):
+                continue
+            c.centred("mcon", cx, cy, r.mcon, r.mcon, wr.net)
+            placed += 1
+        if placed == 0 and not any(m.intersect(o) for o in c.on("met1", wr.net) if o is not m):
+            raise LayoutError(f"{ctx.spec.name}: wire of {wr.net} touches no li1 of its net")
+
+
+def draw_pins(c: Canvas, ctx: _Ctx) -> None:
+    r, spec = ctx.r, ctx.spec
+    pin_x = dict(spec.pin_x)
+    for net in spec.inputs:
+        if net not in ctx.pads:
+            raise LayoutError(f"{spec.name}: input {net} drives no gate")
+        lip, x = ctx.pads[net][0]
+        px = pin_x.get(net, x)
+        pr = c.rect("li1", min(lip.x0, px - r.li_width / 2), lip.y0,
+                    max(lip.x1, px + r.li_width / 2), lip.y1, net)
+        c.pin(net, "li1", pr, "input", "signal")
+    for net in spec.outputs:
+        if net not in ctx.tabs:
+            raise LayoutError(f"{spec.name}: output {net} has no tab")
+        c.pin(net, "li1", ctx.tabs[net][0], "output", "signal")
+
+
+# ---------------------------------------------------------------- top level
+def build(spec: CellSpec | PhysicalSpec, tpl=None, rules=None) -> Canvas:
+    tpl = tpl or _template.default()
+    r = rules or _rules.sky130()
+    ctx = _Ctx(spec, tpl, r)
+    ctx.tabs, ctx.pads = {}, {}
+    site = tpl.site_width
+    if isinstance(spec, PhysicalSpec):
+        c = Canvas(spec.name, spec.width_sites * site, tpl.height)
+        draw_frame(c, ctx, implants="tap" if spec.kind == "tap" else "row")
+        if spec.kind == "tap":
+            _draw_taps(c, ctx)
+        return c
+    # width: from the drawn devices unless the spec fixes it
+    c = Canvas(spec.name, 0.0, tpl.height)
+    gates: list = []
+    for ch in spec.chains:
+        draw_chain(c, ctx, ch, gates)
+    right = max(rc.x1 for rc in c.rects) + max(r.li_space / 2, r.diff_space / 2)
+    sites = math.ceil(round(right / site, 6))
+    if spec.width_sites is not None:
+        if spec.width_sites < sites:
+            raise LayoutError(f"{spec.name}: needs {sites} sites, spec says {spec.width_sites}")
+        sites = spec.width_sites
+    c.width = snap(sites * site)
+    draw_gates(c, ctx, gates)
+    draw_links(c, ctx)
+    draw_pins(c, ctx)
+    draw_wires(c, ctx)
+    draw_frame(c, ctx)
+    return c
+
+
+def _draw_taps(c: Canvas, ctx: _Ctx) -> None:
+    """One p-tap under VGND and one n-tap under VPWR, strapped to the li1 rails."""
+    r, t = ctx.r, ctx.t
+    xc = c.width / 2
+    enc = r.licon_diff_enc[1]            # 0.12: tap enclosure of licon along x
+    tw = r.licon + 2 * enc
+    th = r.licon + 2 * r.licon_diff_enc[1] / 2
+    wl = t["wells"]
+    # p-tap: inside psdm by the implant rule, above the rail
+    py0 = wl["nsdm_y0"] + r.implant_enc_diff
+    ny1 = t.height - r.nwell_enc_pdiff
+    for y0, y1, net, rail_y in ((py0, py0 + th, "VGND", t.num("rails", "vgnd_y")),
+                                (ny1 - th, ny1, "VPWR", t.num("rails", "vpwr_y"))):
+        c.rect("tap", xc - tw / 2, y0, xc + tw / 2, y1)
+        yc = (y0 + y1) / 2
+        c.centred("licon", xc, yc, r.licon, r.licon)
+        lie = r.li_licon_enc[1]
+        c.rect("li1", xc - r.li_width / 2, min(yc - r.licon / 2 - lie, rail_y),
+               xc + r.li_width / 2, max(yc + r.licon / 2 + lie, rail_y), net)

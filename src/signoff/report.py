@@ -1,0 +1,61 @@
+"""reports/signoff.md from a sign-off run."""
+from __future__ import annotations
+
+import os
+import platform
+from pathlib import Path
+
+STAGES = ("drc_magic", "drc_klayout", "lvs", "sim_tt", "sim_ss")
+
+
+def _cell(s) -> str:
+    if s is None:
+        return "-"
+    if s.ok is None:
+        return "n/a"
+    return ("pass" if s.ok else f"**FAIL** ({s.errors})") + f" {s.seconds:.1f}s"
+
+
+def _ps(v) -> str:
+    return f"{v * 1e12:.0f}" if v is not None else "-"
+
+
+def write_report(out: dict, path: Path) -> None:
+    from nac130 import template as _template
+    tpl = _template.default()
+    m = tpl["mcml"]
+    res = out["results"]
+    L = ["# nac130 sign-off", "",
+         "Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).", "",
+         f"Run: {len(res)} layouts, {out['jobs']} parallel jobs on {os.cpu_count()} CPUs "
+         f"({platform.machine()}), wall time **{out['seconds']} s**.", "",
+         "Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is two rows "
+         "of every row cell, the second mirrored to share VPWR and reversed, taps every <= "
+         f"{tpl.num('taps', 'max_pitch')} um. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with "
+         "feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen "
+         "(device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction "
+         "(`ext2spice cthresh 0`), the kit's combined models, every input combination and back, "
+         "fan-out of one copy of the cell, compared with the Verilog model run through iverilog.", "",
+         f"Bias: **ideal sources** RFN = {m['ideal_rfn']} V, RFP = {m['ideal_rfp']} V at every corner "
+         "(the RFN/RFP bias cells do not exist yet). "
+         f"VDD {tpl.num('library', 'vdd')} V, {m['temperature']} C at tt and ss. MCML input swing "
+         f"{m['swing_target']} V; limits: swing >= {m['swing_min']} V, "
+         f"|tp(OUT) - tp(OUTB)| / mean <= {m['skew_tolerance']:.0%} on each input edge.", "",
+         "| layout | " + " | ".join(STAGES) + " |", "|---" * (len(STAGES) + 1) + "|"]
+    for n, st in res.items():
+        L.append(f"| {n} | " + " | ".join(_cell(st.get(s)) for s in STAGES) + " |")
+    mc = [(n, st) for n, st in res.items() if st.get("sim_tt") and st["sim_tt"].figures.get("swing") is not None]
+    if mc:
+        L += ["", "## MCML figures (extracted, FO1)", "",
+              "| cell | corner | swing (V) | tp Z rise / fall (ps) | tp Z_N rise / fall (ps) | skew rise / fall |",
+              "|---|---|---|---|---|---|"]
+        for n, st in mc:
+            for c in ("tt", "ss"):
+                f = st[f"sim_{c}"].figures
+                L.append(f"| {n} | {c} | {f.get('swing', 0):.3f} | {_ps(f.get('tp_z_rise'))} / {_ps(f.get('tp_z_fall'))} | "
+                         f"{_ps(f.get('tp_z_n_rise'))} / {_ps(f.get('tp_z_n_fall'))} | "
+                         f"{f.get('skew_z_rise', 0):.1%} / {f.get('skew_z_fall', 0):.1%} |")
+    fails = [(n, k, s) for n, st in res.items() for k, s in st.items() if s.ok is False]
+    L += ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
