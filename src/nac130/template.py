@@ -1,6 +1,7 @@
 """The 12-track template, read from tech/nac130_template.toml (the one source of truth)."""
 from __future__ import annotations
 
+import re
 import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
@@ -66,7 +67,10 @@ def load(path: Path | str = TEMPLATE_FILE) -> Template:
     try:
         raw = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
-        raise TemplateError(f"{path}:{e.lineno}: {e.msg}") from None
+        # Python 3.11's message carries "(at line N, column M)"
+        m = re.search(r"(.*) \(at line (\d+), column \d+\)", str(e))
+        where, msg = (m.group(2), m.group(1)) if m else ("?", str(e))
+        raise TemplateError(f"{path}:{where}: {msg}") from None
     t = Template(path=path, raw=raw)
     t.check()
     return t

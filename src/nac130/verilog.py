@@ -63,7 +63,7 @@ def truth_table(spec: CellSpec) -> list[tuple[dict[str, int], dict[str, int]]]:
     tb += ["    $finish;", "  end", "endmodule"]
     with tempfile.TemporaryDirectory() as d:
         d = Path(d)
-        (d / "lib.v").write_text(library())
+        (d / "lib.v").write_text(module(spec) + "\n")  # this spec's model, as given
         (d / "tb.v").write_text("\n".join(tb) + "\n")
         env = dict(os.environ, TMPDIR="/tmp")
         subprocess.run(["iverilog", "-o", str(d / "a.out"), str(d / "tb.v"), str(d / "lib.v")],

@@ -74,12 +74,13 @@ def _devices(spice: Path, cell: str) -> int:
     return n
 
 
-def lvs_stage(name: str, gds: Path, work: Path) -> Stage:
+def lvs_stage(name: str, gds: Path, work: Path, sch: Path | None = None) -> Stage:
+    """Extract `name` from `gds` and compare with its hand-written schematic."""
     t0 = time.monotonic()
     ext = magic.extract(gds, name, work / "lvs", parasitic=False)
     if not ext.ok:
         return Stage(False, 1, ext.seconds, f"extraction: {ext.message}")
-    sch = schematic(name)
+    sch = sch or schematic(name)
     if not sch.exists():
         return Stage(False, 1, ext.seconds, f"no schematic {sch}")
     if _devices(sch, name) == 0:
@@ -91,7 +92,7 @@ def lvs_stage(name: str, gds: Path, work: Path) -> Stage:
         msg = "ports match, no devices" if ok else f"devices={n}, ports {sorted(got)} vs {sorted(want)}"
         return Stage(ok, 0 if ok else 1, round(time.monotonic() - t0, 2), msg)
     r = netgen.lvs(ext.spice, name, sch, name, work / "lvs")
-    return Stage(r.ok, r.errors, round(time.monotonic() - t0, 2), r.message)
+    return Stage(r.ok, r.errors, round(time.monotonic() - t0, 2), "; ".join(r.details) or r.message)
 
 
 def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl) -> Stage:

@@ -49,6 +49,8 @@ def judge_report(text: str) -> tuple[bool, list[str]]:
             reasons.append(line)
     if PROPERTY_ERRORS in text:
         reasons.append(PROPERTY_ERRORS)
+    elif re.search(r"match uniquely with property errors|had property errors", text):
+        reasons.append("Netlists match uniquely with property errors.")
     if PIN_FAIL in text and not any(PIN_FAIL in r for r in reasons):
         reasons.append("Top level cell failed pin matching.")
     return (not reasons), reasons
