@@ -9,9 +9,9 @@ export TMPDIR   ?= /tmp
 export PYTHONPATH := $(CURDIR)/src
 JOBS    ?= $(shell nproc)
 
-.PHONY: all venv gds signoff verilog test clean
+.PHONY: all venv gds signoff drafts verilog test clean
 
-all: signoff
+all: signoff lint
 
 $(VPY): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -32,8 +32,36 @@ verilog: $(VPY)
 signoff: $(VPY)
 	$(VPY) -m signoff.flow --jobs $(JOBS) --report reports/signoff.md
 
+# Cells drawn but not yet within every limit (see src/nac130/cells/mcml.py).
+drafts: $(VPY)
+	-$(VPY) -m signoff.flow --drafts --jobs $(JOBS) --report reports/drafts.md
+
 test: $(VPY)
 	$(VPY) -m pytest -q
 
 clean:
 	rm -rf build
+
+# Views (issue 6): LEF, Liberty (tt, ss), Verilog into lib/; the STA test netlist.
+.PHONY: views compare-hd test-views
+views: $(VPY)
+	$(VPY) -m nac130.lef --out lib/nac130.lef
+	$(VPY) -m charlib --jobs $(JOBS) --out lib
+	$(VPY) -c "from nac130 import verilog; open('lib/nac130.v','w').write(verilog.library())"
+	$(VPY) -m charlib.stanet
+
+# Area, delay, static power and supply current against sky130_fd_sc_hd.
+compare-hd: $(VPY)
+	$(VPY) -m charlib.compare_hd --out reports/compare_hd.md
+
+test-views: $(VPY)
+	$(VPY) -m pytest -q tests/test_views.py
+
+# naclint on the library: GDS + hand-written netlists, plus lib/nac130.lef and
+# lib/nac130_tt.lib when they exist. Exit 1 on findings, 2 on bad input.
+.PHONY: lint
+lint: gds
+	$(VPY) -m naclint check tests/cases/naclint/nac130.toml \
+		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
+		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
+		--lyrdb build/naclint/naclint.lyrdb --stats

@@ -36,8 +36,8 @@ def test_mcml_buffer_meets_its_limits(signoff_run, tpl):
         f = out["results"]["nac130_mcml_buf_1"][f"sim_{c}"].figures
         assert f["swing"] >= m["swing_min"]
         for d in ("rise", "fall"):
-            assert f[f"skew_z_{d}"] <= m["skew_tolerance"]
-            assert f[f"tp_z_{d}"] > 0 and f[f"tp_z_n_{d}"] > 0
+            assert f[f"skew_a_z_{d}"] <= m["skew_tolerance"]
+            assert f[f"tp_a_z_{d}"] > 0 and f[f"tp_a_z_n_{d}"] > 0
 
 
 def test_report_lists_every_cell(signoff_run, tmp_path):

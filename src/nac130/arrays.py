@@ -32,34 +32,40 @@ def between_taps(layout: kdb.Layout, name: str, tpl=None) -> str:
     return top.name
 
 
-def abutment_array(layout: kdb.Layout, names: list[str], tpl=None, top_name: str = "nac130__array") -> str:
-    """Two rows of `names` sharing VPWR; row 2 mirrored and reversed."""
+def abutment_array(layout: kdb.Layout, names: list[str], tpl=None, top_name: str = "nac130__array",
+                   fill: str = "nac130_fill_1") -> str:
+    """Three rows of `names`: normal, mirrored (sharing VPWR), normal (sharing
+    VGND), in forward, reversed and rotated order, so many different pairs
+    abut.  Tap cells stand in aligned columns no more than the template's tap
+    pitch apart (as a tap-insertion step places them); fill pads up to each."""
     tpl = tpl or _template.default()
     tap = tpl["taps"]["cell"]
     pitch = _u(tpl.num("taps", "max_pitch"))
     h = _u(tpl.height)
+    tap_w, fill_w = _width(layout, tap), _width(layout, fill)
     top = layout.create_cell(top_name)
-    for row, order in enumerate((names, list(reversed(names)))):
-        # mirror about y=H so both rows share the VPWR rail at y=H
-        trans = (lambda x: kdb.Trans(x, 0)) if row == 0 else (lambda x: kdb.Trans(kdb.Trans.M0, x, 2 * h))
-        x = 0
-        since_tap = None
-        seq = [tap]
-        for n in order:
-            seq.append(n)
-        seq.append(tap)
-        out = []
-        for n in seq:
-            w = _width(layout, n)
-            if n == tap:
-                since_tap = 0
-            elif since_tap is not None and since_tap + w > pitch:
-                out.append(tap)
-                since_tap = 0
-            out.append(n)
-            if n != tap:
-                since_tap += w
-        for n in out:
-            top.insert(kdb.CellInstArray(layout.cell(n).cell_index(), trans(x)))
-            x += _width(layout, n)
+    half = len(names) // 2
+    orders = (names, list(reversed(names)), names[half:] + names[:half])
+    for row, order in enumerate(orders):
+        if row % 2:   # mirrored about the shared edge
+            trans = lambda x, r=row: kdb.Trans(kdb.Trans.M0, x, (r + 1) * h)
+        else:
+            trans = lambda x, r=row: kdb.Trans(x, r * h)
+        seq = []
+        x, next_tap = 0, 0
+        for n in order + [None]:
+            w = _width(layout, n) if n else 0
+            # a tap column is due before this cell would pass it
+            if x + w > next_tap or n is None:
+                while x + fill_w <= next_tap:
+                    seq.append((fill, x))
+                    x += fill_w
+                seq.append((tap, x))
+                x += tap_w
+                next_tap = x - tap_w + pitch
+            if n:
+                seq.append((n, x))
+                x += w
+        for n, xx in seq:
+            top.insert(kdb.CellInstArray(layout.cell(n).cell_index(), trans(xx)))
     return top.name

@@ -30,6 +30,11 @@ class _Ctx:
         self.m1ext = r.mcon / 2 + r.m1_mcon_enc[1]
         self.pad_row = {"RFN": self.dev["rfn_pad_y"], "RFP": self.dev["rfp_pad_y"]}
 
+    def nearest_track(self, y: float) -> float:
+        """The met1 y-track (template pitch/offset) closest to y."""
+        off, p = self.t.num("tracks", "y_offset"), self.t.num("tracks", "pitch")
+        return round(off + round((y - off) / p) * p, 3)
+
 
 # --------------------------------------------------------------------- frame
 def draw_frame(c: Canvas, ctx: _Ctx, *, implants: str = "row") -> None:
@@ -81,6 +86,26 @@ def _contact_pitch(ctx: _Ctx, g: Gate) -> float:
     return snap(p)
 
 
+def columns(ctx: _Ctx, ch: Chain) -> tuple[list[tuple[float, str]], list[tuple[float, Gate]]]:
+    """x of each contact column (with its net) and each gate (with its Gate)."""
+    x = ch.x0 if ch.x0 is not None else ctx.dev["first_contact_x"]
+    cols, gates = [], []
+    for it in ch.items:
+        if isinstance(it, Gate):
+            p = _contact_pitch(ctx, it)
+            gates.append((snap(x + p / 2), it))
+            x += p
+        else:
+            cols.append((snap(x), it))
+    return cols, gates
+
+
+def chain_columns(ch: Chain, tpl=None, rules=None):
+    """Public form of `columns` for cell builders that route from data."""
+    tpl = tpl or _template.default()
+    return columns(_Ctx(None, tpl, rules or _rules.sky130()), ch)
+
+
 def _licon_rows(ctx: _Ctx, y0: float, y1: float) -> list[float]:
     r = ctx.r
     enc = r.licon_diff_enc[1] / 2  # 0.06: licon.5c, the wider enclosure across the strip
@@ -110,15 +135,9 @@ def draw_chain(c: Canvas, ctx: _Ctx, ch: Chain, gates_out: list) -> None:
     items = list(ch.items)
     if not items or isinstance(items[0], Gate) or isinstance(items[-1], Gate):
         raise LayoutError(f"{ctx.spec.name}: a chain starts and ends with a contact net")
-    x = ch.x0 if ch.x0 is not None else d["first_contact_x"]
-    cols: list[tuple[float, str]] = []
-    for i, it in enumerate(items):
-        if isinstance(it, Gate):
-            p = _contact_pitch(ctx, it)
-            gates_out.append((ch.kind, x + p / 2, it, y0, y1))
-            x += p
-        else:
-            cols.append((snap(x), it))
+    cols, gcols = columns(ctx, ch)
+    for gx, g in gcols:
+        gates_out.append((ch.kind, gx, g, y0, y1))
     enc_end = r.licon_diff_enc[1] / 2
     c.rect("diff", cols[0][0] - r.licon / 2 - enc_end, y0, cols[-1][0] + r.licon / 2 + enc_end, y1)
     rows = _licon_rows(ctx, y0, y1)
@@ -137,7 +156,9 @@ def draw_chain(c: Canvas, ctx: _Ctx, ch: Chain, gates_out: list) -> None:
             if tabs[net] != end:
                 raise LayoutError(f"{ctx.spec.name}: tab {net} must be on a chain end")
             xt = xc - pitch / 2 if end == "left" else xc + pitch / 2
-            tab = c.rect("li1", min(xc, xt) - r.li_width / 2, sy0, max(xc, xt) + r.li_width / 2, sy1, net)
+            ty = ctx.nearest_track((sy0 + sy1) / 2)   # an output pin holds an on-track mcon
+            tab = c.rect("li1", min(xc, xt) - r.li_width / 2, min(sy0, ty - r.li_width / 2),
+                         max(xc, xt) + r.li_width / 2, max(sy1, ty + r.li_width / 2), net)
             ctx.tabs[net] = (tab, xt)
 
 
@@ -168,7 +189,13 @@ def draw_gates(c: Canvas, ctx: _Ctx, gates: list) -> None:
         pw = max(l, pad_w_min)
         c.centred("poly", x, py, pw, pad_h, net)
         c.centred("licon", x, py, r.licon, r.licon)
-        lip = c.centred("li1", x, py, r.licon + 2 * r.li_licon_enc[1], r.li_width, net)
+        lw = r.licon + 2 * r.li_licon_enc[1]
+        lip = c.centred("li1", x, py, lw, r.li_width, net)
+        if net not in BIAS_NETS:
+            # reach the nearest met1 track so an mcon from above lands on-grid
+            ty = ctx.nearest_track(py)
+            lip = c.rect("li1", x - lw / 2, min(py, ty) - r.li_width / 2, x + lw / 2,
+                         max(py, ty) + r.li_width / 2, net)
         ctx.pads.setdefault(net, []).append((lip, x))
         rows_used.add(py)
         if net in BIAS_NETS:
@@ -200,6 +227,60 @@ def draw_links(c: Canvas, ctx: _Ctx) -> None:
                max(lip.x1, lk.x + r.li_width / 2), lip.y1, lk.net)
 
 
+def draw_lis(c: Canvas, ctx: _Ctx) -> None:
+    for lr in ctx.spec.lis:
+        c.rect("li1", lr.x0, lr.y0, lr.x1, lr.y1, lr.net)
+
+
+def draw_drops(c: Canvas, ctx: _Ctx) -> None:
+    """met2 jumpers: via1 with met1 and met2 pads at each end, mcon onto li1."""
+    r = ctx.r
+    for d in ctx.spec.drops:
+        y0, y1 = sorted((d.y0, d.y1))
+        m2w = r.via + 2 * r.m2_via_enc[0]
+        m2e = r.via / 2 + r.m2_via_enc[1]
+        c.rect("met2", d.x - m2w / 2, y0 - m2e, d.x + m2w / 2, y1 + m2e, d.net)
+        for y in (y0, y1):
+            _via_stack(c, ctx, d.net, d.x, y)
+
+
+def try_mcon(c: Canvas, ctx: _Ctx, net: str, x: float, y: float) -> bool:
+    """An mcon at (x, y) if li1 of `net` holds it whole and no mcon of the net
+    is within mcon spacing (then the two already share li1)."""
+    r = ctx.r
+    half, eps = r.mcon / 2, 1e-6
+    if not any(li.x0 - eps <= x - half and x + half <= li.x1 + eps
+               and li.y0 - eps <= y - half and y + half <= li.y1 + eps for li in c.on("li1", net)):
+        return False
+    pitch = r.mcon + r.mcon_space
+    if any(abs(m.x0 + half - x) < pitch - eps and abs(m.y0 + half - y) < pitch - eps
+           for m in c.on("mcon", net)):
+        return False
+    c.centred("mcon", x, y, r.mcon, r.mcon, net)
+    return True
+
+
+def _via_stack(c: Canvas, ctx: _Ctx, net: str, x: float, y: float) -> None:
+    """via1 with met1 and met2 pads, plus an mcon where li1 of the net holds one."""
+    r = ctx.r
+    c.centred("via", x, y, r.via, r.via, net)
+    w = r.via + 2 * r.m1_via_enc[1]
+    h = max(r.via + 2 * r.m1_via_enc[0], r.mcon + 2 * r.m1_mcon_enc[0])
+    c.centred("met1", x, y, w, h, net)
+    c.centred("met2", x, y, r.via + 2 * r.m2_via_enc[1], r.via + 2 * r.m2_via_enc[0], net)
+    try_mcon(c, ctx, net, x, y)
+
+
+def draw_runs(c: Canvas, ctx: _Ctx) -> None:
+    r = ctx.r
+    for run in ctx.spec.runs:
+        x0, x1 = min(run.xs), max(run.xs)
+        e = r.via / 2 + r.m2_via_enc[1]
+        c.rect("met2", x0 - e, run.y - r.m2_width / 2, x1 + e, run.y + r.m2_width / 2, run.net)
+        for x in run.xs:
+            _via_stack(c, ctx, run.net, x, run.y)
+
+
 def draw_wires(c: Canvas, ctx: _Ctx) -> None:
     r = ctx.r
     w, e = ctx.m1w, ctx.m1ext
@@ -219,21 +300,15 @@ def draw_wires(c: Canvas, ctx: _Ctx) -> None:
             if not hit:
                 continue
             hx0, hy0, hx1, hy1 = hit
+            # centred on the overlap, but never past the wire's end points, so
+            # the wire's end extension keeps the mcon enclosed (met1.5)
             if vertical:
-                cx, cy = (x0 + x1) / 2, (hy0 + hy1) / 2
+                cx, cy = (x0 + x1) / 2, min(max((hy0 + hy1) / 2, y0), y1)
             else:
-                cx, cy = (hx0 + hx1) / 2, (y0 + y1) / 2
-            half = r.mcon / 2
+                cx, cy = min(max((hx0 + hx1) / 2, x0), x1), (y0 + y1) / 2
             if hx1 - hx0 + 1e-9 < r.mcon or hy1 - hy0 + 1e-9 < r.mcon:
                 continue
-            if not (li.x0 - 1e-9 <= cx - half and cx + half <= li.x1 + 1e-9
-                    and li.y0 - 1e-9 <= cy - half and cy + half <= li.y1 + 1e-9):
-                continue
-            if any(abs(mc.x0 + half - cx) < r.mcon + r.mcon_space and abs(mc.y0 + half - cy) < r.mcon + r.mcon_space
-                   for mc in c.on("mcon", wr.net)):
-                continue
-            c.centred("mcon", cx, cy, r.mcon, r.mcon, wr.net)
-            placed += 1
+            placed += try_mcon(c, ctx, wr.net, cx, cy)
         if placed == 0 and not any(m.intersect(o) for o in c.on("met1", wr.net) if o is not m):
             raise LayoutError(f"{ctx.spec.name}: wire of {wr.net} touches no li1 of its net")
 
@@ -282,8 +357,11 @@ def build(spec: CellSpec | PhysicalSpec, tpl=None, rules=None) -> Canvas:
     c.width = snap(sites * site)
     draw_gates(c, ctx, gates)
     draw_links(c, ctx)
+    draw_lis(c, ctx)
     draw_pins(c, ctx)
     draw_wires(c, ctx)
+    draw_drops(c, ctx)
+    draw_runs(c, ctx)
     draw_frame(c, ctx)
     return c
 
@@ -297,7 +375,8 @@ def _draw_taps(c: Canvas, ctx: _Ctx) -> None:
     th = r.licon + 2 * r.licon_diff_enc[1] / 2
     wl = t["wells"]
     # p-tap: inside psdm by the implant rule, above the rail
-    py0 = wl["nsdm_y0"] + r.implant_enc_diff
+    # clear of the implant edge and of the mirrored row's tap across the rail
+    py0 = wl["nsdm_y0"] + max(r.implant_enc_diff, r.diff_space / 2)
     ny1 = t.height - r.nwell_enc_pdiff
     for y0, y1, net, rail_y in ((py0, py0 + th, "VGND", t.num("rails", "vgnd_y")),
                                 (ny1 - th, ny1, "VPWR", t.num("rails", "vpwr_y"))):

@@ -43,6 +43,38 @@ class Wire:
 
 
 @dataclass(frozen=True)
+class Drop:
+    """A met2 jumper from (x, y0) to (x, y1) with via1 and met1 pads at both
+    ends (and an mcon at an end that lands on li1 of the same net)."""
+
+    net: str
+    x: float
+    y0: float
+    y1: float
+
+
+@dataclass(frozen=True)
+class Met2Run:
+    """A horizontal met2 run at y through via1 stacks (met1 pad, mcon onto
+    li1) at each x (um)."""
+
+    net: str
+    y: float
+    xs: tuple[float, ...]
+
+
+@dataclass(frozen=True)
+class LiRect:
+    """Extra li1 of a net: a strip extension or a riser (um)."""
+
+    net: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+
+@dataclass(frozen=True)
 class LiLink:
     """Extra li1 in the signal gate-pad row joining a gate pad to x (um)."""
 
@@ -57,6 +89,9 @@ class CellSpec:
     chains: tuple[Chain, ...] = ()
     wires: tuple[Wire, ...] = ()
     links: tuple[LiLink, ...] = ()
+    drops: tuple[Drop, ...] = ()
+    runs: tuple[Met2Run, ...] = ()
+    lis: tuple[LiRect, ...] = ()
     inputs: tuple[str, ...] = ()
     outputs: tuple[str, ...] = ()
     pin_x: tuple[tuple[str, float], ...] = ()     # input pin -> x-track its pad reaches

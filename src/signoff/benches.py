@@ -43,8 +43,28 @@ def _levels(b: BenchSpec) -> tuple[float, float]:
 
 
 def sequence(b: BenchSpec) -> list:
-    """Truth-table rows in order, then the first row again."""
-    return list(b.rows) + ([b.rows[0]] if len(b.rows) > 1 else [])
+    """Every truth-table row in Gray-code order (each step switches one
+    input), then for each input a state where it matters, switched up and
+    down: every state is visited and every input's rising and falling arc is
+    exercised alone.  Rows come in binary counting order."""
+    rows = list(b.rows)
+    if len(rows) <= 1:
+        return rows
+    seq = [rows[i ^ (i >> 1)] for i in range(len(rows))]
+
+    def flip(row, p):
+        want = dict(row[0], **{p: 1 - row[0][p]})
+        for t, c in b.pairs:
+            if t == p:
+                want[c] = 1 - want[p]
+        return next(r for r in rows if r[0] == want)
+
+    for p in [t for t, _ in b.pairs if t in b.inputs] or list(b.inputs):
+        for r in rows:
+            if r[0][p] == 0 and flip(r, p)[1] != r[1]:
+                seq += [r, flip(r, p), r]
+                break
+    return seq + [seq[0]]
 
 
 def deck(b: BenchSpec, corner: str) -> tuple[str, list[str]]:
@@ -97,39 +117,36 @@ def _observed(b: BenchSpec):
 
 
 def _mcml_delays(b: BenchSpec, seq, step):
-    """tp of each single-ended output on the first rising and the first falling
-    edge of each input pair that moves it.  Thresholds are each output's own
-    50 % level, from its settled high and low samples in this same run."""
+    """Per input arc: on the first rising and the first falling edge of each
+    input pair that moves an output, the delay of both outputs.  Named
+    tp_<input>_<output>_<rise|fall>; thresholds are each output's own 50 %
+    level, from its settled samples around that edge in this same run."""
     lines, names = [], []
     ins_pairs = [(t, c) for t, c in b.pairs if t in b.inputs]
-    mids = set()
     for t_in, c_in in ins_pairs:
-        done_edges = set()
+        done: set = set()
         for k in range(1, len(seq)):
-            if seq[k][0][t_in] == seq[k - 1][0][t_in]:
-                continue
+            moved = [p for p in ins_pairs if seq[k][0][p[0]] != seq[k - 1][0][p[0]]]
+            if moved != [(t_in, c_in)]:
+                continue                 # arcs are timed where this input switches alone
             edge = "rise" if seq[k][0][t_in] else "fall"
-            if edge in done_edges:
-                continue
-            done_edges.add(edge)
+            outs = [o for o in _observed(b) if seq[k][1][o[0]] != seq[k - 1][1][o[0]]
+                    and (o[0], seq[k][1][o[0]]) not in done]
+            if not outs:
+                continue                 # each output timed once rising, once falling
+            done.update((o[0], seq[k][1][o[0]]) for o in outs)
             td = f"{(k - 0.5) * step:.4g}"
-            for t_out, c_out in _observed(b):
-                if seq[k][1][t_out] == seq[k - 1][1][t_out]:
-                    continue
+            for t_out, c_out in outs:
                 for out, up in ((t_out, seq[k][1][t_out]), (c_out, 1 - seq[k][1][t_out])):
-                    o = out.lower()
-                    if o not in mids:
-                        # settled levels just before this edge and at the end of its step
-                        lines += [f"meas tran {o}_a find v({o}) at={(k - 0.05) * step:.4g}",
-                                  f"meas tran {o}_b find v({o}) at={(k + 0.95) * step:.4g}",
-                                  f"let {o}_mid = ({o}_a + {o}_b) / 2"]
-                        mids.add(o)
+                    o, i = out.lower(), t_in.lower()
+                    tag = f"{i}_{o}_{k}"
+                    lines += [f"meas tran a_{tag} find v({o}) at={(k - 0.05) * step:.4g}",
+                              f"meas tran b_{tag} find v({o}) at={(k + 0.95) * step:.4g}",
+                              f"let m_{tag} = (a_{tag} + b_{tag}) / 2"]
                     d = "rise" if up else "fall"
-                    name = f"tp_{o}_{d}"
-                    if name in names:
-                        continue
-                    lines.append(f"meas tran {name} trig v(d_{t_in.lower()}) val=0 {edge}=1 td={td} "
-                                 f"targ v({o}) val=$&{o}_mid {d}=1 td={td}")
+                    name = f"tp_{i}_{o}_{d}"
+                    lines.append(f"meas tran {name} trig v(d_{i}) val=0 {edge}=1 td={td} "
+                                 f"targ v({o}) val=$&m_{tag} {d}=1 td={td}")
                     names.append(name)
     return lines, names
 
@@ -165,19 +182,25 @@ def judge(b: BenchSpec, measures: dict[str, float], swing_min: float) -> tuple[b
     return not problems, problems, figs
 
 
-def skew(figs: dict, pairs: list[tuple[str, str]], tol: float) -> tuple[bool, list[str], dict]:
-    """OUT and OUTB must switch alike: |tp(OUT) - tp(OUTB)| / mean <= tol for
-    rising and for falling outputs (the two halves of the gate match)."""
+def skew(figs: dict, inputs: list[str], pairs: list[tuple[str, str]], tol: float
+         ) -> tuple[bool, list[str], dict]:
+    """OUT and OUTB must switch alike on every input arc:
+    |tp(OUT) - tp(OUTB)| / mean <= tol, for rising and for falling outputs."""
     problems, out = [], {}
-    for t, c in pairs:
-        for d in ("rise", "fall"):
-            a, b_ = f"tp_{t.lower()}_{d}", f"tp_{c.lower()}_{d}"
-            if a in figs and b_ in figs:
+    for i in (x.lower() for x in inputs):
+        for t, c in pairs:
+            for d in ("rise", "fall"):
+                a, b_ = f"tp_{i}_{t.lower()}_{d}", f"tp_{i}_{c.lower()}_{d}"
+                if a not in figs and b_ not in figs:
+                    continue             # this input never moves this output alone
+                if a not in figs or b_ not in figs:
+                    problems.append(f"{a} or {b_} not measured")
+                    continue
                 s = abs(figs[a] - figs[b_]) / ((figs[a] + figs[b_]) / 2)
-                out[f"skew_{t.lower()}_{d}"] = s
+                out[f"skew_{i}_{t.lower()}_{d}"] = s
                 if s > tol:
                     problems.append(f"{a} {figs[a] * 1e12:.1f} ps vs {b_} {figs[b_] * 1e12:.1f} ps: "
                                     f"skew {s:.1%} > {tol:.0%}")
-            else:
-                problems.append(f"{a} or {b_} not measured")
+    if not out:
+        problems.append("no arc timed")
     return not problems, problems, out

@@ -39,18 +39,23 @@ class Stage:
 
 
 def _stage(res, figures=None) -> Stage:
-    return Stage(res.ok, res.errors, round(res.seconds, 2), res.message, figures or {})
+    msg = res.message
+    if not res.ok and isinstance(getattr(res, "details", None), dict) and res.details:
+        msg += ": " + "; ".join(f"{k} x{v}" for k, v in sorted(res.details.items()))
+    return Stage(res.ok, res.errors, round(res.seconds, 2), msg, figures or {})
 
 
 def prepare(names: list[str], out: Path, tpl) -> Path:
-    """Library GDS plus the tap-wrapped copies and the abutment array."""
+    """Library GDS (with `names`) plus the tap-wrapped copies and the
+    abutment array of every row cell in it."""
     lib = out / "nac130.gds"
-    write_gds(list(_cells.ALL), lib)
+    everything = list(dict.fromkeys([*_cells.ALL, *names]))
+    write_gds(everything, lib)
     layout = kdb.Layout()
     layout.read(str(lib))
     for n in names:
         arrays.between_taps(layout, n, tpl)
-    row = [n for n in _cells.ALL if n != tpl["taps"]["cell"]]
+    row = [n for n in everything if n != tpl["taps"]["cell"]]
     arrays.abutment_array(layout, row, tpl, ARRAY)
     signoff_gds = out / "signoff.gds"
     layout.write(str(signoff_gds))
@@ -109,7 +114,9 @@ def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl) -> Stage:
         return _stage(r)
     ok, problems, figs = benches.judge(b, r.measures, m["swing_min"])
     if spec.family == "mcml":
-        ok2, p2, f2 = benches.skew(figs, [p for p in spec.pairs if p[0] in spec.outputs], m["skew_tolerance"])
+        true_in = [p[0] for p in spec.pairs if p[0] in spec.inputs]
+        ok2, p2, f2 = benches.skew(figs, true_in, [p for p in spec.pairs if p[0] in spec.outputs],
+                                   m["skew_tolerance"])
         ok, problems, figs = ok and ok2, problems + p2, {**figs, **f2}
     return Stage(ok, len(problems), round(r.seconds, 2), "; ".join(problems) or "function, swing and skew met", figs)
 
@@ -163,8 +170,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--build", type=Path, default=REPO / "build" / "signoff")
     ap.add_argument("--report", type=Path, default=None, help="write the markdown report here")
+    ap.add_argument("--drafts", action="store_true", help="sign off the draft cells instead")
     a = ap.parse_args(argv)
-    names = a.cells or list(_cells.ALL)
+    names = a.cells or list(_cells.DRAFTS if a.drafts else _cells.ALL)
     try:
         for n in names:
             _cells.get(n)

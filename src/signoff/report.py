@@ -46,15 +46,20 @@ def write_report(out: dict, path: Path) -> None:
         L.append(f"| {n} | " + " | ".join(_cell(st.get(s)) for s in STAGES) + " |")
     mc = [(n, st) for n, st in res.items() if st.get("sim_tt") and st["sim_tt"].figures.get("swing") is not None]
     if mc:
-        L += ["", "## MCML figures (extracted, FO1)", "",
-              "| cell | corner | swing (V) | tp Z rise / fall (ps) | tp Z_N rise / fall (ps) | skew rise / fall |",
+        L += ["", "## MCML figures (extracted, every single-input arc)", "",
+              "tp: input pair crossing to each output's own 50 % level; skew: |tp(OUT) - tp(OUTB)| / mean "
+              "on the same input arc, worst over arcs and edges.", "",
+              "| cell | corner | swing (V) | tp min / max (ps) | worst skew | at |",
               "|---|---|---|---|---|---|"]
         for n, st in mc:
             for c in ("tt", "ss"):
                 f = st[f"sim_{c}"].figures
-                L.append(f"| {n} | {c} | {f.get('swing', 0):.3f} | {_ps(f.get('tp_z_rise'))} / {_ps(f.get('tp_z_fall'))} | "
-                         f"{_ps(f.get('tp_z_n_rise'))} / {_ps(f.get('tp_z_n_fall'))} | "
-                         f"{f.get('skew_z_rise', 0):.1%} / {f.get('skew_z_fall', 0):.1%} |")
+                tps = [v for k, v in f.items() if k.startswith("tp_")]
+                sk = {k[5:]: v for k, v in f.items() if k.startswith("skew_")}
+                worst = max(sk, key=sk.get) if sk else None
+                L.append(f"| {n} | {c} | {f.get('swing', 0):.3f} | "
+                         f"{_ps(min(tps) if tps else None)} / {_ps(max(tps) if tps else None)} | "
+                         f"{sk[worst]:.1%} | {worst} |" if worst else f"| {n} | {c} | - | - | - | - |")
     fails = [(n, k, s) for n, st in res.items() for k, s in st.items() if s.ok is False]
     L += ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
     path.parent.mkdir(parents=True, exist_ok=True)

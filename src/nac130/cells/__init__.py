@@ -9,9 +9,13 @@ ALL: dict[str, CellSpec | PhysicalSpec] = {
 }
 
 
+# cells drawn but not yet meeting every limit: signed off apart, never shipped
+DRAFTS: dict[str, CellSpec] = {s.name: s for s in mcml.DRAFTS}
+
+
 def get(name: str) -> CellSpec | PhysicalSpec:
     try:
-        return ALL[name]
+        return ALL[name] if name in ALL else DRAFTS[name]
     except KeyError:
         raise KeyError(f"no cell {name!r}; known: {', '.join(sorted(ALL))}") from None
 

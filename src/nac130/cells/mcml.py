@@ -27,4 +27,93 @@ BUF = CellSpec(
     verilog="assign Z = A; assign Z_N = ~A;",
 )
 
-CELLS = (BUF,)
+
+
+
+# ---- gates built from their current-steering trees (nac130.mcml_tree) ----
+from ..mcml_tree import Pair, Tree, mcml_cell  # noqa: E402
+
+AB = ("A", "A_N", "B", "B_N")
+Z = ("Z", "Z_N")
+
+
+def _xor3_tree(a, b, c, out, tag):
+    """Parity tree: A, then B on both sides, the equal-parity nodes merged, then C."""
+    z, zn = out
+    p0, p1, n1, n0 = (f"{tag}P0", f"{tag}P1", f"{tag}A1", f"{tag}A0")
+    return Tree(out, f"{tag}TAIL", (
+        Pair(a, f"{tag}TAIL", n1, n0),
+        Pair(b, n1, p0, p1), Pair(b, n0, p1, p0),
+        Pair(c, p0, zn, z), Pair(c, p1, z, zn)))
+
+
+def _maj_tree(a, b, c, out, tag):
+    """Majority: A, then B; A != B leaves the vote to C (one merged node)."""
+    z, zn = out
+    return Tree(out, f"{tag}TAIL", (
+        Pair(a, f"{tag}TAIL", f"{tag}A1", f"{tag}A0"),
+        Pair(b, f"{tag}A1", zn, f"{tag}X"), Pair(b, f"{tag}A0", f"{tag}X", z),
+        Pair(c, f"{tag}X", zn, z)))
+
+
+TREE_ARGS: dict = {}
+
+
+def _tree_cell(name, trees, **kw):
+    TREE_ARGS[name] = dict(trees=trees, **kw)
+    return mcml_cell(name, trees, **kw)
+
+
+NAND2 = _tree_cell(
+    "nac130_mcml_nand2_1",
+    (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "Z"), Pair("A", "N1", "Z_N", "Z"))),),
+    inputs=AB, outputs=Z, verilog="assign Z = A & B; assign Z_N = ~(A & B);")
+
+NOR2 = _tree_cell(
+    "nac130_mcml_nor2_1",
+    (Tree(Z, "TAIL", (Pair("B", "TAIL", "Z_N", "N1"), Pair("A", "N1", "Z_N", "Z"))),),
+    inputs=AB, outputs=Z, verilog="assign Z = A | B; assign Z_N = ~(A | B);")
+
+MUX2 = _tree_cell(
+    "nac130_mcml_mux2_1",
+    (Tree(Z, "TAIL", (Pair("S", "TAIL", "N1", "N0"),
+                      Pair("A1", "N1", "Z_N", "Z"), Pair("A0", "N0", "Z_N", "Z"))),),
+    inputs=("A0", "A0_N", "A1", "A1_N", "S", "S_N"), outputs=Z,
+    verilog="assign Z = S ? A1 : A0; assign Z_N = ~Z;")
+
+XOR2 = _tree_cell(
+    "nac130_mcml_xor2_1",
+    (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"),
+                      Pair("A", "N1", "Z", "Z_N"), Pair("A", "N0", "Z_N", "Z"))),),
+    inputs=AB, outputs=Z, verilog="assign Z = A ^ B; assign Z_N = ~(A ^ B);")
+
+XOR3 = _tree_cell(
+    "nac130_mcml_xor3_1", (_xor3_tree("A", "B", "C", Z, ""),),
+    inputs=(*AB, "C", "C_N"), outputs=Z,
+    verilog="assign Z = A ^ B ^ C; assign Z_N = ~(A ^ B ^ C);")
+
+MUX4 = _tree_cell(
+    "nac130_mcml_mux4_1",
+    (Tree(Z, "TAIL", (Pair("S1", "TAIL", "H", "L"),
+                      Pair("S0", "H", "N3", "N2"), Pair("S0", "L", "N1", "N0"),
+                      Pair("A3", "N3", "Z_N", "Z"), Pair("A2", "N2", "Z_N", "Z"),
+                      Pair("A1", "N1", "Z_N", "Z"), Pair("A0", "N0", "Z_N", "Z"))),),
+    inputs=("A0", "A0_N", "A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "S0", "S0_N", "S1", "S1_N"),
+    outputs=Z,
+    # data pairs beside their select pair, the tail and S1 in the middle
+    order=((0, 3), (0, 4), (0, 1), ("T", 0), (0, 0), (0, 2), (0, 5), (0, 6)),
+    verilog="assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;")
+
+FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
+            _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
+
+CELLS = (BUF, MUX2, XOR2)
+
+# Drawn, DRC- and LVS-clean and functionally right after extraction, but not
+# yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
+# NAND2/NOR2 reach one output through one level and the other through two
+# (17-45 % at tt/ss); XOR3's C arc is at 10.0-10.1 % at ss.  MUX4 passes
+# sign-off but one output wire must cross the other output's li1 tab, which
+# takes that pin's on-track access point (naclint pin_access).  Signed off on
+# their own by `make drafts`, so their failures stay visible.
+DRAFTS = (NAND2, NOR2, XOR3, MUX4)

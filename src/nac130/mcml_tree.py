@@ -1,0 +1,344 @@
+"""MCML gates from their current-steering trees.
+
+An MCML gate is a tail (RFN), two loads (RFP) and a tree of differential
+pairs (thesis ch. 2.3): each `Pair` steers the current arriving at `src` to
+`on_true` when its input is high, else to `on_comp`.  A drain net equal to an
+output pulls that output low.  `mcml_cell` places the tail module, the pairs
+and the loads in the template's rows and routes the nets:
+
+* nmos source/drain nets run on metal-1 trunks over the nmos row (tracks
+  `N_TRACKS`), assigned left-edge; the li1 contact strips reach down or up
+  to their trunk.
+* each output trunk climbs to its load's li1 tab on a met2 jumper.
+* an input that gates several pairs gets a metal-1 trunk above the middle
+  gate-contact row, reached by li1 risers from each gate contact.
+
+The loads slide along the pmos row until everything routes.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import template as _template
+from .generate import LayoutError, chain_columns
+from .spec import CellSpec, Chain, Drop, Gate, LiRect, Met2Run, Wire
+
+WN_PAIR = 0.65                  # pair W: room for three trunks over the strips
+WN_TAIL, L_TAIL = 0.42, 1.0     # the tail every MCML gate shares (~10 uA at ideal RFN)
+WP_LOAD, L_LOAD, LOAD_PITCH = 0.79, 1.0, 1.84
+PAIR_PITCH = 0.69               # contact-to-contact: keeps the two gate contacts 0.21 apart
+CHAIN_GAP = 0.69                # contact-to-contact across a diffusion break
+N_TRACKS = (0.95, 1.35, 0.55)   # metal-1 trunks over the nmos row (um)
+OUT_TRACKS = (0.95, 1.35)       # a met2 jumper's pad must clear the RFN track
+IN_TRACKS = (2.25,)             # input trunks: clear of pin access on the 1.87 track below
+M2_TRACK = 1.85                 # met2 run over the contact row (pads reach 1.745..1.955)
+P_TRACKS = (2.64, 3.04)         # output wires over the pmos row, both crossing the load strips
+LI_W = 0.17
+WIRE_CLEAR = 0.45               # min gap between trunk end points on one track
+TAIL_PAD_KEEPOUT = 0.45         # RFN via pads block the lowest track this far from a tail gate
+
+
+@dataclass(frozen=True)
+class Pair:
+    inp: str                    # true input; its complement is inp + "_N"
+    src: str
+    on_true: str
+    on_comp: str
+
+
+@dataclass(frozen=True)
+class Tree:
+    """One MCML gate: outputs (true, complement), tail net and its pairs."""
+
+    out: tuple[str, str]
+    tail: str
+    pairs: tuple[Pair, ...]
+
+
+def comp(net: str) -> str:
+    return net[:-2] if net.endswith("_N") else net + "_N"
+
+
+def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float, ...]],
+            blocked: dict[float, list[tuple[float, float]]], name: str,
+            keepout: dict | None = None) -> dict[str, float]:
+    """Give every net a track over its span, no two spans closer than
+    WIRE_CLEAR on one track; exact search in order of span start."""
+    order = sorted(nets, key=lambda n: (nets[n], str(n)))
+    used: dict[float, list[tuple[float, float]]] = {t: list(v) for t, v in blocked.items()}
+    out: dict[str, float] = {}
+
+    def free(t, a, b):
+        return all(b + WIRE_CLEAR <= c or d + WIRE_CLEAR <= a for c, d in used.get(t, []))
+
+    def place(i: int) -> bool:
+        if i == len(order):
+            return True
+        n = order[i]
+        a, b = nets[n]
+        for t in allowed[n]:
+            own = (keepout or {}).get(n, {}).get(t, [])
+            if free(t, a, b) and all(b + WIRE_CLEAR <= c or d + WIRE_CLEAR <= a for c, d in own):
+                used.setdefault(t, []).append((a, b))
+                out[n] = t
+                if place(i + 1):
+                    return True
+                used[t].pop()
+                del out[n]
+        return False
+
+    if not place(0):
+        raise LayoutError(f"{name}: nets {sorted(map(str, order))} do not fit the tracks")
+    return out
+
+
+def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
+    """Trunks, strip extensions, jumpers and risers for one placement."""
+    dev = tpl["devices"]
+    sd: dict[str, list[float]] = {}
+    pads: dict[str, list[float]] = {}
+    strips: dict[float, tuple[str, Chain]] = {}
+    tail_gates: list[float] = []
+    for ch in chains:
+        cols, gates = chain_columns(ch, tpl)
+        for x, net in cols:
+            if ch.kind == "n" and net != "VGND":
+                sd.setdefault(net, []).append(x)
+                strips[x] = (net, ch)
+        for x, g in gates:
+            if g.net == "RFN":
+                tail_gates.append(x)
+            elif g.net != "RFP":
+                pads.setdefault(g.net, []).append(x)
+    tabs = {}
+    for tr, x in zip(trees, loads_x):
+        tabs[tr.out[1]] = x - 0.23
+        tabs[tr.out[0]] = x + 2 * LOAD_PITCH + 0.23
+    # outputs' wires over the pmos row and inputs' trunks share the upper tracks
+    pspans = {n: (min(sd[n] + [tabs[n]]), max(sd[n] + [tabs[n]])) for n in tabs}
+    # neighbouring contacts of one input (no other gate contact between them)
+    # join in li1 along the contact row; only separate groups need a trunk
+    row = sorted((x, n) for n, xs in pads.items() for x in xs)
+    groups: dict[str, list[list[float]]] = {}
+    for i, (x, n) in enumerate(row):
+        if i and row[i - 1][1] == n:
+            groups[n][-1].append(x)
+        else:
+            groups.setdefault(n, []).append([x])
+    multi = {n: (groups[n][0][0], groups[n][-1][0]) for n in pads if len(groups[n]) > 1}
+    # an input's li1 riser may not climb into a load's strips: P tracks only
+    # for nets whose groups all sit outside the loads
+    load_ranges = [(x - 0.23 - 0.3, x + 2 * LOAD_PITCH + 0.23 + 0.3) for x in loads_x]
+
+    def clear_of_loads(n):
+        return all(not (a <= g[0] <= b) for g in groups[n] for a, b in load_ranges)
+    # the met2 run under the input trunks must keep off the output jumpers
+    stub_x = [x for n in tabs for x in sd[n]]
+    in_allowed = {n: IN_TRACKS + (P_TRACKS if clear_of_loads(n) else ()) + (M2_TRACK,) for n in multi}
+    # an output wire passing over another output's tab would take that pin's
+    # on-track access point away
+    tab_keepout = {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in P_TRACKS}
+                   for n in pspans} if free_tabs else {}
+    upper = _assign({**pspans, **multi}, {**{n: P_TRACKS for n in pspans}, **in_allowed},
+                    {M2_TRACK: [(x - 0.3, x + 0.3) for x in stub_x]}, name, keepout=tab_keepout)
+    # internal nets: one trunk each.  Outputs: a stub at each drain climbing on
+    # met2 to the output's wire; the stub track pairs with the wire's track so
+    # every jumper of OUT and OUTB has the same length
+    spans, allowed = {}, {}
+    for n, xs in sd.items():
+        if n in tabs:
+            for x in xs:
+                spans[(n, x)] = (x, x)
+                allowed[(n, x)] = (OUT_TRACKS[P_TRACKS.index(upper[n])],)
+        else:
+            spans[(n, None)] = (min(xs), max(xs))
+            allowed[(n, None)] = N_TRACKS
+    blocked = {N_TRACKS[2]: [(x - TAIL_PAD_KEEPOUT, x + TAIL_PAD_KEEPOUT) for x in tail_gates]}
+    tracks = _assign(spans, allowed, blocked, name)
+    ptracks = {n: upper[n] for n in pspans}
+    in_tracks = {n: upper[n] for n in multi}
+    wires, drops, lis = [], [], []
+    for (net, at), t in tracks.items():
+        a, b = spans[(net, at)]
+        if at is None and b > a:
+            wires.append(Wire(net, a, t, b, t))
+        for x in ([at] if at is not None else sd[net]):
+            sy = _strip_y(strips[x][1], dev)
+            lis.append(LiRect(net, x - LI_W / 2, min(t - 0.085, sy), x + LI_W / 2, max(t + 0.085, sy)))
+            if at is not None:
+                drops.append(Drop(net, x, t, ptracks[net]))
+    for net, yp in ptracks.items():
+        a, b = pspans[net]
+        wires.append(Wire(net, a, yp, b, yp))
+    # inputs on several gates: a trunk above the contact row, li1 risers up to it
+    gy = dev["gate_pad_y"]
+    for net, gs in groups.items():
+        for g in gs:
+            if len(g) > 1:
+                lis.append(LiRect(net, g[0], gy - 0.085, g[-1], gy + 0.085))
+    runs = []
+    for net, t in in_tracks.items():
+        a, b = multi[net]
+        if t == M2_TRACK:       # met2 run along the contact row, via1 down at each group
+            runs.append(Met2Run(net, t, tuple(g[0] for g in groups[net])))
+            continue
+        wires.append(Wire(net, a, t, b, t))
+        for g in groups[net]:
+            x = g[0]
+            lis.append(LiRect(net, x - LI_W / 2, gy, x + LI_W / 2, t + 0.085))
+    return wires, drops, lis, pads, runs
+
+
+def _pin_tracks(pads: dict[str, list[float]], inputs, tpl) -> tuple[tuple[str, float], ...]:
+    """Each input pin's li1 reaches the x-track nearest its first gate contact."""
+    off, pitch = tpl.num("tracks", "x_offset"), tpl.num("tracks", "x_pitch")
+    out = []
+    for n in inputs:
+        x = pads[n][0]
+        k = round((x - off) / pitch)
+        out.append((n, round(off + k * pitch, 3)))
+    return tuple(out)
+
+
+def _strip_y(ch: Chain, dev) -> float:
+    """A y inside the chain's contact strip (its diffusion centre)."""
+    if ch.kind == "n":
+        return dev["ndiff_y0"] + ch.w / 2
+    return dev["pdiff_y1"] - ch.w / 2
+
+
+def _chains(trees, order, flips, tpl) -> tuple[list[Chain], float]:
+    """Chains left to right in `order`: ("T", tree) is a tree's tail module,
+    (tree, pair) one of its pairs, mirrored when `flips` says so.  Returns the
+    chains and the last contact's x."""
+    x = tpl.num("devices", "first_contact_x")
+    tail = Gate("RFN", l=L_TAIL)
+    chains = []
+    for ti, pi in order:
+        if ti == "T":
+            items = ("VGND", tail, trees[pi].tail, tail, "VGND")
+            ch = Chain("n", WN_TAIL, items, x0=x)
+        else:
+            p = trees[ti].pairs[pi]
+            a, b = (p.on_true, Gate(p.inp, pitch=PAIR_PITCH)), (Gate(comp(p.inp), pitch=PAIR_PITCH), p.on_comp)
+            items = (*a, p.src, *b) if not flips[(ti, pi)] else (b[1], b[0], p.src, a[1], a[0])
+            ch = Chain("n", WN_PAIR, items, x0=x)
+        chains.append(ch)
+        x = chain_columns(ch, tpl)[0][-1][0] + CHAIN_GAP
+    return chains, x - CHAIN_GAP
+
+
+def _candidates(trees, name: str, limit: int = 3000):
+    """Orders and mirrorings to try: each tree whole (tail, then its pairs),
+    then pairs grouped by input, then seeded random ones, so the same data
+    always gives the same layout."""
+    import random
+    rng = random.Random(name)
+    idx = [(ti, pi) for ti, t in enumerate(trees) for pi in range(len(t.pairs))]
+    natural = [k for ti, t in enumerate(trees) for k in [("T", ti)] + [(ti, pi) for pi in range(len(t.pairs))]]
+    first_use = {}
+    for ti, pi in idx:
+        first_use.setdefault(trees[ti].pairs[pi].inp, len(first_use))
+    grouped = [("T", ti) for ti in range(len(trees))] + \
+        sorted(idx, key=lambda k: (first_use[trees[k[0]].pairs[k[1]].inp], k))
+    none = {k: False for k in idx}
+    yield natural, none
+    yield grouped, none
+    for i in range(limit):
+        order = list(grouped if i % 2 else natural)
+        if i < limit // 2:
+            for _ in range(1 + i % 4):
+                a, b = rng.randrange(len(order)), rng.randrange(len(order))
+                order[a], order[b] = order[b], order[a]
+        else:
+            rng.shuffle(order)
+        yield order, {k: rng.random() < 0.5 for k in idx}
+
+
+def _load_sites(trees, chains, n_end, tpl):
+    """Load positions to try: each tree's loads centred over its output
+    drains, then slid left and right together."""
+    x0, grid = tpl.num("devices", "first_contact_x"), tpl.site_width
+    drains = {}
+    for ch in chains:
+        for x, net in chain_columns(ch, tpl)[0]:
+            drains.setdefault(net, []).append(x)
+    base = []
+    for tr in trees:
+        xs = drains.get(tr.out[0], []) + drains.get(tr.out[1], [])
+        c = sum(xs) / len(xs) - LOAD_PITCH
+        base.append(x0 + round((c - x0) / grid) * grid)
+    for k in range(0, 2 * int(n_end / grid) + 2):
+        off = (k + 1) // 2 * grid * (1 if k % 2 else -1)
+        xs, prev = [], None
+        for b in base:
+            lx = max(x0, b + off)
+            if prev is not None and lx < prev + 2 * LOAD_PITCH + 0.92:
+                lx = prev + 2 * LOAD_PITCH + 0.92
+            xs.append(round(lx, 3))
+            prev = lx
+        if xs[-1] + 2 * LOAD_PITCH <= n_end + 0.5:
+            yield xs
+
+
+def _flips_only(trees, order, name: str):
+    """A designer-given order: try every mirroring of its pairs (seeded
+    sample beyond 2^9)."""
+    import itertools
+    import random
+    idx = [k for k in order if k[0] != "T"]
+    if len(idx) <= 9:
+        for bits in itertools.product((False, True), repeat=len(idx)):
+            yield order, dict(zip(idx, bits))
+    else:
+        rng = random.Random(name)
+        for _ in range(512):
+            yield order, {k: rng.random() < 0.5 for k in idx}
+
+
+def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
+              order=None, pick: int = 0, tpl=None) -> CellSpec:
+    """Place and route the trees: the `pick`-th placement that routes, in the
+    deterministic candidate order (`python -m nac130.balance CELL` chooses
+    `pick` by extracted OUT/OUTB capacitance).
+
+    `order` (optional) fixes the left-to-right placement as a sequence of
+    ("T", tree) and (tree, pair) indices; only mirrorings are searched then."""
+    tpl = tpl or _template.default()
+    load = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)
+    last_err = None
+    # (wiring-length balance between OUT and OUTB was tried as a tie-break and
+    # made the extracted skew worse: capacitance is what matters)
+    best = None
+    # first pass keeps every output tab free of the other outputs' wires (pin
+    # access); a cell that cannot is still built, and naclint reports its pins
+    for free_tabs in (True, False):
+        cands = _flips_only(trees, list(order), name) if order else _candidates(trees, name)
+        skip = pick
+        for order_, flips in cands:
+            chains, n_end = _chains(trees, order_, flips, tpl)
+            for loads_x in _load_sites(trees, chains, n_end, tpl):
+                try:
+                    routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs)
+                except LayoutError as e:
+                    last_err = e
+                    continue
+                if skip == 0:
+                    best = (0.0, chains, loads_x, routed)
+                    break
+                skip -= 1
+            if best is not None:
+                break
+        if best is not None:
+            break
+    if best is not None:
+        _, chains, loads_x, (wires, drops, lis, pads, runs) = best
+        pch = tuple(Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx,
+                          tabs=((tr.out[1], "left"), (tr.out[0], "right")))
+                    for tr, lx in zip(trees, loads_x))
+        declared = pairs or tuple((p, comp(p)) for p in (*inputs, *outputs) if not p.endswith("_N"))
+        return CellSpec(name, "mcml", chains=(*chains, *pch), wires=tuple(wires),
+                        drops=tuple(drops), lis=tuple(lis), runs=tuple(runs), inputs=inputs,
+                        outputs=outputs, verilog=verilog, pin_x=_pin_tracks(pads, inputs, tpl),
+                        pairs=declared)
+    raise LayoutError(f"{name}: no placement routes ({last_err})")

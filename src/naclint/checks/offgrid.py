@@ -1,0 +1,96 @@
+"""Off-grid: every vertex of every shape (GDS, LEF pins/obstructions, boundary) on the
+tech LEF's manufacturing grid; every signal pin on a track of its layer's preferred
+direction (tech LEF PITCH/OFFSET), wide enough for a minimum-width wire on it."""
+from __future__ import annotations
+
+import klayout.db as kdb
+
+from ..model import DBU, Cell, Finding
+from .base import Context, at, u
+
+ID = "offgrid"
+SIGNAL_SKIP = {"power", "ground"}
+
+
+def _vertices(c: Cell) -> list[tuple[str, kdb.Point]]:
+    regs = list(c.layers.items()) + list(c.obs.items())
+    for p in c.pins.values():
+        regs += list(p.shapes.items())
+    out = []
+    for layer, reg in regs:
+        for pg in reg.each():
+            for pt in pg.each_point_hull():
+                out.append((layer, pt))
+    if c.boundary is not None:
+        out += [("boundary", c.boundary.p1), ("boundary", c.boundary.p2)]
+    return out
+
+
+def tracks(ctx: Context, layer: str) -> tuple[str, int, int, int] | None:
+    """(axis 'x' or 'y', pitch, offset, width) of a routing layer's preferred tracks, dbu."""
+    t = ctx.rules.tech.layers.get(layer)
+    if t is None or t.type != "ROUTING" or not t.pitch or not t.offset or not t.direction:
+        return None
+    if t.direction == "VERTICAL":
+        return "x", u(t.pitch[0]), u(t.offset[0]), u(t.width or 0)
+    return "y", u(t.pitch[1]), u(t.offset[1]), u(t.width or 0)
+
+
+def signal_pins(ctx: Context, c: Cell) -> list[str]:
+    """Signal pins: not power/ground by use, not a rail, not a bias track (template)."""
+    from .base import bias_nets, rail_nets
+    skip = set(rail_nets(ctx.rules)) | set(bias_nets(ctx.rules)) | {"VPB", "VNB"}
+    out = []
+    for n, p in c.pins.items():
+        if n in skip or (p.use or "") in SIGNAL_SKIP:
+            continue
+        out.append(n)
+    return out
+
+
+def check_cell(ctx: Context, c: Cell) -> list[Finding]:
+    grid = ctx.rules.grid
+    g = u(grid.value)
+    out: list[Finding] = []
+    seen = set()
+    for layer, pt in _vertices(c):
+        if pt.x % g or pt.y % g:
+            key = (layer, pt.x, pt.y)
+            if key in seen:
+                continue
+            seen.add(key)
+            out.append(at(c.name, ID, layer, pt, grid, f"vertex ({pt.x * DBU:.4f}, {pt.y * DBU:.4f}) um "
+                                                       f"is off the {grid.value} um grid ({c.view})"))
+    for name in signal_pins(ctx, c):
+        for layer, reg in c.pins[name].shapes.items():
+            tr = tracks(ctx, layer)
+            if tr is None or reg.is_empty():
+                continue
+            axis, pitch, off, w = tr
+            ok = False
+            half = max(w // 2 - 1, 0)
+            core = reg.merged().sized(-half, 0) if axis == "x" else reg.merged().sized(0, -half)
+            bb = reg.bbox()
+            lo, hi = (bb.left, bb.right) if axis == "x" else (bb.bottom, bb.top)
+            k = -(-(lo - off) // pitch)
+            while off + k * pitch <= hi and not ok:
+                t = off + k * pitch
+                probe = (kdb.Box(t - 1, bb.bottom, t + 1, bb.top) if axis == "x"
+                         else kdb.Box(bb.left, t - 1, bb.right, t + 1))
+                ok = not (core & kdb.Region(probe)).is_empty()
+                k += 1
+            if not ok:
+                rule = ctx.rules.lef(layer, "pitch")
+                out.append(at(c.name, ID, layer, reg.bbox(), rule,
+                              f"pin {name} ({c.view}) holds no {axis}-track of {layer} "
+                              f"(pitch {pitch * DBU}, offset {off * DBU} um) for a {w * DBU} um wire"))
+    return out
+
+
+def run(ctx: Context) -> list[Finding]:
+    out: list[Finding] = []
+    for view in ("gds", "lef"):
+        for c in ctx.lib.views.get(view, {}).values():
+            with ctx.timed(c.name):
+                out += check_cell(ctx, c)
+    return out

@@ -1,0 +1,106 @@
+"""Pin access: on-grid access points of every signal pin of the layout view.
+
+A point is on-grid when it sits on a track of the pin layer and of the layer
+above (tech LEF PITCH/OFFSET; x from the vertical layer, y from the horizontal
+one).  It is usable when the cut between the two layers (tech LEF cut WIDTH)
+centred there lies inside the pin's shape by the cut's ENCLOSURE BELOW, keeps
+the cut SPACING from cuts of other nets, and its landing pad on the upper layer
+(cut grown by ENCLOSURE ABOVE, the longer value along the upper layer's
+direction) keeps the upper layer's SPACING from shapes of other nets.  Pins with
+fewer usable points than the project's stated minimum are reported.
+"""
+from __future__ import annotations
+
+import klayout.db as kdb
+
+from ..model import DBU, Cell, Finding
+from .base import Context, at, u
+from .offgrid import signal_pins
+
+ID = "pin_access"
+
+
+def _tracks(lo: int, hi: int, pitch: int, off: int) -> list[int]:
+    k = -(-(lo - off) // pitch)
+    out = []
+    while off + k * pitch <= hi:
+        out.append(off + k * pitch)
+        k += 1
+    return out
+
+
+def access_points(ctx: Context, c: Cell, pin: str, layer: str) -> tuple[list[kdb.Point], list[kdb.Point]]:
+    """(usable, rejected) on-grid points of `pin` on `layer` (dbu)."""
+    tech = ctx.rules.tech
+    routing = tech.routing()
+    if layer not in routing or routing.index(layer) + 1 >= len(routing):
+        return [], []
+    upper = routing[routing.index(layer) + 1]
+    cut = tech.cut_between(layer, upper)
+    L, U = tech.layer(layer), tech.layer(upper)
+    C = tech.layer(cut) if cut else None
+    if C is None or not (L.pitch and U.pitch and L.offset and U.offset and L.direction and U.direction):
+        return [], []
+    if L.direction == U.direction:
+        return [], []
+    vert, horiz = (L, U) if L.direction == "VERTICAL" else (U, L)
+    xp, xo = u(vert.pitch[0]), u(vert.offset[0])
+    yp, yo = u(horiz.pitch[1]), u(horiz.offset[1])
+    cw = u(ctx.rules.lef(cut, "width").value)
+    cs = u(ctx.rules.lef(cut, "spacing").value)
+    enc_b = ctx.rules.lef(cut, "enclosure_below").value if C.enclosure_below else (0.0, 0.0)
+    enc_a = ctx.rules.lef(cut, "enclosure_above").value
+    us = u(ctx.rules.lef(upper, "spacing").value)
+    nets = ctx.nets(c.name)
+    shape = c.pins[pin].shapes.get(layer, kdb.Region()) + nets.region(pin, layer)
+    shape = shape.merged()
+    other_upper = c.region(upper) - nets.region(pin, upper)
+    cuts_other = kdb.Region()
+    for pg in c.region(cut).each():
+        rr = kdb.Region(pg)
+        if (rr & nets.region(pin, layer)).is_empty() and (rr & nets.region(pin, upper)).is_empty():
+            cuts_other.insert(pg)
+    along_x = U.direction == "HORIZONTAL"
+    ea_long, ea_short = u(max(enc_a)), u(min(enc_a))
+    eb = u(min(enc_b))
+    good, bad = [], []
+    bb = c.pins[pin].shapes.get(layer, kdb.Region()).bbox()
+    if bb.empty():
+        return [], []
+    h = cw // 2
+    for x in _tracks(bb.left, bb.right, xp, xo):
+        for y in _tracks(bb.bottom, bb.top, yp, yo):
+            cutbox = kdb.Box(x - h, y - h, x + cw - h, y + cw - h)
+            ok = (kdb.Region(cutbox.enlarged(eb, eb)) - shape).is_empty()
+            if ok and not cuts_other.is_empty():
+                ok = (cuts_other & kdb.Region(cutbox.enlarged(cs - 1, cs - 1))).is_empty()
+            if ok:
+                pad = cutbox.enlarged(ea_long, ea_short) if along_x else cutbox.enlarged(ea_short, ea_long)
+                ok = (other_upper & kdb.Region(pad.enlarged(us - 1, us - 1))).is_empty()
+            (good if ok else bad).append(kdb.Point(x, y))
+    return good, bad
+
+
+def check_cell(ctx: Context, c: Cell, minimum) -> list[Finding]:
+    out: list[Finding] = []
+    for pin in signal_pins(ctx, c):
+        for layer, reg in c.pins[pin].shapes.items():
+            if reg.is_empty() or layer not in ctx.rules.tech.routing():
+                continue
+            good, bad = access_points(ctx, c, pin, layer)
+            if len(good) < minimum.value:
+                out.append(at(c.name, ID, layer, reg.bbox(), minimum,
+                              f"pin {pin} has {len(good)} on-grid access point(s) "
+                              f"({len(bad)} on-grid point(s) rejected), needs {int(minimum.value)}"))
+    return out
+
+
+def run(ctx: Context) -> list[Finding]:
+    if not ctx.gds():
+        return []
+    minimum = ctx.rules.tpl("naclint", "min_pin_access")
+    out: list[Finding] = []
+    for c in ctx.gds().values():
+        with ctx.timed(c.name):
+            out += check_cell(ctx, c, minimum)
+    return out

@@ -1,0 +1,111 @@
+"""Views agree: LEF vs GDS (+ Liberty, CDL).
+
+Same pins in every view; same directions where views state them; LEF SIZE =
+layout boundary; each LEF pin shape covered by same-net layout geometry;
+Liberty area = LEF (else layout) area; layout devices = netlist devices (type,
+gate net, source/drain nets; nets not on a port compare as '*').
+"""
+from __future__ import annotations
+
+from collections import Counter
+
+import klayout.db as kdb
+
+from .. import connect
+from ..model import DBU, Finding
+from ..rules import Rule
+from .base import Context, at
+
+ID = "views"
+
+
+def _rule(ctx: Context, view: str, what: str) -> Rule:
+    files = ctx.lib.files.get(view, [])
+    return Rule(what, 0.0, ", ".join(map(str, files)) or view)
+
+
+def run(ctx: Context) -> list[Finding]:
+    lib = ctx.lib
+    out: list[Finding] = []
+    for name in lib.cell_names:
+        with ctx.timed(name):
+            out += _cell(ctx, name)
+    return out
+
+
+def _cell(ctx: Context, name: str) -> list[Finding]:
+    lib = ctx.lib
+    out: list[Finding] = []
+    cells = {v: lib.views[v][name] for v in lib.views if name in lib.views[v]}
+    # pins in every view
+    allpins: set[str] = set()
+    for c in cells.values():
+        allpins |= set(c.pins)
+    for v, c in cells.items():
+        for p in sorted(allpins - set(c.pins)):
+            have = [w for w in cells if p in cells[w].pins]
+            out.append(at(name, ID, "-", None, _rule(ctx, v, "pin set"),
+                          f"pin {p} missing from the {v} view (present in {', '.join(have)})"))
+    # directions
+    for p in sorted(allpins):
+        dirs = {v: c.pins[p].direction for v, c in cells.items()
+                if p in c.pins and c.pins[p].direction and v != "gds"}
+        if len(set(dirs.values())) > 1:
+            v0 = sorted(dirs)[0]
+            out.append(at(name, ID, "-", None, _rule(ctx, v0, "pin direction"),
+                          f"pin {p} direction differs: " + ", ".join(f"{v} {d}" for v, d in sorted(dirs.items()))))
+    lef, gds = cells.get("lef"), cells.get("gds")
+    if lef and gds:
+        if gds.boundary is None or lef.size is None or \
+                (round(gds.boundary.width() * DBU, 4), round(gds.boundary.height() * DBU, 4)) != \
+                (round(lef.size[0], 4), round(lef.size[1], 4)):
+            gb = (gds.boundary.width() * DBU, gds.boundary.height() * DBU) if gds.boundary else None
+            out.append(at(name, ID, "prBoundary", None, Rule("SIZE", 0.0, str(lef.source), lef.line),
+                          f"LEF SIZE {lef.size} differs from the layout boundary {gb}"))
+        nets = ctx.nets(name)
+        for p, pin in lef.pins.items():
+            for layer, reg in pin.shapes.items():
+                if reg.is_empty():
+                    continue
+                cover = nets.region(p, layer) + gds.pins.get(p, None).shapes.get(layer, kdb.Region()) \
+                    if p in gds.pins else nets.region(p, layer)
+                if layer not in connect.stack(ctx.rules.tech, gds)[0]:
+                    cover = gds.region(layer) + (gds.pins[p].shapes.get(layer, kdb.Region()) if p in gds.pins else kdb.Region())
+                    tl = ctx.rules.tech.layers.get(layer)
+                    if gds.region(layer).is_empty() and tl is not None and tl.type == "MASTERSLICE" \
+                            and gds.boundary is not None:
+                        # an undrawn well (substrate): the cell minus the drawn wells
+                        others = kdb.Region()
+                        for n, t in ctx.rules.tech.layers.items():
+                            if t.type == "MASTERSLICE" and n != layer:
+                                others += gds.region(n)
+                        cover = kdb.Region(gds.boundary) - others
+                bad = reg - cover
+                for pg in bad.merged().each():
+                    out.append(at(name, ID, layer, pg.bbox(), Rule("PIN shape", 0.0, str(lef.source), pin.line),
+                                  f"LEF pin {p} shape not covered by layout geometry of net {p}"))
+    lib_c = cells.get("liberty")
+    if lib_c and lib_c.area is not None:
+        ref = lef or gds
+        size = ref.size if ref is not None else None
+        if size is not None:
+            area = size[0] * size[1]
+            if abs(area - lib_c.area) > 1e-4 * max(1.0, area):
+                out.append(at(name, ID, "-", None, Rule("area", 0.0, str(lib_c.source), lib_c.line),
+                              f"Liberty area {lib_c.area} um^2 differs from {ref.view} area {area:.4f} um^2"))
+    cdl = cells.get("cdl")
+    if cdl and gds and cdl.devices:
+        ports = set(cdl.ports)
+        want = Counter((d.kind, d.g if d.g in ports else "*",
+                        tuple(sorted(x if x in ports else "*" for x in (d.d, d.s)))) for d in cdl.devices)
+        got_l = connect.devices(gds, ctx.nets(name))
+        got = Counter((k, g, sd) for k, g, sd, _ in got_l)
+        rule = Rule("devices", 0.0, str(cdl.source), cdl.line)
+        for key, n in (got - want).items():
+            box = next(b for k, g, sd, b in got_l if (k, g, sd) == key)
+            out.append(at(name, ID, "poly", box, rule,
+                          f"layout has {n} {key[0]}mos gate {key[1]} s/d {'/'.join(key[2])} the netlist lacks"))
+        for key, n in (want - got).items():
+            out.append(at(name, ID, "poly", None, rule,
+                          f"netlist has {n} {key[0]}mos gate {key[1]} s/d {'/'.join(key[2])} the layout lacks"))
+    return out

@@ -1,0 +1,92 @@
+"""`naclint check`: lint a cell library. Exit 0 clean, 1 findings, 2 bad input."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import library, report, runner
+from .checks import ALL
+from .errors import InputError
+
+
+def _parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="naclint", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("check", help="run the library checks")
+    c.add_argument("manifest", nargs="?", type=Path, help="TOML manifest of inputs (instead of the flags)")
+    c.add_argument("--gds", type=Path)
+    c.add_argument("--lef", type=Path)
+    c.add_argument("--techlef", type=Path, help="default: the kit's sky130_fd_sc_hd__nom.tlef")
+    c.add_argument("--cdl", type=Path, nargs="+", default=[], help="netlist files or folders")
+    c.add_argument("--liberty", type=Path)
+    c.add_argument("--template", type=Path, help="default: tech/nac130_template.toml")
+    c.add_argument("--deck", type=Path, help="default: the kit's sky130A_mr.drc")
+    c.add_argument("--magic-tech", dest="magic", type=Path, help="default: the kit's sky130A.tech")
+    c.add_argument("--pairs", default=None, help="registry module:attr with per-cell .pairs "
+                                                 "(default nac130.cells:ALL; 'none' to use Liberty only)")
+    c.add_argument("--cells", nargs="+", help="only these cells")
+    c.add_argument("--rule", action="append", default=[], metavar="KEY=VALUE",
+                   help="a number the project states, e.g. naclint.min_pin_access=2")
+    c.add_argument("--checks", nargs="+", choices=sorted(ALL), help="default: every check")
+    c.add_argument("--no-pex", action="store_true", help="skip Magic capacitance extraction")
+    c.add_argument("--workdir", type=Path, default=Path("build/naclint"))
+    c.add_argument("--json", action="store_true", help="findings as JSON on stdout")
+    c.add_argument("--lyrdb", type=Path, help="also write a KLayout marker database")
+    c.add_argument("--stats", action="store_true", help="time per cell and per check (stderr)")
+    return ap
+
+
+def _inputs(a: argparse.Namespace) -> library.Inputs:
+    if a.manifest:
+        inp = library.read_manifest(a.manifest)
+    else:
+        inp = library.Inputs()
+    for k in ("gds", "lef", "techlef", "liberty", "template", "deck", "magic"):
+        v = getattr(a, k)
+        if v is not None:
+            setattr(inp, k, v)
+    if a.cdl:
+        inp.cdl = a.cdl
+    if a.pairs is not None:
+        inp.pairs = None if a.pairs == "none" else a.pairs
+    if a.cells:
+        inp.cells = a.cells
+    for kv in a.rule:
+        k, _, v = kv.partition("=")
+        try:
+            inp.rules[k] = float(v)
+        except ValueError:
+            raise InputError(None, f"--rule {kv}: expected KEY=NUMBER") from None
+        inp.rules_source = inp.rules_source or "command line"
+    return inp
+
+
+def main(argv: list[str] | None = None) -> int:
+    a = _parser().parse_args(argv)
+    try:
+        lib, rules, notes = library.load(_inputs(a))
+        findings, ctx, per_check = runner.run(lib, rules, a.checks, a.workdir, {"pex": not a.no_pex})
+    except InputError as e:
+        print(f"naclint: error: {e}", file=sys.stderr)
+        return 2
+    except RuntimeError as e:
+        print(f"naclint: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 2
+    for n in notes:
+        print(f"naclint: note: {n}", file=sys.stderr)
+    if a.json:
+        print(report.to_json(findings, notes))
+    elif findings:
+        print(report.text(findings))
+    if a.lyrdb:
+        report.lyrdb(findings, a.lyrdb)
+    if a.stats:
+        print(report.stats(ctx.seconds, per_check), file=sys.stderr)
+    if not a.json:
+        print(f"naclint: {len(findings)} finding(s) in {len(lib.cell_names)} cell(s)", file=sys.stderr)
+    return 1 if findings else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

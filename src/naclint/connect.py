@@ -1,0 +1,137 @@
+"""Connectivity of a layout cell as a networkx graph.
+
+Nodes are merged polygons of conductor layers (``sd`` = diffusion outside
+gates, ``tap``, ``poly`` and the tech LEF's routing layers); edges join two
+nodes a cut shape overlaps (licon below li1, then each tech LEF cut layer
+between the routing layers it separates).  Pin labels name the components.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+import networkx as nx
+
+from .model import Cell
+from .readers.techlef import Tech
+
+FEOL = ("sd", "tap", "poly")          # conductors below the first routing layer
+FEOL_CUT = "licon"                    # joins FEOL conductors to the first routing layer
+
+
+@dataclass
+class Nets:
+    """The graph, node polygons and the net name of each node ('' = unnamed)."""
+
+    graph: nx.Graph
+    poly: dict[tuple[str, int], kdb.Polygon]
+    net: dict[tuple[str, int], str] = field(default_factory=dict)
+    shorts: list[tuple[set[str], tuple[str, int]]] = field(default_factory=list)
+
+    def region(self, net: str, layer: str | None = None) -> kdb.Region:
+        r = kdb.Region()
+        for n, nm in self.net.items():
+            if nm == net and (layer is None or n[0] == layer):
+                r.insert(self.poly[n])
+        return r
+
+    def node_at(self, layer: str, x: int, y: int) -> tuple[str, int] | None:
+        p = kdb.Point(x, y)
+        for n, pg in self.poly.items():
+            if n[0] == layer and pg.bbox().contains(p) and (pg.inside(p) or _on_edge(pg, p)):
+                return n
+        return None
+
+
+def _on_edge(pg: kdb.Polygon, p: kdb.Point) -> bool:
+    return any(e.contains(p) for e in pg.each_edge())
+
+
+def stack(tech: Tech, cell: Cell) -> tuple[list[str], list[tuple[str, list[str], str]]]:
+    """(conductor layers, [(cut, lower layers, upper layer)]) for this cell."""
+    routing = [n for n in tech.routing()]
+    conductors = list(FEOL) + routing
+    cuts = [(FEOL_CUT, list(FEOL), routing[0])]
+    for lo, hi in zip(routing, routing[1:]):
+        c = tech.cut_between(lo, hi)
+        if c:
+            cuts.append((c, [lo], hi))
+    return conductors, cuts
+
+
+def conductor_regions(cell: Cell) -> dict[str, kdb.Region]:
+    """Layer regions with diffusion split into source/drain (`sd`) outside poly."""
+    regs = dict(cell.layers)
+    regs["sd"] = cell.region("diff") - cell.region("poly")
+    return regs
+
+
+def extract(cell: Cell, tech: Tech) -> Nets:
+    conductors, cuts = stack(tech, cell)
+    regs = conductor_regions(cell)
+    g = nx.Graph()
+    poly: dict[tuple[str, int], kdb.Polygon] = {}
+    for layer in conductors:
+        r = regs.get(layer)
+        if r is None or r.is_empty():
+            continue
+        for i, pg in enumerate(r.merged().each()):
+            poly[(layer, i)] = pg
+            g.add_node((layer, i), layer=layer)
+    by_layer: dict[str, list[tuple[str, int]]] = {}
+    for n in poly:
+        by_layer.setdefault(n[0], []).append(n)
+    for cut, lows, high in cuts:
+        cr = regs.get(cut)
+        if cr is None or cr.is_empty():
+            continue
+        for cp in cr.merged().each():
+            creg = kdb.Region(cp)
+            cb = cp.bbox()
+            lo = [n for l in lows for n in by_layer.get(l, ())
+                  if poly[n].bbox().overlaps(cb) and not (kdb.Region(poly[n]) & creg).is_empty()]
+            hi = [n for n in by_layer.get(high, ())
+                  if poly[n].bbox().overlaps(cb) and not (kdb.Region(poly[n]) & creg).is_empty()]
+            for a in lo:
+                for b in hi:
+                    g.add_edge(a, b, cut=cut)
+    nets = Nets(g, poly)
+    names: dict[int, set[str]] = {}
+    comp_of: dict[tuple[str, int], int] = {}
+    for k, comp in enumerate(nx.connected_components(g)):
+        for n in comp:
+            comp_of[n] = k
+    for text, layer, x, y in cell.labels:
+        n = nets.node_at(layer, x, y)
+        if n is not None:
+            names.setdefault(comp_of[n], set()).add(text)
+    for n, k in comp_of.items():
+        nm = names.get(k)
+        if nm:
+            nets.net[n] = "/".join(sorted(nm))
+    for k, nm in names.items():
+        if len(nm) > 1:
+            any_node = next(n for n, kk in comp_of.items() if kk == k)
+            nets.shorts.append((nm, any_node))
+    return nets
+
+
+def devices(cell: Cell, nets: Nets) -> list[tuple[str, str, tuple[str, ...], kdb.Box]]:
+    """MOS devices: (kind 'n'/'p', gate net, sorted s/d nets, gate box). Unnamed nets are '*'."""
+    out = []
+    gates = (cell.region("diff") & cell.region("poly")).merged()
+    psdm, nsdm = cell.region("psdm"), cell.region("nsdm")
+    for gp in gates.each():
+        gr = kdb.Region(gp)
+        kind = "p" if not (psdm & gr).is_empty() else "n" if not (nsdm & gr).is_empty() else "?"
+        grown = gr.sized(1)
+        gnet, sds = "*", []
+        for n, pg in nets.poly.items():
+            if not pg.bbox().overlaps(gp.bbox().enlarged(1, 1)):
+                continue
+            if n[0] == "poly" and not (kdb.Region(pg) & gr).is_empty():
+                gnet = nets.net.get(n, "*")
+            elif n[0] == "sd" and not (kdb.Region(pg) & grown).is_empty():
+                sds.append(nets.net.get(n, "*"))
+        out.append((kind, gnet, tuple(sorted(sds)), gp.bbox()))
+    return out

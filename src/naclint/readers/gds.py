@@ -1,0 +1,103 @@
+"""GDS reader (klayout.db): cells with drawing shapes, pins and labels by kit layer.
+
+Pins: a text label on a ``.pin`` or ``.label`` purpose names the pin; the
+pin's shapes are the ``.pin`` purpose shapes of that layer touching the label.
+The cell boundary is the prBoundary (``prBoundary.boundary``) box.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import InputError
+from ..model import DBU, Cell, Pin
+from . import layers as _layers
+
+BOUNDARY = ("prBoundary", "boundary")
+PIN_PURPOSES = ("pin",)
+LABEL_PURPOSES = ("pin", "label")
+
+
+def read(path: Path | str, table: _layers.LayerTable | None = None,
+         cells: list[str] | None = None) -> dict[str, Cell]:
+    """Read every top-level-or-not cell of `path` (or only `cells`)."""
+    path = Path(path)
+    table = table or _layers.load()
+    if not path.is_file():
+        raise InputError(path, "GDS file not found")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as e:
+        msg = str(e).split("\n")[0]
+        raise InputError(path, f"cannot read GDS: {msg}") from None
+    if layout.cells() == 0:
+        raise InputError(path, "GDS holds no cells")
+    scale = layout.dbu / DBU
+    unknown = []
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        if table.name(info.layer, info.datatype) is None and any(
+                not c.shapes(li).is_empty() for c in layout.each_cell()):
+            unknown.append(f"{info.layer}/{info.datatype}")
+    if unknown:
+        raise InputError(path, f"unknown layer(s) {', '.join(unknown)} (not in {table.path})")
+    out: dict[str, Cell] = {}
+    for ci in layout.each_cell():
+        if cells is not None and ci.name not in cells:
+            continue
+        out[ci.name] = _cell(layout, ci, path, table, scale)
+    return out
+
+
+def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTable,
+          scale: float) -> Cell:
+    c = Cell(ci.name, "gds", path)
+    pinshapes: dict[str, kdb.Region] = {}
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        nm = table.name(info.layer, info.datatype)
+        if nm is None:
+            continue
+        name, purpose = nm
+        reg = kdb.Region()
+        reg.insert(ci.begin_shapes_rec(li))
+        if scale != 1.0:
+            reg = reg.transformed(kdb.ICplxTrans(scale))
+        if (name, purpose) == BOUNDARY:
+            if not reg.is_empty():
+                c.boundary = reg.bbox()
+            continue
+        if purpose == "drawing" and not reg.is_empty():
+            c.layers[name] = c.layers.get(name, kdb.Region()) + reg
+        if purpose in PIN_PURPOSES:
+            # zero-area pin boxes (point pins) survive as tiny boxes for lookup
+            pr = kdb.Region()
+            it = ci.begin_shapes_rec(li)
+            while not it.at_end():
+                sh = it.shape()
+                if sh.is_box() or sh.is_polygon() or sh.is_path():
+                    b = sh.polygon.transformed(it.trans())
+                    if scale != 1.0:
+                        b = b.transformed(kdb.ICplxTrans(scale))
+                    pr.insert(b)
+                it.next()
+            pinshapes[name] = pinshapes.get(name, kdb.Region()) + pr
+        if purpose in LABEL_PURPOSES:
+            it = ci.begin_shapes_rec(li)
+            while not it.at_end():
+                sh = it.shape()
+                if sh.is_text():
+                    t = sh.text.transformed(it.trans())
+                    x, y = int(round(t.x * scale)), int(round(t.y * scale))
+                    c.labels.append((t.string, name, x, y))
+                it.next()
+    if c.boundary is not None:
+        c.size = (round(c.boundary.width() * DBU, 6), round(c.boundary.height() * DBU, 6))
+    for text, layer, x, y in c.labels:
+        probe = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
+        shapes = pinshapes.get(layer, kdb.Region()).interacting(probe) if layer in pinshapes else kdb.Region()
+        pin = c.pins.setdefault(text, Pin(text))
+        pin.shapes[layer] = pin.shapes.get(layer, kdb.Region()) + shapes
+    return c

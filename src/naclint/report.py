@@ -1,0 +1,44 @@
+"""Findings out: text, JSON, KLayout marker database (.lyrdb), per-cell time."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+import klayout.rdb as rdb
+
+from .model import Finding
+
+
+def text(findings: list[Finding]) -> str:
+    return "\n".join(f.text() for f in findings)
+
+
+def to_json(findings: list[Finding], notes: list[str]) -> str:
+    return json.dumps({"findings": [f.as_dict() for f in findings], "notes": notes,
+                       "count": len(findings)}, indent=2)
+
+
+def lyrdb(findings: list[Finding], path: Path, top: str = "library") -> None:
+    """Write a KLayout marker DB: one category per check, one item per finding (point marker)."""
+    db = rdb.ReportDatabase("naclint")
+    db.top_cell_name = top
+    cats: dict[str, rdb.RdbCategory] = {}
+    cells: dict[str, rdb.RdbCell] = {}
+    for f in findings:
+        cat = cats.get(f.check) or db.create_category(f.check)
+        cats[f.check] = cat
+        cell = cells.get(f.cell) or db.create_cell(f.cell)
+        cells[f.cell] = cell
+        item = db.create_item(cell.rdb_id(), cat.rdb_id())
+        item.add_value(kdb.DBox(f.x - 0.01, f.y - 0.01, f.x + 0.01, f.y + 0.01))
+        item.add_value(f"{f.layer}: {f.message} (rule {f.rule}, from {f.source})")
+    db.save(str(path))
+
+
+def stats(seconds: dict[str, float], per_check: dict[str, float]) -> str:
+    lines = ["time per cell (s):"]
+    lines += [f"  {c:32s} {s:8.3f}" for c, s in sorted(seconds.items(), key=lambda kv: -kv[1])]
+    lines.append("time per check (s):")
+    lines += [f"  {c:32s} {s:8.3f}" for c, s in per_check.items()]
+    return "\n".join(lines)

@@ -1,0 +1,10 @@
+# naclint manifest of the nac130 library (paths relative to this file).
+# The LEF and Liberty views are added by `make lint` when lib/ holds them.
+gds = "../../../build/gds/nac130.gds"
+cdl = ["../../../cells/schematics"]
+template = "../../../tech/nac130_template.toml"
+pairs = "nac130.cells:ALL"
+
+[rules]
+# stated by the project until the template carries [naclint] min_pin_access
+"naclint.min_pin_access" = 1

@@ -1,0 +1,169 @@
+"""naclint checks on the clean nac130 library and on damaged copies made by
+`naclint.damage` from it: each damage is flagged by its check; clean is clean."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+from naclint import damage, library, runner  # noqa: E402
+from naclint.readers import spice  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+TEMPLATE = REPO / "tech" / "nac130_template.toml"
+CDL = REPO / "cells" / "schematics"
+MCML = "nac130_mcml_buf_1"          # point at XOR2/MUX2 too once they exist
+RULES = {"naclint.min_pin_access": 1.0}
+NO_PA = ["abutment", "wells", "offgrid", "views", "differential", "bias"]
+
+
+@pytest.fixture(scope="session")
+def clean_gds(tmp_path_factory) -> Path:
+    """The clean library, generated from the registry (nac130.cells.ALL)."""
+    from nac130 import build, cells
+    out = tmp_path_factory.mktemp("naclint") / "nac130.gds"
+    names = [n for n in cells.ALL if n in {c.stem for c in CDL.glob("*.spice")}]
+    build.write_gds(names, out)
+    return out
+
+
+def lint(gds: Path, checks=None, cdl=(CDL,), pex=False, workdir=None, cells=None):
+    inp = library.Inputs(gds=gds, cdl=list(cdl), template=TEMPLATE, rules=dict(RULES),
+                         rules_source="tests", cells=cells)
+    lib, rules, _ = library.load(inp)
+    f, ctx, _ = runner.run(lib, rules, checks, workdir or gds.parent / "work", {"pex": pex})
+    return f
+
+
+def damaged(clean: Path, tmp_path: Path, fn, *args) -> Path:
+    ly = kdb.Layout()
+    ly.read(str(clean))
+    fn(ly, *args)
+    out = tmp_path / "bad.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_clean_library_is_clean(clean_gds):
+    f = lint(clean_gds, NO_PA, pex=True)
+    assert f == [], "\n".join(x.text() for x in f)
+
+
+def test_clean_library_pin_access(clean_gds):
+    f = lint(clean_gds, ["pin_access"])
+    assert f == [], "\n".join(x.text() for x in f)
+
+
+def test_pin_access_finds_points_on_outputs(clean_gds):
+    f = lint(clean_gds, ["pin_access"])
+    assert {x.message.split()[1] for x in f} <= {"A", "A_N", "HI", "LO"}   # outputs Y/X/Z/Z_N pass
+
+
+def test_pin_access_fails_when_minimum_raised(clean_gds):
+    inp = library.Inputs(gds=clean_gds, cdl=[CDL], template=TEMPLATE,
+                         rules={"naclint.min_pin_access": 50}, rules_source="tests")
+    lib, rules, _ = library.load(inp)
+    f, _, _ = runner.run(lib, rules, ["pin_access"], clean_gds.parent / "w")
+    assert any(x.cell == MCML and "pin Z " in x.message and x.rule == "naclint.min_pin_access" for x in f)
+
+
+def test_bias_shift_flagged_by_bias(clean_gds, tmp_path):
+    bad = damaged(clean_gds, tmp_path, damage.bias_shift, MCML, "RFN", 0.51, 0.26, 0.1, "met2")
+    f = lint(bad, ["bias", "abutment"])
+    bias = [x for x in f if x.check == "bias"]
+    assert bias and all(x.cell == MCML and x.layer == "met2" for x in bias)
+    assert any("nac130_template.toml" in x.source for x in bias)
+    assert any(x.check == "abutment" and x.cell == MCML for x in f)
+
+
+def test_nwell_edge_flagged_by_wells(clean_gds, tmp_path):
+    bad = damaged(clean_gds, tmp_path, damage.nwell_edge, "nac130_inv_1", 0.3)
+    f = [x for x in lint(bad, ["wells"]) if x.check == "wells"]
+    assert any("pulled inside" in x.message and x.x == pytest.approx(1.08) for x in f)
+    assert all(x.cell == "nac130_inv_1" for x in f)
+
+
+def test_pin_off_grid_flagged_by_offgrid(clean_gds, tmp_path):
+    bad = damaged(clean_gds, tmp_path, damage.pin_offgrid, "nac130_inv_1", "Y", 0.002)
+    f = lint(bad, ["offgrid"])
+    assert f and all(x.cell == "nac130_inv_1" and x.rule == "MANUFACTURINGGRID" for x in f)
+    assert "sky130_fd_sc_hd__nom.tlef" in f[0].source
+
+
+def test_pin_off_track_flagged_by_offgrid():
+    """A LEF pin on the grid but beside the li1 x-tracks (small committed case)."""
+    cases = REPO / "tests" / "cases" / "naclint"
+    for name, bad in (("small.lef", False), ("offtrack.lef", True)):
+        lib, rules, _ = library.load(library.Inputs(lef=cases / name, template=TEMPLATE, pairs=None))
+        f, _, _ = runner.run(lib, rules, ["offgrid"], cases)
+        assert bool(f) == bad, [x.text() for x in f]
+    assert "pin Z (lef) holds no x-track of li1" in f[0].message
+
+
+def test_swap_pair_in_layout_flagged_by_views(clean_gds, tmp_path):
+    bad = damaged(clean_gds, tmp_path, damage.swap_labels, MCML, "A", "A_N")
+    f = lint(bad, ["views"])
+    assert len(f) == 4 and all(x.cell == MCML and x.check == "views" for x in f)
+
+
+def test_swap_pair_in_netlist_flagged_by_views(clean_gds, tmp_path):
+    cdl = damage.swap_netlist(CDL, tmp_path / "cdl", MCML, "A", "A_N")
+    f = lint(clean_gds, ["views"], cdl=(cdl,))
+    assert f and all(x.cell == MCML for x in f)
+    assert spice.read([cdl])[MCML].devices[2].g == "A_N"
+
+
+def test_extra_metal_flagged_by_differential(clean_gds, tmp_path):
+    bad = damaged(clean_gds, tmp_path, damage.extra_metal, MCML, "Z", 0.07)
+    f = lint(bad, ["differential"], pex=True)
+    assert any(x.layer == "met1" and "Z/Z_N" in x.message and "more on Z" in x.message for x in f)
+
+
+def test_missing_pair_pin_flagged_by_differential(clean_gds, tmp_path):
+    ly = kdb.Layout()
+    ly.read(str(clean_gds))
+    c = ly.cell(MCML)
+    for li in ly.layer_indexes():
+        for sh in list(c.shapes(li).each()):
+            if sh.is_text() and sh.text_string == "A_N":
+                sh.delete()
+    bad = tmp_path / "nolabel.gds"
+    ly.write(str(bad))
+    f = lint(bad, ["differential"])
+    assert any("A_N missing from the gds view" in x.message for x in f)
+
+
+def test_abutment_seam_spacing(clean_gds, tmp_path):
+    """met1 grown to the cell edge violates spacing only against a neighbour."""
+    bad = damaged(clean_gds, tmp_path, damage.extra_metal, MCML, "Z", 0.07)
+    f = lint(bad, ["abutment"])
+    assert any(x.layer == "met1" and "across the seam" in x.message for x in f)
+    assert not lint(clean_gds, ["abutment"])
+
+
+def test_views_on_kit_library_and_small_cases(tmp_path):
+    """LEF vs Liberty vs CDL on two kit cells (clean), then on small cases (pins, area)."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    lib, rules, _ = library.load(library.Inputs(
+        lef=kit / "lef" / "sky130_fd_sc_hd.lef", liberty=kit / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+        cdl=[kit / "cdl" / "sky130_fd_sc_hd.cdl"], template=TEMPLATE, pairs=None, cells=cells))
+    f, _, _ = runner.run(lib, rules, ["views"], tmp_path)
+    # the kit's CDL marks supply pins ":I" (*.PININFO VGND:I ...): a real disagreement, kept
+    rest = [x for x in f if not (x.message.split()[1] in {"VGND", "VNB", "VPB", "VPWR"}
+                                 and "direction differs: cdl input, lef inout, liberty inout" in x.message)]
+    assert len(f) == 8 and rest == [], [x.text() for x in f]
+    cases = REPO / "tests" / "cases" / "naclint"
+    badlib = tmp_path / "area.lib"
+    badlib.write_text((cases / "small.lib").read_text().replace("area : 3.7536", "area : 4.0"))
+    lib, rules, _ = library.load(library.Inputs(lef=cases / "small.lef", liberty=badlib,
+                                                template=TEMPLATE, pairs=None))
+    f, _, _ = runner.run(lib, rules, ["views", "differential"], tmp_path)
+    msgs = [x.message for x in f]
+    assert any("Liberty area 4.0" in m for m in msgs)
+    assert any("pin A_N missing from the lef view" in m for m in msgs)
+    assert any(x.check == "differential" and "A_N missing from the lef view" in x.message for x in f)

@@ -1,0 +1,66 @@
+"""charlib.cellinfo on synthetic specs: functions and arcs come from the
+Verilog model's truth table for any cell, including non-unate ones."""
+from __future__ import annotations
+
+import itertools
+
+from charlib.cellinfo import info
+from charlib.libparse import compare, lookup, parse
+from nac130.spec import CellSpec
+
+
+def _xor() -> CellSpec:
+    return CellSpec("t_xor2", "mcml", inputs=("A", "A_N", "B", "B_N"), outputs=("Z", "Z_N"),
+                    pairs=(("A", "A_N"), ("B", "B_N"), ("Z", "Z_N")),
+                    verilog="assign Z = A ^ B; assign Z_N = ~(A ^ B);")
+
+
+def _eval(fn: str, env: dict[str, int]) -> int:
+    expr = fn.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(eval(expr, {}, {k: bool(v) for k, v in env.items()}))  # noqa: S307 - test-only
+
+
+def test_xor_function_matches_truth_table():
+    ci = info(_xor())
+    for a, b in itertools.product((0, 1), repeat=2):
+        assert _eval(ci.functions["Z"], {"A": a, "B": b}) == a ^ b
+        assert _eval(ci.functions["Z_N"], {"A": a, "B": b}) == 1 - (a ^ b)
+
+
+def test_xor_arcs_are_conditional_per_sense():
+    ci = info(_xor())
+    arcs = [(a.related, a.output, a.sense, a.when, a.side) for a in ci.arcs if a.related == "A" and a.output == "Z"]
+    assert arcs == [("A", "Z", "negative_unate", "B", (("B", 1),)),
+                    ("A", "Z", "positive_unate", "!B", (("B", 0),))]
+    assert not any(a.related.endswith("_N") for a in ci.arcs)   # complements are never related pins
+
+
+def test_unate_arc_has_no_condition():
+    s = CellSpec("t_inv", "cmos", inputs=("A",), outputs=("Y",), verilog="assign Y = ~A;")
+    (arc,) = info(s).arcs
+    assert (arc.sense, arc.when, arc.side) == ("negative_unate", "", ())
+
+
+def test_tie_cell_has_constant_function_and_no_arcs():
+    s = CellSpec("t_hi", "cmos", outputs=("HI",), verilog="assign HI = 1'b1;")
+    ci = info(s)
+    assert ci.functions == {"HI": "1"} and ci.arcs == []
+
+
+LIB = '''library (x) { cell ("c") { area : 2; pin ("Y") { timing () {
+  cell_rise ("t") { index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02");
+  values ( "1, 2", \\
+           "3, 4"); } } } } }'''
+
+
+def test_lookup_interpolates_bilinearly():
+    t = parse(LIB).one("cell", "c").one("pin", "Y").one("timing").one("cell_rise")
+    assert abs(lookup(t, 0.15, 0.015) - 2.5) < 1e-12
+    assert abs(lookup(t, 0.1, 0.02) - 2.0) < 1e-12
+
+
+def test_compare_sees_text_and_number_changes():
+    assert compare(LIB, LIB, 1e-3) == []
+    assert compare(LIB, LIB.replace('"3, 4"', '"3, 4.01"'), 1e-3)
+    assert not compare(LIB, LIB.replace('"3, 4"', '"3, 4.001"'), 1e-3)
+    assert compare(LIB, LIB.replace("cell_rise", "cell_fall"), 1e-3)
