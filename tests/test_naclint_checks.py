@@ -167,3 +167,14 @@ def test_views_on_kit_library_and_small_cases(tmp_path):
     assert any("Liberty area 4.0" in m for m in msgs)
     assert any("pin A_N missing from the lef view" in m for m in msgs)
     assert any(x.check == "differential" and "A_N missing from the lef view" in x.message for x in f)
+
+
+# The damaged copies on the cells it names.
+XOR2 = "nac130_mcml_xor2_1"
+
+
+def test_xor2_extra_metal_on_one_output_flagged_by_differential(clean_gds, tmp_path):
+    assert not [x for x in lint(clean_gds, ["differential"], pex=True) if x.cell == XOR2]
+    bad = damaged(clean_gds, tmp_path, damage.extra_metal, XOR2, "Z", 0.07)
+    f = lint(bad, ["differential"], pex=True)
+    assert any(x.cell == XOR2 and "Z/Z_N" in x.message and "more on Z" in x.message for x in f)

@@ -224,17 +224,11 @@ def main(argv: list[str] | None = None) -> int:
         for f in (a.ours, hd_lib, hd_spice):
             if not f.is_file():
                 raise CharError(f"{f}: no such file")
-        text = report(a.ours.resolve(), hd_lib, hd_spice, a.slew, a.load, a.build.resolve())
-        a.out.parent.mkdir(parents=True, exist_ok=True)
-        a.out.write_text(text)
     except (CharError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    except OSError as e:
-        print(f"error: {e.filename or a.out}: {e.strerror}", file=sys.stderr)
-        return 2
-    print(f"wrote {a.out}")
-    return 0
+    return write_or_fail(a.out, lambda: report(a.ours.resolve(), hd_lib, hd_spice, a.slew, a.load,
+                                               a.build.resolve()), (CharError, ToolError))
 
 
 if __name__ == "__main__":

@@ -116,8 +116,10 @@ def _arc(a: ArcTables, family: str, tb: Tables) -> list[str]:
 def cell(d: CellData | None, c: Canvas, spec) -> list[str]:
     """One cell group.  `d` is None for physical cells (area and pg_pins only)."""
     out = [f'  cell ("{c.name}") {{', f"    area : {num(c.width * c.height)};"]
-    if d is None:
-        return out + _pg_pins(c) + ["  }"]
+    if d is None:   # tap / fill: the bias tracks still run through them
+        rel = [r for r in _related(c) if r]
+        bias = [ln for p in spec.bias for ln in (f'    pin ("{p}") {{', "      direction : input;", *rel, "    }")]
+        return out + _pg_pins(c) + bias + ["  }"]
     ci = d.info
     leak = [v for _, v in d.leakage]
     out.append(f"    cell_leakage_power : {num(sum(leak) / len(leak))};")

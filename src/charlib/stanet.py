@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 from nac130 import cells as _cells
+from nac130.output import write_or_fail
 from nac130 import template as _template
 
 from .cellinfo import info
@@ -58,14 +59,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path,
                     default=_template.REPO / "tests" / "cases" / "views" / f"{TOP}.v")
     a = ap.parse_args(argv)
-    try:
-        a.out.write_text(netlist())
-    except OSError as e:
-        print(f"error: {e.filename or a.out}: {e.strerror}", file=sys.stderr)
-        return 2
-    print(f"wrote {a.out}")
-    return 0
-
+    return write_or_fail(a.out, netlist)
 
 if __name__ == "__main__":
     sys.exit(main())

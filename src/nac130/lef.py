@@ -17,6 +17,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .output import write_or_fail
 from . import cells as _cells
 from . import template as _template
 from .canvas import Canvas, Rect
@@ -108,19 +109,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=_template.REPO / "lib" / "nac130.lef")
     a = ap.parse_args(argv)
-    try:
-        text = library()
-        a.out.parent.mkdir(parents=True, exist_ok=True)
-        a.out.write_text(text)
-    except (LayoutError, _template.TemplateError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    except OSError as e:
-        print(f"error: {e.filename or a.out}: {e.strerror}", file=sys.stderr)
-        return 2
-    print(f"wrote {a.out}")
-    return 0
-
+    return write_or_fail(a.out, library, (LayoutError, _template.TemplateError))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -29,18 +29,19 @@ def write_report(out: dict, path: Path) -> None:
          "Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).", "",
          f"Run: {len(res)} layouts, {out['jobs']} parallel jobs on {os.cpu_count()} CPUs "
          f"({platform.machine()}), wall time **{out['seconds']} s**.", "",
-         "Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is two rows "
-         "of every row cell, the second mirrored to share VPWR and reversed, taps every <= "
-         f"{tpl.num('taps', 'max_pitch')} um. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with "
-         "feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen "
+         "Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows "
+         "of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and "
+         f"rotated order) with tap cells in aligned columns <= {tpl.num('taps', 'max_pitch')} um apart. "
+         "Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen "
          "(device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction "
-         "(`ext2spice cthresh 0`), the kit's combined models, every input combination and back, "
-         "fan-out of one copy of the cell, compared with the Verilog model run through iverilog.", "",
+         "(`ext2spice cthresh 0`), the kit's combined models, "
+         "every input combination in Gray-code order plus each input switched alone both ways, "
+         "fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.", "",
          f"Bias: **ideal sources** RFN = {m['ideal_rfn']} V, RFP = {m['ideal_rfp']} V at every corner "
          "(the RFN/RFP bias cells do not exist yet). "
          f"VDD {tpl.num('library', 'vdd')} V, {m['temperature']} C at tt and ss. MCML input swing "
          f"{m['swing_target']} V; limits: swing >= {m['swing_min']} V, "
-         f"|tp(OUT) - tp(OUTB)| / mean <= {m['skew_tolerance']:.0%} on each input edge.", "",
+         f"|tp(OUT) - tp(OUTB)| / mean <= {m['skew_tolerance']:.0%} on each single-input arc.", "",
          "| layout | " + " | ".join(STAGES) + " |", "|---" * (len(STAGES) + 1) + "|"]
     for n, st in res.items():
         L.append(f"| {n} | " + " | ".join(_cell(st.get(s)) for s in STAGES) + " |")

@@ -77,7 +77,8 @@ every cell (also tap and fill) so they join by abutment. nwell from y = 2.04 to 
 implants with its split at y = 1.30 so no implant corners touch. nmos diffusion grows up from
 y = 0.79 (<= 1.55), pmos down from 3.25 (>= 2.29); signal gate contacts in the middle row at
 y = 1.83, tail gates under RFN, load gates under RFP. Row cells carry no taps:
-`nac130_tap_1` every <= 15 um.
+`nac130_tap_1` columns at most 28 um apart (every diffusion within 14 um of a tap; LU.2/LU.3
+allow 15 um).
 
 ## How cells are made
 
@@ -98,14 +99,16 @@ result is checked by Magic and the kit's KLayout deck like any other layout.
 ## Sign-off (`make`)
 
 `python -m signoff.flow` builds the library GDS, wraps each cell between two tap cells, builds
-a two-row abutment array (second row mirrored to share VPWR, reversed), and runs per cell, in
+a three-row abutment array (normal, mirrored sharing VPWR, normal sharing VGND; forward,
+reversed and rotated order; tap cells in aligned columns as tap insertion places them), and runs per cell, in
 parallel: Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the
 wrapped cell and on the array; Magic extraction and netgen LVS against the hand-written
 schematic; Magic parasitic extraction and ngspice at tt and ss stepping through every input
-combination (and back, so every input switches both ways) with a copy of the cell as load,
+combination in Gray-code order, then each input switched alone both ways where it matters with a copy of the cell as load,
 judged against the Verilog model run through iverilog. MCML cells must also reach the
-template's swing floor (0.30 V) and switch OUT and OUTB alike: |tp(OUT) - tp(OUTB)| / mean
-<= 10 % for rising and for falling outputs, each output timed at its own 50 % level. All four
+template's swing floor (0.30 V) and switch OUT and OUTB alike: on every single-input arc,
+|tp(OUT) - tp(OUTB)| / mean <= 10 % for rising and for falling outputs, each output timed at its
+own 50 % level. All four
 tools exit 0 on failure: each runner decides from positive evidence in their output.
 
 Until the RFN/RFP bias cells exist the benches use ideal bias written in the template
