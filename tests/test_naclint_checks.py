@@ -178,3 +178,37 @@ def test_xor2_extra_metal_on_one_output_flagged_by_differential(clean_gds, tmp_p
     bad = damaged(clean_gds, tmp_path, damage.extra_metal, XOR2, "Z", 0.07)
     f = lint(bad, ["differential"], pex=True)
     assert any(x.cell == XOR2 and "Z/Z_N" in x.message and "more on Z" in x.message for x in f)
+
+
+def test_mux2_select_pair_swapped_flagged_by_views(clean_gds, tmp_path):
+    """S and S_N swapped: every device keeps its own terminal names, only the
+    wiring between devices differs, so this needs the graph comparison."""
+    mux2 = "nac130_mcml_mux2_1"
+    assert not [x for x in lint(clean_gds, ["views"]) if x.cell == mux2]
+    bad = damaged(clean_gds, tmp_path, damage.swap_labels, mux2, "S", "S_N")
+    f = lint(bad, ["views"])
+    assert any(x.cell == mux2 and "not isomorphic" in x.message for x in f)
+
+
+def _lint_with_lef(gds: Path, lef_text: str, tmp_path: Path):
+    lef = tmp_path / "lib.lef"
+    lef.write_text(lef_text)
+    inp = library.Inputs(gds=gds, lef=lef, cdl=[CDL], template=TEMPLATE, rules=dict(RULES),
+                         rules_source="tests")
+    lib, rules, _ = library.load(inp)
+    return runner.run(lib, rules, ["views"], tmp_path / "work", {"pex": False})[0]
+
+
+def test_lef_pin_moved_off_its_shape_flagged_by_views(clean_gds, tmp_path):
+    from nac130 import lef
+    text = lef.library()
+    assert not [x for x in _lint_with_lef(clean_gds, text, tmp_path) if x.cell == "nac130_inv_1"]
+    macro = text.index("MACRO nac130_inv_1")
+    pin = text.index("PIN A", macro)
+    rect = text.index("RECT ", pin)
+    end = text.index(";", rect)
+    x0, y0, x1, y1 = map(float, text[rect + 5:end].split())
+    moved = text[:rect] + f"RECT {x0 + 0.46:.3f} {y0:.3f} {x1 + 0.46:.3f} {y1:.3f} " + text[end:]
+    f = _lint_with_lef(clean_gds, moved, tmp_path)
+    assert any(x.cell == "nac130_inv_1" and x.check == "views" and "pin A " in x.message for x in f), \
+        [x.text() for x in f]

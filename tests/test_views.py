@@ -201,3 +201,26 @@ def test_compare_hd_missing_kit_file_is_one_line(tmp_path):
     assert r.returncode != 0
     err = r.stderr.strip().splitlines()
     assert len(err) == 1 and str(tmp_path / "x.lib") in err[0] and "Traceback" not in r.stderr
+
+
+def test_compare_hd_stimulus_sensitises_output():
+    """The hd stimulus comes from the Liberty function: mux2 select low pulses A0,
+    xor2 follows ours' side state; an insensitive function is an error."""
+    from charlib import compare_hd
+    import os
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).joinpath(*compare_hd.HD_DIR, "lib",
+                                                                "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    if not kit.is_file():
+        pytest.skip("no sky130_fd_sc_hd Liberty")
+    text = kit.read_text()
+    mux = compare_hd._hd_cell(text, "sky130_fd_sc_hd__mux2_1")
+    assert compare_hd.hd_stimulus(mux, "A0") == ("A0", "X", {"A1": 0, "S": 0}, True)
+    assert compare_hd.hd_stimulus(mux, "S")[2] in ({"A0": 0, "A1": 1}, {"A0": 1, "A1": 0})
+    xor = compare_hd._hd_cell(text, "sky130_fd_sc_hd__xor2_1")
+    assert compare_hd.hd_stimulus(xor, "A", {"B": 1}) == ("A", "X", {"B": 1}, False)
+    assert compare_hd._lib_function("A ^ B'", {"A": 1, "B": 1}) == 1
+    assert compare_hd._lib_function("!(A+B) C", {"A": 0, "B": 0, "C": 1}) == 1
+    const = libparse.parse('cell (c) { pin (A) { direction : "input"; } '
+                           'pin (X) { direction : "output"; function : "A | !A"; } }')
+    with pytest.raises(CharError, match="sensitive to no input"):
+        compare_hd.hd_stimulus(const, "A")

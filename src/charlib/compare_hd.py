@@ -7,13 +7,20 @@ from both tt Liberty files at one stated input slew and load, static power
 (`cell_leakage_power`), and the peak-to-peak supply current in one ngspice
 transient of both cells side by side (ours: Magic parasitic-extracted
 netlist; hd: the kit's SPICE netlist), each driven through one rising and one
-falling edge at the same slew into the same load.  The kit's files are read at
-run time from $PDK_ROOT, never copied into the repository.  A new cell needs
-only an entry in HD_MATCH.
+falling edge at the same slew into the same load.  The stimulus is derived
+from each library's own logic: ours pulses the related pin of its first arc
+(truth table of the Verilog model) with the other inputs at that arc's
+sensitising side state, complements driven opposite; hd pulses the same-named
+input if its Liberty `function` is sensitive to it (else the first sensitive
+one) with the other inputs at the first state that makes the output follow it.
+The transient fails unless each cell's output moves by at least half its
+swing on both edges.  The kit's files are read at run time from $PDK_ROOT,
+never copied into the repository.  A new cell needs only an entry in HD_MATCH.
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -24,6 +31,8 @@ from nac130 import cells as _cells
 from nac130 import template as _template
 from signoff import ngspice
 from signoff.tools import ToolError
+
+from nac130.output import write_or_fail
 
 from . import CharError, libparse, netlists
 from .cellinfo import info
@@ -37,9 +46,13 @@ HD_MATCH: dict[str, str] = {
     "nac130_mcml_buf_1": "sky130_fd_sc_hd__buf_1",
     "nac130_tiehi_1": "sky130_fd_sc_hd__conb_1",
     "nac130_tielo_1": "sky130_fd_sc_hd__conb_1",
+    "nac130_mcml_mux2_1": "sky130_fd_sc_hd__mux2_1",
+    "nac130_mcml_xor2_1": "sky130_fd_sc_hd__xor2_1",
 }
 HD_DIR = ("sky130A", "libs.ref", "sky130_fd_sc_hd")
 T_RISE, T_FALL, T_STOP = 1.0, 11.0, 20.0    # ns
+T_SETTLE = 0.1                                # ns before each edge / the end: output sampled
+MIN_TOGGLE = 0.5                              # output must move >= this x its swing on each edge
 
 
 @dataclass
@@ -80,6 +93,96 @@ def _subckt(text: str, name: str) -> str:
     return m.group(0)
 
 
+def _lib_function(expr: str, val: dict[str, int]) -> int:
+    """Value of a Liberty `function` (! ' & * space | + ^ and parentheses) at `val`."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]", expr)
+    if "".join(toks) != re.sub(r"\s+", "", expr):
+        raise CharError(f"cannot parse Liberty function {expr!r}")
+    pos = 0
+
+    def peek() -> str | None:
+        return toks[pos] if pos < len(toks) else None
+
+    def take() -> str:
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom() -> int:
+        t = take()
+        if t == "!":
+            v = 1 - atom()
+        elif t == "(":
+            v = orx()
+            if take() != ")":
+                raise CharError(f"unbalanced Liberty function {expr!r}")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t in val:
+            v = val[t]
+        else:
+            raise CharError(f"Liberty function {expr!r}: unknown pin {t}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def andx() -> int:     # '&', '*' or juxtaposition
+        v = atom()
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            v &= atom()
+        return v
+
+    def xorx() -> int:
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx() -> int:
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise CharError(f"cannot parse Liberty function {expr!r}")
+    return v
+
+
+def hd_stimulus(cell: libparse.Group, prefer: str | None = None, prefer_side: dict[str, int] | None = None
+                ) -> tuple[str, str, dict[str, int], bool]:
+    """(pulsed input, output, other inputs' levels, output rises with the input) from the
+    Liberty `function` of the cell's first output: the pin `prefer` if the output is
+    sensitive to it, else the first input that is; the side state `prefer_side` (on the
+    pins it names) if it sensitises that pin, else the first one that does."""
+    prefer_side = prefer_side or {}
+    ins = [p.args[0] for p in cell.find("pin") if p.attrs.get("direction") == "input"]
+    outs = [p for p in cell.find("pin") if p.attrs.get("direction") == "output" and "function" in p.attrs]
+    if not ins or not outs:
+        raise CharError(f"{cell.args[0]}: no input or no output with a function")
+    out, fn = outs[0].args[0], outs[0].attrs["function"]
+    for p in sorted(ins, key=lambda q: q != prefer):
+        others = [q for q in ins if q != p]
+        combos = sorted(itertools.product((0, 1), repeat=len(others)),
+                        key=lambda c: any(q in prefer_side and prefer_side[q] != v for q, v in zip(others, c)))
+        for combo in combos:
+            side = dict(zip(others, combo))
+            lo, hi = _lib_function(fn, {**side, p: 0}), _lib_function(fn, {**side, p: 1})
+            if lo != hi:
+                return p, out, side, bool(hi)
+    raise CharError(f"{cell.args[0]}: output {out} = {fn} is sensitive to no input")
+
+
+def _state(side) -> str:
+    return ", ".join(f"{q}={v}" for q, v in side) or "-"
+
+
 def _pwl(lo: float, hi: float, ramp: float, rising_first: bool) -> str:
     a, b = (lo, hi) if rising_first else (hi, lo)
     pts = [(0, a), (T_RISE, a), (T_RISE + ramp, b), (T_FALL, b), (T_FALL + ramp, a)]
@@ -104,9 +207,22 @@ def _instance(k: int, sub: str, ports: list[str], drive: dict[str, str], outputs
     return lines + [f"x{k} {' '.join(conn)} {sub}"]
 
 
-def supply_currents(pairs: list[tuple[str, str]], hd_spice: str, slew: float, load: float,
-                    work: Path) -> dict[str, float]:
-    """Peak-to-peak supply current (uA) of every cell, one transient for all."""
+@dataclass
+class Probe:
+    """One cell in the supply-current transient: how it was driven, what must toggle."""
+    name: str
+    pin: str                       # pulsed input
+    out: str                       # output that must follow it
+    side: str                      # other inputs' levels, text
+    rises: bool                    # output rises on the input's rising edge
+    swing: float                   # V, expected output swing
+    v: tuple[float, ...] = ()      # V, output before the rise, after it, after the fall
+
+
+def supply_currents(pairs: list[tuple[str, str]], hd_text: str, hd_spice: str, slew: float,
+                    load: float, work: Path) -> tuple[dict[str, float], list[Probe]]:
+    """Peak-to-peak supply current (uA) of every cell, one transient for all, and
+    how each was driven.  CharError if any cell's output did not toggle on both edges."""
     tpl = _template.default()
     corner = CORNERS["tt"]
     gds = netlists.library_gds(work / "nac130.gds")
@@ -114,41 +230,69 @@ def supply_currents(pairs: list[tuple[str, str]], hd_spice: str, slew: float, lo
     lines = ["* compare_hd: supply current of ours and hd side by side", ngspice.model_lib_line("tt"),
              f".temp {corner.temp}", f"vrfn rfn 0 {tpl['mcml']['ideal_rfn']}",
              f"vrfp rfp 0 {tpl['mcml']['ideal_rfp']}"]
-    subs, body, names = [], [], []
+    subs, body, probes = [], [], []
     for ours, hd in pairs:
         ci = info(_cells.get(ours))
-        if not ci.free:
+        if not ci.arcs:
             continue
+        arc = ci.arcs[0]       # from the Verilog truth table; side = its sensitising state
         netlist, ports = netlists.extracted(gds, ours, work / "pex" / ours)
         lv = levels(ci.family, corner, tpl)
+        level = {**dict(arc.side), arc.related: None}
         drive = {}
-        for p in ci.inputs:
-            first = p == ci.free[0]
-            if first or ci.complement.get(ci.free[0]) == p:
-                drive[p] = _pwl(lv.lo, lv.hi, ramp, rising_first=first)
+        for p, v in level.items():
+            c = ci.complement.get(p)
+            if v is None:
+                drive[p] = _pwl(lv.lo, lv.hi, ramp, rising_first=True)
+                if c:
+                    drive[c] = _pwl(lv.lo, lv.hi, ramp, rising_first=False)
             else:
-                drive[p] = f"{lv.lo}"
+                drive[p] = f"{lv.hi if v else lv.lo}"
+                if c:
+                    drive[c] = f"{lv.lo if v else lv.hi}"
+        missing = [p for p in ci.inputs if p not in drive]
+        if missing:
+            raise CharError(f"{ours}: inputs {', '.join(missing)} not driven by the stimulus")
         lines.append(f".include {netlist}")
-        body += _instance(len(names), ours, ports, drive, ci.outputs, load, corner.vdd)
-        names.append(ours)
+        body += _instance(len(probes), ours, ports, drive, ci.outputs, load, corner.vdd)
+        probes.append(Probe(ours, arc.related, arc.output, _state(arc.side), arc.sense == "positive_unate",
+                            lv.hi - lv.lo))
         sub = _subckt(hd_spice, hd)
         if sub not in subs:
             subs.append(sub)
         hports = sub.split("\n", 1)[0].split()[2:]
-        hin = [p for p in hports if p not in ("VGND", "VNB", "VPB", "VPWR")]
-        hdrive = {hin[0]: _pwl(0.0, corner.vdd, ramp, True)} if hin else {}
-        body += _instance(len(names), hd, hports, hdrive, hin[1:], load, corner.vdd)
-        names.append(f"{ours}|{hd}")
+        hcell = _hd_cell(hd_text, hd)
+        pin, out, side, rises = hd_stimulus(hcell, arc.related, dict(arc.side))
+        hdrive = {pin: _pwl(0.0, corner.vdd, ramp, True), **{q: f"{corner.vdd if v else 0.0}" for q, v in side.items()}}
+        houts = [p.args[0] for p in hcell.find("pin") if p.attrs.get("direction") == "output"]
+        body += _instance(len(probes), hd, hports, hdrive, houts, load, corner.vdd)
+        probes.append(Probe(f"{ours}|{hd}", pin, out, _state(side.items()), rises, corner.vdd))
     ctl = [".control", f"tran 2p {T_STOP}n", "run"]
-    for k, n in enumerate(names):
+    expect = []
+    for k, pr in enumerate(probes):
+        o = f"v(n{k}_{pr.out.lower()})"
         ctl += [f"let i{k} = -i(vdd{k})", f"meas tran imax{k} max i{k} from={T_RISE - 0.5}n to={T_STOP}n",
-                f"meas tran imin{k} min i{k} from={T_RISE - 0.5}n to={T_STOP}n"]
+                f"meas tran imin{k} min i{k} from={T_RISE - 0.5}n to={T_STOP}n",
+                f"meas tran va{k} find {o} at={T_RISE - T_SETTLE}n",
+                f"meas tran vb{k} find {o} at={T_FALL - T_SETTLE}n",
+                f"meas tran vc{k} find {o} at={T_STOP - T_SETTLE}n"]
+        expect += [f"{m}{k}" for m in ("imax", "imin", "va", "vb", "vc")]
     text = "\n".join(lines + subs + body + ctl + ["quit", ".endc", ".end"]) + "\n"
-    expect = [f"imax{k}" for k in range(len(names))] + [f"imin{k}" for k in range(len(names))]
     r = ngspice.run(text, (work / "sim").resolve(), "supply", expect=expect)
     if not r.ok:
         raise CharError(f"supply-current bench failed: {r.message} (log {r.log})")
-    return {n: (r.measures[f"imax{k}"] - r.measures[f"imin{k}"]) * 1e6 for k, n in enumerate(names)}
+    bad = []
+    for k, pr in enumerate(probes):
+        va, vb, vc = pr.v = tuple(r.measures[f"{m}{k}"] for m in ("va", "vb", "vc"))
+        sign = 1 if pr.rises else -1
+        need = MIN_TOGGLE * pr.swing
+        if sign * (vb - va) < need or sign * (vb - vc) < need:
+            bad.append(f"{pr.name} {pr.pin}->{pr.out} ({pr.side}): {va:.3g}/{vb:.3g}/{vc:.3g} V "
+                       f"before/after rise/after fall, need {'+' if pr.rises else '-'}{need:.3g} V")
+    if bad:
+        raise CharError(f"output did not toggle (log {r.log}): " + "; ".join(bad))
+    return ({pr.name: (r.measures[f"imax{k}"] - r.measures[f"imin{k}"]) * 1e6 for k, pr in enumerate(probes)},
+            probes)
 
 
 def _fmt(v: float | None, d: int = 4) -> str:
@@ -165,7 +309,7 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
     except OSError as e:
         raise CharError(f"{e.filename}: cannot read ({e.strerror})") from None
     pairs = [(o, h) for o, h in HD_MATCH.items() if o in _cells.ALL]
-    ipp = supply_currents(pairs, spice, slew, load, work)
+    ipp, probes = supply_currents(pairs, hd_text, spice, slew, load, work)
     rows = []
     for o, h in pairs:
         fo = liberty_figures(ours.one("cell", o), slew, load)
@@ -201,8 +345,21 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
         f"input ramps ({slew} ns 20-80 %) up at {T_RISE} ns and down at {T_FALL} ns, {load} pF on every "
         f"output; max - min of the VDD current from {T_RISE - 0.5} to {T_STOP} ns. Ours: Magic "
         "parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, ideal bias); "
-        "hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, first input driven 0/VDD. "
+        "hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, inputs driven 0/VDD. "
         "Ties have no input (n/a).",
+        "- **stimulus** (which input is pulsed, with the others held so that the output follows it): "
+        "ours: the related pin of the cell's first arc and that arc's side state, both from the truth "
+        "table of the Verilog model (`nac130.verilog.truth_table`), every declared pair (`spec.pairs`) "
+        "driven complementary; hd: from the Liberty `function` of the output, the same-named input if "
+        "the output is sensitive to it (else the first that is), the other inputs at ours' side state "
+        "where it sensitises, else at the first sensitising state. The bench fails unless each output, sampled "
+        f"{T_SETTLE} ns before each edge and before the end, moves by >= {MIN_TOGGLE:g} x its swing "
+        "(MCML: input swing; CMOS: VDD) in the expected direction on both edges:",
+        "",
+        "| cell | pulsed -> output | other inputs | output before / after rise / after fall V |",
+        "|---|---|---|---|",
+        *[f"| {pr.name.replace('|', ' / ')} | {pr.pin} -> {pr.out} ({'in phase' if pr.rises else 'inverted'}) "
+          f"| {pr.side} | {' / '.join(f'{v:.3g}' for v in pr.v)} |" for pr in probes],
         *([f"- Logic cells without an hd match (add to HD_MATCH): {', '.join(unmapped)}."] if unmapped else []),
         ""])
 

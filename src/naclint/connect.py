@@ -26,6 +26,7 @@ class Nets:
     graph: nx.Graph
     poly: dict[tuple[str, int], kdb.Polygon]
     net: dict[tuple[str, int], str] = field(default_factory=dict)
+    comp: dict[tuple[str, int], int] = field(default_factory=dict)   # connected component of each node
     shorts: list[tuple[set[str], tuple[str, int]]] = field(default_factory=list)
 
     def region(self, net: str, layer: str | None = None) -> kdb.Region:
@@ -101,6 +102,7 @@ def extract(cell: Cell, tech: Tech) -> Nets:
     for k, comp in enumerate(nx.connected_components(g)):
         for n in comp:
             comp_of[n] = k
+    nets.comp = comp_of
     for text, layer, x, y in cell.labels:
         n = nets.node_at(layer, x, y)
         if n is not None:
@@ -135,3 +137,50 @@ def devices(cell: Cell, nets: Nets) -> list[tuple[str, str, tuple[str, ...], kdb
                 sds.append(nets.net.get(n, "*"))
         out.append((kind, gnet, tuple(sorted(sds)), gp.bbox()))
     return out
+
+
+def _net_id(nets: Nets, node: tuple[str, int]) -> str:
+    """A named net by its name, an unnamed one by its component ('#k')."""
+    return nets.net.get(node) or f"#{nets.comp.get(node, -1)}"
+
+
+def device_graph(cell: Cell, nets: Nets) -> nx.Graph:
+    """Bipartite graph of MOS devices and the nets they touch (body left out).
+
+    Device nodes carry `label` 'n'/'p'; net nodes carry their name, or '*' when
+    unnamed; edges carry the roles ('g', 'sd') the net plays at the device.
+    Comparing two such graphs for isomorphism compares connectivity, not just
+    each device's own terminals."""
+    g = nx.Graph()
+    gates = (cell.region("diff") & cell.region("poly")).merged()
+    psdm, nsdm = cell.region("psdm"), cell.region("nsdm")
+    for i, gp in enumerate(gates.each()):
+        gr = kdb.Region(gp)
+        kind = "p" if not (psdm & gr).is_empty() else "n" if not (nsdm & gr).is_empty() else "?"
+        dev = ("dev", i)
+        g.add_node(dev, label=kind)
+        grown = gr.sized(1)
+        for n, pg in nets.poly.items():
+            if not pg.bbox().overlaps(gp.bbox().enlarged(1, 1)):
+                continue
+            if n[0] == "poly" and not (kdb.Region(pg) & gr).is_empty():
+                add_terminal(g, dev, _net_id(nets, n), "g")
+            elif n[0] == "sd" and not (kdb.Region(pg) & grown).is_empty():
+                add_terminal(g, dev, _net_id(nets, n), "sd")
+    return g
+
+
+def add_terminal(g: nx.Graph, dev, net: str, role: str) -> None:
+    """Join device node `dev` to net `net` (label: its name, or '*' if unnamed)."""
+    node = ("net", net)
+    if node not in g:
+        g.add_node(node, label="*" if net.startswith("#") or net == "*" else net)
+    roles = g.edges[dev, node]["roles"] + (role,) if g.has_edge(dev, node) else (role,)
+    g.add_edge(dev, node, roles=tuple(sorted(roles)))
+
+
+def same_circuit(a: nx.Graph, b: nx.Graph) -> bool:
+    """Isomorphic with device kinds, net names and terminal roles matching."""
+    return nx.is_isomorphic(a, b, node_match=lambda x, y: x["label"] == y["label"],
+                            edge_match=lambda x, y: x["roles"] == y["roles"])
+

@@ -64,14 +64,20 @@ def _tree_cell(name, trees, **kw):
     return mcml_cell(name, trees, **kw)
 
 
+# AND/NAND and OR/NOR, balanced: both B branches pass an A-level pair (so OUT
+# and OUTB are both two levels from the tail) and a dummy A pair on a source
+# with no path to the tail gives each output three drains and each input
+# three gates.
 NAND2 = _tree_cell(
     "nac130_mcml_nand2_1",
-    (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "Z"), Pair("A", "N1", "Z_N", "Z"))),),
+    (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z"),
+                      Pair("A", "N0", "Z", "Z"), Pair("A", "ND", "Z_N", "Z_N"))),),
     inputs=AB, outputs=Z, verilog="assign Z = A & B; assign Z_N = ~(A & B);")
 
 NOR2 = _tree_cell(
     "nac130_mcml_nor2_1",
-    (Tree(Z, "TAIL", (Pair("B", "TAIL", "Z_N", "N1"), Pair("A", "N1", "Z_N", "Z"))),),
+    (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z_N"),
+                      Pair("A", "N0", "Z_N", "Z"), Pair("A", "ND", "Z", "Z"))),),
     inputs=AB, outputs=Z, verilog="assign Z = A | B; assign Z_N = ~(A | B);")
 
 MUX2 = _tree_cell(
@@ -111,8 +117,8 @@ CELLS = (BUF, MUX2, XOR2)
 
 # Drawn, DRC- and LVS-clean and functionally right after extraction, but not
 # yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
-# NAND2/NOR2 reach one output through one level and the other through two
-# (17-45 % at tt/ss); XOR3's C arc is at 10.0-10.1 % at ss.  MUX4 passes
+# NAND2/NOR2, even balanced (both outputs two levels from the tail, three
+# drains each), are 17-21 % apart on their A arcs; XOR3's C arc is 10-12 %.  MUX4 passes
 # sign-off but one output wire must cross the other output's li1 tab, which
 # takes that pin's on-track access point (naclint pin_access).  Signed off on
 # their own by `make drafts`, so their failures stay visible.

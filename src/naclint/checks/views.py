@@ -7,6 +7,8 @@ gate net, source/drain nets; nets not on a port compare as '*').
 """
 from __future__ import annotations
 
+import networkx as nx
+
 from collections import Counter
 
 import klayout.db as kdb
@@ -108,4 +110,17 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
         for key, n in (want - got).items():
             out.append(at(name, ID, "poly", None, rule,
                           f"netlist has {n} {key[0]}mos gate {key[1]} s/d {'/'.join(key[2])} the layout lacks"))
+        if got == want:
+            # same devices terminal by terminal: now the wiring between them
+            ng = nx.Graph()
+            for i, d in enumerate(cdl.devices):
+                dev = ("dev", i)
+                ng.add_node(dev, label=d.kind)
+                connect.add_terminal(ng, dev, d.g if d.g in ports else f"#{d.g}", "g")
+                for x in (d.d, d.s):
+                    connect.add_terminal(ng, dev, x if x in ports else f"#{x}", "sd")
+            if not connect.same_circuit(connect.device_graph(gds, ctx.nets(name)), ng):
+                out.append(at(name, ID, "poly", None, rule,
+                              "layout devices connect differently from the netlist "
+                              "(device/net graphs are not isomorphic)"))
     return out

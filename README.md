@@ -23,8 +23,8 @@ repository generates every cell from data, signs each one off, writes its views 
 
 **Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, right in function
 after extraction, but short of a limit, so not shipped): `nac130_mcml_nand2_1` and
-`nac130_mcml_nor2_1` (OUT/OUTB skew 17-45 %: one output is reached through one level, the
-other through two), `nac130_mcml_xor3_1` (C arc skew 10.0-10.1 % at ss against a 10 % limit),
+`nac130_mcml_nor2_1` (balanced: both outputs two levels from the tail, three drains each, and
+still 17-21 % OUT/OUTB skew on the A arc), `nac130_mcml_xor3_1` (C arc skew 10-12 % against a 10 % limit),
 `nac130_mcml_mux4_1` (passes sign-off, but one output's wire crosses the other output's tab and
 takes its on-track pin access, which naclint reports). The full adder's two trees do not yet
 fit the row's routing tracks (see `src/nac130/mcml_tree.py`); latch, flip-flop, converters and

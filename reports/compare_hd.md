@@ -10,11 +10,26 @@ Each cell: ours / hd.
 | nac130_mcml_buf_1 | sky130_fd_sc_hd__buf_1 | 18.77 / 3.754 | A->Z / A->X | 0.1949 / 0.1135 | 0.2696 / 0.1223 | 1.794e+04 / 0.001181 | 1.78 / 109 |
 | nac130_tiehi_1 | sky130_fd_sc_hd__conb_1 | 9.384 / 3.754 | none / none | n/a / n/a | n/a / n/a | 3.747e-08 / 0.00324 | n/a / n/a |
 | nac130_tielo_1 | sky130_fd_sc_hd__conb_1 | 9.384 / 3.754 | none / none | n/a / n/a | n/a / n/a | 3.747e-08 / 0.00324 | n/a / n/a |
+| nac130_mcml_mux2_1 | sky130_fd_sc_hd__mux2_1 | 41.29 / 11.26 | A0->Z / A0->X | 0.2358 / 0.1489 | 0.3183 / 0.313 | 1.789e+04 / 0.004028 | 2.5 / 117 |
+| nac130_mcml_xor2_1 | sky130_fd_sc_hd__xor2_1 | 41.29 / 8.758 | A->Z / A->X | 0.2364 / 0.172 | 0.3179 / 0.1861 | 1.789e+04 / 0.004278 | 2.68 / 112 |
 
 How each number was obtained:
 
 - **area**: Liberty `area` (ours: lib/nac130_tt.lib, = LEF SIZE width x height; hd: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time).
 - **delay**: the first timing arc of each cell, bilinear interpolation of `cell_rise` / `cell_fall` at input slew 0.1 ns and load 0.005 pF in both tt Liberty files (1.8 V, 25 C). Ours: extracted-netlist ngspice tables of `python -m charlib`; MCML at 50 % of each signal's own swing (0.40 V input swing). Ties have no arc.
 - **static power**: `cell_leakage_power` of both Liberty files (ours: mean over input states from `op`; MCML: the constant tail current x VDD).
-- **supply current p-p**: one ngspice tt transient holding both cells, each on its own VDD source; input ramps (0.1 ns 20-80 %) up at 1.0 ns and down at 11.0 ns, 0.005 pF on every output; max - min of the VDD current from 0.5 to 20.0 ns. Ours: Magic parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, ideal bias); hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, first input driven 0/VDD. Ties have no input (n/a).
-- Logic cells without an hd match (add to HD_MATCH): nac130_mcml_mux2_1, nac130_mcml_xor2_1.
+- **supply current p-p**: one ngspice tt transient holding both cells, each on its own VDD source; input ramps (0.1 ns 20-80 %) up at 1.0 ns and down at 11.0 ns, 0.005 pF on every output; max - min of the VDD current from 0.5 to 20.0 ns. Ours: Magic parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, ideal bias); hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, inputs driven 0/VDD. Ties have no input (n/a).
+- **stimulus** (which input is pulsed, with the others held so that the output follows it): ours: the related pin of the cell's first arc and that arc's side state, both from the truth table of the Verilog model (`nac130.verilog.truth_table`), every declared pair (`spec.pairs`) driven complementary; hd: from the Liberty `function` of the output, the same-named input if the output is sensitive to it (else the first that is), the other inputs at ours' side state where it sensitises, else at the first sensitising state. The bench fails unless each output, sampled 0.1 ns before each edge and before the end, moves by >= 0.5 x its swing (MCML: input swing; CMOS: VDD) in the expected direction on both edges:
+
+| cell | pulsed -> output | other inputs | output before / after rise / after fall V |
+|---|---|---|---|
+| nac130_inv_1 | A -> Y (inverted) | - | 1.8 / 3.72e-07 / 1.8 |
+| nac130_inv_1 / sky130_fd_sc_hd__inv_1 | A -> Y (inverted) | - | 1.8 / 4.64e-09 / 1.8 |
+| nac130_buf_1 | A -> X (in phase) | - | 3.72e-07 / 1.8 / 3.72e-07 |
+| nac130_buf_1 / sky130_fd_sc_hd__buf_1 | A -> X (in phase) | - | 6.1e-09 / 1.8 / 6.1e-09 |
+| nac130_mcml_buf_1 | A -> Z (in phase) | - | 1.41 / 1.8 / 1.41 |
+| nac130_mcml_buf_1 / sky130_fd_sc_hd__buf_1 | A -> X (in phase) | - | 6.1e-09 / 1.8 / 6.1e-09 |
+| nac130_mcml_mux2_1 | A0 -> Z (in phase) | A1=0, S=0 | 1.41 / 1.8 / 1.41 |
+| nac130_mcml_mux2_1 / sky130_fd_sc_hd__mux2_1 | A0 -> X (in phase) | A1=0, S=0 | 4.64e-09 / 1.8 / 4.64e-09 |
+| nac130_mcml_xor2_1 | A -> Z (inverted) | B=1 | 1.8 / 1.41 / 1.8 |
+| nac130_mcml_xor2_1 / sky130_fd_sc_hd__xor2_1 | A -> X (inverted) | B=1 | 1.8 / 1.09e-05 / 1.8 |
