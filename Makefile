@@ -9,9 +9,9 @@ export TMPDIR   ?= /tmp
 export PYTHONPATH := $(CURDIR)/src
 JOBS    ?= $(shell nproc)
 
-.PHONY: all venv gds signoff drafts verilog test clean
+.PHONY: all venv gds signoff kitxor drafts verilog test clean
 
-all: signoff lint
+all: signoff kitxor lint
 
 $(VPY): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -31,6 +31,10 @@ verilog: $(VPY)
 # extraction, netgen LVS, extracted ngspice at tt and ss.
 signoff: $(VPY)
 	$(VPY) -m signoff.flow --jobs $(JOBS) --report reports/signoff.md
+
+# No library cell reproduces a kit cell (diff/poly/li1/met1 XOR against sky130_fd_sc_hd).
+kitxor: gds
+	$(VPY) -m signoff.kit_xor build/gds/nac130.gds
 
 # Cells drawn but not yet within every limit (see src/nac130/cells/mcml.py).
 drafts: $(VPY)

@@ -224,3 +224,24 @@ def test_compare_hd_stimulus_sensitises_output():
                            'pin (X) { direction : "output"; function : "A | !A"; } }')
     with pytest.raises(CharError, match="sensitive to no input"):
         compare_hd.hd_stimulus(const, "A")
+
+
+def test_compare_hd_edge_energy_subtracts_static_and_fails_on_missing():
+    """Dynamic energy = VDD x (charge in the window - settled current x window); a
+    missing or non-finite measure is an error, never a zero."""
+    from charlib import compare_hd
+    lines, names = compare_hd.energy_measures(3)
+    assert len(lines) == len(names) and all(any(n in ln for ln in lines) for n in names)
+    assert any("integ i3" in ln for ln in lines)
+    w_r = compare_hd.T_FALL - compare_hd.T_RISE
+    w_f = compare_hd.T_STOP - compare_hd.T_FALL
+    # 10 uA static plus 10 fC extra on the rising edge, nothing extra on the falling one
+    m = {"qr3": 10e-6 * w_r * 1e-9 + 10e-15, "ir3": 10e-6, "qf3": 10e-6 * w_f * 1e-9, "if3": 10e-6}
+    (er, sr), (ef, sf) = compare_hd.edge_energies(m, 3, 1.8)
+    assert er == pytest.approx(18.0, rel=1e-9) and ef == pytest.approx(0.0, abs=1e-9)
+    assert sr == pytest.approx(1.8 * 10e-6 * w_r * 1e-9 * 1e15, rel=1e-12)
+    for key in ("qr3", "if3"):
+        with pytest.raises(CharError, match=key):
+            compare_hd.edge_energies({k: v for k, v in m.items() if k != key}, 3, 1.8)
+    with pytest.raises(CharError, match="qf3"):
+        compare_hd.edge_energies({**m, "qf3": float("nan")}, 3, 1.8)

@@ -4,7 +4,8 @@
 
 Per mapped pair: area (Liberty `area`; ours = LEF SIZE), delay interpolated
 from both tt Liberty files at one stated input slew and load, static power
-(`cell_leakage_power`), and the peak-to-peak supply current in one ngspice
+(`cell_leakage_power`), the peak-to-peak supply current and the dynamic
+supply energy per output transition (edge windows, static part subtracted) in one ngspice
 transient of both cells side by side (ours: Magic parasitic-extracted
 netlist; hd: the kit's SPICE netlist), each driven through one rising and one
 falling edge at the same slew into the same load.  The stimulus is derived
@@ -63,6 +64,8 @@ class Figures:
     leakage: float                 # nW
     arc: str = ""
     ipp: float | None = None       # uA, peak-to-peak supply current
+    e_rise: float | None = None    # fJ, dynamic supply energy of the output-rising transition
+    e_fall: float | None = None    # fJ, dynamic supply energy of the output-falling transition
 
 
 def _kit(*parts: str) -> Path:
@@ -217,6 +220,48 @@ class Probe:
     rises: bool                    # output rises on the input's rising edge
     swing: float                   # V, expected output swing
     v: tuple[float, ...] = ()      # V, output before the rise, after it, after the fall
+    e_in: tuple[float, ...] = ()   # fJ, dynamic energy on the input's rising edge, falling edge
+    static: tuple[float, ...] = () # fJ, static part subtracted on those two edges
+    isettled: tuple[float, ...] = ()  # uA, settled supply current before the rise, after it, after the fall
+
+    @property
+    def e_out(self) -> tuple[float, float]:
+        """fJ, (output-rising, output-falling) transition."""
+        return self.e_in if self.rises else (self.e_in[1], self.e_in[0])
+
+
+# energy windows: from each input edge to the next edge / the end of the transient
+EDGES = (("r", T_RISE, T_FALL), ("f", T_FALL, T_STOP))
+
+
+def energy_measures(k: int) -> tuple[list[str], list[str]]:
+    """ngspice `meas` lines (on vector i<k>, the VDD current) and their names: the charge
+    drawn in each edge's window and the settled current T_SETTLE before the edge."""
+    lines, names = [], []
+    for e, t0, t1 in EDGES:
+        lines += [f"meas tran q{e}{k} integ i{k} from={t0}n to={t1}n",
+                  f"meas tran i{e}{k} find i{k} at={t0 - T_SETTLE}n"]
+        names += [f"q{e}{k}", f"i{e}{k}"]
+    lines.append(f"meas tran iend{k} find i{k} at={T_STOP - T_SETTLE}n")
+    return lines, names + [f"iend{k}"]
+
+
+def edge_energies(measures: dict[str, float], k: int, vdd: float) -> tuple[tuple[float, float], tuple[float, float]]:
+    """((dynamic, static) fJ on the input's rising edge, same on its falling edge) of cell k:
+    VDD x (integral of i over the window - i before the edge x window length).
+    CharError if a measure is missing or not finite."""
+    out = []
+    for e, t0, t1 in EDGES:
+        vals = []
+        for m in (f"q{e}{k}", f"i{e}{k}"):
+            v = measures.get(m)
+            if v is None or v != v or v in (float("inf"), float("-inf")):
+                raise CharError(f"energy measure {m} missing or not finite ({v!r})")
+            vals.append(v)
+        q, i0 = vals
+        static = vdd * i0 * (t1 - t0) * 1e-9 * 1e15
+        out.append((vdd * q * 1e15 - static, static))
+    return out[0], out[1]
 
 
 def supply_currents(pairs: list[tuple[str, str]], hd_text: str, hd_spice: str, slew: float,
@@ -276,7 +321,9 @@ def supply_currents(pairs: list[tuple[str, str]], hd_text: str, hd_spice: str, s
                 f"meas tran va{k} find {o} at={T_RISE - T_SETTLE}n",
                 f"meas tran vb{k} find {o} at={T_FALL - T_SETTLE}n",
                 f"meas tran vc{k} find {o} at={T_STOP - T_SETTLE}n"]
-        expect += [f"{m}{k}" for m in ("imax", "imin", "va", "vb", "vc")]
+        elines, enames = energy_measures(k)
+        ctl += elines
+        expect += [f"{m}{k}" for m in ("imax", "imin", "va", "vb", "vc")] + enames
     text = "\n".join(lines + subs + body + ctl + ["quit", ".endc", ".end"]) + "\n"
     r = ngspice.run(text, (work / "sim").resolve(), "supply", expect=expect)
     if not r.ok:
@@ -291,6 +338,10 @@ def supply_currents(pairs: list[tuple[str, str]], hd_text: str, hd_spice: str, s
                        f"before/after rise/after fall, need {'+' if pr.rises else '-'}{need:.3g} V")
     if bad:
         raise CharError(f"output did not toggle (log {r.log}): " + "; ".join(bad))
+    for k, pr in enumerate(probes):
+        (er, sr), (ef, sf) = edge_energies({m.lower(): v for m, v in r.measures.items()}, k, corner.vdd)
+        pr.e_in, pr.static = (er, ef), (sr, sf)
+        pr.isettled = tuple(r.measures[f"{m}{k}"] * 1e6 for m in ("ir", "if", "iend"))
     return ({pr.name: (r.measures[f"imax{k}"] - r.measures[f"imin{k}"]) * 1e6 for k, pr in enumerate(probes)},
             probes)
 
@@ -315,9 +366,14 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
         fo = liberty_figures(ours.one("cell", o), slew, load)
         fh = liberty_figures(_hd_cell(hd_text, h), slew, load)
         fo.ipp, fh.ipp = ipp.get(o), ipp.get(f"{o}|{h}")
+        for f, name in ((fo, o), (fh, f"{o}|{h}")):
+            pr = next((p for p in probes if p.name == name), None)
+            if pr is not None:
+                f.e_rise, f.e_fall = pr.e_out
         rows.append(f"| {o} | {h} | {fo.area:.4g} / {fh.area:.4g} | {fo.arc or 'none'} / {fh.arc or 'none'} | "
                     f"{_fmt(fo.rise)} / {_fmt(fh.rise)} | {_fmt(fo.fall)} / {_fmt(fh.fall)} | "
-                    f"{_fmt(fo.leakage)} / {_fmt(fh.leakage)} | {_fmt(fo.ipp, 3)} / {_fmt(fh.ipp, 3)} |")
+                    f"{_fmt(fo.leakage)} / {_fmt(fh.leakage)} | {_fmt(fo.ipp, 3)} / {_fmt(fh.ipp, 3)} | "
+                    f"{_fmt(fo.e_rise)} / {_fmt(fh.e_rise)} | {_fmt(fo.e_fall)} / {_fmt(fh.e_fall)} |")
     unmapped = [s.name for s in _cells.logic() if s.name not in HD_MATCH]
     c = CORNERS["tt"]
     return "\n".join([
@@ -326,8 +382,9 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
         "Generated by `python -m charlib.compare_hd` (`make compare-hd`); numbers only from runs.",
         "Each cell: ours / hd.",
         "",
-        "| ours | hd | area um^2 | arc | cell_rise ns | cell_fall ns | static power nW | supply I p-p uA |",
-        "|---|---|---|---|---|---|---|---|",
+        "| ours | hd | area um^2 | arc | cell_rise ns | cell_fall ns | static power nW | supply I p-p uA | "
+        "E dyn out rise fJ | E dyn out fall fJ |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *rows,
         "",
         "How each number was obtained:",
@@ -347,6 +404,20 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
         "parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, ideal bias); "
         "hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, inputs driven 0/VDD. "
         "Ties have no input (n/a).",
+        f"- **dynamic energy per output transition** (same transient, no extra run): for each input edge, "
+        f"VDD x the integral of the VDD current (ngspice `meas integ`) over a window from the edge to the "
+        f"next edge or the end ({T_RISE} to {T_FALL} ns after the rising input edge, {T_FALL} to {T_STOP} ns "
+        f"after the falling one), minus the static part VDD x (current {T_SETTLE} ns before the edge) x window "
+        "length. Reported by the output's direction (rise = the edge on which the output rises, see "
+        "in phase / inverted below), in fJ, not averaged; a missing or non-finite measure fails the bench. "
+        "It includes the charge into the load and the cell's internal and short-circuit charge drawn from "
+        "VDD (CMOS: the load is charged from VDD on the output rise only). For MCML the static part "
+        "subtracted (below) is the tail current over the whole window and dwarfs the dynamic part, which "
+        "is the small difference left; a small or negative value there is the result, not a rounding to "
+        "zero. The baseline is the current before the edge, so if the settled current differs between the "
+        "two output states (last column below) that difference x window x VDD is part of the figure. "
+        "Negative values mean charge returned to VDD (e.g. the input edge coupling through gate "
+        "capacitance to the VDD-tied source/body exceeds what the cell draws).",
         "- **stimulus** (which input is pulsed, with the others held so that the output follows it): "
         "ours: the related pin of the cell's first arc and that arc's side state, both from the truth "
         "table of the Verilog model (`nac130.verilog.truth_table`), every declared pair (`spec.pairs`) "
@@ -356,10 +427,13 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
         f"{T_SETTLE} ns before each edge and before the end, moves by >= {MIN_TOGGLE:g} x its swing "
         "(MCML: input swing; CMOS: VDD) in the expected direction on both edges:",
         "",
-        "| cell | pulsed -> output | other inputs | output before / after rise / after fall V |",
-        "|---|---|---|---|",
+        "| cell | pulsed -> output | other inputs | output before / after rise / after fall V "
+        "| static part subtracted, input rise / fall edge fJ | settled VDD current before / after rise / after fall uA |",
+        "|---|---|---|---|---|---|",
         *[f"| {pr.name.replace('|', ' / ')} | {pr.pin} -> {pr.out} ({'in phase' if pr.rises else 'inverted'}) "
-          f"| {pr.side} | {' / '.join(f'{v:.3g}' for v in pr.v)} |" for pr in probes],
+          f"| {pr.side} | {' / '.join(f'{v:.3g}' for v in pr.v)} "
+          f"| {' / '.join(f'{v:.4g}' for v in pr.static)} "
+          f"| {' / '.join(f'{v:.6g}' for v in pr.isettled)} |" for pr in probes],
         *([f"- Logic cells without an hd match (add to HD_MATCH): {', '.join(unmapped)}."] if unmapped else []),
         ""])
 

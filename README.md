@@ -51,7 +51,8 @@ the RFN and RFP met2 tracks as feed-through pins.
 |---|---|
 | `make lint` | naclint on the built library (GDS, schematics, `lib/nac130.lef`, `lib/nac130_tt.lib`); exit 0 clean, 1 findings, 2 bad input |
 | `make views` | regenerate `lib/`: LEF (`nac130.lef`), Liberty (`nac130_tt.lib`, `nac130_ss.lib`), Verilog (`nac130.v`) |
-| `make compare-hd` | `reports/compare_hd.md`: area, delay, static power, supply-current ripple against sky130_fd_sc_hd |
+| `make compare-hd` | `reports/compare_hd.md`: area, delay, static power, dynamic energy per transition and supply-current ripple against sky130_fd_sc_hd |
+| `make kitxor` | no library cell reproduces a sky130_fd_sc_hd cell: diff/poly/li1/met1 XOR in all eight orientations (part of `make`; the test suite also plants a copy and sees it caught) |
 | `make drafts` | sign-off of the draft cells into `reports/drafts.md` |
 | `python -m nac130.balance CELL` | extracted OUT/OUTB capacitance of an MCML cell's candidate placements |
 
