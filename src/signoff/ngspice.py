@@ -88,7 +88,11 @@ def run(
         if not workdir.is_absolute():
             raise ToolError(f"path must be absolute: {workdir}")
         workdir.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(pdk_file("libs.tech", "combined", "spinit"), workdir / ".spiceinit")
+        # the kit's spinit, plus one simulator thread: runs are parallel
+        # processes, and two 2-thread runs on 2 CPUs took >10 min instead of
+        # 24 s (measured), the threads spinning against each other
+        init = pdk_file("libs.tech", "combined", "spinit").read_text()
+        (workdir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     except (ToolError, OSError) as exc:
         return SimResult(False, 1, details=[str(exc)], seconds=time.monotonic() - start,
                          message=str(exc))
