@@ -69,3 +69,8 @@ lint: gds
 		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
 		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
 		--lyrdb build/naclint/naclint.lyrdb --stats
+
+# Damaged copies of the library (issue 8): each caught by the stage meant to catch it.
+.PHONY: damage
+damage: $(VPY)
+	$(VPY) -m signoff.damage --jobs 2 --report reports/damage.md

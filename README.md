@@ -53,6 +53,7 @@ the RFN and RFP met2 tracks as feed-through pins.
 | `make views` | regenerate `lib/`: LEF (`nac130.lef`), Liberty (`nac130_tt.lib`, `nac130_ss.lib`), Verilog (`nac130.v`) |
 | `make compare-hd` | `reports/compare_hd.md`: area, delay, static power, dynamic energy per transition and supply-current ripple against sky130_fd_sc_hd |
 | `make kitxor` | no library cell reproduces a sky130_fd_sc_hd cell: diff/poly/li1/met1 XOR in all eight orientations (part of `make`; the test suite also plants a copy and sees it caught) |
+| `make damage` | `reports/damage.md`: ten damaged copies of the library (spacing cut, a node's only contact removed, MUX2 select swap / BUF inner node cut, LEF pin moved, Liberty delay halved; each on two cells) run through DRC, LVS, extracted simulation, naclint views and Liberty re-simulation; names the stage that caught each (the test suite runs it too) |
 | `make drafts` | sign-off of the draft cells into `reports/drafts.md` |
 | `python -m nac130.balance CELL` | extracted OUT/OUTB capacitance of an MCML cell's candidate placements |
 
