@@ -74,3 +74,8 @@ lint: gds
 .PHONY: damage
 damage: $(VPY)
 	$(VPY) -m signoff.damage --jobs 2 --report reports/damage.md
+
+# CI time (issue 8): clean clone of HEAD, .ci/run pinned to two CPUs, time per stage.
+.PHONY: ci-time
+ci-time: $(VPY)
+	$(VPY) -m signoff.ci_time --cpus $(or $(CPUS),0,1) --out reports/ci_time.md
