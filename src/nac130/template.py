@@ -51,7 +51,8 @@ class Template:
         h, pitch, n = self.height, self.num("tracks", "pitch"), self.num("tracks", "count")
         if abs(h - pitch * n) > 1e-9:
             raise TemplateError(f"{self.path}: height {h} is not {int(n)} x {pitch}")
-        for tbl, key in (("bias", "rfn_y"), ("bias", "rfp_y")):
+        bias = self.raw.get("bias", {})   # a CMOS library's template has no bias tracks
+        for tbl, key in (("bias", k) for k in bias if k.endswith("_y")):
             y = self.num(tbl, key)
             half = self.num("bias", "width") / 2 + self.num("rails", "met1_width") / 2
             if abs(y - self.num("rails", "vgnd_y")) < half or abs(y - self.num("rails", "vpwr_y")) < half:

@@ -73,10 +73,10 @@ def main(argv: list[str] | None = None) -> int:
     except RuntimeError as e:
         print(f"naclint: error: {str(e).splitlines()[0]}", file=sys.stderr)
         return 2
-    for n in notes:
+    for n in notes + report.unchecked(ctx.skipped, lib.missing):
         print(f"naclint: note: {n}", file=sys.stderr)
     if a.json:
-        print(report.to_json(findings, notes))
+        print(report.to_json(findings, notes, ctx.skipped, lib.missing))
     elif findings:
         print(report.text(findings))
     if a.lyrdb:

@@ -7,6 +7,7 @@ InputError naming the file.
 from __future__ import annotations
 
 import importlib
+import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -34,10 +35,19 @@ class Inputs:
     cells: list[str] | None = None             # restrict to these cells
     rules: dict[str, float] = field(default_factory=dict)   # numbers the manifest states
     rules_source: str = ""
+    missing: str = "error"    # a cell missing from a view: "error" (bad input) or "report" (listed)
 
 
 MANIFEST_KEYS = {"gds", "lef", "techlef", "cdl", "liberty", "template", "deck", "magic", "lyp",
-                 "pairs", "cells", "rules"}
+                 "pairs", "cells", "rules", "missing"}
+
+
+def _expand(path: Path, value: str) -> str:
+    """${VAR} in a manifest path (e.g. ${PDK_ROOT} to read a kit library in place)."""
+    out = os.path.expandvars(value)
+    if "$" in out:
+        raise InputError(path, f"unset environment variable in '{value}'")
+    return out
 
 
 def read_manifest(path: Path) -> Inputs:
@@ -53,15 +63,18 @@ def read_manifest(path: Path) -> Inputs:
     if bad:
         raise InputError(path, f"unknown manifest key(s): {', '.join(sorted(bad))}")
     base = path.parent
-    p = lambda v: (base / v) if v else None  # noqa: E731
+    p = lambda v: (base / _expand(path, v)) if v else None  # noqa: E731
     cdl = raw.get("cdl", [])
     cdl = [cdl] if isinstance(cdl, str) else cdl
+    missing = raw.get("missing", "error")
+    if missing not in ("error", "report"):
+        raise InputError(path, f"missing = '{missing}': expected 'error' or 'report'")
     return Inputs(gds=p(raw.get("gds")), lef=p(raw.get("lef")), techlef=p(raw.get("techlef")),
-                  cdl=[base / c for c in cdl], liberty=p(raw.get("liberty")),
+                  cdl=[base / _expand(path, c) for c in cdl], liberty=p(raw.get("liberty")),
                   template=p(raw.get("template")), deck=p(raw.get("deck")), magic=p(raw.get("magic")),
-                  lyp=p(raw.get("lyp")), pairs=raw.get("pairs", "nac130.cells:ALL"),
+                  lyp=p(raw.get("lyp")), pairs=raw.get("pairs", "nac130.cells:ALL") or None,
                   cells=raw.get("cells"), rules={k: float(v) for k, v in raw.get("rules", {}).items()},
-                  rules_source=str(path))
+                  rules_source=str(path), missing=missing)
 
 
 def default_techlef() -> Path:
@@ -125,8 +138,13 @@ def load(inp: Inputs) -> tuple[Library, _rules.Rules, list[str]]:
         for n in names:
             if n not in cells:
                 f = lib.files[v][0] if len(lib.files[v]) == 1 else ", ".join(map(str, lib.files[v]))
-                raise InputError(f, f"cell {n} missing from the {v} view")
-        lib.views[v] = {n: cells[n] for n in names}
+                if inp.missing != "report":
+                    raise InputError(f, f"cell {n} missing from the {v} view")
+                lib.missing.setdefault(n, []).append(v)
+        lib.views[v] = {n: cells[n] for n in names if n in cells}
+    for n, vs in lib.missing.items():
+        if len(vs) == len(lib.views):
+            raise InputError(None, f"cell {n} is in none of the given views")
     lib.pairs, lib.pairs_source = _pairs(inp.pairs)
     lib.pairs = {n: p for n, p in lib.pairs.items() if n in names}
     for n in names:

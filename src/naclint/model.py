@@ -93,6 +93,7 @@ class Library:
     files: dict[str, list[Path]] = field(default_factory=dict)
     pairs: dict[str, list[tuple[str, str]]] = field(default_factory=dict)
     pairs_source: str = ""
+    missing: dict[str, list[str]] = field(default_factory=dict)   # cell -> views that lack it
 
     def view(self, name: str) -> dict[str, Cell] | None:
         return self.views.get(name)

@@ -14,9 +14,28 @@ def text(findings: list[Finding]) -> str:
     return "\n".join(f.text() for f in findings)
 
 
-def to_json(findings: list[Finding], notes: list[str]) -> str:
+def to_json(findings: list[Finding], notes: list[str], skipped: dict[str, dict[str, str]] | None = None,
+            missing: dict[str, list[str]] | None = None) -> str:
+    """Findings, plus what was not checked: `skipped` check -> {cell: reason},
+    `missing` cell -> views that lack it."""
     return json.dumps({"findings": [f.as_dict() for f in findings], "notes": notes,
-                       "count": len(findings)}, indent=2)
+                       "count": len(findings), "skipped": skipped or {}, "missing": missing or {}},
+                      indent=2)
+
+
+def unchecked(skipped: dict[str, dict[str, str]], missing: dict[str, list[str]]) -> list[str]:
+    """One line per (check, reason) with its cell count, and one per cell missing a view."""
+    out = []
+    for check, cells in sorted(skipped.items()):
+        by_reason: dict[str, list[str]] = {}
+        for c, r in cells.items():
+            by_reason.setdefault(r, []).append(c)
+        for r, cs in sorted(by_reason.items()):
+            few = ", ".join(sorted(cs)[:3]) + (", ..." if len(cs) > 3 else "")
+            out.append(f"check {check} skipped for {len(cs)} cell(s) ({few}): {r}")
+    for c, vs in sorted(missing.items()):
+        out.append(f"cell {c} is not in the {', '.join(vs)} view(s): checks needing them skip it")
+    return out
 
 
 def lyrdb(findings: list[Finding], path: Path, top: str = "library") -> None:

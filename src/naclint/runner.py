@@ -18,6 +18,7 @@ def run(lib: Library, rules: Rules, checks: list[str] | None = None, workdir: Pa
     findings: list[Finding] = []
     for cid in checks or list(ALL):
         t = time.perf_counter()
+        ctx.check = cid
         findings += ALL[cid].run(ctx)
         per_check[cid] = time.perf_counter() - t
     findings.sort(key=lambda f: (f.cell, f.check, f.layer, f.x, f.y, f.message))

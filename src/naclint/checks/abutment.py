@@ -10,6 +10,8 @@ alone are reported.
 """
 from __future__ import annotations
 
+import dataclasses
+
 import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
@@ -35,11 +37,13 @@ def expected_profiles(ctx: Context, cell: str) -> dict[str, list[tuple[int, int,
         w1, wl = r.tpl("rails", "met1_width"), r.tpl("rails", "li1_width")
         add("met1", yr.value - w1.value / 2, yr.value + w1.value / 2, yr)
         add("li1", yr.value - wl.value / 2, yr.value + wl.value / 2, yr)
-    layer = r.tpl_str("bias", "layer")
     for net, (yr, wr) in bias_nets(r).items():
-        add(layer, yr.value - wr.value / 2, yr.value + wr.value / 2, yr)
-    add("nwell", r.tpl("wells", "nwell_y0").value, H.value, r.tpl("wells", "nwell_y0"))
-    if ctx.is_tap(cell):
+        add(r.tpl_str("bias", "layer"), yr.value - wr.value / 2, yr.value + wr.value / 2, yr)
+    wells = r.template.raw.get("wells", {})
+    # nwell up to the top edge unless the template says it runs past it ([wells] nwell_y1)
+    top = r.tpl("wells", "nwell_y1").value if "nwell_y1" in wells else H.value
+    add("nwell", r.tpl("wells", "nwell_y0").value, top, r.tpl("wells", "nwell_y0"))
+    if ctx.is_tap(cell) and "implant_split_y" in r.template.raw.get("taps", {}):
         s = r.tpl("taps", "implant_split_y")
         add("psdm", r.tpl("wells", "nsdm_y0").value, s.value, s)
         add("nsdm", s.value, H.value, s)
@@ -50,6 +54,28 @@ def expected_profiles(ctx: Context, cell: str) -> dict[str, list[tuple[int, int,
     for k in prof:
         prof[k].sort(key=lambda t: t[0])
     return prof
+
+
+def _rows_profile(prof: dict[str, list[tuple[int, int, Rule]]], rows: int, H: int) -> dict:
+    """The one-row edge profile stacked `rows` high, odd rows flipped (as placed
+    rows alternate), touching intervals merged."""
+    if rows <= 1:
+        return prof
+    out = {}
+    for layer, ivs in prof.items():
+        got = []
+        for k in range(rows):
+            for a, z, rule in ivs:
+                got.append((a + k * H, z + k * H, rule) if k % 2 == 0 else ((k + 1) * H - z, (k + 1) * H - a, rule))
+        got.sort(key=lambda t: t[0])
+        merged = [got[0]]
+        for a, z, rule in got[1:]:
+            if a <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(z, merged[-1][1]), merged[-1][2])
+            else:
+                merged.append((a, z, rule))
+        out[layer] = merged
+    return out
 
 
 def _intervals(reg: kdb.Region, x0: int, x1: int) -> list[tuple[int, int]]:
@@ -70,9 +96,14 @@ def check_frame(ctx: Context, c: Cell) -> list[Finding]:
     sw = u(site_w.value)
     if b.width() % sw:
         out.append(at(c.name, ID, "prBoundary", b, site_w, f"width {b.width() * DBU:.3f} um is not whole sites of {site_w.value}"))
-    if b.height() != u(H.value):
-        out.append(at(c.name, ID, "prBoundary", b, H, f"height {b.height() * DBU:.3f} um is not one row ({H.value})"))
-    for layer, exp in expected_profiles(ctx, c.name).items():
+    # rows: one, unless the template allows taller cells ([site] max_rows)
+    rows = b.height() // u(H.value) if b.height() % u(H.value) == 0 else 0
+    max_rows = int(r.template.raw.get("site", {}).get("max_rows", 1))
+    if not 1 <= rows <= max_rows:
+        out.append(at(c.name, ID, "prBoundary", b, H, f"height {b.height() * DBU:.3f} um is not "
+                      + ("one row" if max_rows == 1 else f"1 to {max_rows} rows") + f" ({H.value})"))
+        rows = 1
+    for layer, exp in _rows_profile(expected_profiles(ctx, c.name), rows, u(H.value)).items():
         reg = c.region(layer)
         for side, (x0, x1) in (("left", (b.left, b.left + 1)), ("right", (b.right - 1, b.right))):
             got = _intervals(reg, x0, x1)
@@ -88,6 +119,13 @@ def check_frame(ctx: Context, c: Cell) -> list[Finding]:
                 out.append(at(c.name, ID, layer, ((b.left if side == 'left' else b.right) * DBU, (want[0][0] if want else 0) * DBU), rule,
                               f"{side} edge crosses y {gs} um, template wants {ws} um"))
     return out
+
+
+class _Strip:
+    """Seam layers already placed and clipped (see the side-by-side loop of `run`)."""
+
+    def __init__(self, layers: dict[str, kdb.Region]) -> None:
+        self.layers = layers
 
 
 class _Placed:
@@ -136,7 +174,7 @@ def run(ctx: Context) -> list[Finding]:
     out: list[Finding] = []
     for c in cells.values():
         with ctx.timed(c.name):
-            out += check_frame(ctx, c)
+            out += check_frame(ctx, _footprint(ctx, c) if c.boundary is not None else c)
     ws = {l: r.width_space(l) for l in SEAM_LAYERS}
     H = u(r.tpl("site", "height").value)
     half = u(WINDOW)
@@ -146,35 +184,151 @@ def run(ctx: Context) -> list[Finding]:
         bands_y.append(("met1", net, u(yr.value - w.value / 2), u(yr.value + w.value / 2), yr))
     for net, (yr, wr) in bias_nets(r).items():
         bands_y.append((r.tpl_str("bias", "layer"), net, u(yr.value - wr.value / 2), u(yr.value + wr.value / 2), yr))
-    ok = {n: c for n, c in cells.items() if c.boundary is not None}
+    ok = {n: _footprint(ctx, c) for n, c in cells.items() if c.boundary is not None}
+    for n in set(cells) - set(ok):
+        ctx.skip(ID, n, "no cell boundary in the layout: not placed beside other cells")
     placed: dict[tuple[str, bool], kdb.Trans] = {}
     for n, c in ok.items():
         W = c.boundary.width()
         placed[(n, False)] = kdb.Trans(0, 0)
         placed[(n, True)] = kdb.Trans(kdb.Trans.M90, W, 0)
-    # side by side
-    for na, ca in ok.items():
-        Wa = ca.boundary.width()
-        with ctx.timed(na):
-            for nb, cb in ok.items():
-                for ma in (False, True):
-                    for mb in (False, True):
-                        A = _Placed(ca, placed[(na, ma)])
-                        B = _Placed(cb, kdb.Trans(Wa, 0) * placed[(nb, mb)])
-                        window = kdb.Box(Wa - half, -half, Wa + half, H + half)
-                        seam = kdb.Box(Wa - 1, -half, Wa + 1, H + half)
-                        bands = [(l, net, kdb.Box(Wa - half, y0, Wa + half, y1), rule) for l, net, y0, y1, rule in bands_y]
-                        lbl = f"{na}{' (mirrored)' if ma else ''} | {nb}{' (mirrored)' if mb else ''}"
-                        out += _pair(ctx, na, A, B, window, seam, lbl, ws, bands)
+    out += _side_by_side(ctx, ok, placed, ws, bands_y, half)
     # row-flipped copies above (shared top rail) and below (shared bottom rail)
     for n, c in ok.items():
-        W = c.boundary.width()
+        W, Hc = c.boundary.width(), c.boundary.height()   # a double-height cell flips at its own top
         with ctx.timed(n):
             A = _Placed(c, kdb.Trans(0, 0))
-            for label, tr, y in (("flipped row above", kdb.Trans(kdb.Trans.M0, 0, 2 * H), H),
+            for label, tr, y in (("flipped row above", kdb.Trans(kdb.Trans.M0, 0, 2 * Hc), Hc),
                                  ("flipped row below", kdb.Trans(kdb.Trans.M0, 0, 0), 0)):
                 B = _Placed(c, tr)
                 window = kdb.Box(-half, y - half, W + half, y + half)
                 seam = kdb.Box(-half, y - 1, W + half, y + 1)
                 out += _pair(ctx, n, A, B, window, seam, f"{n} with its {label}", ws, [])
+    return out
+
+
+def _footprint(ctx: Context, c: Cell) -> Cell:
+    """The cell as a placer sees it: with a LEF view, its SIZE is the footprint (the
+    kit's double-height cells carry a one-row outline in the GDS; the views check
+    reports that mismatch)."""
+    lef = ctx.lib.views.get("lef", {}).get(c.name)
+    if lef is None or lef.size is None:
+        return c
+    box = kdb.Box(c.boundary.left, c.boundary.bottom, c.boundary.left + u(lef.size[0]),
+                  c.boundary.bottom + u(lef.size[1]))
+    return c if box == c.boundary else dataclasses.replace(c, boundary=box)
+
+
+BAND = 0.34   # um: height of the y-bands a seam is cut into for sharing work
+
+
+def _side_by_side(ctx: Context, ok: dict[str, Cell], placed: dict[tuple[str, bool], kdb.Trans],
+                  ws: dict[str, tuple[Rule, Rule]], bands_y: list, half: int) -> list[Finding]:
+    """Every cell's right edge (as placed, mirrored or not) against every cell's left edge.
+
+    A new width/space violation across a seam involves only shapes within
+    max(width, space) of the seam and of each other, so each seam side is cut
+    per layer into y-bands (BAND high, with a margin of max(width, space) + 0.05 um
+    above and below, and max(width, space) + the layer's largest overhang past a
+    cell edge deep) and each band's content is keyed after moving it to y = 0.
+    Identical contents are checked once against each other; a band empty on one
+    side cannot break a rule across the seam.  Markers count in the band whose
+    core holds their centre.  Exact, and cells x cells x 4 placements become
+    (distinct right x distinct left band contents), a few per band.
+    """
+    out: list[Finding] = []
+    bh = u(BAND)
+    top = max(c.boundary.height() for c in ok.values()) if ok else 0
+    ks = range(-(half // bh) - 1, (top + half) // bh + 1)
+    tag = lambda nm: f"{nm[0]}{' (mirrored)' if nm[1] else ''}"  # noqa: E731
+    # side contents: (layer, side, k) -> key -> (region, [placements])
+    side: dict[tuple[str, str, int], dict[str, tuple[kdb.Region, list]]] = {}
+    # how far a layer's shapes reach past a cell's x-edges (the kit's nwell: 0.19 um)
+    over = {l: 0 for l in ws}
+    for c in ok.values():
+        for l in ws:
+            bb = c.region(l).bbox()
+            if not bb.empty():
+                over[l] = max(over[l], c.boundary.left - bb.left, bb.right - c.boundary.right)
+    for n, c in ok.items():
+        W = c.boundary.width()
+        with ctx.timed(n):
+            for m in (False, True):
+                for sd, tr in (("R", kdb.Trans(-W, 0) * placed[(n, m)]), ("L", placed[(n, m)])):
+                    for l, (wr, sr) in ws.items():
+                        reg = c.region(l)
+                        if reg.is_empty():
+                            continue
+                        mx = max(u(wr.value), u(sr.value))
+                        d, mg = mx + over[l] + 1, mx + u(0.05)
+                        x0, x1 = (-d, 0) if sd == "R" else (0, d)
+                        strip = reg.transformed(tr) & kdb.Region(kdb.Box(x0, -half, x1, top + half))
+                        if strip.is_empty():
+                            continue
+                        for k in ks:
+                            y0 = k * bh
+                            piece = (strip & kdb.Region(kdb.Box(x0, y0 - mg, x1, y0 + bh + mg))).moved(0, -y0)
+                            if piece.is_empty():
+                                continue
+                            piece = piece.merged()
+                            key = ";".join(sorted(str(p) for p in piece.each()))
+                            side.setdefault((l, sd, k), {}).setdefault(key, (piece, []))[1].append((n, m))
+    cache: dict[tuple[str, str, str], list[Finding]] = {}
+    for (l, sd, k), rights in side.items():
+        if sd != "R" or (l, "L", k) not in side:
+            continue
+        lefts = side[(l, "L", k)]
+        wr, sr = ws[l]
+        mx = max(u(wr.value), u(sr.value))
+        window = kdb.Box(-mx - over[l] - 1, -mx - u(0.05), mx + over[l] + 1, bh + mx + u(0.05))
+        sp = u(sr.value)
+        for rk, (rreg, ras) in rights.items():
+            rb = rreg.bbox()
+            for lk, (lreg, lbs) in lefts.items():
+                lb = lreg.bbox()
+                if lb.left - rb.right >= sp or lb.bottom - rb.top >= sp or rb.bottom - lb.top >= sp:
+                    continue   # apart by the spacing or more: neither merge nor a space error
+                ck = (l, rk, lk)
+                if ck not in cache:
+                    found = _pair(ctx, "", _Strip({l: rreg}), _Strip({l: lreg}), window, window, "",
+                                  {l: (wr, sr)}, [])
+                    cache[ck] = [f for f in found if 0 <= round(f.y / DBU) < bh]
+                if not cache[ck]:
+                    continue
+                ex = tag(lbs[0]) + (f" and {len(lbs) - 1} other neighbour placement(s) with the same edge"
+                                    if len(lbs) > 1 else "")
+                for na, ma in ras:
+                    Wa = ok[na].boundary.width()
+                    for f in cache[ck]:
+                        out.append(Finding(na, f.check, f.layer, round(f.x + Wa * DBU, 4),
+                                           round(f.y + k * bh * DBU, 4), f.rule, f.source,
+                                           f"{tag((na, ma))} | {ex}" + f.message))
+    # rails and bias tracks continuous across the seam: a band gap neither side fills
+    gaps: dict[str, dict[tuple, list]] = {"R": {}, "L": {}}
+    for n, c in ok.items():
+        W = c.boundary.width()
+        for m in (False, True):
+            for sd, tr, x0 in (("R", kdb.Trans(-W, 0) * placed[(n, m)], -1), ("L", placed[(n, m)], 0)):
+                miss = []
+                for l, net, y0, y1, rule in bands_y:
+                    band = kdb.Region(kdb.Box(x0, y0, x0 + 1, y1))
+                    g = band - c.region(l).transformed(tr)
+                    miss.append(tuple(sorted((p.bbox().bottom, p.bbox().top) for p in g.merged().each())))
+                gaps[sd].setdefault(tuple(miss), []).append((n, m))
+    for rmiss, ras in gaps["R"].items():
+        for lmiss, lbs in gaps["L"].items():
+            for i, (l, net, y0, y1, rule) in enumerate(bands_y):
+                both = kdb.Region()
+                ra = kdb.Region([kdb.Box(0, a, 1, z) for a, z in rmiss[i]])
+                lb = kdb.Region([kdb.Box(0, a, 1, z) for a, z in lmiss[i]])
+                both = ra & lb
+                if both.is_empty():
+                    continue
+                ex = tag(lbs[0]) + (f" and {len(lbs) - 1} other neighbour placement(s) with the same edge"
+                                    if len(lbs) > 1 else "")
+                bb = both.bbox()
+                for na, ma in ras:
+                    Wa = ok[na].boundary.width()
+                    out.append(at(na, ID, l, (Wa * DBU, bb.center().y * DBU), rule,
+                                  f"{tag((na, ma))} | {ex}: {net} on {l} is not continuous across the seam"))
     return out

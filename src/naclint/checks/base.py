@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import connect
+from ..errors import InputError
 from ..model import DBU, Cell, Finding, Library
 from ..rules import Rule, Rules
 
@@ -21,6 +22,9 @@ class Context:
     options: dict = field(default_factory=dict)
     seconds: dict[str, float] = field(default_factory=lambda: defaultdict(float))
     _nets: dict[str, connect.Nets] = field(default_factory=dict)
+    # check -> {cell: reason} for cells a check did not run on (not findings)
+    skipped: dict[str, dict[str, str]] = field(default_factory=lambda: defaultdict(dict))
+    check: str = ""          # the check running now (set by the runner)
 
     def gds(self) -> dict[str, Cell]:
         return self.lib.views.get("gds", {})
@@ -34,7 +38,12 @@ class Context:
         return _Timer(self, cell)
 
     def is_tap(self, cell: str) -> bool:
-        return cell == self.rules.tpl_str("taps", "cell")
+        """The template's tap cell ([taps] cell) or one of its tap cells ([taps] cells)."""
+        taps = self.rules.template.raw.get("taps", {})
+        return cell == taps.get("cell") or cell in taps.get("cells", ())
+
+    def skip(self, check: str, cell: str, reason: str) -> None:
+        self.skipped[check][cell] = reason
 
 
 class _Timer:
@@ -44,8 +53,14 @@ class _Timer:
     def __enter__(self):
         self.t = time.perf_counter()
 
-    def __exit__(self, *a):
+    def __exit__(self, kind, err, tb):
         self.ctx.seconds[self.cell] += time.perf_counter() - self.t
+        if err is not None and not isinstance(err, InputError) and self.ctx.check:
+            # one cell naclint cannot check must not stop the library: list it with the reason
+            msg = str(err).splitlines()[0] if str(err) else ""
+            self.ctx.skip(self.ctx.check, self.cell, f"naclint could not check it: {kind.__name__}: {msg[:160]}")
+            return True
+        return False
 
 
 def at(cell: str, check: str, layer: str, where: kdb.Box | kdb.Point | tuple[float, float] | None,
@@ -68,8 +83,11 @@ def cell_box(cell: Cell) -> kdb.Box | None:
 
 
 def bias_nets(rules: Rules) -> dict[str, tuple[Rule, Rule]]:
-    """{net: (y rule, width rule)} of the template's bias tracks ([bias] <net>_y)."""
+    """{net: (y rule, width rule)} of the template's bias tracks ([bias] <net>_y); none
+    when the template has no [bias] table (a library without MCML bias tracks)."""
     raw = rules.template.raw.get("bias", {})
+    if not raw:
+        return {}
     w = rules.tpl("bias", "width")
     return {k[:-2].upper(): (rules.tpl("bias", k), w) for k in raw if k.endswith("_y")}
 
@@ -78,6 +96,16 @@ def rail_nets(rules: Rules) -> dict[str, Rule]:
     """{net: y rule} of the rails ([rails] <net>_y)."""
     raw = rules.template.raw.get("rails", {})
     return {k[:-2].upper(): rules.tpl("rails", k) for k in raw if k.endswith("_y")}
+
+
+def pin_shape(c: Cell, pin: str, layer: str) -> kdb.Region:
+    """A pin's geometry on `layer`.  In a layout the .pin shape may be only a marker
+    under the label (the kit's cells draw 0.17 um squares); the pin is then the
+    drawing shapes of that layer it touches."""
+    marker = c.pins[pin].shapes.get(layer, kdb.Region())
+    if c.view != "gds" or marker.is_empty():
+        return marker
+    return (marker + c.region(layer).interacting(marker)).merged()
 
 
 def u(v: float) -> int:

@@ -16,11 +16,16 @@ ID = "bias"
 def run(ctx: Context) -> list[Finding]:
     out: list[Finding] = []
     r = ctx.rules
-    layer = r.tpl_str("bias", "layer")
     tracks = bias_nets(r)
+    if not tracks:   # MCML-only: a template without bias tracks (a CMOS library)
+        for name in ctx.gds():
+            ctx.skip(ID, name, f"MCML check: the template ({r.template.path.name}) declares no bias tracks")
+        return out
+    layer = r.tpl_str("bias", "layer")
     rails = rail_nets(r)
     for name, c in ctx.gds().items():
         if c.boundary is None:
+            ctx.skip(ID, name, "no cell boundary in the layout")
             continue
         with ctx.timed(name):
             b = c.boundary

@@ -69,11 +69,15 @@ def run(ctx: Context) -> list[Finding]:
     lib = ctx.lib
     tol: Rule | None = None
     for cell, pairs in lib.pairs.items():
-        if not pairs:
+        if not pairs:   # MCML-only: nothing declared differential in this cell
+            ctx.skip(ID, cell, "MCML check: no declared true/complement pairs "
+                               f"({lib.pairs_source or 'no registry'}, Liberty complementary_pin)")
             continue
         with ctx.timed(cell):
             src = Rule("declared pairs", 0.0, lib.pairs_source or "Liberty complementary_pin")
             for v, cells in lib.views.items():
+                if cell not in cells:
+                    continue
                 c = cells[cell]
                 for t, f in pairs:
                     for p in (t, f):
@@ -85,7 +89,7 @@ def run(ctx: Context) -> list[Finding]:
                         if t in c.complements and c.complements[t] != f:
                             out.append(at(cell, ID, "-", None, src, f"Liberty complementary_pin of {t} is "
                                                                     f"{c.complements[t]}, declared {f}"))
-            if "gds" not in lib.views:
+            if cell not in lib.views.get("gds", {}):
                 continue
             outs = [(t, f) for t, f in pairs if _is_output(ctx, cell, t) and _is_output(ctx, cell, f)]
             if not outs:

@@ -6,7 +6,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
-from .base import Context, at, u
+from .base import Context, at, pin_shape, u
 
 ID = "offgrid"
 SIGNAL_SKIP = {"power", "ground"}
@@ -62,14 +62,16 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
             out.append(at(c.name, ID, layer, pt, grid, f"vertex ({pt.x * DBU:.4f}, {pt.y * DBU:.4f}) um "
                                                        f"is off the {grid.value} um grid ({c.view})"))
     for name in signal_pins(ctx, c):
-        for layer, reg in c.pins[name].shapes.items():
+        for layer in c.pins[name].shapes:
+            reg = pin_shape(c, name, layer)
             tr = tracks(ctx, layer)
             if tr is None or reg.is_empty():
                 continue
             axis, pitch, off, w = tr
             ok = False
             half = max(w // 2 - 1, 0)
-            core = reg.merged().sized(-half, 0) if axis == "x" else reg.merged().sized(0, -half)
+            # (dx, dy, mode): with two arguments klayout reads the second as the mode
+            core = reg.merged().sized(-half, 0, 2) if axis == "x" else reg.merged().sized(0, -half, 2)
             bb = reg.bbox()
             lo, hi = (bb.left, bb.right) if axis == "x" else (bb.bottom, bb.top)
             k = -(-(lo - off) // pitch)

@@ -14,7 +14,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
-from .base import Context, at, u
+from .base import Context, at, pin_shape, u
 from .offgrid import signal_pins
 
 ID = "pin_access"
@@ -52,7 +52,7 @@ def access_points(ctx: Context, c: Cell, pin: str, layer: str) -> tuple[list[kdb
     enc_a = ctx.rules.lef(cut, "enclosure_above").value
     us = u(ctx.rules.lef(upper, "spacing").value)
     nets = ctx.nets(c.name)
-    shape = c.pins[pin].shapes.get(layer, kdb.Region()) + nets.region(pin, layer)
+    shape = pin_shape(c, pin, layer) + nets.region(pin, layer)
     shape = shape.merged()
     other_upper = c.region(upper) - nets.region(pin, upper)
     cuts_other = kdb.Region()
@@ -64,7 +64,7 @@ def access_points(ctx: Context, c: Cell, pin: str, layer: str) -> tuple[list[kdb
     ea_long, ea_short = u(max(enc_a)), u(min(enc_a))
     eb = u(min(enc_b))
     good, bad = [], []
-    bb = c.pins[pin].shapes.get(layer, kdb.Region()).bbox()
+    bb = pin_shape(c, pin, layer).bbox()
     if bb.empty():
         return [], []
     h = cw // 2

@@ -76,12 +76,13 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
                     tl = ctx.rules.tech.layers.get(layer)
                     if gds.region(layer).is_empty() and tl is not None and tl.type == "MASTERSLICE" \
                             and gds.boundary is not None:
-                        # an undrawn well (substrate): the cell minus the drawn wells
+                        # an undrawn well (substrate) is everywhere the drawn wells are not,
+                        # past the cell's boundary too (a pwell pin under the rail overhangs it)
                         others = kdb.Region()
                         for n, t in ctx.rules.tech.layers.items():
                             if t.type == "MASTERSLICE" and n != layer:
                                 others += gds.region(n)
-                        cover = kdb.Region(gds.boundary) - others
+                        cover = kdb.Region(gds.boundary + reg.bbox()) - others   # Box + Box: joint bbox
                 bad = reg - cover
                 for pg in bad.merged().each():
                     out.append(at(name, ID, layer, pg.bbox(), Rule("PIN shape", 0.0, str(lef.source), pin.line),

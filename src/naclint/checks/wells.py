@@ -7,8 +7,8 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
-from .abutment import expected_profiles
-from .base import Context, at
+from .abutment import _footprint, _rows_profile, expected_profiles
+from .base import Context, at, u
 
 ID = "wells"
 LAYERS = ("nwell", "nsdm", "psdm")
@@ -25,8 +25,12 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
     out: list[Finding] = []
     b = c.boundary
     if b is None:
+        ctx.skip(ID, c.name, "no cell boundary in the layout: edges and abutted context unknown")
         return out
-    prof = expected_profiles(ctx, c.name)
+    c = _footprint(ctx, c)
+    b = c.boundary
+    H = u(ctx.rules.tpl("site", "height").value)
+    prof = _rows_profile(expected_profiles(ctx, c.name), max(1, b.height() // H), H)
     for layer in LAYERS:
         exp = prof.get(layer, [])
         ys = {a for a, _, _ in exp} | {z for _, z, _ in exp}
@@ -39,8 +43,8 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
                         out.append(at(c.name, ID, layer, kdb.Point((e.p1.x + e.p2.x) // 2, e.p1.y), rr,
                                       f"{layer} edge at y={e.p1.y * DBU:.3f} um; template edges at "
                                       f"{', '.join(f'{y * DBU:.3f}' for y in sorted(ys))} um"))
-                elif e.dx() == 0:  # vertical edge: only on the cell's x-edges
-                    if e.p1.x not in (b.left, b.right):
+                elif e.dx() == 0:  # vertical edge: only on or beyond the cell's x-edges
+                    if b.left < e.p1.x < b.right:   # an overhang past the edge merges with the neighbour
                         out.append(at(c.name, ID, layer, kdb.Point(e.p1.x, (e.p1.y + e.p2.y) // 2), rule,
                                       f"{layer} edge pulled inside the cell at x={e.p1.x * DBU:.3f} um "
                                       f"(the layer must run from edge to edge)"))

@@ -2,7 +2,9 @@
 
 Pins: a text label on a ``.pin`` or ``.label`` purpose names the pin; the
 pin's shapes are the ``.pin`` purpose shapes of that layer touching the label.
-The cell boundary is the prBoundary (``prBoundary.boundary``) box.
+The cell boundary is the prBoundary (``prBoundary.boundary``) box, else the
+outline layer the kit's library cells use (``boundary``, 236/0; Magic reads it
+as OUTLINE).
 """
 from __future__ import annotations
 
@@ -15,6 +17,7 @@ from ..model import DBU, Cell, Pin
 from . import layers as _layers
 
 BOUNDARY = ("prBoundary", "boundary")
+OUTLINE = ("boundary", "")
 PIN_PURPOSES = ("pin",)
 LABEL_PURPOSES = ("pin", "label")
 
@@ -55,6 +58,7 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
           scale: float) -> Cell:
     c = Cell(ci.name, "gds", path)
     pinshapes: dict[str, kdb.Region] = {}
+    outline = None
     for li in layout.layer_indexes():
         info = layout.get_info(li)
         nm = table.name(info.layer, info.datatype)
@@ -68,6 +72,10 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
         if (name, purpose) == BOUNDARY:
             if not reg.is_empty():
                 c.boundary = reg.bbox()
+            continue
+        if (name, purpose) == OUTLINE:
+            if not reg.is_empty():
+                outline = reg.bbox()
             continue
         if purpose == "drawing" and not reg.is_empty():
             c.layers[name] = c.layers.get(name, kdb.Region()) + reg
@@ -93,6 +101,8 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
                     x, y = int(round(t.x * scale)), int(round(t.y * scale))
                     c.labels.append((t.string, name, x, y))
                 it.next()
+    if c.boundary is None:
+        c.boundary = outline
     if c.boundary is not None:
         c.size = (round(c.boundary.width() * DBU, 6), round(c.boundary.height() * DBU, 6))
     for text, layer, x, y in c.labels:

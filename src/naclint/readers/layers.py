@@ -2,7 +2,8 @@
 
 Entries look like ``<name>li1.drawing - 67/20</name>``: kit layer name, purpose,
 GDS layer/datatype.  Kit names follow the tech LEF where both exist (the .lyp's
-``licon1`` is the tech LEF's ``licon``).
+``licon1`` is the tech LEF's ``licon``).  Entries without a purpose (``<name>boundary - 236/0</name>``, the
+outline the kit's own cells carry instead of a prBoundary) get purpose "".
 """
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ from pathlib import Path
 
 from ..errors import InputError
 
-_ENTRY = re.compile(r"<name>\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*</name>")
+_ENTRY = re.compile(r"<name>\s*([A-Za-z0-9_]+)(?:\.([A-Za-z0-9_]+))?\s*-\s*(\d+)/(\d+)\s*</name>")
 ALIASES = {"licon1": "licon"}   # .lyp spelling -> tech LEF spelling
 
 
@@ -61,7 +62,7 @@ def load(path: Path | None = None) -> LayerTable:
     table: dict[tuple[int, int], tuple[str, str]] = {}
     for m in _ENTRY.finditer(text):
         name = ALIASES.get(m.group(1), m.group(1))
-        table.setdefault((int(m.group(3)), int(m.group(4))), (name, m.group(2)))
+        table.setdefault((int(m.group(3)), int(m.group(4))), (name, m.group(2) or ""))
     if not table:
         raise InputError(path, "no layer entries (<name>layer.purpose - L/D</name>) found")
     return LayerTable(path, table)
