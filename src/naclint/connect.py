@@ -64,6 +64,10 @@ def conductor_regions(cell: Cell) -> dict[str, kdb.Region]:
     """Layer regions with diffusion split into source/drain (`sd`) outside poly."""
     regs = dict(cell.layers)
     regs["sd"] = cell.region("diff") - cell.region("poly")
+    for key in cell.layers:   # a resistor marker (e.g. poly.short) splits its conductor
+        layer, _, purpose = key.partition(".")
+        if purpose and layer in regs:
+            regs[layer] = regs[layer] - cell.layers[key]
     return regs
 
 

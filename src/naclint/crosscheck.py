@@ -1,7 +1,7 @@
 """What Magic and the kit's KLayout deck say at the spot of a naclint finding.
 
 Every reviewed spot (a cell alone, or two cells abutted as a finding describes)
-is placed in one review top cell, each in its own slot far from the others, so
+is placed in one flat review top cell, each in its own slot far from the others, so
 Magic's full DRC and the deck (sky130A_mr.drc) run once each over all of them.
 Each tool marker is mapped back to its slot and to the slot's own coordinates,
 the frame naclint's findings use.
@@ -66,6 +66,8 @@ def build(gds: Path, spots: list[str], out: Path) -> dict[str, tuple[float, floa
             w = (_outline(ly, c) or c.dbbox()).width()
             t = kdb.DCplxTrans(1, 180, True, ox + x + w, oy) if mir else kdb.DCplxTrans(ox + x, oy)
             top.insert(kdb.DCellInstArray(c.cell_index(), t))
+    # flat: Magic reports a subcell's own errors once per cell, not per placement
+    top.flatten(True)
     ly.write(str(out))
     return origins
 

@@ -74,15 +74,15 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
                 if layer not in connect.stack(ctx.rules.tech, gds)[0]:
                     cover = gds.region(layer) + (gds.pins[p].shapes.get(layer, kdb.Region()) if p in gds.pins else kdb.Region())
                     tl = ctx.rules.tech.layers.get(layer)
-                    if gds.region(layer).is_empty() and tl is not None and tl.type == "MASTERSLICE" \
-                            and gds.boundary is not None:
+                    if gds.region(layer).is_empty() and tl is not None and tl.type == "MASTERSLICE":
                         # an undrawn well (substrate) is everywhere the drawn wells are not,
                         # past the cell's boundary too (a pwell pin under the rail overhangs it)
                         others = kdb.Region()
                         for n, t in ctx.rules.tech.layers.items():
                             if t.type == "MASTERSLICE" and n != layer:
                                 others += gds.region(n)
-                        cover = kdb.Region(gds.boundary + reg.bbox()) - others   # Box + Box: joint bbox
+                        extent = reg.bbox() + gds.boundary if gds.boundary is not None else reg.bbox()
+                        cover = kdb.Region(extent) - others   # Box + Box: the joint bbox
                 bad = reg - cover
                 for pg in bad.merged().each():
                     out.append(at(name, ID, layer, pg.bbox(), Rule("PIN shape", 0.0, str(lef.source), pin.line),

@@ -21,6 +21,14 @@ def _context(reg: kdb.Region, W: int, H: int) -> kdb.Region:
             + row.transformed(kdb.Trans(kdb.Trans.M0, 0, 0))).merged()
 
 
+def _not_enclosed(outer: kdb.Region, inner: kdb.Region, d: float) -> kdb.Region:
+    """Where `inner` is not enclosed by `outer` by `d` um: inner outside outer, plus
+    the enclosure check's markers.  Euclidean, as both DRC decks measure it (growing
+    `inner` by a square would ask for d * sqrt(2) at convex corners)."""
+    ep = outer.merged().enclosing_check(inner.merged(), int(round(d / DBU)))
+    return ((inner - outer) + ep.polygons(1)).merged()
+
+
 def check_cell(ctx: Context, c: Cell) -> list[Finding]:
     out: list[Finding] = []
     b = c.boundary
@@ -56,15 +64,15 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
     enc_imp = ctx.rules.magic_rule("implant_enc_diff")
     nwell = _context(c.region("nwell"), W, H)
     pdiff = c.region("diff").interacting(c.region("psdm"))
-    bad = pdiff.sized(int(round(enc_nw.value / DBU))) - nwell
-    for p in bad.merged().each():
+    bad = _not_enclosed(nwell, pdiff, enc_nw.value)
+    for p in bad.each():
         out.append(at(c.name, ID, "nwell", p.bbox(), enc_nw,
                       f"p-diffusion not enclosed by nwell by {enc_nw.value} um"))
     for imp in ("nsdm", "psdm"):
         reg = _context(c.region(imp), W, H)
         act = (c.region("diff") + c.region("tap")).interacting(c.region(imp))
-        bad = act.sized(int(round(enc_imp.value / DBU))) - reg
-        for p in bad.merged().each():
+        bad = _not_enclosed(reg, act, enc_imp.value)
+        for p in bad.each():
             out.append(at(c.name, ID, imp, p.bbox(), enc_imp,
                           f"diffusion/tap not enclosed by {imp} by {enc_imp.value} um"))
     return out

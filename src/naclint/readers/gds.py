@@ -20,6 +20,9 @@ BOUNDARY = ("prBoundary", "boundary")
 OUTLINE = ("boundary", "")
 PIN_PURPOSES = ("pin",)
 LABEL_PURPOSES = ("pin", "label")
+# marker purposes that make a conductor a resistor (the kit's conb_1 ties HI to
+# VPWR through a poly.short body; Magic extracts it as res_generic_po)
+RESISTOR_PURPOSES = ("short", "res")
 
 
 def read(path: Path | str, table: _layers.LayerTable | None = None,
@@ -79,6 +82,9 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
             continue
         if purpose == "drawing" and not reg.is_empty():
             c.layers[name] = c.layers.get(name, kdb.Region()) + reg
+        elif purpose in RESISTOR_PURPOSES and not reg.is_empty():
+            key = f"{name}.{purpose}"   # a resistor body: the conductor is cut there
+            c.layers[key] = c.layers.get(key, kdb.Region()) + reg
         if purpose in PIN_PURPOSES:
             # zero-area pin boxes (point pins) survive as tiny boxes for lookup
             pr = kdb.Region()
@@ -93,7 +99,10 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
                 it.next()
             pinshapes[name] = pinshapes.get(name, kdb.Region()) + pr
         if purpose in LABEL_PURPOSES:
+            # the cell's own labels only: a subcell's labels name the subcell's nets
+            # (the kit's macro_sparecell holds inverters with their own A/Y labels)
             it = ci.begin_shapes_rec(li)
+            it.max_depth = 0
             while not it.at_end():
                 sh = it.shape()
                 if sh.is_text():

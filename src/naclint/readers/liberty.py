@@ -134,6 +134,8 @@ def read(path: Path | str) -> dict[str, Cell]:
                 raise InputError(path, f"cell {c.name}: area '{g.attrs['area']}' is not a number", g.line) from None
         for p in g.groups:
             if p.kind == "pin" and p.args:
+                if str(p.attrs.get("direction", "")).strip('"') == "internal":
+                    continue   # a state node of the model (the kit's dlclkp M0), not a cell pin
                 for nm in p.args:
                     c.pins[nm] = Pin(nm, p.attrs.get("direction"), None, line=p.line)
                 if "complementary_pin" in p.attrs:
