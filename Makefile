@@ -69,3 +69,17 @@ lint: gds
 		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
 		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
 		--lyrdb build/naclint/naclint.lyrdb --stats
+
+# naclint over the kit's own sky130_fd_sc_hd (issue 9), read in place from $PDK_ROOT.
+# hd-lint: counts, full JSON (build/hd/hd_lint.json), reviewed sample with Magic and
+# the KLayout deck run on the reviewed spots -> reports/hd_lint.md (~1 min).
+# hd-bench: naclint vs sky130A_mr.drc on half and all cells (~1.5 min); run before
+# hd-lint so the report carries the figures.
+.PHONY: hd-lint hd-bench
+HD_MANIFEST := tests/cases/hd/sky130_fd_sc_hd.toml
+hd-lint: $(VPY)
+	$(VPY) -m naclint.hd_report $(HD_MANIFEST) --review tests/cases/hd/hd_review.toml \
+		--out reports/hd_lint.md --json build/hd/hd_lint.json --bench build/hd/bench.json
+
+hd-bench: $(VPY)
+	$(VPY) -m naclint.bench $(HD_MANIFEST) --deck-threads 2 --out build/hd/bench.json
