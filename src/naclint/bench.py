@@ -23,15 +23,16 @@ import klayout.db as kdb
 from . import library
 from .errors import InputError
 from .rules import default_deck
+from signoff.klayout_deck import read_lyrdb
 
 SPACING = 5.0   # um between placed cells: no DRC interaction between neighbours
 
 
-def measure(cmd: list[str], log: Path) -> tuple[float, float, int]:
-    """(wall s, peak RSS MiB, exit code) of one child process."""
+def measure(cmd: list[str], log: Path, out: Path | None = None) -> tuple[float, float, int]:
+    """(wall s, peak RSS MiB, exit code) of one child process; stdout to `out` if given."""
     t = time.perf_counter()
-    with open(log, "w") as fh:
-        p = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT)
+    with open(log, "w") as fh, open(out or os.devnull, "w") as fo:
+        p = subprocess.Popen(cmd, stdout=fo if out else fh, stderr=fh if out else subprocess.STDOUT)
         _, status, ru = os.wait4(p.pid, 0)
     return time.perf_counter() - t, ru.ru_maxrss / 1024.0, os.waitstatus_to_exitcode(status)
 
@@ -65,7 +66,7 @@ def run(manifest: Path, workdir: Path, threads: int) -> list[dict]:
         cl.write_text("\n".join(cells) + "\n")
         lint_cmd = [sys.executable, "-m", "naclint", "check", str(manifest), "--no-pex",
                     "--workdir", str(wd / "naclint"), "--json", "--cells", *cells]
-        t_lint, m_lint, rc = measure(lint_cmd, wd / "naclint.log")
+        t_lint, m_lint, rc = measure(lint_cmd, wd / "naclint.log", wd / "naclint.json")
         if rc not in (0, 1):
             raise SystemExit(f"naclint.bench: error: naclint exited {rc} (log {wd / 'naclint.log'})")
         gds = wd / "placed.gds"
@@ -77,7 +78,9 @@ def run(manifest: Path, workdir: Path, threads: int) -> list[dict]:
         t_deck, m_deck, _ = measure(deck_cmd, wd / "deck.log")
         if not report.is_file():   # the deck exits 0 on failure: a missing report is one
             raise SystemExit(f"naclint.bench: error: the deck wrote no report (log {wd / 'deck.log'})")
-        rows.append(dict(size=label, cells=len(cells), naclint_s=round(t_lint, 2), naclint_mib=round(m_lint),
+        deck_items = sum(read_lyrdb(report)[0].values())
+        lint_items = json.loads((wd / "naclint.json").read_text())["count"]
+        rows.append(dict(size=label, cells=len(cells), naclint_findings=lint_items, deck_items=deck_items, naclint_s=round(t_lint, 2), naclint_mib=round(m_lint),
                          deck_s=round(t_deck, 2), deck_mib=round(m_deck), deck_threads=threads,
                          ratio=round(t_lint / t_deck, 3), naclint_cells_per_s=round(len(cells) / t_lint, 1),
                          deck_cells_per_s=round(len(cells) / t_deck, 1)))

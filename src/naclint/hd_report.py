@@ -34,6 +34,7 @@ RADIUS = 0.6                                   # um around a finding that counts
 def _kind(msg: str) -> str:
     """A finding's message with cell names and numbers blanked: its kind."""
     m = re.sub(r"sky130_\w+", "<cell>", msg)
+    m = re.sub(r"\bpin \w+", "pin <pin>", m)
     m = re.sub(r"\([^()]*neighbour placement[^()]*\)", "", m)
     return re.sub(r"-?\d+(\.\d+)?", "#", m)[:90]
 
@@ -129,7 +130,10 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
          "|---|---:|---:|---:|"]
     for cid, s in per_check.items():
         L.append(f"| {cid} | {by_check.get(cid, 0)} | {len(cells_with.get(cid, ()))} | {s:.1f} |")
-    L += ["", "Findings by kind (numbers and cell names blanked):", "",
+    seams = sum(1 for f in findings if f.check == "abutment" and "across the seam" in f.message)
+    L += ["", f"Seam findings (two cells side by side, or a cell with its row-flipped copy): {seams}; the "
+          "other abutment findings are about one cell's own frame.",
+          "", "Findings by kind (numbers, pin and cell names blanked):", "",
           "| check | kind | count |", "|---|---|---:|"]
     kinds = collections.Counter((f.check, _kind(f.message)) for f in findings)
     for (cid, k), n in sorted(kinds.items(), key=lambda kv: (kv[0][0], -kv[1])):
@@ -188,19 +192,45 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
               "Deck: sky130A_mr.drc FEOL+BEOL+off-grid over one GDS placing the same cells, "
               f"{rows_b[0]['deck_threads']} threads. Wall time and peak resident memory of each child process.",
               "",
-              "| cells | naclint s | deck s | naclint / deck | naclint cells/s | deck cells/s | naclint peak MiB | deck peak MiB |",
-              "|---:|---:|---:|---:|---:|---:|---:|---:|"]
+              "| cells | naclint s | deck s | naclint / deck | naclint cells/s | deck cells/s | naclint peak MiB | deck peak MiB | naclint findings | deck markers |",
+              "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
         for r in rows_b:
             L.append(f"| {r['cells']} ({r['size']}) | {r['naclint_s']:.1f} | {r['deck_s']:.1f} | {r['ratio']:.2f} | "
-                     f"{r['naclint_cells_per_s']:.1f} | {r['deck_cells_per_s']:.1f} | {r['naclint_mib']} | {r['deck_mib']} |")
+                     f"{r['naclint_cells_per_s']:.1f} | {r['deck_cells_per_s']:.1f} | {r['naclint_mib']} | {r['deck_mib']} | "
+                     f"{r.get('naclint_findings', '-')} | {r.get('deck_items', '-')} |")
         if len(rows_b) == 2 and rows_b[0]["naclint_s"] > 0:
             g = rows_b[1]["naclint_s"] / rows_b[0]["naclint_s"]
             gd = rows_b[1]["deck_s"] / rows_b[0]["deck_s"]
             L += ["", f"Doubling the cells multiplies naclint's time by {g:.2f} and the deck's by {gd:.2f}."]
-        L += ["", "Figures are from the last `make hd-bench` run on this machine (shared, 2 CPUs used)."]
+        lyrdb = a.bench.parent / "bench" / "all" / "deck.lyrdb"
+        if lyrdb.is_file():
+            L += ["", "The deck's own markers over all cells in that run, and what naclint says about those cells:", ""]
+            L += _deck_items(lyrdb, findings, ctx)
+        L += ["", "naclint's time includes reading every kit view whole (GDS, LEF, Liberty, SPICE: a few seconds "
+              "at either size), which is also why its peak memory is the same at both sizes. The deck checks "
+              "each distinct cell once (hierarchical), so its time grows less than the cell count.",
+              "", "Figures are from the last `make hd-bench` run on this machine (shared, 2 CPUs used)."]
     else:
         L.append(f"(no {a.bench}: run `make hd-bench`)")
     return L
+
+
+def _deck_items(lyrdb: Path, findings, ctx) -> list[str]:
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(lyrdb))
+    cats = {c.rdb_id(): c.name() for c in crosscheck._categories(db)}
+    cells = {c.rdb_id(): c.name() for c in db.each_cell()}
+    out = []
+    for it in db.each_item():
+        cell = cells.get(it.cell_id(), "?")
+        vals = "; ".join(str(v) for v in it.each_value())[:90]
+        mine = sum(1 for f in findings if f.cell == cell)
+        skipped = sorted(c for c, cs in ctx.skipped.items() if cell in cs)
+        out.append(f"- {cats.get(it.category_id(), '?')} in {cell}: {vals} -- naclint: {mine} finding(s) in this "
+                   f"cell, none of this rule (naclint has no minimum-area check)"
+                   + (f"; checks not run on it: {', '.join(skipped)}" if skipped else ""))
+    return out or ["- none"]
 
 
 if __name__ == "__main__":

@@ -1,12 +1,16 @@
 """Abutment: the frame every cell shares, and every pair of cells placed side by side.
 
-Per cell: boundary whole sites wide and one site high; on both x-edges the
+Per cell: boundary whole sites wide and one row high (up to [site] max_rows rows,
+odd rows flipped); on both x-edges the
 rails (met1, li1), bias tracks (met2) and well/implant layers cross exactly at
 the template's positions.  Per pair (each cell against each, each mirrored or
 not, plus each cell with its row-flipped copy above and below): width and
 spacing of merged shapes across the seam (kit rules) and continuity of rails
 and bias tracks.  Only violations that exist in the pair and in neither cell
-alone are reported.
+alone are reported.  A cell's footprint is its LEF SIZE when a LEF is given (what
+a placer uses).  Side-by-side work is shared between identical seam contents
+(see `_side_by_side`): the kit sky130_fd_sc_hd (427 framed cells, 0.73 M placements)
+takes about 20 s.
 """
 from __future__ import annotations
 
@@ -176,7 +180,6 @@ def run(ctx: Context) -> list[Finding]:
         with ctx.timed(c.name):
             out += check_frame(ctx, _footprint(ctx, c) if c.boundary is not None else c)
     ws = {l: r.width_space(l) for l in SEAM_LAYERS}
-    H = u(r.tpl("site", "height").value)
     half = u(WINDOW)
     bands_y: list[tuple[str, str, int, int, Rule]] = []
     for net, yr in rail_nets(r).items():

@@ -53,6 +53,8 @@ the RFN and RFP met2 tracks as feed-through pins.
 | `make views` | regenerate `lib/`: LEF (`nac130.lef`), Liberty (`nac130_tt.lib`, `nac130_ss.lib`), Verilog (`nac130.v`) |
 | `make compare-hd` | `reports/compare_hd.md`: area, delay, static power, dynamic energy per transition and supply-current ripple against sky130_fd_sc_hd |
 | `make kitxor` | no library cell reproduces a sky130_fd_sc_hd cell: diff/poly/li1/met1 XOR in all eight orientations (part of `make`; the test suite also plants a copy and sees it caught) |
+| `make hd-lint` | naclint over the kit's own sky130_fd_sc_hd read in place from `$PDK_ROOT` (manifest and row template in `tests/cases/hd/`): `reports/hd_lint.md` with counts per check, cells not checked and why, and a reviewed sample with Magic and KLayout-deck markers at each spot; full list in `build/hd/hd_lint.json` (~1 min) |
+| `make hd-bench` | naclint against the kit's KLayout deck over the same hd cells, half and all of them: times, ratio, cells/s, peak memory (`build/hd/bench.json`; run before `make hd-lint`) |
 | `make drafts` | sign-off of the draft cells into `reports/drafts.md` |
 | `python -m nac130.balance CELL` | extracted OUT/OUTB capacitance of an MCML cell's candidate placements |
 
