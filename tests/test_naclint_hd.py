@@ -82,3 +82,22 @@ def test_cli_json_lists_skipped(capsys):
     assert rc == 1   # the kit's inv_1 deviates from naclint's on-track pin rule; fill_1 has no outline
     assert set(out["skipped"]["bias"]) == {P + "inv_1", P + "fill_1"}
     assert out["missing"] == {P + "fill_1": ["liberty"]}
+
+
+def test_a_cell_naclint_cannot_check_is_listed(monkeypatch, tmp_path):
+    """An internal error on one cell is listed with its reason; the others are still checked."""
+    from naclint.checks import offgrid
+    real = offgrid.check_cell
+
+    def broken(ctx, c):
+        if c.name == P + "conb_1":
+            raise ValueError("planted failure")
+        return real(ctx, c)
+
+    monkeypatch.setattr(offgrid, "check_cell", broken)
+    inp = library.read_manifest(MANIFEST)
+    inp.cells = [P + "inv_1", P + "conb_1"]
+    lib, rules, _ = library.load(inp)
+    findings, ctx, _ = runner.run(lib, rules, ["offgrid"], tmp_path, {"pex": False})
+    assert "planted failure" in ctx.skipped["offgrid"][P + "conb_1"]
+    assert any(f.cell == P + "inv_1" for f in findings)
