@@ -2,7 +2,9 @@
 
 Pins: a text label on a ``.pin`` or ``.label`` purpose names the pin; the
 pin's shapes are the ``.pin`` purpose shapes of that layer touching the label.
-The cell boundary is the prBoundary (``prBoundary.boundary``) box.
+The cell boundary is the prBoundary (``prBoundary.boundary``) box, else the
+outline layer the kit's library cells use (``boundary``, 236/0; Magic reads it
+as OUTLINE).
 """
 from __future__ import annotations
 
@@ -15,8 +17,12 @@ from ..model import DBU, Cell, Pin
 from . import layers as _layers
 
 BOUNDARY = ("prBoundary", "boundary")
+OUTLINE = ("boundary", "")
 PIN_PURPOSES = ("pin",)
 LABEL_PURPOSES = ("pin", "label")
+# marker purposes that make a conductor a resistor (the kit's conb_1 ties HI to
+# VPWR through a poly.short body; Magic extracts it as res_generic_po)
+RESISTOR_PURPOSES = ("short", "res")
 
 
 def read(path: Path | str, table: _layers.LayerTable | None = None,
@@ -55,6 +61,7 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
           scale: float) -> Cell:
     c = Cell(ci.name, "gds", path)
     pinshapes: dict[str, kdb.Region] = {}
+    outline = None
     for li in layout.layer_indexes():
         info = layout.get_info(li)
         nm = table.name(info.layer, info.datatype)
@@ -69,8 +76,15 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
             if not reg.is_empty():
                 c.boundary = reg.bbox()
             continue
+        if (name, purpose) == OUTLINE:
+            if not reg.is_empty():
+                outline = reg.bbox()
+            continue
         if purpose == "drawing" and not reg.is_empty():
             c.layers[name] = c.layers.get(name, kdb.Region()) + reg
+        elif purpose in RESISTOR_PURPOSES and not reg.is_empty():
+            key = f"{name}.{purpose}"   # a resistor body: the conductor is cut there
+            c.layers[key] = c.layers.get(key, kdb.Region()) + reg
         if purpose in PIN_PURPOSES:
             # zero-area pin boxes (point pins) survive as tiny boxes for lookup
             pr = kdb.Region()
@@ -85,7 +99,10 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
                 it.next()
             pinshapes[name] = pinshapes.get(name, kdb.Region()) + pr
         if purpose in LABEL_PURPOSES:
+            # the cell's own labels only: a subcell's labels name the subcell's nets
+            # (the kit's macro_sparecell holds inverters with their own A/Y labels)
             it = ci.begin_shapes_rec(li)
+            it.max_depth = 0
             while not it.at_end():
                 sh = it.shape()
                 if sh.is_text():
@@ -93,6 +110,8 @@ def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTabl
                     x, y = int(round(t.x * scale)), int(round(t.y * scale))
                     c.labels.append((t.string, name, x, y))
                 it.next()
+    if c.boundary is None:
+        c.boundary = outline
     if c.boundary is not None:
         c.size = (round(c.boundary.width() * DBU, 6), round(c.boundary.height() * DBU, 6))
     for text, layer, x, y in c.labels:
