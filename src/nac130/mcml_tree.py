@@ -34,6 +34,7 @@ IN_TRACKS = (2.25,)             # input trunks: clear of pin access on the 1.87 
 M2_TRACK = 1.85                 # met2 run over the contact row (pads reach 1.745..1.955)
 P_TRACKS = (2.64, 3.04)         # output wires over the pmos row, both crossing the load strips
 LI_W = 0.17
+RISER_CLEAR = 0.345             # riser centre to a load's li1 edge: li1 width/2 + spacing (0.17)
 WIRE_CLEAR = 0.45               # min gap between trunk end points on one track
 TAIL_PAD_KEEPOUT = 0.45         # RFN via pads block the lowest track this far from a tail gate
 
@@ -92,7 +93,8 @@ def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float
     return out
 
 
-def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
+def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
+           exact_risers: bool = False, bridge: bool = False):
     """Trunks, strip extensions, jumpers and risers for one placement."""
     dev = tpl["devices"]
     sd: dict[str, list[float]] = {}
@@ -130,14 +132,24 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
     # for nets whose groups all sit outside the loads
     load_ranges = [(x - 0.23 - 0.3, x + 2 * LOAD_PITCH + 0.23 + 0.3) for x in loads_x]
 
+    # li1 the loads draw in the pmos row: contact strips and output tabs
+    load_li = [(x + dx0, x + dx1) for x in loads_x
+               for dx0, dx1 in ((-0.23, 0.0), (LOAD_PITCH, LOAD_PITCH), (2 * LOAD_PITCH, 2 * LOAD_PITCH + 0.23))]
+
     def clear_of_loads(n):
+        if exact_risers:        # each riser keeps li1 spacing from the loads' li1
+            return all(g[0] <= a - RISER_CLEAR or g[0] >= b + RISER_CLEAR
+                       for g in groups[n] for a, b in load_li)
         return all(not (a <= g[0] <= b) for g in groups[n] for a, b in load_ranges)
     # the met2 run under the input trunks must keep off the output jumpers
     stub_x = [x for n in tabs for x in sd[n]]
     in_allowed = {n: IN_TRACKS + (P_TRACKS if clear_of_loads(n) else ()) + (M2_TRACK,) for n in multi}
     # an output wire passing over another output's tab would take that pin's
-    # on-track access point away
-    tab_keepout = {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in P_TRACKS}
+    # on-track access point away.  With `bridge`, an output on the upper P
+    # track that must pass another tab runs on met2 instead (over the tab,
+    # above the jumpers' met2 pads of the lower track)
+    kept = P_TRACKS[:1] if bridge else P_TRACKS
+    tab_keepout = {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in kept}
                    for n in pspans} if free_tabs else {}
     upper = _assign({**pspans, **multi}, {**{n: P_TRACKS for n in pspans}, **in_allowed},
                     {M2_TRACK: [(x - 0.3, x + 0.3) for x in stub_x]}, name, keepout=tab_keepout)
@@ -167,16 +179,20 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
             lis.append(LiRect(net, x - LI_W / 2, min(t - 0.085, sy), x + LI_W / 2, max(t + 0.085, sy)))
             if at is not None:
                 drops.append(Drop(net, x, t, ptracks[net]))
+    runs = []
     for net, yp in ptracks.items():
         a, b = pspans[net]
-        wires.append(Wire(net, a, yp, b, yp))
+        if bridge and any(a - 0.3 < x < b + 0.3 for m, x in tabs.items() if m != net):
+            xs = sorted({d.x for d in drops if d.net == net} | {tabs[net]})
+            runs.append(Met2Run(net, yp, tuple(xs)))
+        else:
+            wires.append(Wire(net, a, yp, b, yp))
     # inputs on several gates: a trunk above the contact row, li1 risers up to it
     gy = dev["gate_pad_y"]
     for net, gs in groups.items():
         for g in gs:
             if len(g) > 1:
                 lis.append(LiRect(net, g[0], gy - 0.085, g[-1], gy + 0.085))
-    runs = []
     for net, t in in_tracks.items():
         a, b = multi[net]
         if t == M2_TRACK:       # met2 run along the contact row, via1 down at each group
@@ -286,6 +302,9 @@ def _flips_only(trees, order, name: str):
     sample beyond 2^9)."""
     import itertools
     import random
+    if any(len(k) == 3 for k in order):     # mirrorings given too: that one placement
+        yield [k[:2] for k in order], {k[:2]: bool(k[2]) for k in order if k[0] != "T"}
+        return
     idx = [k for k in order if k[0] != "T"]
     if len(idx) <= 9:
         for bits in itertools.product((False, True), repeat=len(idx)):
@@ -303,23 +322,30 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     `pick` by extracted OUT/OUTB capacitance).
 
     `order` (optional) fixes the left-to-right placement as a sequence of
-    ("T", tree) and (tree, pair) indices; only mirrorings are searched then."""
+    ("T", tree) and (tree, pair) indices; only mirrorings are searched then,
+    unless each pair entry carries its mirroring as a third item
+    (tree, pair, flipped)."""
     tpl = tpl or _template.default()
     load = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)
     last_err = None
     # (wiring-length balance between OUT and OUTB was tried as a tie-break and
     # made the extracted skew worse: capacitance is what matters)
     best = None
-    # first pass keeps every output tab free of the other outputs' wires (pin
-    # access); a cell that cannot is still built, and naclint reports its pins
-    for free_tabs in (True, False):
+    # a fully given placement is checked riser by riser against the loads' li1;
+    # searched ones keep the coarser keep-out their chosen layouts were made with
+    exact = bool(order) and any(len(k) == 3 for k in order)
+    # first pass keeps every output tab free of the other outputs' met1 (pin
+    # access), the second lets an output bridge a tab on met2; a cell that
+    # cannot is still built, and naclint reports its pins
+    for free_tabs, bridge in ((True, False), (True, True), (False, False)):
         cands = _flips_only(trees, list(order), name) if order else _candidates(trees, name)
         skip = pick
         for order_, flips in cands:
             chains, n_end = _chains(trees, order_, flips, tpl)
             for loads_x in _load_sites(trees, chains, n_end, tpl):
                 try:
-                    routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs)
+                    routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
+                                    exact_risers=exact, bridge=bridge)
                 except LayoutError as e:
                     last_err = e
                     continue

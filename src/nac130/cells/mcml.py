@@ -67,18 +67,24 @@ def _tree_cell(name, trees, **kw):
 # AND/NAND and OR/NOR, balanced: both B branches pass an A-level pair (so OUT
 # and OUTB are both two levels from the tail) and a dummy A pair on a source
 # with no path to the tail gives each output three drains and each input
-# three gates.
+# three gates.  Placed as a mirror image: the three A pairs side by side with
+# OUTB's three drains left of the middle pair's source and OUT's right, the
+# gates mirrored A <-> A_N, the loads centred on that axis; B pair and tail at
+# the side.  (Searched placements put OUT's wire along the input trunks for
+# twice OUTB's length: 0.5 fF more, 17-21 % A-arc skew.)
 NAND2 = _tree_cell(
     "nac130_mcml_nand2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z"),
                       Pair("A", "N0", "Z", "Z"), Pair("A", "ND", "Z_N", "Z_N"))),),
-    inputs=AB, outputs=Z, verilog="assign Z = A & B; assign Z_N = ~(A & B);")
+    inputs=AB, outputs=Z, order=((0, 3, 0), (0, 1, 0), (0, 2, 0), (0, 0, 1), ("T", 0)),
+    verilog="assign Z = A & B; assign Z_N = ~(A & B);")
 
 NOR2 = _tree_cell(
     "nac130_mcml_nor2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z_N"),
                       Pair("A", "N0", "Z_N", "Z"), Pair("A", "ND", "Z", "Z"))),),
-    inputs=AB, outputs=Z, verilog="assign Z = A | B; assign Z_N = ~(A | B);")
+    inputs=AB, outputs=Z, order=((0, 1, 0), (0, 2, 0), (0, 3, 0), (0, 0, 1), ("T", 0)),
+    verilog="assign Z = A | B; assign Z_N = ~(A | B);")
 
 MUX2 = _tree_cell(
     "nac130_mcml_mux2_1",
