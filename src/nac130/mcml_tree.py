@@ -94,7 +94,7 @@ def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float
 
 
 def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
-           exact_risers: bool = False, bridge: bool = False):
+           exact_risers: bool = False, bridge: bool = False, m2_trunks: bool = False):
     """Trunks, strip extensions, jumpers and risers for one placement."""
     dev = tpl["devices"]
     sd: dict[str, list[float]] = {}
@@ -198,7 +198,13 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
         if t == M2_TRACK:       # met2 run along the contact row, via1 down at each group
             runs.append(Met2Run(net, t, tuple(g[0] for g in groups[net])))
             continue
-        wires.append(Wire(net, a, t, b, t))
+        # on met2 where no output jumper crosses: less coupling to the output
+        # wire on the P track just above, which couples unequally to OUT/OUTB
+        if m2_trunks and t in IN_TRACKS and all(b + WIRE_CLEAR <= x - 0.3 or x + 0.3 + WIRE_CLEAR <= a
+                                                for x in stub_x):
+            runs.append(Met2Run(net, t, tuple(g[0] for g in groups[net])))
+        else:
+            wires.append(Wire(net, a, t, b, t))
         for g in groups[net]:
             x = g[0]
             lis.append(LiRect(net, x - LI_W / 2, gy, x + LI_W / 2, t + 0.085))
@@ -316,7 +322,7 @@ def _flips_only(trees, order, name: str):
 
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
-              order=None, pick: int = 0, tpl=None) -> CellSpec:
+              order=None, pick: int = 0, m2_trunks: bool = False, tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
@@ -324,7 +330,8 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     `order` (optional) fixes the left-to-right placement as a sequence of
     ("T", tree) and (tree, pair) indices; only mirrorings are searched then,
     unless each pair entry carries its mirroring as a third item
-    (tree, pair, flipped)."""
+    (tree, pair, flipped).  `m2_trunks` draws input trunks clear of output
+    jumpers on met2 instead of metal 1."""
     tpl = tpl or _template.default()
     load = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)
     last_err = None
@@ -345,7 +352,7 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
             for loads_x in _load_sites(trees, chains, n_end, tpl):
                 try:
                     routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
-                                    exact_risers=exact, bridge=bridge)
+                                    exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks)
                 except LayoutError as e:
                     last_err = e
                     continue

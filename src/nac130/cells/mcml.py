@@ -114,6 +114,9 @@ MUX4 = _tree_cell(
     outputs=Z,
     # data pairs beside their select pair, the tail and S1 in the middle
     order=((0, 3), (0, 4), (0, 1), ("T", 0), (0, 0), (0, 2), (0, 5), (0, 6)),
+    # OUT bridges OUTB's tab on met2; S0's trunk on met2 couples to both
+    # outputs alike (on metal 1 it hugs OUTB's wire: S0-arc skew 10.5 % at ss)
+    m2_trunks=True,
     verilog="assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;")
 
 FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
