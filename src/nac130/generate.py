@@ -309,6 +309,11 @@ def draw_wires(c: Canvas, ctx: _Ctx) -> None:
             if hx1 - hx0 + 1e-9 < r.mcon or hy1 - hy0 + 1e-9 < r.mcon:
                 continue
             placed += try_mcon(c, ctx, wr.net, cx, cy)
+        # via stacks (drops, met2 runs) are drawn after the wires
+        lands = [(d.x, d.y1) for d in ctx.spec.drops if d.net == wr.net] + \
+            [(x, rn.y) for rn in ctx.spec.runs if rn.net == wr.net for x in rn.xs]
+        if any(x0 <= x <= x1 and y0 <= y <= y1 for x, y in lands):
+            continue
         if placed == 0 and not any(m.intersect(o) for o in c.on("met1", wr.net) if o is not m):
             raise LayoutError(f"{ctx.spec.name}: wire of {wr.net} touches no li1 of its net")
 

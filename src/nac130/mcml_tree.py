@@ -145,12 +145,14 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     stub_x = [x for n in tabs for x in sd[n]]
     in_allowed = {n: IN_TRACKS + (P_TRACKS if clear_of_loads(n) else ()) + (M2_TRACK,) for n in multi}
     # an output wire passing over another output's tab would take that pin's
-    # on-track access point away.  With `bridge`, an output on the upper P
-    # track that must pass another tab runs on met2 instead (over the tab,
-    # above the jumpers' met2 pads of the lower track)
-    kept = P_TRACKS[:1] if bridge else P_TRACKS
-    tab_keepout = {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in kept}
+    # on-track access point away.  With `bridge`, a wire may pass a tab by
+    # hopping over it on met2 (`_hops`)
+    free_tabs = free_tabs and not bridge
+    tab_keepout = {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in P_TRACKS}
                    for n in pspans} if free_tabs else {}
+    if free_tabs:               # an input trunk on a P track takes it just the same
+        tab_keepout.update({n: {t: [(x - 0.3, x + 0.3) for x in tabs.values()] for t in P_TRACKS}
+                            for n in multi})
     upper = _assign({**pspans, **multi}, {**{n: P_TRACKS for n in pspans}, **in_allowed},
                     {M2_TRACK: [(x - 0.3, x + 0.3) for x in stub_x]}, name, keepout=tab_keepout)
     # internal nets: one trunk each.  Outputs: a stub at each drain climbing on
@@ -182,11 +184,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     runs = []
     for net, yp in ptracks.items():
         a, b = pspans[net]
-        if bridge and any(a - 0.3 < x < b + 0.3 for m, x in tabs.items() if m != net):
-            xs = sorted({d.x for d in drops if d.net == net} | {tabs[net]})
-            runs.append(Met2Run(net, yp, tuple(xs)))
-        else:
-            wires.append(Wire(net, a, yp, b, yp))
+        wires.append(Wire(net, a, yp, b, yp))
     # inputs on several gates: a trunk above the contact row, li1 risers up to it
     gy = dev["gate_pad_y"]
     for net, gs in groups.items():
@@ -208,7 +206,42 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
         for g in groups[net]:
             x = g[0]
             lis.append(LiRect(net, x - LI_W / 2, gy, x + LI_W / 2, t + 0.085))
+    if bridge:
+        wires, hops = _hops(name, wires, tabs, drops)
+        runs += hops
     return wires, drops, lis, pads, runs
+
+
+HOP = 0.6                       # hop end to the tab's x-track: clears the pin's access pad
+HOP_CLEAR = 0.47                # met2 pad half-widths (0.16 + 0.16) + met2 spacing (0.14)
+
+
+def _hops(name, wires, tabs, drops):
+    """A metal-1 wire on a P track that passes another net's output tab is cut
+    there and hops over the tab on met2, so the pin keeps its on-track access
+    point; the hop's ends keep clear of other nets' met2 jumpers."""
+    out, hops = [], []
+    for w in wires:
+        if w.y0 not in P_TRACKS:
+            out.append(w)
+            continue
+        cuts = sorted(x for m, x in tabs.items() if m != w.net and w.x0 - 0.3 < x < w.x1 + 0.3)
+        a = w.x0
+        for x in cuts:
+            l, r = round(x - HOP, 3), round(x + HOP, 3)
+            # a jumper reaching this track crosses the hop; one ending below
+            # it only clashes with the hop's end pads
+            if any(d.net != w.net and (l - HOP_CLEAR < d.x < r + HOP_CLEAR if max(d.y0, d.y1) >= w.y0
+                                       else min(abs(d.x - l), abs(d.x - r)) < HOP_CLEAR)
+                   for d in drops):
+                raise LayoutError(f"{name}: {w.net} cannot hop the tab at x={x}")
+            if l > a:
+                out.append(Wire(w.net, a, w.y0, l, w.y0))
+            hops.append(Met2Run(w.net, w.y0, (l, r)))
+            a = r
+        if w.x1 > a:
+            out.append(Wire(w.net, a, w.y0, w.x1, w.y0))
+    return out, hops
 
 
 def _pin_tracks(pads: dict[str, list[float]], inputs, tpl) -> tuple[tuple[str, float], ...]:
@@ -342,7 +375,7 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     # searched ones keep the coarser keep-out their chosen layouts were made with
     exact = bool(order) and any(len(k) == 3 for k in order)
     # first pass keeps every output tab free of the other outputs' met1 (pin
-    # access), the second lets an output bridge a tab on met2; a cell that
+    # access), the second lets a wire hop a tab on met2; a cell that
     # cannot is still built, and naclint reports its pins
     for free_tabs, bridge in ((True, False), (True, True), (False, False)):
         cands = _flips_only(trees, list(order), name) if order else _candidates(trees, name)

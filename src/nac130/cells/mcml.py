@@ -122,7 +122,7 @@ MUX4 = _tree_cell(
 FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
             _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
 
-CELLS = (BUF, MUX2, XOR2)
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 
 # Drawn, DRC- and LVS-clean and functionally right after extraction, but not
 # yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
@@ -131,4 +131,4 @@ CELLS = (BUF, MUX2, XOR2)
 # sign-off but one output wire must cross the other output's li1 tab, which
 # takes that pin's on-track access point (naclint pin_access).  Signed off on
 # their own by `make drafts`, so their failures stay visible.
-DRAFTS = (NAND2, NOR2, XOR3, MUX4)
+DRAFTS = (XOR3,)
