@@ -94,7 +94,8 @@ def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float
 
 
 def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
-           exact_risers: bool = False, bridge: bool = False, m2_trunks: bool = False):
+           exact_risers: bool = False, bridge: bool = False, m2_trunks: bool = False,
+           lp: float = LOAD_PITCH):
     """Trunks, strip extensions, jumpers and risers for one placement."""
     dev = tpl["devices"]
     sd: dict[str, list[float]] = {}
@@ -115,7 +116,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     tabs = {}
     for tr, x in zip(trees, loads_x):
         tabs[tr.out[1]] = x - 0.23
-        tabs[tr.out[0]] = x + 2 * LOAD_PITCH + 0.23
+        tabs[tr.out[0]] = x + 2 * lp + 0.23
     # outputs' wires over the pmos row and inputs' trunks share the upper tracks
     pspans = {n: (min(sd[n] + [tabs[n]]), max(sd[n] + [tabs[n]])) for n in tabs}
     # neighbouring contacts of one input (no other gate contact between them)
@@ -130,11 +131,11 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     multi = {n: (groups[n][0][0], groups[n][-1][0]) for n in pads if len(groups[n]) > 1}
     # an input's li1 riser may not climb into a load's strips: P tracks only
     # for nets whose groups all sit outside the loads
-    load_ranges = [(x - 0.23 - 0.3, x + 2 * LOAD_PITCH + 0.23 + 0.3) for x in loads_x]
+    load_ranges = [(x - 0.23 - 0.3, x + 2 * lp + 0.23 + 0.3) for x in loads_x]
 
     # li1 the loads draw in the pmos row: contact strips and output tabs
     load_li = [(x + dx0, x + dx1) for x in loads_x
-               for dx0, dx1 in ((-0.23, 0.0), (LOAD_PITCH, LOAD_PITCH), (2 * LOAD_PITCH, 2 * LOAD_PITCH + 0.23))]
+               for dx0, dx1 in ((-0.23, 0.0), (lp, lp), (2 * lp, 2 * lp + 0.23))]
 
     def clear_of_loads(n):
         if exact_risers:        # each riser keeps li1 spacing from the loads' li1
@@ -148,9 +149,11 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     # on-track access point away.  With `bridge`, a wire may pass a tab by
     # hopping over it on met2 (`_hops`)
     free_tabs = free_tabs and not bridge
-    tab_keepout = {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in P_TRACKS}
+    # a designer-given placement is held to the access points themselves
+    # (`_tabs_reachable` below) rather than to this keep-out
+    tab_keepout = {} if exact_risers else {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in P_TRACKS}
                    for n in pspans} if free_tabs else {}
-    if free_tabs:               # an input trunk on a P track takes it just the same
+    if free_tabs and not exact_risers:  # an input trunk on a P track takes it just the same
         tab_keepout.update({n: {t: [(x - 0.3, x + 0.3) for x in tabs.values()] for t in P_TRACKS}
                             for n in multi})
     upper = _assign({**pspans, **multi}, {**{n: P_TRACKS for n in pspans}, **in_allowed},
@@ -209,7 +212,38 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     if bridge:
         wires, hops = _hops(name, wires, tabs, drops)
         runs += hops
+    if exact_risers and free_tabs and not _tabs_reachable(tabs, wires, drops, tpl):
+        raise LayoutError(f"{name}: an output tab has no free access point")
     return wires, drops, lis, pads, runs
+
+
+M1_HALF, M1_EXT = 0.115, 0.145      # metal-1 wire half-width and end extension past its mcon
+ACCESS_PAD = (0.145, 0.115)         # met1 landing of an mcon on a tab (half x, half y)
+M1_SPACE = 0.14
+
+
+def _tabs_reachable(tabs, wires, drops, tpl) -> bool:
+    """Every output tab keeps an on-track point whose met1 landing clears
+    other nets' metal 1 (naclint pin_access, judged on the drawn data)."""
+    off, pitch = tpl.num("tracks", "y_offset"), tpl.num("tracks", "pitch")
+    top = tpl.num("devices", "pdiff_y1")
+    boxes = [(w.net, min(w.x0, w.x1) - M1_EXT, min(w.y0, w.y1) - M1_HALF,
+              max(w.x0, w.x1) + M1_EXT, max(w.y0, w.y1) + M1_HALF) for w in wires]
+    boxes += [(d.net, d.x - 0.16, y - 0.13, d.x + 0.16, y + 0.13) for d in drops for y in (d.y0, d.y1)]
+    for net, x in tabs.items():
+        ok = False
+        for k in range(20):
+            y = off + k * pitch
+            if not top - WP_LOAD <= y <= top:   # the load's contact strip the tab spans
+                continue
+            px0, py0, px1, py1 = x - ACCESS_PAD[0], y - ACCESS_PAD[1], x + ACCESS_PAD[0], y + ACCESS_PAD[1]
+            if all(n == net or bx1 + M1_SPACE <= px0 or px1 + M1_SPACE <= bx0 or
+                   by1 + M1_SPACE <= py0 or py1 + M1_SPACE <= by0 for n, bx0, by0, bx1, by1 in boxes):
+                ok = True
+                break
+        if not ok:
+            return False
+    return True
 
 
 HOP = 0.6                       # hop end to the tab's x-track: clears the pin's access pad
@@ -310,7 +344,7 @@ def _candidates(trees, name: str, limit: int = 3000):
         yield order, {k: rng.random() < 0.5 for k in idx}
 
 
-def _load_sites(trees, chains, n_end, tpl):
+def _load_sites(trees, chains, n_end, tpl, lp=LOAD_PITCH):
     """Load positions to try: each tree's loads centred over its output
     drains, then slid left and right together."""
     x0, grid = tpl.num("devices", "first_contact_x"), tpl.site_width
@@ -321,18 +355,18 @@ def _load_sites(trees, chains, n_end, tpl):
     base = []
     for tr in trees:
         xs = drains.get(tr.out[0], []) + drains.get(tr.out[1], [])
-        c = sum(xs) / len(xs) - LOAD_PITCH
+        c = sum(xs) / len(xs) - lp
         base.append(x0 + round((c - x0) / grid) * grid)
     for k in range(0, 2 * int(n_end / grid) + 2):
         off = (k + 1) // 2 * grid * (1 if k % 2 else -1)
         xs, prev = [], None
         for b in base:
             lx = max(x0, b + off)
-            if prev is not None and lx < prev + 2 * LOAD_PITCH + 0.92:
-                lx = prev + 2 * LOAD_PITCH + 0.92
+            if prev is not None and lx < prev + 2 * lp + 0.92:
+                lx = prev + 2 * lp + 0.92
             xs.append(round(lx, 3))
             prev = lx
-        if xs[-1] + 2 * LOAD_PITCH <= n_end + 0.5:
+        if xs[-1] + 2 * lp <= n_end + 0.5:
             yield xs
 
 
@@ -355,7 +389,8 @@ def _flips_only(trees, order, name: str):
 
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
-              order=None, pick: int = 0, m2_trunks: bool = False, tpl=None) -> CellSpec:
+              order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
+              tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
@@ -364,9 +399,10 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     ("T", tree) and (tree, pair) indices; only mirrorings are searched then,
     unless each pair entry carries its mirroring as a third item
     (tree, pair, flipped).  `m2_trunks` draws input trunks clear of output
-    jumpers on met2 instead of metal 1."""
+    jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
+    (and so the two output tabs) further apart."""
     tpl = tpl or _template.default()
-    load = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)
+    load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
     last_err = None
     # (wiring-length balance between OUT and OUTB was tried as a tie-break and
     # made the extracted skew worse: capacitance is what matters)
@@ -382,10 +418,11 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
         skip = pick
         for order_, flips in cands:
             chains, n_end = _chains(trees, order_, flips, tpl)
-            for loads_x in _load_sites(trees, chains, n_end, tpl):
+            for loads_x in _load_sites(trees, chains, n_end, tpl, load_pitch):
                 try:
                     routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
-                                    exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks)
+                                    exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
+                                    lp=load_pitch)
                 except LayoutError as e:
                     last_err = e
                     continue

@@ -69,21 +69,28 @@ def _tree_cell(name, trees, **kw):
 # with no path to the tail gives each output three drains and each input
 # three gates.  Placed as a mirror image: the three A pairs side by side with
 # OUTB's three drains left of the middle pair's source and OUT's right, the
-# gates mirrored A <-> A_N, the loads centred on that axis; B pair and tail at
-# the side.  (Searched placements put OUT's wire along the input trunks for
-# twice OUTB's length: 0.5 fF more, 17-21 % A-arc skew.)
+# loads centred on that axis, B pair and tail at the side.  The outer pairs'
+# mirroring leaves each gate beside the same drains and sets the trunks: A's
+# (upper) trunk overlaps OUT's and OUTB's wires alike, A_N's runs under both.
+# The loads' contacts are spread (LOAD_PITCH_WIDE) so both tabs sit outside
+# A's trunk and keep a pin access point.  (Searched placements put OUT's wire
+# along the input trunks for twice OUTB's length: 0.5 fF more, 17-21 % A-arc
+# skew.)
+LOAD_PITCH_WIDE = 2.3
 NAND2 = _tree_cell(
     "nac130_mcml_nand2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z"),
                       Pair("A", "N0", "Z", "Z"), Pair("A", "ND", "Z_N", "Z_N"))),),
-    inputs=AB, outputs=Z, order=((0, 3, 0), (0, 1, 0), (0, 2, 0), (0, 0, 1), ("T", 0)),
+    inputs=AB, outputs=Z, order=(("T", 0), (0, 0, 1), (0, 3, 1), (0, 1, 0), (0, 2, 0)),
+    load_pitch=LOAD_PITCH_WIDE,
     verilog="assign Z = A & B; assign Z_N = ~(A & B);")
 
 NOR2 = _tree_cell(
     "nac130_mcml_nor2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z_N"),
                       Pair("A", "N0", "Z_N", "Z"), Pair("A", "ND", "Z", "Z"))),),
-    inputs=AB, outputs=Z, order=((0, 1, 0), (0, 2, 0), (0, 3, 0), (0, 0, 1), ("T", 0)),
+    inputs=AB, outputs=Z, order=((0, 1, 1), (0, 2, 0), (0, 3, 0), (0, 0, 1), ("T", 0)),
+    load_pitch=LOAD_PITCH_WIDE,
     verilog="assign Z = A | B; assign Z_N = ~(A | B);")
 
 MUX2 = _tree_cell(
