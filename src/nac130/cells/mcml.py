@@ -133,9 +133,10 @@ CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 
 # Drawn, DRC- and LVS-clean and functionally right after extraction, but not
 # yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
-# NAND2/NOR2, even balanced (both outputs two levels from the tail, three
-# drains each), are 17-21 % apart on their A arcs; XOR3's C arc is 10-12 %.  MUX4 passes
-# sign-off but one output wire must cross the other output's li1 tab, which
-# takes that pin's on-track access point (naclint pin_access).  Signed off on
-# their own by `make drafts`, so their failures stay visible.
+# XOR3's C arc is 11-13 %.  Output C is balanced (2.01 vs 2.02 fF in some
+# placements) yet the skew stays: each C-level pair has one drain on each
+# output, so the two output wires overlap and need both P tracks, and the one
+# input trunk that fits (C or C_N on the track below) couples to one output
+# only (0.43 vs 0.04 fF).  Every mirroring of the searched order was
+# extracted: 11.1-12.0 % at tt.  Signed off on its own by `make drafts`.
 DRAFTS = (XOR3,)
