@@ -42,3 +42,17 @@ def test_clashing_gates_are_refused():
                                             Chain("p", 0.96, ("VPWR", Gate("B"), "Y"))))
     with pytest.raises(LayoutError, match="clash"):
         build(bad)
+
+
+def test_a_wire_hops_another_nets_tab_on_met2(tpl):
+    from nac130.mcml_tree import P_TRACKS, _hops, _tabs_reachable
+    from nac130.spec import Wire
+    y = P_TRACKS[0]
+    wires = [Wire("Z_N", 0.46, y, 8.0, y)]
+    tabs = {"Z_N": 0.23, "Z": 4.37}
+    assert not _tabs_reachable(tabs, wires, [], tpl)     # Z's tab under Z_N's metal 1
+    cut, hops = _hops("t", wires, tabs, [])
+    assert [(h.net, h.y) for h in hops] == [("Z_N", y)]
+    assert all(not (w.x0 < 4.37 < w.x1) for w in cut)
+    assert min(hops[0].xs) < 4.37 < max(hops[0].xs)
+    assert _tabs_reachable(tabs, cut, [], tpl)

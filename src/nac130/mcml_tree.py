@@ -220,6 +220,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
 M1_HALF, M1_EXT = 0.115, 0.145      # metal-1 wire half-width and end extension past its mcon
 ACCESS_PAD = (0.145, 0.115)         # met1 landing of an mcon on a tab (half x, half y)
 M1_SPACE = 0.14
+TAB_INSET = 0.06                    # the tab's li1 (contact strip) inside the load's diffusion
 
 
 def _tabs_reachable(tabs, wires, drops, tpl) -> bool:
@@ -234,7 +235,7 @@ def _tabs_reachable(tabs, wires, drops, tpl) -> bool:
         ok = False
         for k in range(20):
             y = off + k * pitch
-            if not top - WP_LOAD <= y <= top:   # the load's contact strip the tab spans
+            if not top - WP_LOAD + TAB_INSET <= y <= top - TAB_INSET:   # the tab's li1
                 continue
             px0, py0, px1, py1 = x - ACCESS_PAD[0], y - ACCESS_PAD[1], x + ACCESS_PAD[0], y + ACCESS_PAD[1]
             if all(n == net or bx1 + M1_SPACE <= px0 or px1 + M1_SPACE <= bx0 or

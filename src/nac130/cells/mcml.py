@@ -134,9 +134,11 @@ CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 # Drawn, DRC- and LVS-clean and functionally right after extraction, but not
 # yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
 # XOR3's C arc is 11-13 %.  Output C is balanced (2.01 vs 2.02 fF in some
-# placements) yet the skew stays: each C-level pair has one drain on each
-# output, so the two output wires overlap and need both P tracks, and the one
-# input trunk that fits (C or C_N on the track below) couples to one output
-# only (0.43 vs 0.04 fF).  Every mirroring of the searched order was
-# extracted: 11.1-12.0 % at tt.  Signed off on its own by `make drafts`.
+# placements) yet the skew stays: coupling from an input speeds the output
+# that moves with it and slows the other, so C and C_N must couple alike to
+# the output pair.  Each C-level pair has one drain on each output, so the
+# two output wires overlap and take both P tracks; only one of C / C_N gets a
+# trunk (on the track below), the other joins in li1: 0.46 vs 0.08 fF.  Every
+# mirroring of the searched order was extracted: 11.1-12.0 % at tt.  Signed
+# off on its own by `make drafts`.
 DRAFTS = (XOR3,)

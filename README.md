@@ -19,14 +19,12 @@ repository generates every cell from data, signs each one off, writes its views 
 |---|---|
 | physical | `nac130_tap_1`, `nac130_fill_1`, `nac130_fill_2` |
 | CMOS | `nac130_inv_1`, `nac130_buf_1`, `nac130_tiehi_1`, `nac130_tielo_1` |
-| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1` |
+| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` |
 
 **Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, right in function
-after extraction, but short of a limit, so not shipped): `nac130_mcml_nand2_1` and
-`nac130_mcml_nor2_1` (balanced: both outputs two levels from the tail, three drains each, and
-still 17-21 % OUT/OUTB skew on the A arc), `nac130_mcml_xor3_1` (C arc skew 10-12 % against a 10 % limit),
-`nac130_mcml_mux4_1` (passes sign-off, but one output's wire crosses the other output's tab and
-takes its on-track pin access, which naclint reports). The full adder's two trees do not yet
+after extraction, but short of a limit, so not shipped): `nac130_mcml_xor3_1` (C arc skew
+11-13 % against a 10 % limit: the one C-level input trunk that fits couples to the outputs,
+its complement joins in li1 and does not; see `src/nac130/cells/mcml.py`). The full adder's two trees do not yet
 fit the row's routing tracks (see `src/nac130/mcml_tree.py`); latch, flip-flop, converters and
 bias cells are not drawn yet.
 
