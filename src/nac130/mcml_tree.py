@@ -34,6 +34,7 @@ IN_TRACKS = (2.25,)             # input trunks: clear of pin access on the 1.87 
 M2_TRACK = 1.85                 # met2 run over the contact row (pads reach 1.745..1.955)
 P_TRACKS = (2.64, 3.04)         # output wires over the pmos row, both crossing the load strips
 LI_W = 0.17
+RISER_CLEAR = 0.345             # riser centre to a load's li1 edge: li1 width/2 + spacing (0.17)
 WIRE_CLEAR = 0.45               # min gap between trunk end points on one track
 TAIL_PAD_KEEPOUT = 0.45         # RFN via pads block the lowest track this far from a tail gate
 
@@ -92,7 +93,9 @@ def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float
     return out
 
 
-def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
+def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
+           exact_risers: bool = False, bridge: bool = False, m2_trunks: bool = False,
+           lp: float = LOAD_PITCH):
     """Trunks, strip extensions, jumpers and risers for one placement."""
     dev = tpl["devices"]
     sd: dict[str, list[float]] = {}
@@ -113,7 +116,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
     tabs = {}
     for tr, x in zip(trees, loads_x):
         tabs[tr.out[1]] = x - 0.23
-        tabs[tr.out[0]] = x + 2 * LOAD_PITCH + 0.23
+        tabs[tr.out[0]] = x + 2 * lp + 0.23
     # outputs' wires over the pmos row and inputs' trunks share the upper tracks
     pspans = {n: (min(sd[n] + [tabs[n]]), max(sd[n] + [tabs[n]])) for n in tabs}
     # neighbouring contacts of one input (no other gate contact between them)
@@ -128,17 +131,31 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
     multi = {n: (groups[n][0][0], groups[n][-1][0]) for n in pads if len(groups[n]) > 1}
     # an input's li1 riser may not climb into a load's strips: P tracks only
     # for nets whose groups all sit outside the loads
-    load_ranges = [(x - 0.23 - 0.3, x + 2 * LOAD_PITCH + 0.23 + 0.3) for x in loads_x]
+    load_ranges = [(x - 0.23 - 0.3, x + 2 * lp + 0.23 + 0.3) for x in loads_x]
+
+    # li1 the loads draw in the pmos row: contact strips and output tabs
+    load_li = [(x + dx0, x + dx1) for x in loads_x
+               for dx0, dx1 in ((-0.23, 0.0), (lp, lp), (2 * lp, 2 * lp + 0.23))]
 
     def clear_of_loads(n):
+        if exact_risers:        # each riser keeps li1 spacing from the loads' li1
+            return all(g[0] <= a - RISER_CLEAR or g[0] >= b + RISER_CLEAR
+                       for g in groups[n] for a, b in load_li)
         return all(not (a <= g[0] <= b) for g in groups[n] for a, b in load_ranges)
     # the met2 run under the input trunks must keep off the output jumpers
     stub_x = [x for n in tabs for x in sd[n]]
     in_allowed = {n: IN_TRACKS + (P_TRACKS if clear_of_loads(n) else ()) + (M2_TRACK,) for n in multi}
     # an output wire passing over another output's tab would take that pin's
-    # on-track access point away
-    tab_keepout = {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in P_TRACKS}
+    # on-track access point away.  With `bridge`, a wire may pass a tab by
+    # hopping over it on met2 (`_hops`)
+    free_tabs = free_tabs and not bridge
+    # a designer-given placement is held to the access points themselves
+    # (`_tabs_reachable` below) rather than to this keep-out
+    tab_keepout = {} if exact_risers else {n: {t: [(x - 0.3, x + 0.3) for m, x in tabs.items() if m != n] for t in P_TRACKS}
                    for n in pspans} if free_tabs else {}
+    if free_tabs and not exact_risers:  # an input trunk on a P track takes it just the same
+        tab_keepout.update({n: {t: [(x - 0.3, x + 0.3) for x in tabs.values()] for t in P_TRACKS}
+                            for n in multi})
     upper = _assign({**pspans, **multi}, {**{n: P_TRACKS for n in pspans}, **in_allowed},
                     {M2_TRACK: [(x - 0.3, x + 0.3) for x in stub_x]}, name, keepout=tab_keepout)
     # internal nets: one trunk each.  Outputs: a stub at each drain climbing on
@@ -167,6 +184,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
             lis.append(LiRect(net, x - LI_W / 2, min(t - 0.085, sy), x + LI_W / 2, max(t + 0.085, sy)))
             if at is not None:
                 drops.append(Drop(net, x, t, ptracks[net]))
+    runs = []
     for net, yp in ptracks.items():
         a, b = pspans[net]
         wires.append(Wire(net, a, yp, b, yp))
@@ -176,17 +194,89 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
         for g in gs:
             if len(g) > 1:
                 lis.append(LiRect(net, g[0], gy - 0.085, g[-1], gy + 0.085))
-    runs = []
     for net, t in in_tracks.items():
         a, b = multi[net]
         if t == M2_TRACK:       # met2 run along the contact row, via1 down at each group
             runs.append(Met2Run(net, t, tuple(g[0] for g in groups[net])))
             continue
-        wires.append(Wire(net, a, t, b, t))
+        # on met2 where no output jumper crosses: less coupling to the output
+        # wire on the P track just above, which couples unequally to OUT/OUTB
+        if m2_trunks and t in IN_TRACKS and all(b + WIRE_CLEAR <= x - 0.3 or x + 0.3 + WIRE_CLEAR <= a
+                                                for x in stub_x):
+            runs.append(Met2Run(net, t, tuple(g[0] for g in groups[net])))
+        else:
+            wires.append(Wire(net, a, t, b, t))
         for g in groups[net]:
             x = g[0]
             lis.append(LiRect(net, x - LI_W / 2, gy, x + LI_W / 2, t + 0.085))
+    if bridge:
+        wires, hops = _hops(name, wires, tabs, drops)
+        runs += hops
+    if exact_risers and free_tabs and not _tabs_reachable(tabs, wires, drops, tpl):
+        raise LayoutError(f"{name}: an output tab has no free access point")
     return wires, drops, lis, pads, runs
+
+
+M1_HALF, M1_EXT = 0.115, 0.145      # metal-1 wire half-width and end extension past its mcon
+ACCESS_PAD = (0.145, 0.115)         # met1 landing of an mcon on a tab (half x, half y)
+M1_SPACE = 0.14
+TAB_INSET = 0.06                    # the tab's li1 (contact strip) inside the load's diffusion
+
+
+def _tabs_reachable(tabs, wires, drops, tpl) -> bool:
+    """Every output tab keeps an on-track point whose met1 landing clears
+    other nets' metal 1 (naclint pin_access, judged on the drawn data)."""
+    off, pitch = tpl.num("tracks", "y_offset"), tpl.num("tracks", "pitch")
+    top = tpl.num("devices", "pdiff_y1")
+    boxes = [(w.net, min(w.x0, w.x1) - M1_EXT, min(w.y0, w.y1) - M1_HALF,
+              max(w.x0, w.x1) + M1_EXT, max(w.y0, w.y1) + M1_HALF) for w in wires]
+    boxes += [(d.net, d.x - 0.16, y - 0.13, d.x + 0.16, y + 0.13) for d in drops for y in (d.y0, d.y1)]
+    for net, x in tabs.items():
+        ok = False
+        for k in range(20):
+            y = off + k * pitch
+            if not top - WP_LOAD + TAB_INSET <= y <= top - TAB_INSET:   # the tab's li1
+                continue
+            px0, py0, px1, py1 = x - ACCESS_PAD[0], y - ACCESS_PAD[1], x + ACCESS_PAD[0], y + ACCESS_PAD[1]
+            if all(n == net or bx1 + M1_SPACE <= px0 or px1 + M1_SPACE <= bx0 or
+                   by1 + M1_SPACE <= py0 or py1 + M1_SPACE <= by0 for n, bx0, by0, bx1, by1 in boxes):
+                ok = True
+                break
+        if not ok:
+            return False
+    return True
+
+
+HOP = 0.6                       # hop end to the tab's x-track: clears the pin's access pad
+HOP_CLEAR = 0.47                # met2 pad half-widths (0.16 + 0.16) + met2 spacing (0.14)
+
+
+def _hops(name, wires, tabs, drops):
+    """A metal-1 wire on a P track that passes another net's output tab is cut
+    there and hops over the tab on met2, so the pin keeps its on-track access
+    point; the hop's ends keep clear of other nets' met2 jumpers."""
+    out, hops = [], []
+    for w in wires:
+        if w.y0 not in P_TRACKS:
+            out.append(w)
+            continue
+        cuts = sorted(x for m, x in tabs.items() if m != w.net and w.x0 - 0.3 < x < w.x1 + 0.3)
+        a = w.x0
+        for x in cuts:
+            l, r = round(x - HOP, 3), round(x + HOP, 3)
+            # a jumper reaching this track crosses the hop; one ending below
+            # it only clashes with the hop's end pads
+            if any(d.net != w.net and (l - HOP_CLEAR < d.x < r + HOP_CLEAR if max(d.y0, d.y1) >= w.y0
+                                       else min(abs(d.x - l), abs(d.x - r)) < HOP_CLEAR)
+                   for d in drops):
+                raise LayoutError(f"{name}: {w.net} cannot hop the tab at x={x}")
+            if l > a:
+                out.append(Wire(w.net, a, w.y0, l, w.y0))
+            hops.append(Met2Run(w.net, w.y0, (l, r)))
+            a = r
+        if w.x1 > a:
+            out.append(Wire(w.net, a, w.y0, w.x1, w.y0))
+    return out, hops
 
 
 def _pin_tracks(pads: dict[str, list[float]], inputs, tpl) -> tuple[tuple[str, float], ...]:
@@ -255,7 +345,7 @@ def _candidates(trees, name: str, limit: int = 3000):
         yield order, {k: rng.random() < 0.5 for k in idx}
 
 
-def _load_sites(trees, chains, n_end, tpl):
+def _load_sites(trees, chains, n_end, tpl, lp=LOAD_PITCH):
     """Load positions to try: each tree's loads centred over its output
     drains, then slid left and right together."""
     x0, grid = tpl.num("devices", "first_contact_x"), tpl.site_width
@@ -266,18 +356,18 @@ def _load_sites(trees, chains, n_end, tpl):
     base = []
     for tr in trees:
         xs = drains.get(tr.out[0], []) + drains.get(tr.out[1], [])
-        c = sum(xs) / len(xs) - LOAD_PITCH
+        c = sum(xs) / len(xs) - lp
         base.append(x0 + round((c - x0) / grid) * grid)
     for k in range(0, 2 * int(n_end / grid) + 2):
         off = (k + 1) // 2 * grid * (1 if k % 2 else -1)
         xs, prev = [], None
         for b in base:
             lx = max(x0, b + off)
-            if prev is not None and lx < prev + 2 * LOAD_PITCH + 0.92:
-                lx = prev + 2 * LOAD_PITCH + 0.92
+            if prev is not None and lx < prev + 2 * lp + 0.92:
+                lx = prev + 2 * lp + 0.92
             xs.append(round(lx, 3))
             prev = lx
-        if xs[-1] + 2 * LOAD_PITCH <= n_end + 0.5:
+        if xs[-1] + 2 * lp <= n_end + 0.5:
             yield xs
 
 
@@ -286,6 +376,9 @@ def _flips_only(trees, order, name: str):
     sample beyond 2^9)."""
     import itertools
     import random
+    if any(len(k) == 3 for k in order):     # mirrorings given too: that one placement
+        yield [k[:2] for k in order], {k[:2]: bool(k[2]) for k in order if k[0] != "T"}
+        return
     idx = [k for k in order if k[0] != "T"]
     if len(idx) <= 9:
         for bits in itertools.product((False, True), repeat=len(idx)):
@@ -297,29 +390,40 @@ def _flips_only(trees, order, name: str):
 
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
-              order=None, pick: int = 0, tpl=None) -> CellSpec:
+              order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
+              tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
 
     `order` (optional) fixes the left-to-right placement as a sequence of
-    ("T", tree) and (tree, pair) indices; only mirrorings are searched then."""
+    ("T", tree) and (tree, pair) indices; only mirrorings are searched then,
+    unless each pair entry carries its mirroring as a third item
+    (tree, pair, flipped).  `m2_trunks` draws input trunks clear of output
+    jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
+    (and so the two output tabs) further apart."""
     tpl = tpl or _template.default()
-    load = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)
+    load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
     last_err = None
     # (wiring-length balance between OUT and OUTB was tried as a tie-break and
     # made the extracted skew worse: capacitance is what matters)
     best = None
-    # first pass keeps every output tab free of the other outputs' wires (pin
-    # access); a cell that cannot is still built, and naclint reports its pins
-    for free_tabs in (True, False):
+    # a fully given placement is checked riser by riser against the loads' li1;
+    # searched ones keep the coarser keep-out their chosen layouts were made with
+    exact = bool(order) and any(len(k) == 3 for k in order)
+    # first pass keeps every output tab free of the other outputs' met1 (pin
+    # access), the second lets a wire hop a tab on met2; a cell that
+    # cannot is still built, and naclint reports its pins
+    for free_tabs, bridge in ((True, False), (True, True), (False, False)):
         cands = _flips_only(trees, list(order), name) if order else _candidates(trees, name)
         skip = pick
         for order_, flips in cands:
             chains, n_end = _chains(trees, order_, flips, tpl)
-            for loads_x in _load_sites(trees, chains, n_end, tpl):
+            for loads_x in _load_sites(trees, chains, n_end, tpl, load_pitch):
                 try:
-                    routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs)
+                    routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
+                                    exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
+                                    lp=load_pitch)
                 except LayoutError as e:
                     last_err = e
                     continue

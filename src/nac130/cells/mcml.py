@@ -67,18 +67,31 @@ def _tree_cell(name, trees, **kw):
 # AND/NAND and OR/NOR, balanced: both B branches pass an A-level pair (so OUT
 # and OUTB are both two levels from the tail) and a dummy A pair on a source
 # with no path to the tail gives each output three drains and each input
-# three gates.
+# three gates.  Placed as a mirror image: the three A pairs side by side with
+# OUTB's three drains left of the middle pair's source and OUT's right, the
+# loads centred on that axis, B pair and tail at the side.  The outer pairs'
+# mirroring leaves each gate beside the same drains and sets the trunks: A's
+# (upper) trunk overlaps OUT's and OUTB's wires alike, A_N's runs under both.
+# The loads' contacts are spread (LOAD_PITCH_WIDE) so both tabs sit outside
+# A's trunk and keep a pin access point.  (Searched placements put OUT's wire
+# along the input trunks for twice OUTB's length: 0.5 fF more, 17-21 % A-arc
+# skew.)
+LOAD_PITCH_WIDE = 2.3
 NAND2 = _tree_cell(
     "nac130_mcml_nand2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z"),
                       Pair("A", "N0", "Z", "Z"), Pair("A", "ND", "Z_N", "Z_N"))),),
-    inputs=AB, outputs=Z, verilog="assign Z = A & B; assign Z_N = ~(A & B);")
+    inputs=AB, outputs=Z, order=(("T", 0), (0, 0, 1), (0, 3, 1), (0, 1, 0), (0, 2, 0)),
+    load_pitch=LOAD_PITCH_WIDE,
+    verilog="assign Z = A & B; assign Z_N = ~(A & B);")
 
 NOR2 = _tree_cell(
     "nac130_mcml_nor2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z_N"),
                       Pair("A", "N0", "Z_N", "Z"), Pair("A", "ND", "Z", "Z"))),),
-    inputs=AB, outputs=Z, verilog="assign Z = A | B; assign Z_N = ~(A | B);")
+    inputs=AB, outputs=Z, order=((0, 1, 1), (0, 2, 0), (0, 3, 0), (0, 0, 1), ("T", 0)),
+    load_pitch=LOAD_PITCH_WIDE,
+    verilog="assign Z = A | B; assign Z_N = ~(A | B);")
 
 MUX2 = _tree_cell(
     "nac130_mcml_mux2_1",
@@ -108,18 +121,24 @@ MUX4 = _tree_cell(
     outputs=Z,
     # data pairs beside their select pair, the tail and S1 in the middle
     order=((0, 3), (0, 4), (0, 1), ("T", 0), (0, 0), (0, 2), (0, 5), (0, 6)),
+    # OUT bridges OUTB's tab on met2; S0's trunk on met2 couples to both
+    # outputs alike (on metal 1 it hugs OUTB's wire: S0-arc skew 10.5 % at ss)
+    m2_trunks=True,
     verilog="assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;")
 
 FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
             _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
 
-CELLS = (BUF, MUX2, XOR2)
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 
 # Drawn, DRC- and LVS-clean and functionally right after extraction, but not
 # yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
-# NAND2/NOR2, even balanced (both outputs two levels from the tail, three
-# drains each), are 17-21 % apart on their A arcs; XOR3's C arc is 10-12 %.  MUX4 passes
-# sign-off but one output wire must cross the other output's li1 tab, which
-# takes that pin's on-track access point (naclint pin_access).  Signed off on
-# their own by `make drafts`, so their failures stay visible.
-DRAFTS = (NAND2, NOR2, XOR3, MUX4)
+# XOR3's C arc is 11-13 %.  Output C is balanced (2.01 vs 2.02 fF in some
+# placements) yet the skew stays: coupling from an input speeds the output
+# that moves with it and slows the other, so C and C_N must couple alike to
+# the output pair.  Each C-level pair has one drain on each output, so the
+# two output wires overlap and take both P tracks; only one of C / C_N gets a
+# trunk (on the track below), the other joins in li1: 0.46 vs 0.08 fF.  Every
+# mirroring of the searched order was extracted: 11.1-12.0 % at tt.  Signed
+# off on its own by `make drafts`.
+DRAFTS = (XOR3,)
