@@ -85,7 +85,7 @@ class LiLink:
 @dataclass(frozen=True)
 class CellSpec:
     name: str
-    family: Literal["cmos", "mcml", "physical"]
+    family: Literal["cmos", "mcml", "physical", "converter", "bias"]
     chains: tuple[Chain, ...] = ()
     wires: tuple[Wire, ...] = ()
     links: tuple[LiLink, ...] = ()

@@ -3,14 +3,15 @@ from __future__ import annotations
 
 from ..spec import CellSpec, PhysicalSpec
 from . import cmos, mcml, physical
+from . import bias, converters  # issue 4: converters and bias cells
 
 ALL: dict[str, CellSpec | PhysicalSpec] = {
-    s.name: s for s in (*physical.CELLS, *cmos.CELLS, *mcml.CELLS)
+    s.name: s for s in (*physical.CELLS, *cmos.CELLS, *mcml.CELLS, *converters.CELLS, *bias.CELLS)
 }
 
 
 # cells drawn but not yet meeting every limit: signed off apart, never shipped
-DRAFTS: dict[str, CellSpec] = {s.name: s for s in mcml.DRAFTS}
+DRAFTS: dict[str, CellSpec] = {s.name: s for s in (*mcml.DRAFTS, *converters.DRAFTS, *bias.DRAFTS)}
 
 
 def get(name: str) -> CellSpec | PhysicalSpec:

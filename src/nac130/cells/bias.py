@@ -1,0 +1,3 @@
+"""Bias cells (issue 4)."""
+CELLS = ()
+DRAFTS = ()
