@@ -53,7 +53,8 @@ def draw_frame(c: Canvas, ctx: _Ctx, *, implants: str = "row") -> None:
     b = t["bias"]
     for net, y in (("RFN", b["rfn_y"]), ("RFP", b["rfp_y"])):
         m2 = c.rect("met2", 0, y - b["width"] / 2, W, y + b["width"] / 2, net)
-        c.pin(net, "met2", m2, "input", "bias")
+        # a bias cell drives its track; every other cell only taps it
+        c.pin(net, "met2", m2, "output" if net in getattr(ctx.spec, "drives", ()) else "input", "bias")
     wl = t["wells"]
     nw = c.rect("nwell", 0, wl["nwell_y0"], W, H, "VPB")
     if implants == "row":

@@ -99,6 +99,8 @@ class CellSpec:
     verilog: str = ""                              # behavioural body (assigns)
     pairs: tuple[tuple[str, str], ...] = ()        # (true, complement) pin pairs
     notes: str = ""
+    drives: tuple[str, ...] = ()                   # bias nets this cell drives (bias cells)
+    ties: tuple[tuple[str, str], ...] = ()         # (pin, bias net) that are one net by design
 
     @property
     def bias(self) -> tuple[str, ...]:

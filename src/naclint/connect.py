@@ -67,7 +67,7 @@ def conductor_regions(cell: Cell) -> dict[str, kdb.Region]:
     return regs
 
 
-def extract(cell: Cell, tech: Tech) -> Nets:
+def extract(cell: Cell, tech: Tech, ties=()) -> Nets:
     conductors, cuts = stack(tech, cell)
     regs = conductor_regions(cell)
     g = nx.Graph()
@@ -107,6 +107,10 @@ def extract(cell: Cell, tech: Tech) -> Nets:
         n = nets.node_at(layer, x, y)
         if n is not None:
             names.setdefault(comp_of[n], set()).add(text)
+    # a declared tie (pin, net): the pin's label names that net, not a short
+    tied = dict(ties)
+    for k, nm in names.items():
+        names[k] = {tied[t] if tied.get(t) in nm else t for t in nm}
     for n, k in comp_of.items():
         nm = names.get(k)
         if nm:

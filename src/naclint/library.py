@@ -86,7 +86,8 @@ def _pairs(spec: str | None) -> tuple[dict[str, list[tuple[str, str]]], str]:
     except Exception as e:  # noqa: BLE001 - any failure of the registry is bad input
         msg = str(e).splitlines()[0] if str(e) else type(e).__name__
         raise InputError(None, f"cannot load the pair registry {spec}: {msg[:200]}") from None
-    return {n: list(getattr(s, "pairs", ()) or ()) for n, s in reg.items()}, spec
+    return {n: (list(getattr(s, "pairs", ()) or ()), list(getattr(s, "ties", ()) or ()))
+            for n, s in reg.items()}, spec
 
 
 def load(inp: Inputs) -> tuple[Library, _rules.Rules, list[str]]:
@@ -127,8 +128,9 @@ def load(inp: Inputs) -> tuple[Library, _rules.Rules, list[str]]:
                 f = lib.files[v][0] if len(lib.files[v]) == 1 else ", ".join(map(str, lib.files[v]))
                 raise InputError(f, f"cell {n} missing from the {v} view")
         lib.views[v] = {n: cells[n] for n in names}
-    lib.pairs, lib.pairs_source = _pairs(inp.pairs)
-    lib.pairs = {n: p for n, p in lib.pairs.items() if n in names}
+    declared, lib.pairs_source = _pairs(inp.pairs)
+    lib.pairs = {n: p for n, (p, _) in declared.items() if n in names}
+    lib.ties = {n: t for n, (_, t) in declared.items() if n in names and t}
     for n in names:
         lib.pairs.setdefault(n, [])
     if "liberty" in lib.views:   # Liberty's complementary_pin declares pairs too

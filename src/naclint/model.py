@@ -93,6 +93,9 @@ class Library:
     files: dict[str, list[Path]] = field(default_factory=dict)
     pairs: dict[str, list[tuple[str, str]]] = field(default_factory=dict)
     pairs_source: str = ""
+    # (pin, bias net) that are one net by design, e.g. a current mirror's IREF
+    # is its RFN; declared per cell in the registry (`ties`), from the same source
+    ties: dict[str, list[tuple[str, str]]] = field(default_factory=dict)
 
     def view(self, name: str) -> dict[str, Cell] | None:
         return self.views.get(name)

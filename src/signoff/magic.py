@@ -163,7 +163,9 @@ def extract(
         if parasitic:
             body = "extract all\next2spice subcircuit top on\next2spice cthresh 0\n"
         else:
-            body = "extract do local\nextract all\next2spice lvs\n"
+            # ports shorted in layout stay ports, joined by a 0-ohm R that the
+            # schematic must state too (a bias driver's IREF is its RFN)
+            body = "extract do local\nextract all\next2spice lvs\next2spice short resistor\n"
         script = workdir / f"extract_{top}_{tag}.tcl"
         script.write_text(
             _magic_prologue(gds, top)

@@ -1,3 +1,70 @@
-"""Bias cells (issue 4)."""
-CELLS = ()
+"""Bias cells of an MCML row (thesis 5.3, 5.4; paper figure 3).  They drive
+the row's met2 bias tracks, so every gate abutted in the row gets RFN and RFP
+by abutment.  Their pins that are the bias nets themselves are declared in
+`drives` (naclint's bias check reads it from the registry).
+
+RFN: a current mirror's input half.  The reference current IREF flows into
+two diode-connected nfets cut exactly like an MCML gate's tail (2 x 0.42/1.0):
+the gate voltage they settle at is RFN, so each gate's tail mirrors IREF 1:1.
+"""
+from ..spec import CellSpec, Chain, Drop, Gate, LiLink, LiRect, Met2Run, Wire
+
+N_MID = 1.00
+TRACK = 1.87
+DIODE = Gate("IREF", l=1.0)       # the tail's half device, diode-connected
+TAIL = Gate("RFN", l=1.0)         # an MCML gate's tail half (2 x 0.42/1.0 ~ 10 uA)
+
+RFN = CellSpec(
+    "nac130_mcml_rfn_1", "bias",
+    chains=(Chain("n", 0.42, ("IREF", DIODE, "VGND", DIODE, "IREF")),),
+    wires=(Wire("IREF", 0.46, N_MID, 3.22, N_MID),),
+    links=(LiLink("IREF", 2.53),),
+    lis=(LiRect("IREF", 2.415, 0.85, 2.645, 1.90),),   # gate pads down to the drains' met1
+    drops=(Drop("IREF", 0.46, 0.51, N_MID),),      # IREF is the RFN track
+    inputs=("IREF",), drives=("RFN",), ties=(("IREF", "RFN"),),
+    notes="IREF in (sunk to VGND), RFN out on the met2 track",
+)
+
+# RFP: the variable swing controller (thesis 5.3, paper fig. 3).  A replica
+# half-gate (load on RFP, a pair nfet held on by VPWR, the tail on RFN) gives
+# RL, the low output level a gate has at this bias.  A two-stage amplifier
+# forces RL = VREF (= VDD - swing, supplied on the VREF pin):
+#   stage 1, nmos pair (VREF on the mirror's diode side, RL on the output
+#   side, RFN tail, pmos mirror) -> S1;
+#   stage 2, pmos common source on S1 with an RFN current sink -> RFP,
+# which must reach ~0.2 V, below what a one-stage nmos-input amplifier gives.
+# RL above VREF (swing too small) lowers S1, turns the stage-2 pfet on
+# harder, raises RFP, weakens the replica load and pulls RL back down.
+MIRROR = Gate("D1", l=0.5, pitch=1.84)
+P_MID = 2.855
+RFP_Y = 3.57
+
+RFP = CellSpec(
+    "nac130_mcml_rfp_1", "bias",
+    chains=(Chain("n", 0.42, ("D1", Gate("VREF"), "TA", TAIL, "VGND",
+                              TAIL, "TA", Gate("RL"), "S1"),
+                  tabs=(("D1", "left"), ("S1", "right"))),
+            Chain("p", 0.79, ("D1", MIRROR, "VPWR", MIRROR, "S1"),
+                  tabs=(("D1", "left"), ("S1", "right"))),
+            Chain("n", 0.42, ("RL", Gate("VPWR", pitch=0.92), "RT", TAIL, "VGND", TAIL, "RT"),
+                  x0=4.83),
+            Chain("p", 0.79, ("RL", Gate("RFP", l=1.0, pitch=1.84), "VPWR", Gate("S1"), "RFP"), x0=4.83),
+            Chain("n", 0.42, ("VGND", TAIL, "RFP"), x0=9.20)),
+    wires=(Wire("D1", 0.23, N_MID, 0.23, P_MID),
+           Wire("TA", 0.92, N_MID, 3.68, N_MID),
+           Wire("S1", 4.37, N_MID, 4.37, P_MID),
+           Wire("RL", 4.83, N_MID, 4.83, P_MID),
+           Wire("VPWR", 5.29, TRACK, 5.29, 4.08),     # replica pair nfet held on, as a gate's high input
+           Wire("RT", 5.75, N_MID, 8.51, N_MID)),
+    links=(LiLink("RL", 4.83),),
+    lis=(LiRect("RFP", 7.045, 3.0, 7.215, 3.655),),
+    runs=(Met2Run("D1", TRACK, (0.23, 1.38, 3.22)),
+          Met2Run("S1", TRACK, (4.37, 6.90)),
+          Met2Run("RFP", RFP_Y, (7.13,))),
+    drops=(Drop("RFP", 10.58, N_MID, RFP_Y),),
+    inputs=("VREF",), drives=("RFP",),
+    notes="VREF (= VDD - swing) in, RFN in (track), RFP out on the met2 track",
+)
+
+CELLS = (RFN, RFP)
 DRAFTS = ()

@@ -23,20 +23,24 @@ TRACK = 1.87                           # met1/met2 track over the signal gate pa
 # Inverter at the left (A -> AB); the pair's AB gate next to it so the
 # complement joins by an li1 link; A reaches the far pair gate on met2 so no
 # met1 crosses the output wires.
+DX = 0.46                              # pair offset from the inverter
 C2M = CellSpec(
     "nac130_mcml_c2m_1", "converter",
     chains=(Chain("n", CWN, ("VGND", Gate("A"), "AB"), tabs=(("AB", "right"),)),
             Chain("p", CWP, ("VPWR", Gate("A"), "AB"), tabs=(("AB", "right"),)),
             Chain("n", WN, ("Z", Gate("AB"), "TAIL", TAIL, "VGND", TAIL, "TAIL", Gate("A"), "Z_N"),
-                  x0=1.84, tabs=(("Z", "left"), ("Z_N", "right"))),
-            Chain("p", WP, ("Z", LOAD, "VPWR", LOAD, "Z_N"), x0=1.84,
+                  x0=1.84 + DX, tabs=(("Z", "left"), ("Z_N", "right"))),
+            Chain("p", WP, ("Z", LOAD, "VPWR", LOAD, "Z_N"), x0=1.84 + DX,
                   tabs=(("Z", "left"), ("Z_N", "right")))),
-    wires=(Wire("AB", 1.15, C_NMID, 1.15, C_PMID),
-           Wire("TAIL", 2.30, N_MID, 5.06, N_MID),
-           Wire("Z", 1.61, N_MID, 1.61, P_MID),
-           Wire("Z_N", 5.75, N_MID, 5.75, P_MID)),
+    wires=(Wire("TAIL", 2.30 + DX, N_MID, 5.06 + DX, N_MID),
+           Wire("Z", 1.61 + DX, N_MID, 1.61 + DX, P_MID),
+           Wire("Z_N", 5.75 + DX, N_MID, 5.75 + DX, P_MID)),
     links=(LiLink("AB", 1.15),),
-    runs=(Met2Run("A", TRACK, (0.69, 5.29)),),
+    # AB joins n and p on li1 (no AB met1 beside Z's wire); the A pad's li1
+    # reaches under Z_N's wire as the AB link does under Z's, so Z and Z_N
+    # carry alike input coupling (naclint differential)
+    lis=(LiRect("AB", 1.065, 0.95, 1.235, 2.85), LiRect("A", 5.125 + DX, 1.745, 5.835 + DX, 1.955)),
+    runs=(Met2Run("A", TRACK, (0.69, 5.29 + DX)),),
     inputs=("A",), outputs=("Z", "Z_N"), pin_x=(("A", 0.23),),
     pairs=(("Z", "Z_N"),),
     verilog="assign Z = A; assign Z_N = ~A;",

@@ -27,7 +27,8 @@ class Context:
 
     def nets(self, cell: str) -> connect.Nets:
         if cell not in self._nets:
-            self._nets[cell] = connect.extract(self.lib.views["gds"][cell], self.rules.tech)
+            self._nets[cell] = connect.extract(self.lib.views["gds"][cell], self.rules.tech,
+                                               ties=self.lib.ties.get(cell, ()))
         return self._nets[cell]
 
     def timed(self, cell: str):

@@ -1,7 +1,8 @@
 """Bias tracks: each template bias net (``[bias] <net>_y``) is one met2 track at its
 template y and width, spanning the cell edge to edge, never touching a rail or
 another bias net; connectivity is traced through every layer and via as a
-networkx graph (`naclint.connect`)."""
+networkx graph (`naclint.connect`).  A bias cell's pin declared as one net with
+a bias net (registry `ties`, e.g. a current mirror's IREF = RFN) is that net."""
 from __future__ import annotations
 
 import klayout.db as kdb
@@ -59,7 +60,9 @@ def run(ctx: Context) -> list[Finding]:
                 n = nets.node_at(lay, x, y)
                 if n is not None:
                     names.setdefault(comp[n], set()).add(text)
+            tied = dict(ctx.lib.ties.get(name, ()))   # a declared tie is not a short
             for k, nm in names.items():
+                nm = {tied[t] if tied.get(t) in nm else t for t in nm}
                 bias_here = nm & set(tracks)
                 if bias_here and len(nm) > 1:
                     node = next(n for n, kk in comp.items() if kk == k)

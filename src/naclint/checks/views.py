@@ -98,8 +98,11 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
     cdl = cells.get("cdl")
     if cdl and gds and cdl.devices:
         ports = set(cdl.ports)
-        want = Counter((d.kind, d.g if d.g in ports else "*",
-                        tuple(sorted(x if x in ports else "*" for x in (d.d, d.s)))) for d in cdl.devices)
+        tied = dict(lib.ties.get(name, ()))     # layout names a tied pin's net by its bias net
+
+        def pn(x: str) -> str:
+            return tied.get(x, x) if x in ports else "*"
+        want = Counter((d.kind, pn(d.g), tuple(sorted(pn(x) for x in (d.d, d.s)))) for d in cdl.devices)
         got_l = connect.devices(gds, ctx.nets(name))
         got = Counter((k, g, sd) for k, g, sd, _ in got_l)
         rule = Rule("devices", 0.0, str(cdl.source), cdl.line)
@@ -116,9 +119,9 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
             for i, d in enumerate(cdl.devices):
                 dev = ("dev", i)
                 ng.add_node(dev, label=d.kind)
-                connect.add_terminal(ng, dev, d.g if d.g in ports else f"#{d.g}", "g")
+                connect.add_terminal(ng, dev, tied.get(d.g, d.g) if d.g in ports else f"#{d.g}", "g")
                 for x in (d.d, d.s):
-                    connect.add_terminal(ng, dev, x if x in ports else f"#{x}", "sd")
+                    connect.add_terminal(ng, dev, tied.get(x, x) if x in ports else f"#{x}", "sd")
             if not connect.same_circuit(connect.device_graph(gds, ctx.nets(name)), ng):
                 out.append(at(name, ID, "poly", None, rule,
                               "layout devices connect differently from the netlist "
