@@ -69,3 +69,9 @@ lint: gds
 		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
 		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
 		--lyrdb build/naclint/naclint.lyrdb --stats
+
+# Issue 4: CMOS<->MCML converters and the RFN / RFP bias cells through every
+# sign-off stage, converter delays and bias accuracy tables.
+.PHONY: mcml-bias
+mcml-bias: $(VPY)
+	$(VPY) -m signoff.bias_report --jobs $(JOBS) --out reports/mcml_bias.md

@@ -15,6 +15,6 @@ XPL RL RFP VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=1.0
 XMS RL VPWR RT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMT1 RT RFN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 XMT2 RT RFN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
-XPC RFP S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XPC RFP S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.5
 XMK RFP RFN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 .ends

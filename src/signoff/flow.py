@@ -21,11 +21,12 @@ from nac130 import arrays, cells as _cells, template as _template, verilog
 from nac130.build import write_gds
 from nac130.spec import CellSpec
 
-from . import benches, klayout_deck, magic, netgen, ngspice
+from . import benches, bias_bench, conv_bench, klayout_deck, magic, netgen, ngspice
 from .report import write_report
 
 REPO = _template.REPO
 CORNERS = ("tt", "ss")
+BIAS_CORNERS = ("tt", "ss", "ff")     # bias cells: DC tests (issue 4)
 ARRAY = "nac130__array"
 
 
@@ -129,7 +130,9 @@ def run_cell(name: str, gds: Path, build: Path, tpl) -> dict[str, Stage]:
     st["drc_magic"] = _stage(magic.drc(gds, top, work / "drc_magic"))
     st["drc_klayout"] = _stage(klayout_deck.run_deck(gds, top, work / "drc_klayout"))
     st["lvs"] = lvs_stage(name, gds, work)
-    if isinstance(spec, CellSpec):
+    if isinstance(spec, CellSpec) and spec.family in KIND_STAGES:
+        st.update(KIND_STAGES[spec.family](spec, gds, work, tpl))
+    elif isinstance(spec, CellSpec):
         pex = magic.extract(gds, name, work / "pex", parasitic=True)
         for c in CORNERS:
             st[f"sim_{c}"] = sim_stage(spec, pex.spice, c, work, tpl) if pex.ok else \
@@ -138,6 +141,76 @@ def run_cell(name: str, gds: Path, build: Path, tpl) -> dict[str, Stage]:
         for c in CORNERS:
             st[f"sim_{c}"] = Stage(None, message="no logic")
     return st
+
+
+def _pex_all(names, gds: Path, work: Path) -> tuple[dict, str | None]:
+    """Parasitic netlists and port orders of `names`, or the first failure."""
+    out = {}
+    for n in names:
+        r = magic.extract(gds, n, work / "pex" / n, parasitic=True)
+        if not r.ok:
+            return out, f"parasitic extraction of {n}: {r.message}"
+        out[n] = (str(r.spice), magic.subckt_ports(r.spice, n))
+    return out, None
+
+
+def converter_stages(spec: CellSpec, gds: Path, work: Path, tpl) -> dict[str, Stage]:
+    """Transient chain inv -> c2m -> mcml_buf -> m2c -> inv at tt and ss."""
+    m = tpl["mcml"]
+    nets, err = _pex_all(conv_bench.CHAIN, gds, work)
+    if err:
+        return {f"sim_{c}": Stage(False, 1, 0.0, err) for c in CORNERS}
+    rows = {tuple(i[p] for p in spec.inputs): o for i, o in verilog.truth_table(spec)}
+    st = {}
+    for c in CORNERS:
+        text, expect = conv_bench.deck(c, nets, tpl.num("library", "vdd"), m["ideal_rfn"],
+                                       m["ideal_rfp"], m["temperature"])
+        r = ngspice.run(text, work / f"sim_{c}", spec.name, expect=expect)
+        if not r.ok:
+            st[f"sim_{c}"] = _stage(r)
+            continue
+        problems, figs = conv_bench.judge(spec.name, r.measures, rows, tpl.num("library", "vdd"),
+                                          m["swing_min"])
+        st[f"sim_{c}"] = Stage(not problems, len(problems), round(r.seconds, 2),
+                               "; ".join(problems) or "chain function and levels met", figs)
+    return st
+
+
+def bias_stages(spec: CellSpec, gds: Path, work: Path, tpl) -> dict[str, Stage]:
+    """DC tests at tt, ss, ff (stored as sim_tt, sim_ss, dc_ff): no logic to
+    compare with a Verilog model."""
+    m, b = tpl["mcml"], tpl["bias_cells"]
+    rfn = spec.name == "nac130_mcml_rfn_1"
+    gates = [bias_bench.GATE] + [n for n in ("nac130_mcml_mux2_1", "nac130_mcml_xor2_1")
+                                 if n in _cells.ALL and not rfn]
+    need = ["nac130_mcml_rfn_1", "nac130_mcml_rfp_1", *gates]
+    nets, err = _pex_all(need, gds, work)
+    st = {}
+    for c in BIAS_CORNERS:
+        key = f"sim_{c}" if c in CORNERS else f"dc_{c}"
+        if err:
+            st[key] = Stage(False, 1, 0.0, err)
+            continue
+        cells = {n: (nets[n][0], nets[n][1], list(_cells.get(n).inputs), list(_cells.get(n).pairs))
+                 for n in need}
+        pts = bias_bench.points(tpl, supplies=rfn)
+        text, expect = bias_bench.row_deck(c, cells, pts, m["swing_target"], m["temperature"], gates)
+        r = ngspice.run(text, work / f"dc_{c}", spec.name, expect=expect)
+        if not r.ok:
+            st[key] = _stage(r)
+            continue
+        if rfn:
+            problems, figs = bias_bench.judge_rfn(r.measures, pts, b["match_tol"])
+        else:
+            problems, figs = bias_bench.judge_rfp(r.measures, pts, gates, m["swing_target"],
+                                                  b["swing_band"])
+        problems = list(dict.fromkeys(problems))    # both input states often fail alike
+        st[key] = Stage(not problems, len(problems), round(r.seconds, 2),
+                        "; ".join(problems) or "DC limits met", figs)
+    return st
+
+
+KIND_STAGES = {"converter": converter_stages, "bias": bias_stages}
 
 
 def run_array(gds: Path, build: Path) -> dict[str, Stage]:

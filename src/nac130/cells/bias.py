@@ -36,6 +36,10 @@ RFN = CellSpec(
 # RL above VREF (swing too small) lowers S1, turns the stage-2 pfet on
 # harder, raises RFP, weakens the replica load and pulls RL back down.
 MIRROR = Gate("D1", l=0.5, pitch=1.84)
+# stage 2 pfet cut like the mirror's and biased by one tail half (half the
+# stage-1 tail): at balance its Vsg equals the diode's, so S1 = D1 and the
+# amplifier has no systematic offset
+CS = Gate("S1", l=0.5)
 P_MID = 2.855
 RFP_Y = 3.57
 
@@ -48,7 +52,7 @@ RFP = CellSpec(
                   tabs=(("D1", "left"), ("S1", "right"))),
             Chain("n", 0.42, ("RL", Gate("VPWR", pitch=0.92), "RT", TAIL, "VGND", TAIL, "RT"),
                   x0=4.83),
-            Chain("p", 0.79, ("RL", Gate("RFP", l=1.0, pitch=1.84), "VPWR", Gate("S1"), "RFP"), x0=4.83),
+            Chain("p", 0.79, ("RL", Gate("RFP", l=1.0, pitch=1.84), "VPWR", CS, "RFP"), x0=4.83),
             Chain("n", 0.42, ("VGND", TAIL, "RFP"), x0=9.20)),
     wires=(Wire("D1", 0.23, N_MID, 0.23, P_MID),
            Wire("TA", 0.92, N_MID, 3.68, N_MID),
@@ -57,14 +61,20 @@ RFP = CellSpec(
            Wire("VPWR", 5.29, TRACK, 5.29, 4.08),     # replica pair nfet held on, as a gate's high input
            Wire("RT", 5.75, N_MID, 8.51, N_MID)),
     links=(LiLink("RL", 4.83),),
-    lis=(LiRect("RFP", 7.045, 3.0, 7.215, 3.655),),
+    lis=(LiRect("RFP", 7.505, 3.0, 7.675, 3.655),),
     runs=(Met2Run("D1", TRACK, (0.23, 1.38, 3.22)),
-          Met2Run("S1", TRACK, (4.37, 6.90)),
-          Met2Run("RFP", RFP_Y, (7.13,))),
+          Met2Run("S1", TRACK, (4.37, 7.13)),
+          Met2Run("RFP", RFP_Y, (7.59,))),
     drops=(Drop("RFP", 10.58, N_MID, RFP_Y),),
     inputs=("VREF",), drives=("RFP",),
     notes="VREF (= VDD - swing) in, RFN in (track), RFP out on the met2 track",
 )
 
-CELLS = (RFN, RFP)
-DRAFTS = ()
+# Both drawn, DRC/deck/LVS-clean, and within their limits at 5 and 10 uA at
+# tt/ss/ff, but not at 20 uA: there the library gates' loads (0.79/1.0 pfet)
+# cannot drop 0.40 V even with RFP at 0 V (thesis 5.3's negative-RFP problem;
+# this single-supply cell cannot go below ground), so the swing grows
+# (0.96 V tt) and, at VDD 1.62 V, the buffer's squeezed tail carries
+# 0.87 (tt) / 0.77 (ss) of IREF.  See reports/mcml_bias.md.
+CELLS = ()
+DRAFTS = (RFN, RFP)
