@@ -1078,4 +1078,282 @@ MACRO nac130_mcml_xor2_1
   END
 END nac130_mcml_xor2_1
 
+MACRO nac130_mcml_c2m_1
+  CLASS CORE ;
+  FOREIGN nac130_mcml_c2m_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE nac130_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.745 0.855 1.955 ;
+        RECT 0.525 1.745 0.855 1.915 ;
+        RECT 0.525 1.745 0.855 1.955 ;
+        RECT 5.585 1.745 5.915 1.915 ;
+        RECT 5.585 1.745 5.915 1.955 ;
+        RECT 5.585 1.745 6.295 1.955 ;
+    END
+  END A
+  PIN RFN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.380 6.440 0.640 ;
+    END
+  END RFN
+  PIN RFP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.440 6.440 3.700 ;
+    END
+  END RFP
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.440 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 6.440 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 6.440 4.320 ;
+    END
+  END VPWR
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.765 2.385 1.165 ;
+        RECT 1.985 2.520 2.385 3.190 ;
+        RECT 2.215 0.835 2.385 1.165 ;
+        RECT 2.215 2.520 2.385 3.190 ;
+    END
+  END Z
+  PIN Z_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.895 0.765 6.295 1.165 ;
+        RECT 5.895 0.835 6.065 1.165 ;
+        RECT 5.895 2.520 6.065 3.190 ;
+        RECT 5.895 2.520 6.295 3.190 ;
+    END
+  END Z_N
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+        RECT 0.000 3.995 6.440 4.165 ;
+        RECT 0.375 0.000 0.545 1.450 ;
+        RECT 0.375 2.435 0.545 4.080 ;
+        RECT 0.835 0.780 1.005 1.450 ;
+        RECT 0.835 0.780 1.235 1.450 ;
+        RECT 0.835 2.435 1.005 3.105 ;
+        RECT 0.835 2.435 1.235 3.105 ;
+        RECT 1.065 0.950 1.235 2.850 ;
+        RECT 1.065 1.745 2.695 1.955 ;
+        RECT 2.365 1.745 2.695 1.915 ;
+        RECT 2.365 1.745 2.695 1.955 ;
+        RECT 2.675 0.835 2.845 1.165 ;
+        RECT 3.055 3.485 3.385 3.655 ;
+        RECT 3.285 0.425 3.615 0.595 ;
+        RECT 4.055 0.000 4.225 1.165 ;
+        RECT 4.055 2.520 4.225 4.080 ;
+        RECT 4.665 0.425 4.995 0.595 ;
+        RECT 4.895 3.485 5.225 3.655 ;
+        RECT 5.435 0.835 5.605 1.165 ;
+      LAYER met1 ;
+        RECT 0.530 1.740 0.850 2.000 ;
+        RECT 1.955 0.855 2.185 3.000 ;
+        RECT 2.615 0.885 5.665 1.115 ;
+        RECT 3.060 3.440 3.380 3.700 ;
+        RECT 3.290 0.380 3.610 0.640 ;
+        RECT 4.670 0.380 4.990 0.640 ;
+        RECT 4.900 3.440 5.220 3.700 ;
+        RECT 5.590 1.740 5.910 2.000 ;
+        RECT 6.095 0.855 6.325 3.000 ;
+      LAYER met2 ;
+        RECT 0.530 1.740 0.850 2.000 ;
+        RECT 0.530 1.800 5.910 1.940 ;
+        RECT 5.590 1.740 5.910 2.000 ;
+  END
+END nac130_mcml_c2m_1
+
+MACRO nac130_mcml_m2c_1
+  CLASS CORE ;
+  FOREIGN nac130_mcml_m2c_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.740 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE nac130_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.525 1.745 0.855 1.915 ;
+        RECT 0.525 1.745 0.855 1.955 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.745 1.745 4.075 1.915 ;
+        RECT 3.745 1.745 4.075 1.955 ;
+    END
+  END A_N
+  PIN RFN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.380 8.740 0.640 ;
+    END
+  END RFN
+  PIN RFP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.440 8.740 3.700 ;
+    END
+  END RFP
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.740 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 8.740 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 8.740 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 8.740 4.320 ;
+    END
+  END VPWR
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.195 0.765 8.595 1.165 ;
+        RECT 8.195 0.835 8.365 1.165 ;
+        RECT 8.195 2.495 8.365 3.165 ;
+        RECT 8.195 2.495 8.595 3.165 ;
+    END
+  END Z
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 8.740 0.085 ;
+        RECT 0.000 3.995 8.740 4.165 ;
+        RECT 0.145 0.765 0.545 1.165 ;
+        RECT 0.145 2.520 0.545 3.190 ;
+        RECT 0.375 0.835 0.545 1.165 ;
+        RECT 0.375 2.520 0.545 3.190 ;
+        RECT 0.835 0.835 1.005 1.165 ;
+        RECT 1.215 1.745 1.545 1.915 ;
+        RECT 1.215 1.745 1.545 1.955 ;
+        RECT 1.445 0.425 1.775 0.595 ;
+        RECT 2.215 0.000 2.385 1.165 ;
+        RECT 2.215 2.520 2.385 4.080 ;
+        RECT 2.825 0.425 3.155 0.595 ;
+        RECT 3.055 1.745 3.385 1.915 ;
+        RECT 3.055 1.745 3.385 1.955 ;
+        RECT 3.595 0.835 3.765 1.165 ;
+        RECT 4.055 0.765 4.455 1.165 ;
+        RECT 4.055 0.835 4.225 1.165 ;
+        RECT 4.055 2.520 4.225 3.190 ;
+        RECT 4.055 2.520 4.455 3.190 ;
+        RECT 4.285 1.745 6.375 1.955 ;
+        RECT 4.975 0.000 5.145 1.165 ;
+        RECT 5.585 0.425 5.915 0.595 ;
+        RECT 5.895 2.520 6.065 4.080 ;
+        RECT 6.045 1.745 6.375 1.915 ;
+        RECT 6.045 1.745 6.375 1.955 ;
+        RECT 6.355 0.835 6.525 1.165 ;
+        RECT 6.355 2.520 6.525 3.190 ;
+        RECT 6.965 0.425 7.295 0.595 ;
+        RECT 7.735 0.000 7.905 1.165 ;
+        RECT 7.735 2.495 7.905 4.080 ;
+        RECT 7.885 1.745 8.215 1.915 ;
+        RECT 7.885 1.745 8.215 1.955 ;
+      LAYER met1 ;
+        RECT 0.070 1.740 0.390 2.000 ;
+        RECT 0.115 0.855 0.345 3.000 ;
+        RECT 0.775 0.885 3.825 1.115 ;
+        RECT 1.220 1.740 1.540 2.000 ;
+        RECT 1.450 0.380 1.770 0.640 ;
+        RECT 2.830 0.380 3.150 0.640 ;
+        RECT 3.060 1.740 3.380 2.000 ;
+        RECT 4.255 0.855 4.485 3.000 ;
+        RECT 5.590 0.380 5.910 0.640 ;
+        RECT 6.295 1.755 8.195 1.985 ;
+        RECT 6.325 0.855 6.555 3.000 ;
+        RECT 6.970 0.380 7.290 0.640 ;
+        RECT 8.395 0.855 8.625 3.000 ;
+      LAYER met2 ;
+        RECT 0.070 1.740 0.390 2.000 ;
+        RECT 0.070 1.800 3.380 1.940 ;
+        RECT 1.220 1.740 1.540 2.000 ;
+        RECT 3.060 1.740 3.380 2.000 ;
+  END
+END nac130_mcml_m2c_1
+
 END LIBRARY

@@ -96,7 +96,7 @@ def _independent_delay(name: str, related: str, output: str, sense: str, side: d
     settled swing.  Written here, independent of charlib.deck."""
     spec = cells.get(name)
     tpl = template.default()
-    lv = levels(spec.family, CORNERS["tt"], tpl)
+    lv = levels(spec.family, CORNERS["tt"], tpl, any(t in spec.inputs for t, _ in spec.pairs))
     pex = BUILD / "charlib" / "pex" / name / f"{name}_pex.spice"
     ports = magic.subckt_ports(pex, name)
     comp = {t: c for t, c in spec.pairs}

@@ -41,6 +41,9 @@ TABLES: dict[str, Tables] = {
     # 10 uA into a 40 kohm load (0.4 V): tau = 0.8 ns at 20 fF
     "mcml": Tables(slews=(0.05, 0.2, 0.8), loads=(0.001, 0.005, 0.02), t_edge=0.5,
                    t_settle=8.0, tstep=0.005),
+    # CMOS <-> MCML converters: MCML-speed outputs (c2m) or the m2c amplifier's ~1 ns
+    "converter": Tables(slews=(0.05, 0.2, 0.8), loads=(0.001, 0.005, 0.02), t_edge=0.5,
+                        t_settle=8.0, tstep=0.005),
 }
 
 # slew thresholds (fraction of each signal's own swing) and the delay threshold

@@ -18,10 +18,12 @@ from .deck import Levels, groups
 from .measure import CellData, characterise
 
 
-def levels(family: str, corner: Corner, tpl) -> Levels:
-    """Input drive levels and ideal bias (V): MCML high = VDD, low = VDD - swing_target."""
+def levels(family: str, corner: Corner, tpl, differential_inputs: bool = False) -> Levels:
+    """Input drive levels and ideal bias (V): MCML high = VDD, low = VDD - swing_target.
+    A converter's inputs are MCML when they come in pairs (m2c), CMOS otherwise (c2m)."""
     m = tpl["mcml"]
-    lo = corner.vdd - float(m["swing_target"]) if family == "mcml" else 0.0
+    mcml_in = family == "mcml" or (family == "converter" and differential_inputs)
+    lo = corner.vdd - float(m["swing_target"]) if mcml_in else 0.0
     return Levels(corner.vdd, lo, corner.vdd, float(m["ideal_rfn"]), float(m["ideal_rfp"]))
 
 
@@ -29,6 +31,7 @@ def notes(tpl) -> list[str]:
     m = tpl["mcml"]
     return [f"Delays at {DELAY_TH:.0%} and transitions {SLEW_LO:.0%}-{SLEW_HI:.0%} of each signal's own swing:",
             f"CMOS pins 0..VDD; MCML inputs driven differentially between VDD - {m['swing_target']} V and VDD,",
+            "converters: c2m's input at CMOS levels, m2c's input pair at MCML levels,",
             "MCML outputs between their settled levels in the same transient (both outputs loaded alike).",
             f"Ideal bias RFN = {m['ideal_rfn']} V, RFP = {m['ideal_rfp']} V (template), held at every corner.",
             "MCML cells draw a constant tail current: it is their cell_leakage_power; internal_power is",
@@ -41,7 +44,7 @@ def _one(spec: CellSpec, pex: tuple[Path, list[str]], build_dir: Path, corner: C
     ci = info(spec)
     netlist, ports = pex
     tb = TABLES[ci.family]
-    return characterise(ci, netlist, ports, corner, tb, levels(ci.family, corner, tpl),
+    return characterise(ci, netlist, ports, corner, tb, levels(ci.family, corner, tpl, any(p in ci.complement for p in ci.inputs)),
                         build_dir / "sim" / spec.name)
 
 

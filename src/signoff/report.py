@@ -38,7 +38,7 @@ def write_report(out: dict, path: Path) -> None:
          "every input combination in Gray-code order plus each input switched alone both ways, "
          "fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.", "",
          f"Bias: **ideal sources** RFN = {m['ideal_rfn']} V, RFP = {m['ideal_rfp']} V at every corner "
-         "(the RFN/RFP bias cells do not exist yet). "
+         "(the RFN/RFP bias cells are drafts: reports/mcml_bias.md). "
          f"VDD {tpl.num('library', 'vdd')} V, {m['temperature']} C at tt and ss. MCML input swing "
          f"{m['swing_target']} V; limits: swing >= {m['swing_min']} V, "
          f"|tp(OUT) - tp(OUTB)| / mean <= {m['skew_tolerance']:.0%} on each single-input arc.", "",

@@ -1,0 +1,84 @@
+"""Issue 4 bias cells: naclint accepts a bias cell's declared tie (IREF is its
+RFN) and nothing more; the row's bias holds a buffer's tail current and swing
+on extracted netlists."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+from naclint import library, runner  # noqa: E402
+from nac130 import build, cells, template  # noqa: E402
+from signoff import bias_bench, magic, ngspice  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+RFN, RFP, BUF = "nac130_mcml_rfn_1", "nac130_mcml_rfp_1", "nac130_mcml_buf_1"
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory) -> Path:
+    out = tmp_path_factory.mktemp("bias") / "bias.gds"
+    build.write_gds([RFN, RFP, BUF], out)
+    return out
+
+
+def lint(gds: Path, registry: str, checks=("bias", "views")):
+    inp = library.Inputs(gds=gds, cdl=[REPO / "cells" / "schematics"],
+                         template=REPO / "tech" / "nac130_template.toml",
+                         rules={"naclint.min_pin_access": 1.0}, rules_source="tests", pairs=registry)
+    lib, rules, _ = library.load(inp)
+    f, _, _ = runner.run(lib, rules, list(checks), gds.parent / "work", {"pex": False})
+    return f
+
+
+def test_declared_tie_is_the_bias_net(gds):
+    assert RFN in cells.DRAFTS and cells.DRAFTS[RFN].ties == (("IREF", "RFN"),)
+    assert lint(gds, "nac130.cells:DRAFTS") == []
+
+
+def test_undeclared_tie_is_still_a_short(gds):
+    f = lint(gds, None, ("bias",))          # no registry: no declared ties
+    assert any(x.cell == RFN and "connects to IREF" in x.message for x in f)
+
+
+def test_tie_of_one_cell_does_not_excuse_another(gds, tmp_path):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(BUF)
+    li = ly.layer(69, 16)          # met2 label on the buffer's RFN track
+    c.shapes(li).insert(kdb.Text("IREF", kdb.Trans(int(1.0 / ly.dbu), int(0.51 / ly.dbu))))
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    f = lint(bad, "nac130.cells:DRAFTS", ("bias",))
+    assert any(x.cell == BUF and "connects to IREF" in x.message for x in f)
+
+
+@pytest.fixture(scope="module")
+def row(gds, tmp_path_factory):
+    work = tmp_path_factory.mktemp("row")
+    out = {}
+    for n in (RFN, RFP, BUF):
+        r = magic.extract(gds.resolve(), n, work / n, parasitic=True)
+        assert r.ok, r.message
+        out[n] = (str(r.spice), magic.subckt_ports(r.spice, n), list(cells.get(n).inputs),
+                  list(cells.get(n).pairs))
+    return out, work
+
+
+@pytest.mark.parametrize("swing", [0.40, 0.30])
+def test_row_bias_holds_tail_current_and_swing(row, swing):
+    nets, work = row
+    tpl = template.default()
+    pts = [bias_bench.Point(1.8, 10e-6)]
+    text, expect = bias_bench.row_deck("tt", nets, pts, swing, 25.0, [BUF])
+    r = ngspice.run(text, work / f"tt_{swing}", "row", expect=expect)
+    assert r.ok, r.message
+    problems, figs = bias_bench.judge_rfn(r.measures, pts, tpl["bias_cells"]["match_tol"])
+    assert not problems and abs(figs[f"ratio1_{pts[0].tag}"] - 1) < 0.05
+    # the VREF pin sets the swing: a 0.30 V target gives 0.30 V, not the 0.40 V default
+    problems, figs = bias_bench.judge_rfp(r.measures, pts, [BUF], swing, tpl["bias_cells"]["swing_band"])
+    assert not problems and abs(figs[f"swing_{BUF}_{pts[0].tag}"] - swing) < 0.05
