@@ -180,7 +180,7 @@ def bias_stages(spec: CellSpec, gds: Path, work: Path, tpl) -> dict[str, Stage]:
     """DC tests at tt, ss, ff (stored as sim_tt, sim_ss, dc_ff): no logic to
     compare with a Verilog model."""
     m, b = tpl["mcml"], tpl["bias_cells"]
-    rfn = spec.name == "nac130_mcml_rfn_1"
+    rfn = "RFN" in spec.drives          # the mirror's test; an RFP driver gets the swing test
     gates = [bias_bench.GATE] + [n for n in ("nac130_mcml_mux2_1", "nac130_mcml_xor2_1")
                                  if n in _cells.ALL and not rfn]
     need = ["nac130_mcml_rfn_1", "nac130_mcml_rfp_1", *gates]

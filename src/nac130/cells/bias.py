@@ -1,7 +1,8 @@
 """Bias cells of an MCML row (thesis 5.3, 5.4; paper figure 3).  They drive
 the row's met2 bias tracks, so every gate abutted in the row gets RFN and RFP
-by abutment.  Their pins that are the bias nets themselves are declared in
-`drives` (naclint's bias check reads it from the registry).
+by abutment.  `drives` names the track a cell drives (its LEF pin is an
+output; the sign-off flow picks its DC test by it); a pin that is a bias net
+itself is declared in `ties` (naclint reads it from the registry).
 
 RFN: a current mirror's input half.  The reference current IREF flows into
 two diode-connected nfets cut exactly like an MCML gate's tail (2 x 0.42/1.0):

@@ -2,25 +2,27 @@
 
 Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
 
-Run: 11 layouts, 6 parallel jobs on 8 CPUs (x86_64), wall time **34.3 s**.
+Run: 13 layouts, 2 parallel jobs on 8 CPUs (x86_64), wall time **75.0 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
-Bias: **ideal sources** RFN = 0.9 V, RFP = 0.18 V at every corner (the RFN/RFP bias cells do not exist yet). VDD 1.8 V, 25.0 C at tt and ss. MCML input swing 0.4 V; limits: swing >= 0.3 V, |tp(OUT) - tp(OUTB)| / mean <= 10% on each single-input arc.
+Bias: **ideal sources** RFN = 0.9 V, RFP = 0.18 V at every corner (the RFN/RFP bias cells are drafts: reports/mcml_bias.md). VDD 1.8 V, 25.0 C at tt and ss. MCML input swing 0.4 V; limits: swing >= 0.3 V, |tp(OUT) - tp(OUTB)| / mean <= 10% on each single-input arc.
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_tap_1 | pass 1.5s | pass 3.7s | pass 0.5s | n/a | n/a |
-| nac130_fill_1 | pass 1.5s | pass 4.2s | pass 0.4s | n/a | n/a |
-| nac130_fill_2 | pass 1.4s | pass 4.2s | pass 0.4s | n/a | n/a |
-| nac130_inv_1 | pass 1.4s | pass 4.4s | pass 0.5s | pass 4.7s | pass 6.1s |
-| nac130_buf_1 | pass 1.4s | pass 4.3s | pass 0.6s | pass 5.3s | pass 5.6s |
-| nac130_tiehi_1 | pass 1.4s | pass 4.1s | pass 0.5s | pass 5.1s | pass 5.5s |
-| nac130_tielo_1 | pass 1.3s | pass 4.0s | pass 0.6s | pass 5.4s | pass 5.8s |
-| nac130_mcml_buf_1 | pass 1.3s | pass 3.9s | pass 0.6s | pass 5.7s | pass 5.6s |
-| nac130_mcml_mux2_1 | pass 1.2s | pass 3.9s | pass 0.6s | pass 6.5s | pass 6.5s |
-| nac130_mcml_xor2_1 | pass 1.8s | pass 4.4s | pass 0.6s | pass 5.0s | pass 4.8s |
-| nac130__array | pass 1.7s | pass 4.6s | - | - | - |
+| nac130_tap_1 | pass 1.2s | pass 2.9s | pass 0.5s | n/a | n/a |
+| nac130_fill_1 | pass 1.3s | pass 3.1s | pass 0.4s | n/a | n/a |
+| nac130_fill_2 | pass 1.2s | pass 3.3s | pass 0.4s | n/a | n/a |
+| nac130_inv_1 | pass 1.2s | pass 3.3s | pass 0.4s | pass 3.7s | pass 3.4s |
+| nac130_buf_1 | pass 1.0s | pass 3.1s | pass 0.4s | pass 3.6s | pass 3.6s |
+| nac130_tiehi_1 | pass 1.2s | pass 2.9s | pass 0.3s | pass 3.5s | pass 3.6s |
+| nac130_tielo_1 | pass 1.0s | pass 3.0s | pass 0.4s | pass 3.5s | pass 3.7s |
+| nac130_mcml_buf_1 | pass 1.2s | pass 2.9s | pass 0.4s | pass 4.5s | pass 4.3s |
+| nac130_mcml_mux2_1 | pass 1.3s | pass 3.7s | pass 0.5s | pass 5.2s | pass 4.8s |
+| nac130_mcml_xor2_1 | pass 1.3s | pass 3.7s | pass 0.4s | pass 4.6s | pass 4.5s |
+| nac130_mcml_c2m_1 | pass 1.2s | pass 3.5s | pass 0.4s | pass 5.0s | pass 5.2s |
+| nac130_mcml_m2c_1 | pass 1.6s | pass 3.5s | pass 0.5s | pass 4.8s | pass 4.8s |
+| nac130__array | pass 1.4s | pass 4.1s | - | - | - |
 
 ## MCML figures (extracted, every single-input arc)
 
