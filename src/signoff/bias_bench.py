@@ -131,3 +131,25 @@ def judge_rfp(measures: dict, pts: list[Point], gates: list[str], target: float,
                         problems.append(f"{g} VDD {p.vdd} V, IREF {p.iref * 1e6:.0f} uA: swing "
                                         f"{v:.3f} V, target {target} V +/- {band:.0%}")
     return problems, figs
+
+
+def step_deck(corner: str, cells: dict, cload: float, iref: float, vdd: float, swing: float,
+              temp: float, step: float = 0.02) -> tuple[str, list[str]]:
+    """Loop stability of the RFP cell: power-up, then VREF stepped by `step`
+    at 3 us, with `cload` (F) on RFP besides one buffer.  Measures RFP's
+    peak-to-peak in the last 0.5 us before the step and before the end (a
+    stable loop has settled: ~0)."""
+    pw = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+    vr = vdd - swing
+    g = cells[GATE]
+    L = [f"* RFP loop step at {corner}, {cload * 1e15:.0f} fF on RFP", model_lib_line(corner),
+         *[f".include {c[0]}" for c in cells.values()], f".temp {temp}",
+         f"vdd vdd 0 pwl(0 0 100n {vdd})", f"vref vref 0 pwl(0 0 100n {vr} 3u {vr} 3.001u {vr + step})",
+         f"i1 vdd rfn {iref}",
+         _inst("xn", "nac130_mcml_rfn_1", cells["nac130_mcml_rfn_1"][1], {**pw, "IREF": "rfn", "RFN": "rfn", "RFP": "rfp"}),
+         _inst("xp", "nac130_mcml_rfp_1", cells["nac130_mcml_rfp_1"][1], {**pw, "VREF": "vref", "RFN": "rfn", "RFP": "rfp"}),
+         _inst("xb", GATE, g[1], {**pw, "A": "vdd", "A_N": "vref", "Z": "z", "Z_N": "zn", "RFN": "rfn", "RFP": "rfp"}),
+         f"crfp rfp 0 {cload:.4g}", ".tran 1n 6u", ".control", "run",
+         "meas tran pp_pre pp v(rfp) from=2.5u to=3u", "meas tran pp_end pp v(rfp) from=5.5u to=6u",
+         "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", ["pp_pre", "pp_end"]

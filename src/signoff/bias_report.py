@@ -16,21 +16,42 @@ from . import bias_bench, flow, magic, ngspice
 CONVERTERS = ("nac130_mcml_c2m_1", "nac130_mcml_m2c_1")
 BIAS = ("nac130_mcml_rfn_1", "nac130_mcml_rfp_1")
 SWEEP_UA = (5, 8, 10, 12, 14, 16, 18, 20)
+LOADS_F = (20e-15, 40e-15, 100e-15, 1e-12)    # extra C on RFP in the loop-stability runs
 
 
 def _verdict(s) -> str:
     return "-" if s is None else "n/a" if s.ok is None else "pass" if s.ok else f"**FAIL** ({s.errors})"
 
 
-def _sweep(build: Path, tpl) -> dict:
-    """RFP / swing / tail ratio over IREF at nominal VDD: where the gates' loads run out."""
-    m = tpl["mcml"]
-    need = ["nac130_mcml_rfn_1", "nac130_mcml_rfp_1", bias_bench.GATE]
+def _row_cells(build: Path, need: list[str]) -> dict:
     pex = build / "nac130_mcml_rfp_1" / "pex"
     cells = {}
     for n in need:
         sp = pex / n / f"{n}_pex.spice"
         cells[n] = (str(sp), magic.subckt_ports(sp, n), list(_cells.get(n).inputs), list(_cells.get(n).pairs))
+    return cells
+
+
+def _stability(build: Path, tpl) -> dict:
+    """RFP peak-to-peak (V) before the VREF step and at the end, per corner and RFP load."""
+    m = tpl["mcml"]
+    cells = _row_cells(build, ["nac130_mcml_rfn_1", "nac130_mcml_rfp_1", bias_bench.GATE])
+    out = {}
+    for c in flow.BIAS_CORNERS:
+        for cl in LOADS_F:
+            text, expect = bias_bench.step_deck(c, cells, cl, m["tail_current"], tpl.num("library", "vdd"),
+                                                m["swing_target"], m["temperature"])
+            r = ngspice.run(text, build / "step" / f"{c}_{cl * 1e15:.0f}f", "step", expect=expect)
+            if not r.ok:
+                raise RuntimeError(f"step at {c}, {cl}: {r.message}")
+            out[(c, cl)] = (r.measures["pp_pre"], r.measures["pp_end"])
+    return out
+
+
+def _sweep(build: Path, tpl) -> dict:
+    """RFP / swing / tail ratio over IREF at nominal VDD: where the gates' loads run out."""
+    m = tpl["mcml"]
+    cells = _row_cells(build, ["nac130_mcml_rfn_1", "nac130_mcml_rfp_1", bias_bench.GATE])
     pts = [bias_bench.Point(tpl.num("library", "vdd"), i * 1e-6) for i in SWEEP_UA]
     out = {}
     for c in flow.BIAS_CORNERS:
@@ -44,7 +65,7 @@ def _sweep(build: Path, tpl) -> dict:
     return out
 
 
-def write(res: dict, seconds: float, sweep: dict, path: Path, tpl) -> None:
+def write(res: dict, seconds: float, sweep: dict, stab: dict, path: Path, tpl) -> None:
     m, b = tpl["mcml"], tpl["bias_cells"]
     keys = ("drc_magic", "drc_klayout", "lvs", "sim_tt", "sim_ss", "dc_ff")
     L = ["# nac130 MCML converters and bias cells (issue 4)", "",
@@ -126,6 +147,17 @@ def write(res: dict, seconds: float, sweep: dict, path: Path, tpl) -> None:
     for i in SWEEP_UA:
         L.append(f"| {i} | " + " | ".join(
             "{:.3f} / {:.3f} / {:.3f}".format(*sweep[c][i * 1e-6]) for c in sweep) + " |")
+    L += ["", "## RFP loop stability (transient, extracted)", "",
+          f"Power-up, then VREF stepped +20 mV at 3 us; {m['tail_current'] * 1e6:.0f} uA, one buffer plus C "
+          "on RFP. RFP peak-to-peak (mV) over 2.5-3 us / 5.5-6 us: ~0 = settled, else it oscillates. "
+          "The two-stage loop has RFP as its dominant pole, so it needs the row's load on RFP: each "
+          "gate's two 0.79/1.0 um load gates add ~15 fF. Not a sign-off stage; stated condition: "
+          "at least 100 fF on the RFP track besides the cell.", "",
+          "| corner | " + " | ".join(f"{cl * 1e15:.0f} fF" for cl in LOADS_F) + " |",
+          "|---|" + "---|" * len(LOADS_F)]
+    for c in flow.BIAS_CORNERS:
+        L.append(f"| {c} | " + " | ".join("{:.1f} / {:.1f}".format(*(v * 1e3 for v in stab[(c, cl)]))
+                                           for cl in LOADS_F) + " |")
     fails = [(n, k, s) for n, st in res.items() for k, s in st.items() if s.ok is False]
     L += ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -142,11 +174,11 @@ def main(argv: list[str] | None = None) -> int:
     build = a.build.resolve()
     out = flow.signoff([*CONVERTERS, *BIAS], build, a.jobs)
     try:
-        sweep = _sweep(build, tpl)
+        sweep, stab = _sweep(build, tpl), _stability(build, tpl)
     except (RuntimeError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    write(out["results"], out["seconds"], sweep, a.out, tpl)
+    write(out["results"], out["seconds"], sweep, stab, a.out, tpl)
     bad = [n for n, st in out["results"].items() if not flow.passed(st)]
     print(f"wrote {a.out}; failing: {', '.join(bad) or 'none'}")
     return 0

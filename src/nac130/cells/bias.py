@@ -76,6 +76,8 @@ RFP = CellSpec(
 # cannot drop 0.40 V even with RFP at 0 V (thesis 5.3's negative-RFP problem;
 # this single-supply cell cannot go below ground), so the swing grows
 # (0.96 V tt) and, at VDD 1.62 V, the buffer's squeezed tail carries
-# 0.87 (tt) / 0.77 (ss) of IREF.  See reports/mcml_bias.md.
+# 0.87 (tt) / 0.77 (ss) of IREF.  The RFP loop also needs >= 100 fF on the
+# RFP track (RFP is its dominant pole; 20-40 fF oscillate, measured).  See
+# reports/mcml_bias.md.
 CELLS = ()
 DRAFTS = (RFN, RFP)

@@ -1,6 +1,6 @@
 # nac130 MCML converters and bias cells (issue 4)
 
-Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 33.9 s.
+Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 35.2 s.
 
 Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the full abutment array (`nac130__array`, every row cell incl. these), Magic extraction vs the hand-written `cells/schematics/` in netgen. Converters: extracted transient chain at tt and ss against their Verilog models; bias cells: extracted DC benches at tt, ss and ff (columns sim_tt / sim_ss / dc_ff).
 
@@ -8,8 +8,8 @@ Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the f
 |---|---|---|---|---|---|---|
 | nac130_mcml_c2m_1 | pass | pass | pass | pass | pass | - |
 | nac130_mcml_m2c_1 | pass | pass | pass | pass | pass | - |
-| nac130_mcml_rfn_1 | pass | pass | pass | **FAIL** (2) | **FAIL** (2) | pass |
-| nac130_mcml_rfp_1 | pass | pass | pass | **FAIL** (2) | **FAIL** (2) | **FAIL** (2) |
+| nac130_mcml_rfn_1 | pass | pass | pass | **FAIL** (1) | **FAIL** (1) | pass |
+| nac130_mcml_rfp_1 | pass | pass | pass | **FAIL** (1) | **FAIL** (1) | **FAIL** (1) |
 | nac130__array | pass | pass | - | - | - | - |
 
 Registry: nac130_mcml_c2m_1 in ALL (shipped), nac130_mcml_m2c_1 in ALL (shipped), nac130_mcml_rfn_1 in DRAFTS, nac130_mcml_rfp_1 in DRAFTS.
@@ -72,10 +72,20 @@ RFP cannot go below 0 V (single supply, thesis 5.3). Once it reaches 0 V the lib
 | 18 | 0.000 / 0.631 / 0.972 | 0.000 / 0.830 / 0.952 | 0.000 / 0.542 / 0.984 |
 | 20 | 0.000 / 0.958 / 0.962 | 0.000 / 1.104 / 0.930 | 0.000 / 0.689 / 0.980 |
 
+## RFP loop stability (transient, extracted)
+
+Power-up, then VREF stepped +20 mV at 3 us; 10 uA, one buffer plus C on RFP. RFP peak-to-peak (mV) over 2.5-3 us / 5.5-6 us: ~0 = settled, else it oscillates. The two-stage loop has RFP as its dominant pole, so it needs the row's load on RFP: each gate's two 0.79/1.0 um load gates add ~15 fF. Not a sign-off stage; stated condition: at least 100 fF on the RFP track besides the cell.
+
+| corner | 20 fF | 40 fF | 100 fF | 1000 fF |
+|---|---|---|---|---|
+| tt | 94.3 / 61.8 | 48.5 / 19.2 | 0.0 / 0.0 | 0.0 / 0.0 |
+| ss | 118.3 / 92.2 | 76.4 / 54.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| ff | 50.6 / 6.8 | 11.9 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+
 ## Failures
 
-- nac130_mcml_rfn_1 sim_tt: VDD 1.62 V, IREF 20 uA: tail 0.866 x IREF (limit 10%); VDD 1.62 V, IREF 20 uA: tail 0.866 x IREF (limit 10%)
-- nac130_mcml_rfn_1 sim_ss: VDD 1.62 V, IREF 20 uA: tail 0.768 x IREF (limit 10%); VDD 1.62 V, IREF 20 uA: tail 0.768 x IREF (limit 10%)
-- nac130_mcml_rfp_1 sim_tt: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%; nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%
-- nac130_mcml_rfp_1 sim_ss: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 1.104 V, target 0.4 V +/- 10%; nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 1.104 V, target 0.4 V +/- 10%
-- nac130_mcml_rfp_1 dc_ff: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.689 V, target 0.4 V +/- 10%; nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.689 V, target 0.4 V +/- 10%
+- nac130_mcml_rfn_1 sim_tt: VDD 1.62 V, IREF 20 uA: tail 0.866 x IREF (limit 10%)
+- nac130_mcml_rfn_1 sim_ss: VDD 1.62 V, IREF 20 uA: tail 0.768 x IREF (limit 10%)
+- nac130_mcml_rfp_1 sim_tt: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 sim_ss: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 1.104 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 dc_ff: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.689 V, target 0.4 V +/- 10%
