@@ -324,7 +324,8 @@ def draw_pins(c: Canvas, ctx: _Ctx) -> None:
         px = pin_x.get(net, x)
         pr = c.rect("li1", min(lip.x0, px - r.li_width / 2), lip.y0,
                     max(lip.x1, px + r.li_width / 2), lip.y1, net)
-        c.pin(net, "li1", pr, "input", "signal")
+        # a bias cell's inputs are DC references (IREF, VREF): analog, not logic
+        c.pin(net, "li1", pr, "input", "bias" if spec.family == "bias" else "signal")
     for net in spec.outputs:
         if net not in ctx.tabs:
             raise LayoutError(f"{spec.name}: output {net} has no tab")

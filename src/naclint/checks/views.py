@@ -65,12 +65,14 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
             out.append(at(name, ID, "prBoundary", None, Rule("SIZE", 0.0, str(lef.source), lef.line),
                           f"LEF SIZE {lef.size} differs from the layout boundary {gb}"))
         nets = ctx.nets(name)
+        tied_net = dict(lib.ties.get(name, ()))    # a tied pin's geometry is its bias net's
         for p, pin in lef.pins.items():
             for layer, reg in pin.shapes.items():
                 if reg.is_empty():
                     continue
-                cover = nets.region(p, layer) + gds.pins.get(p, None).shapes.get(layer, kdb.Region()) \
-                    if p in gds.pins else nets.region(p, layer)
+                net = tied_net.get(p, p)
+                cover = nets.region(net, layer) + gds.pins.get(p, None).shapes.get(layer, kdb.Region()) \
+                    if p in gds.pins else nets.region(net, layer)
                 if layer not in connect.stack(ctx.rules.tech, gds)[0]:
                     cover = gds.region(layer) + (gds.pins[p].shapes.get(layer, kdb.Region()) if p in gds.pins else kdb.Region())
                     tl = ctx.rules.tech.layers.get(layer)
