@@ -82,3 +82,31 @@ def test_row_bias_holds_tail_current_and_swing(row, swing):
     # the VREF pin sets the swing: a 0.30 V target gives 0.30 V, not the 0.40 V default
     problems, figs = bias_bench.judge_rfp(r.measures, pts, [BUF], swing, tpl["bias_cells"]["swing_band"])
     assert not problems and abs(figs[f"swing_{BUF}_{pts[0].tag}"] - swing) < 0.05
+
+
+def test_tied_pin_lef_shape_is_checked_on_its_bias_net(gds, tmp_path):
+    from nac130 import lef
+    from nac130.generate import build as draw
+    tpl = template.default()
+    macros = "".join(lef.macro(cells.get(n), draw(cells.get(n), tpl), tpl["site"]["name"]) + "\n"
+                     for n in (RFN, RFP))          # the drafts: not in lef.library()
+    good = tmp_path / "good.lef"
+    good.write_text(lef.library(tpl).replace("END LIBRARY", macros + "END LIBRARY"))
+    inp = library.Inputs(gds=gds, cdl=[REPO / "cells" / "schematics"], lef=good,
+                         template=REPO / "tech" / "nac130_template.toml",
+                         rules={"naclint.min_pin_access": 1.0}, rules_source="tests",
+                         pairs="nac130.cells:DRAFTS", cells=[RFN, RFP])
+    lib, rules, _ = library.load(inp)
+    f, _, _ = runner.run(lib, rules, ["views"], tmp_path / "work", {"pex": False})
+    assert f == []
+    # the IREF pin moved off its geometry is still caught
+    bad = tmp_path / "bad.lef"
+    text = good.read_text()
+    i = text.index("PIN IREF")
+    j = text.index(" RECT ", i)
+    k = text.index(";", j)
+    bad.write_text(text[:j] + " RECT 1.500 3.000 1.700 3.300 " + text[k:])   # over nothing of IREF/RFN
+    inp.lef = bad
+    lib, rules, _ = library.load(inp)
+    f, _, _ = runner.run(lib, rules, ["views"], tmp_path / "work2", {"pex": False})
+    assert any(x.cell == RFN and "IREF" in x.message for x in f)

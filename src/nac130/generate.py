@@ -325,7 +325,7 @@ def draw_pins(c: Canvas, ctx: _Ctx) -> None:
         pr = c.rect("li1", min(lip.x0, px - r.li_width / 2), lip.y0,
                     max(lip.x1, px + r.li_width / 2), lip.y1, net)
         # a bias cell's inputs are DC references (IREF, VREF): analog, not logic
-        c.pin(net, "li1", pr, "input", "bias" if spec.family == "bias" else "signal")
+        c.pin(net, "li1", pr, "input", "analog" if spec.family == "bias" else "signal")
     for net in spec.outputs:
         if net not in ctx.tabs:
             raise LayoutError(f"{spec.name}: output {net} has no tab")

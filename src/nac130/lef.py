@@ -28,7 +28,7 @@ OBS_LAYERS = ("li1", "met1", "met2")   # met2: jumpers and runs of the larger MC
 # sky130_fd_sc_hd spelling of directions/uses; the bias pins are our choice:
 # analog inputs that join by abutment (no timing, not power).
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
-USE = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND", "bias": "ANALOG"}
+USE = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND", "bias": "ANALOG", "analog": "ANALOG"}
 ABUTMENT_USES = ("power", "ground", "bias")
 BODY_LAYERS = ("nwell", "pwell")
 
