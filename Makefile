@@ -93,3 +93,9 @@ hd-lint: $(VPY)
 
 hd-bench: $(VPY)
 	$(VPY) -m naclint.bench $(HD_MANIFEST) --deck-threads 2 --out build/hd/bench.json
+
+# Issue 4: CMOS<->MCML converters and the RFN / RFP bias cells through every
+# sign-off stage, converter delays and bias accuracy tables.
+.PHONY: mcml-bias
+mcml-bias: $(VPY)
+	$(VPY) -m signoff.bias_report --jobs $(JOBS) --out reports/mcml_bias.md

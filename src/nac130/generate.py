@@ -53,7 +53,8 @@ def draw_frame(c: Canvas, ctx: _Ctx, *, implants: str = "row") -> None:
     b = t["bias"]
     for net, y in (("RFN", b["rfn_y"]), ("RFP", b["rfp_y"])):
         m2 = c.rect("met2", 0, y - b["width"] / 2, W, y + b["width"] / 2, net)
-        c.pin(net, "met2", m2, "input", "bias")
+        # a bias cell drives its track; every other cell only taps it
+        c.pin(net, "met2", m2, "output" if net in getattr(ctx.spec, "drives", ()) else "input", "bias")
     wl = t["wells"]
     nw = c.rect("nwell", 0, wl["nwell_y0"], W, H, "VPB")
     if implants == "row":
@@ -328,7 +329,8 @@ def draw_pins(c: Canvas, ctx: _Ctx) -> None:
         px = pin_x.get(net, x)
         pr = c.rect("li1", min(lip.x0, px - r.li_width / 2), lip.y0,
                     max(lip.x1, px + r.li_width / 2), lip.y1, net)
-        c.pin(net, "li1", pr, "input", "signal")
+        # a bias cell's inputs are DC references (IREF, VREF): analog, not logic
+        c.pin(net, "li1", pr, "input", "analog" if spec.family == "bias" else "signal")
     for net in spec.outputs:
         if net not in ctx.tabs:
             raise LayoutError(f"{spec.name}: output {net} has no tab")

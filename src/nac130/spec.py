@@ -85,7 +85,7 @@ class LiLink:
 @dataclass(frozen=True)
 class CellSpec:
     name: str
-    family: Literal["cmos", "mcml", "physical"]
+    family: Literal["cmos", "mcml", "physical", "converter", "bias"]
     chains: tuple[Chain, ...] = ()
     wires: tuple[Wire, ...] = ()
     links: tuple[LiLink, ...] = ()
@@ -99,6 +99,8 @@ class CellSpec:
     verilog: str = ""                              # behavioural body (assigns)
     pairs: tuple[tuple[str, str], ...] = ()        # (true, complement) pin pairs
     notes: str = ""
+    drives: tuple[str, ...] = ()                   # bias nets this cell drives (bias cells)
+    ties: tuple[tuple[str, str], ...] = ()         # (pin, bias net) that are one net by design
 
     @property
     def bias(self) -> tuple[str, ...]:
