@@ -69,3 +69,9 @@ lint: gds
 		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
 		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
 		--lyrdb build/naclint/naclint.lyrdb --stats
+
+# Measured figures of every MCML cell (shipped and draft) at tt and ss after
+# extraction, judged against the template [mcml] limits (issue 3).
+.PHONY: mcml-report
+mcml-report: $(VPY)
+	$(VPY) -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from . import mcml_figures
 from .ngspice import model_lib_line
 
 CMOS_STEP = 2e-9
@@ -32,6 +33,9 @@ class BenchSpec:
     rfp: float
     swing: float                  # MCML input swing (V)
     temperature: float
+    # netlist lines driving nodes rfn/rfp; empty: ideal sources at rfn/rfp
+    # (a bias cell instance goes here once the RFN/RFP cells exist)
+    bias: tuple[str, ...] = ()
 
 
 def _node(p: str) -> str:
@@ -67,22 +71,32 @@ def sequence(b: BenchSpec) -> list:
     return seq + [seq[0]]
 
 
-def deck(b: BenchSpec, corner: str) -> tuple[str, list[str]]:
-    """The deck text and the measurement names it must produce."""
+def deck(b: BenchSpec, corner: str, extra: tuple[str, ...] = ()) -> tuple[str, list[str]]:
+    """The deck text and the measurement names it must produce.  `extra`:
+    netlist lines added as they are (a planted fault, a load).  MCML decks
+    also carry the figures of signoff.mcml_figures: DUT supply current,
+    10-90 % times and DC transfer sweeps."""
     step = MCML_STEP if b.family == "mcml" else CMOS_STEP
     lo, hi = _levels(b)
     seq = sequence(b)
     tstop = step * len(seq)
     lines = [f"* {b.cell} at {corner}: exhaustive function on the extracted netlist",
              model_lib_line(corner), f".include {b.netlist}", f".temp {b.temperature}",
-             f"vdd vpwr 0 {b.vdd}", f"vrfn rfn 0 {b.rfn}", f"vrfp rfp 0 {b.rfp}"]
+             f"vdd vpwr 0 {b.vdd}",
+             *(b.bias or (f"vrfn rfn 0 {b.rfn}", f"vrfp rfp 0 {b.rfp}"))]
+    mcml = b.family == "mcml"
+    if mcml:
+        lines += mcml_figures.netlist_lines(b)
     for p in b.inputs:
         pts = []
         for k, (ins, _) in enumerate(seq):
             v = hi if ins[p] else lo
             pts += [f"{k * step + (EDGE if k else 0):.4g} {v}", f"{(k + 1) * step:.4g} {v}"]
-        lines.append(f"v{p.lower()} {p.lower()} 0 pwl({' '.join(pts)})")
-    lines.append(f"xdut {' '.join(_node(p) for p in b.ports)} {b.cell}")
+        node = mcml_figures.source_node(b, p) if mcml else p.lower()
+        lines.append(f"v{p.lower()} {node} 0 pwl({' '.join(pts)})")
+    # MCML: the DUT draws VDD through ammeter vidd (the load copy does not)
+    dut = ["vpwr_dut" if mcml and p in ("VPWR", "VPB") else _node(p) for p in b.ports]
+    lines.append(f"xdut {' '.join(dut)} {b.cell}")
     # fan-out of one: a second copy driven by the outputs, when they line up
     if b.inputs and len(b.inputs) == len(b.outputs):
         m = dict(zip(b.inputs, b.outputs))
@@ -106,6 +120,10 @@ def deck(b: BenchSpec, corner: str) -> tuple[str, list[str]]:
         meas_d, exp_d = _mcml_delays(b, seq, step)
         meas += meas_d
         expect += exp_d
+        meas_f, exp_f = mcml_figures.control_lines(b, seq, step, list(_arcs(b, seq)))
+        meas += meas_f
+        expect += exp_f
+    lines += list(extra)
     lines += [f".tran 5p {tstop:.4g}", ".control", "run", *meas, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", expect
 
@@ -116,12 +134,10 @@ def _observed(b: BenchSpec):
     return list(b.outputs)
 
 
-def _mcml_delays(b: BenchSpec, seq, step):
-    """Per input arc: on the first rising and the first falling edge of each
-    input pair that moves an output, the delay of both outputs.  Named
-    tp_<input>_<output>_<rise|fall>; thresholds are each output's own 50 %
-    level, from its settled samples around that edge in this same run."""
-    lines, names = [], []
+def _arcs(b: BenchSpec, seq):
+    """Single-input arcs: on the first rising and the first falling edge of
+    each input pair that moves an output, every output it moves.  Yields
+    (step k, input, input edge, output, output rises)."""
     ins_pairs = [(t, c) for t, c in b.pairs if t in b.inputs]
     for t_in, c_in in ins_pairs:
         done: set = set()
@@ -135,19 +151,28 @@ def _mcml_delays(b: BenchSpec, seq, step):
             if not outs:
                 continue                 # each output timed once rising, once falling
             done.update((o[0], seq[k][1][o[0]]) for o in outs)
-            td = f"{(k - 0.5) * step:.4g}"
             for t_out, c_out in outs:
                 for out, up in ((t_out, seq[k][1][t_out]), (c_out, 1 - seq[k][1][t_out])):
-                    o, i = out.lower(), t_in.lower()
-                    tag = f"{i}_{o}_{k}"
-                    lines += [f"meas tran a_{tag} find v({o}) at={(k - 0.05) * step:.4g}",
-                              f"meas tran b_{tag} find v({o}) at={(k + 0.95) * step:.4g}",
-                              f"let m_{tag} = (a_{tag} + b_{tag}) / 2"]
-                    d = "rise" if up else "fall"
-                    name = f"tp_{i}_{o}_{d}"
-                    lines.append(f"meas tran {name} trig v(d_{i}) val=0 {edge}=1 td={td} "
-                                 f"targ v({o}) val=$&m_{tag} {d}=1 td={td}")
-                    names.append(name)
+                    yield k, t_in, edge, out, up
+
+
+def _mcml_delays(b: BenchSpec, seq, step):
+    """Per arc (see _arcs) the delay of the output.  Named
+    tp_<input>_<output>_<rise|fall>; thresholds are each output's own 50 %
+    level, from its settled samples around that edge in this same run."""
+    lines, names = [], []
+    for k, t_in, edge, out, up in _arcs(b, seq):
+        td = f"{(k - 0.5) * step:.4g}"
+        o, i = out.lower(), t_in.lower()
+        tag = f"{i}_{o}_{k}"
+        lines += [f"meas tran a_{tag} find v({o}) at={(k - 0.05) * step:.4g}",
+                  f"meas tran b_{tag} find v({o}) at={(k + 0.95) * step:.4g}",
+                  f"let m_{tag} = (a_{tag} + b_{tag}) / 2"]
+        d = "rise" if up else "fall"
+        name = f"tp_{i}_{o}_{d}"
+        lines.append(f"meas tran {name} trig v(d_{i}) val=0 {edge}=1 td={td} "
+                     f"targ v({o}) val=$&m_{tag} {d}=1 td={td}")
+        names.append(name)
     return lines, names
 
 

@@ -21,7 +21,7 @@ from nac130 import arrays, cells as _cells, template as _template, verilog
 from nac130.build import write_gds
 from nac130.spec import CellSpec
 
-from . import benches, klayout_deck, magic, netgen, ngspice
+from . import benches, klayout_deck, magic, mcml_figures, netgen, ngspice
 from .report import write_report
 
 REPO = _template.REPO
@@ -100,7 +100,9 @@ def lvs_stage(name: str, gds: Path, work: Path, sch: Path | None = None) -> Stag
     return Stage(r.ok, r.errors, round(time.monotonic() - t0, 2), "; ".join(r.details) or r.message)
 
 
-def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl) -> Stage:
+def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl, extra: tuple[str, ...] = ()) -> Stage:
+    """Extracted simulation at `corner`; `extra` netlist lines are added to
+    the deck (tests plant faults with them)."""
     m = tpl["mcml"]
     b = benches.BenchSpec(
         cell=spec.name, family=spec.family, ports=magic.subckt_ports(pex, spec.name),
@@ -108,7 +110,7 @@ def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl) -> Stage:
         rows=verilog.truth_table(spec), netlist=str(pex), vdd=tpl.num("library", "vdd"),
         rfn=m["ideal_rfn"], rfp=m["ideal_rfp"], swing=m["swing_target"],
         temperature=m["temperature"])
-    text, expect = benches.deck(b, corner)
+    text, expect = benches.deck(b, corner, extra)
     r = ngspice.run(text, work / f"sim_{corner}", spec.name, expect=expect)
     if not r.ok:
         return _stage(r)
@@ -117,8 +119,11 @@ def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl) -> Stage:
         true_in = [p[0] for p in spec.pairs if p[0] in spec.inputs]
         ok2, p2, f2 = benches.skew(figs, true_in, [p for p in spec.pairs if p[0] in spec.outputs],
                                    m["skew_tolerance"])
-        ok, problems, figs = ok and ok2, problems + p2, {**figs, **f2}
-    return Stage(ok, len(problems), round(r.seconds, 2), "; ".join(problems) or "function, swing and skew met", figs)
+        ok3, p3, f3 = mcml_figures.judge(b, r.measures, figs, m)
+        ok, problems, figs = ok and ok2 and ok3, problems + p2 + p3, {**figs, **f2, **f3}
+    done = "function, swing, skew, gain, swing ratio and slope ratio met" if spec.family == "mcml" \
+        else "function met"
+    return Stage(ok, len(problems), round(r.seconds, 2), "; ".join(problems) or done, figs)
 
 
 def run_cell(name: str, gds: Path, build: Path, tpl) -> dict[str, Stage]:
