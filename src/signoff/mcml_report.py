@@ -80,7 +80,9 @@ def write(res: dict, areas: dict, seconds: float, jobs: int, path: Path, tpl) ->
          "per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  "
          f"Bias: **ideal sources** RFN = {m['ideal_rfn']} V, RFP = {m['ideal_rfp']} V, held at every "
          f"corner (no re-bias at ss); VDD {tpl.num('library', 'vdd')} V, {m['temperature']} C.  "
-         f"Inputs swing {m['swing_target']} V below VDD with 50 ps edges.", "",
+         f"Inputs swing {m['swing_target']} V below VDD with 50 ps edges.  Since the bias is held, "
+         "the tail current and so the output swing fall at ss (see Idd); tracking them per corner "
+         "is the job of the bias cells (issue 4), not of these limits.", "",
          "## Limits (tech/nac130_template.toml [mcml]; none loosened)", "",
          "| figure | definition | limit |", "|---|---|---|",
          f"| swing | settled \\|OUT - OUTB\\|, worst over every input state | >= {lim['swing']} V "
