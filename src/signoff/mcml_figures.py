@@ -19,7 +19,7 @@ sw_X is 0 in the transient and is swept (or set) by the DC analysis.
 """
 from __future__ import annotations
 
-DC_POINTS = 100          # per swept input swing
+DC_POINTS = 40           # per sweep; 100 moved the worst mux4 gain by 0.3 % and cost 12 s more
 
 
 def _in_pairs(b) -> list[tuple[str, str]]:
@@ -104,7 +104,7 @@ def control_lines(b, seq, step: float, arcs: list) -> tuple[list[str], list[str]
                       f"let xl_{n} = x_{n} - {h:.4g}", f"let xh_{n} = x_{n} + {h:.4g}",
                       f"meas dc yl_{n} find {d} at=$&xl_{n}",
                       f"meas dc yh_{n} find {d} at=$&xh_{n}",
-                      f"let {n} = (yh_{n} - yl_{n}) / {2 * h:.4g}", f"print {n}"]
+                      f"let {n} = (yh_{n} - yl_{n}) / {2 * h:.4g}", f"set {n} = $&{n}"]
             names.append(n)
     # static current: operating point of every input state (transient
     # samples of a supply current carry integration ringing)
@@ -112,8 +112,11 @@ def control_lines(b, seq, step: float, arcs: list) -> tuple[list[str], list[str]
         for u, _ in _in_pairs(b):
             lines.append(f"alter vsw_{u.lower()} dc = {offset(u, ins[u]):.4g}")
         n = f"idd_{j}"
-        lines += ["op", f"let {n} = vidd#branch", f"print {n}"]
+        lines += ["op", f"let {n} = vidd#branch", f"set {n} = $&{n}"]
         names.append(n)
+    # printed once every analysis is done: ngspice's stderr notes (gmin
+    # stepping) land inside stdout lines printed between analyses
+    lines += [f"echo MEAS {n} ${n}" for n in names if n.startswith(("g_", "idd_"))]
     return lines, names
 
 

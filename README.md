@@ -54,6 +54,7 @@ the RFN and RFP met2 tracks as feed-through pins.
 | `make compare-hd` | `reports/compare_hd.md`: area, delay, static power, dynamic energy per transition and supply-current ripple against sky130_fd_sc_hd |
 | `make kitxor` | no library cell reproduces a sky130_fd_sc_hd cell: diff/poly/li1/met1 XOR in all eight orientations (part of `make`; the test suite also plants a copy and sees it caught) |
 | `make drafts` | sign-off of the draft cells into `reports/drafts.md` |
+| `make mcml-report` | `reports/mcml_cells.md`: per MCML cell (shipped and draft) at tt and ss after extraction: area, swing, swing ratio, DC gain, tp and trf of OUT/OUTB rise/fall, trf/tp, skew, static current, each judged against the template limits |
 | `python -m nac130.balance CELL` | extracted OUT/OUTB capacitance of an MCML cell's candidate placements |
 
 Liberty: tt = tt models, 1.80 V, 25 C; ss = ss models, 1.80 V, 25 C (the template holds 25 C
@@ -109,7 +110,7 @@ combination in Gray-code order, then each input switched alone both ways where i
 judged against the Verilog model run through iverilog. MCML cells must also reach the
 template's swing floor (0.30 V) and switch OUT and OUTB alike: on every single-input arc,
 |tp(OUT) - tp(OUTB)| / mean <= 10 % for rising and for falling outputs, each output timed at its
-own 50 % level. All four
+own 50 % level; DC gain |d(OUT-OUTB)/d(IN-INB)| at the switching point >= 1.4 (thesis 3.3.1), output swing >= 98 % of the 0.40 V input swing (3.3.3) and 10-90 % time / tp <= 5 on every timed edge (3.3.4), all from the template's [mcml] table. All four
 tools exit 0 on failure: each runner decides from positive evidence in their output.
 
 Until the RFN/RFP bias cells exist the benches use ideal bias written in the template

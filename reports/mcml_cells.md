@@ -2,7 +2,7 @@
 
 Regenerate: `make mcml-report` (runs `python -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md`).
 
-Run: 7 cells x 2 corners, 2 parallel jobs on 8 CPUs, wall time **91 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
+Run: 7 cells x 2 corners, 2 parallel jobs on 8 CPUs, wall time **70 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
 
 Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: **ideal sources** RFN = 0.9 V, RFP = 0.18 V, held at every corner (no re-bias at ss); VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.  Since the bias is held, the tail current and so the output swing fall at ss (see Idd); tracking them per corner is the job of the bias cells (issue 4), not of these limits.
 
@@ -27,14 +27,14 @@ tp / trf columns: worst (largest) over arcs, ps, for the true outputs (OUT) and 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | nac130_mcml_buf_1 | 18.77 | tt | 0.392 PASS | 0.981 PASS | 1.97 PASS | 97 / 141 | 97 / 141 | 321 / 528 | 321 / 528 | 3.75 PASS | 0.0% PASS | 9.97-9.97 | PASS | PASS |
 | nac130_mcml_buf_1 | 18.77 | ss | 0.319 PASS | 0.796 **FAIL** | 1.72 PASS | 109 / 140 | 109 / 140 | 353 / 520 | 353 / 520 | 3.71 PASS | 0.0% PASS | 8.03-8.03 | PASS | **FAIL** |
-| nac130_mcml_mux2_1 | 41.29 | tt | 0.388 PASS | 0.971 **FAIL** | 2.14 PASS | 236 / 356 | 233 / 350 | 615 / 978 | 598 / 963 | 3.80 PASS | 3.6% PASS | 9.94-9.94 | PASS | **FAIL** |
-| nac130_mcml_mux2_1 | 41.29 | ss | 0.317 PASS | 0.793 **FAIL** | 1.89 PASS | 266 / 381 | 263 / 376 | 687 / 953 | 669 / 938 | 3.66 PASS | 3.2% PASS | 8.04-8.04 | PASS | **FAIL** |
+| nac130_mcml_mux2_1 | 41.29 | tt | 0.388 PASS | 0.971 **FAIL** | 2.13 PASS | 236 / 356 | 233 / 350 | 615 / 978 | 598 / 963 | 3.80 PASS | 3.6% PASS | 9.94-9.94 | PASS | **FAIL** |
+| nac130_mcml_mux2_1 | 41.29 | ss | 0.317 PASS | 0.793 **FAIL** | 1.88 PASS | 266 / 381 | 263 / 376 | 687 / 953 | 669 / 938 | 3.66 PASS | 3.2% PASS | 8.04-8.04 | PASS | **FAIL** |
 | nac130_mcml_xor2_1 | 41.29 | tt | 0.388 PASS | 0.971 **FAIL** | 2.09 PASS | 248 / 358 | 242 / 346 | 624 / 987 | 621 / 983 | 3.78 PASS | 4.3% PASS | 9.94-9.94 | PASS | **FAIL** |
-| nac130_mcml_xor2_1 | 41.29 | ss | 0.317 PASS | 0.793 **FAIL** | 1.85 PASS | 280 / 382 | 273 / 371 | 698 / 961 | 694 / 956 | 3.63 PASS | 5.0% PASS | 8.04-8.04 | PASS | **FAIL** |
+| nac130_mcml_xor2_1 | 41.29 | ss | 0.317 PASS | 0.793 **FAIL** | 1.84 PASS | 280 / 382 | 273 / 371 | 698 / 961 | 694 / 956 | 3.63 PASS | 5.0% PASS | 8.04-8.04 | PASS | **FAIL** |
 | nac130_mcml_nand2_1 (draft) | 48.80 | tt | 0.389 PASS | 0.972 **FAIL** | 2.14 PASS | 251 / 358 | 246 / 340 | 648 / 1088 | 642 / 1009 | 4.00 PASS | 17.4% **FAIL** | 9.94-9.94 | PASS | **FAIL** |
-| nac130_mcml_nand2_1 (draft) | 48.80 | ss | 0.318 PASS | 0.794 **FAIL** | 1.89 PASS | 282 / 380 | 276 / 362 | 720 / 1057 | 717 / 981 | 3.86 PASS | 18.7% **FAIL** | 8.04-8.04 | PASS | **FAIL** |
+| nac130_mcml_nand2_1 (draft) | 48.80 | ss | 0.318 PASS | 0.794 **FAIL** | 1.88 PASS | 282 / 380 | 276 / 362 | 720 / 1057 | 717 / 981 | 3.86 PASS | 18.7% **FAIL** | 8.04-8.04 | PASS | **FAIL** |
 | nac130_mcml_nor2_1 (draft) | 48.80 | tt | 0.388 PASS | 0.971 **FAIL** | 2.14 PASS | 283 / 391 | 251 / 355 | 720 / 1184 | 638 / 1023 | 3.97 PASS | 20.2% **FAIL** | 9.94-9.94 | PASS | **FAIL** |
-| nac130_mcml_nor2_1 (draft) | 48.80 | ss | 0.317 PASS | 0.793 **FAIL** | 1.89 PASS | 316 / 413 | 283 / 384 | 799 / 1146 | 714 / 996 | 3.82 PASS | 21.4% **FAIL** | 8.04-8.04 | PASS | **FAIL** |
+| nac130_mcml_nor2_1 (draft) | 48.80 | ss | 0.317 PASS | 0.793 **FAIL** | 1.88 PASS | 316 / 413 | 283 / 384 | 799 / 1146 | 714 / 996 | 3.82 PASS | 21.4% **FAIL** | 8.04-8.04 | PASS | **FAIL** |
 | nac130_mcml_xor3_1 (draft) | 58.18 | tt | 0.377 PASS | 0.944 **FAIL** | 1.93 PASS | 320 / 441 | 334 / 470 | 737 / 1026 | 744 / 1040 | 4.13 PASS | 11.8% **FAIL** | 9.88-9.88 | PASS | **FAIL** |
 | nac130_mcml_xor3_1 (draft) | 58.18 | ss | 0.310 PASS | 0.774 **FAIL** | 1.71 PASS | 367 / 494 | 383 / 525 | 848 / 1014 | 855 / 1030 | 4.00 PASS | 12.8% **FAIL** | 7.99-7.99 | PASS | **FAIL** |
 | nac130_mcml_mux4_1 (draft) | 75.07 | tt | 0.375 PASS | 0.938 **FAIL** | 1.99 PASS | 438 / 616 | 466 / 635 | 1112 / 1712 | 1129 / 1712 | 3.75 PASS | 6.4% PASS | 9.88-9.88 | PASS | **FAIL** |
@@ -101,7 +101,7 @@ gain worst at input_output a0_z; SSR worst at a0_z_fall; skew worst at a1_z_fall
 
 ### nac130_mcml_mux2_1 at ss
 
-gain worst at input_output a1_z; SSR worst at a0_z_fall; skew worst at a1_z_fall.
+gain worst at input_output a0_z; SSR worst at a0_z_fall; skew worst at a1_z_fall.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
