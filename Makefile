@@ -99,3 +99,9 @@ hd-bench: $(VPY)
 .PHONY: mcml-bias
 mcml-bias: $(VPY)
 	$(VPY) -m signoff.bias_report --jobs $(JOBS) --out reports/mcml_bias.md
+
+# Measured figures of every MCML cell (shipped and draft) at tt and ss after
+# extraction, judged against the template [mcml] limits (issue 3).
+.PHONY: mcml-report
+mcml-report: $(VPY)
+	$(VPY) -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md

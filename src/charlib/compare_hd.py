@@ -30,7 +30,7 @@ from pathlib import Path
 
 from nac130 import cells as _cells
 from nac130 import template as _template
-from signoff import ngspice
+from signoff import bias_point, ngspice
 from signoff.tools import ToolError
 
 from nac130.output import write_or_fail
@@ -273,8 +273,8 @@ def supply_currents(pairs: list[tuple[str, str]], hd_text: str, hd_spice: str, s
     gds = netlists.library_gds(work / "nac130.gds")
     ramp = slew / (SLEW_HI - SLEW_LO)
     lines = ["* compare_hd: supply current of ours and hd side by side", ngspice.model_lib_line("tt"),
-             f".temp {corner.temp}", f"vrfn rfn 0 {tpl['mcml']['ideal_rfn']}",
-             f"vrfp rfp 0 {tpl['mcml']['ideal_rfp']}"]
+             f".temp {corner.temp}", *(f"v{n} {n} 0 {v}" for n, v in
+                                       zip(("rfn", "rfp"), bias_point.row_bias("tt")))]
     subs, body, probes = [], [], []
     for ours, hd in pairs:
         ci = info(_cells.get(ours))
@@ -401,7 +401,7 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
         f"- **supply current p-p**: one ngspice tt transient holding both cells, each on its own VDD source; "
         f"input ramps ({slew} ns 20-80 %) up at {T_RISE} ns and down at {T_FALL} ns, {load} pF on every "
         f"output; max - min of the VDD current from {T_RISE - 0.5} to {T_STOP} ns. Ours: Magic "
-        "parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, ideal bias); "
+        "parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, bias from the bias cells' DC point); "
         "hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, inputs driven 0/VDD. "
         "Ties have no input (n/a).",
         f"- **dynamic energy per output transition** (same transient, no extra run): for each input edge, "

@@ -17,7 +17,7 @@ class Corner:
 
 
 # ss is characterised where the library is signed off (the template holds
-# 25 C at every corner; the ideal bias is held fixed at ss, no re-bias).
+# 25 C at every corner; bias from the bias cells' DC point at each corner).
 CORNERS: dict[str, Corner] = {
     "tt": Corner("tt_025C_1v80", "tt", 1.80, 25.0),
     "ss": Corner("ss_025C_1v80", "ss", 1.80, 25.0),

@@ -1,7 +1,7 @@
 """One ngspice deck per cell and corner holding every table point.
 
-The circuit is the extracted cell, ideal supplies and bias (template
-ideal_rfn / ideal_rfp), a pulse source per input (complements driven by the
+The circuit is the extracted cell, ideal supplies, RFN/RFP at the bias cells' DC point
+(signoff.bias_point), a pulse source per input (complements driven by the
 inverted pulse) and a capacitor per output.  A `.control` block first runs
 `op` for each input state (static supply current), then, per group of arcs
 sharing a related pin, loops `foreach` over slew and load indices with

@@ -12,6 +12,8 @@ from nac130.generate import build
 from nac130.spec import CellSpec
 
 from . import liberty, netlists
+from signoff import bias_point
+
 from .cellinfo import info
 from .config import CORNERS, DELAY_TH, SLEW_HI, SLEW_LO, TABLES, Corner
 from .deck import Levels, groups
@@ -19,12 +21,12 @@ from .measure import CellData, characterise
 
 
 def levels(family: str, corner: Corner, tpl, differential_inputs: bool = False) -> Levels:
-    """Input drive levels and ideal bias (V): MCML high = VDD, low = VDD - swing_target.
+    """Input drive levels and the row bias (V): MCML high = VDD, low = VDD - swing_target.
     A converter's inputs are MCML when they come in pairs (m2c), CMOS otherwise (c2m)."""
     m = tpl["mcml"]
     mcml_in = family == "mcml" or (family == "converter" and differential_inputs)
     lo = corner.vdd - float(m["swing_target"]) if mcml_in else 0.0
-    return Levels(corner.vdd, lo, corner.vdd, float(m["ideal_rfn"]), float(m["ideal_rfp"]))
+    return Levels(corner.vdd, lo, corner.vdd, *bias_point.row_bias(corner.process))
 
 
 def notes(tpl) -> list[str]:
@@ -33,7 +35,7 @@ def notes(tpl) -> list[str]:
             f"CMOS pins 0..VDD; MCML inputs driven differentially between VDD - {m['swing_target']} V and VDD,",
             "converters: c2m's input at CMOS levels, m2c's input pair at MCML levels,",
             "MCML outputs between their settled levels in the same transient (both outputs loaded alike).",
-            f"Ideal bias RFN = {m['ideal_rfn']} V, RFP = {m['ideal_rfp']} V (template), held at every corner.",
+            "Bias: " + bias_point.describe() + ".",
             "MCML cells draw a constant tail current: it is their cell_leakage_power; internal_power is",
             "given for CMOS cells only (an MCML gate's supply current does not change when it switches).",
             "Input capacitance: charge from the input's source over an edge / input swing (middle table point)."]

@@ -84,7 +84,7 @@ def write(res: dict, seconds: float, sweep: dict, stab: dict, path: Path, tpl) -
     L += ["", "Registry: " + ", ".join(f"{n} in {w}" for n, w in where.items()) + ".", ""]
     L += ["## Converter delays (extracted)", "",
           "Chain `nac130_inv_1 -> c2m -> nac130_mcml_buf_1 -> m2c -> nac130_inv_1 -> 2 fF`, every cell "
-          f"parasitic-extracted, ideal bias RFN {m['ideal_rfn']} V / RFP {m['ideal_rfp']} V, VDD "
+          f"parasitic-extracted, bias from the bias cells' DC point, VDD "
           f"{tpl.num('library', 'vdd')} V. c2m: input 50 % to output-pair crossing; m2c: input-pair "
           "crossing to output 50 %. Rise/fall name the output edge.", "",
           "| cell | corner | tp rise (ps) | tp fall (ps) | min c2m swing (V) |", "|---|---|---|---|---|"]

@@ -10,7 +10,7 @@ c2m differentially (|Z - Z_N| >= swing_min, right sign, high level within
 swing_min of VDD), m2c and the last inverter at CMOS levels (20 % / 80 %).
 Delays: c2m from its input's 50 % to its output pair's crossing, m2c from
 its input pair's crossing to its output's 50 %, each rising and falling.
-Bias: the template's ideal RFN / RFP (the bias cells are checked by their
+Bias: RFN / RFP at the bias cells' DC point (signoff.bias_point) (the bias cells are checked by their
 own DC benches, signoff.bias_bench).
 """
 from __future__ import annotations

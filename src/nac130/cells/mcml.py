@@ -129,7 +129,15 @@ MUX4 = _tree_cell(
 FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
             _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
 
-CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2)
+
+# MUX4 fails the swing ratio (thesis 3.3.3: output swing >= 98 % of the 0.40 V
+# input) after extraction with the row bias: 0.968 / 0.967 at tt / ss.  Its
+# select pairs sit two and three levels above the tail and each leaks a little
+# current to the off side at 0.40 V: a W 0.65 pair (what the nmos row holds)
+# does not switch completely.  On the schematic a W 1.0 pair meets the limit,
+# so the fix is wider (folded) pairs.
+SWING_DRAFTS = (MUX4,)
 
 # Drawn, DRC- and LVS-clean and functionally right after extraction, but not
 # yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
@@ -141,4 +149,4 @@ CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 # trunk (on the track below), the other joins in li1: 0.46 vs 0.08 fF.  Every
 # mirroring of the searched order was extracted: 11.1-12.0 % at tt.  Signed
 # off on its own by `make drafts`.
-DRAFTS = (XOR3,)
+DRAFTS = (*SWING_DRAFTS, XOR3)

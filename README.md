@@ -55,6 +55,7 @@ the RFN and RFP met2 tracks as feed-through pins.
 | `make hd-lint` | naclint over the kit's own sky130_fd_sc_hd read in place from `$PDK_ROOT` (manifest and row template in `tests/cases/hd/`): `reports/hd_lint.md` with counts per check, cells not checked and why, and a reviewed sample with Magic and KLayout-deck markers at each spot; full list in `build/hd/hd_lint.json` (~1 min) |
 | `make hd-bench` | naclint against the kit's KLayout deck over the same hd cells, half and all of them: times, ratio, cells/s, peak memory (`build/hd/bench.json`; run before `make hd-lint`) |
 | `make drafts` | sign-off of the draft cells into `reports/drafts.md` |
+| `make mcml-report` | `reports/mcml_cells.md`: per MCML cell (shipped and draft) at tt and ss after extraction: area, swing, swing ratio, DC gain, tp and trf of OUT/OUTB rise/fall, trf/tp, skew, static current, each judged against the template limits |
 | `python -m nac130.balance CELL` | extracted OUT/OUTB capacitance of an MCML cell's candidate placements |
 
 Liberty: tt = tt models, 1.80 V, 25 C; ss = ss models, 1.80 V, 25 C (the template holds 25 C
@@ -110,8 +111,10 @@ combination in Gray-code order, then each input switched alone both ways where i
 judged against the Verilog model run through iverilog. MCML cells must also reach the
 template's swing floor (0.30 V) and switch OUT and OUTB alike: on every single-input arc,
 |tp(OUT) - tp(OUTB)| / mean <= 10 % for rising and for falling outputs, each output timed at its
-own 50 % level. All four
+own 50 % level; DC gain |d(OUT-OUTB)/d(IN-INB)| at the switching point >= 1.4 (thesis 3.3.1), output swing >= 98 % of the 0.40 V input swing (3.3.3) and 10-90 % time / tp <= 5 on every timed edge (3.3.4), all from the template's [mcml] table. All four
 tools exit 0 on failure: each runner decides from positive evidence in their output.
 
-Until the RFN/RFP bias cells exist the benches use ideal bias written in the template
-(RFN 0.90 V, RFP 0.18 V, measured at tt to give 10 uA and 0.40 V), held fixed at ss.
+Every bench is biased as a row is: RFN and RFP are the DC point, at the bench's corner, of the
+RFN current mirror (IREF = 10 uA) and the RFP replica-bias cell (VREF = VDD - 0.40 V), solved from
+their hand-written schematics (`signoff/bias_point.py`). The RFP loop itself is not simulated in
+each gate bench (it needs >= 100 fF on the track to settle, `reports/mcml_bias.md`).
