@@ -116,6 +116,8 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
         tabs[tr.out[0]] = x + 2 * LOAD_PITCH + 0.23
     # outputs' wires over the pmos row and inputs' trunks share the upper tracks
     pspans = {n: (min(sd[n] + [tabs[n]]), max(sd[n] + [tabs[n]])) for n in tabs}
+    fb = _feedback_gates(name, tabs, pads, loads_x)
+    pspans.update({n: (min(pspans[n][0], *xs), max(pspans[n][1], *xs)) for n, xs in fb.items()})
     # neighbouring contacts of one input (no other gate contact between them)
     # join in li1 along the contact row; only separate groups need a trunk
     row = sorted((x, n) for n, xs in pads.items() for x in xs)
@@ -125,7 +127,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
             groups[n][-1].append(x)
         else:
             groups.setdefault(n, []).append([x])
-    multi = {n: (groups[n][0][0], groups[n][-1][0]) for n in pads if len(groups[n]) > 1}
+    multi = {n: (groups[n][0][0], groups[n][-1][0]) for n in pads if len(groups[n]) > 1 and n not in fb}
     # an input's li1 riser may not climb into a load's strips: P tracks only
     # for nets whose groups all sit outside the loads
     load_ranges = [(x - 0.23 - 0.3, x + 2 * LOAD_PITCH + 0.23 + 0.3) for x in loads_x]
@@ -170,6 +172,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
     for net, yp in ptracks.items():
         a, b = pspans[net]
         wires.append(Wire(net, a, yp, b, yp))
+    lis += _feedback_risers(fb, ptracks, dev)
     # inputs on several gates: a trunk above the contact row, li1 risers up to it
     gy = dev["gate_pad_y"]
     for net, gs in groups.items():
@@ -187,6 +190,25 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
             x = g[0]
             lis.append(LiRect(net, x - LI_W / 2, gy, x + LI_W / 2, t + 0.085))
     return wires, drops, lis, pads, runs
+
+
+# ---- gates driven by the cell's own outputs (a latch's hold pair) ----
+# Such a gate's contact climbs in li1 straight up to its output's wire over
+# the pmos row; the wire is stretched to reach it.  The riser may not cross a
+# load's strips, so placements putting the gate under a load are refused.
+def _feedback_gates(name, tabs, pads, loads_x) -> dict[str, list[float]]:
+    fb = {n: xs for n, xs in pads.items() if n in tabs}
+    for n, xs in fb.items():
+        for x in xs:
+            if any(lx - 0.53 <= x <= lx + 2 * LOAD_PITCH + 0.53 for lx in loads_x):
+                raise LayoutError(f"{name}: gate of {n} at {x} under a load")
+    return fb
+
+
+def _feedback_risers(fb, ptracks, dev) -> list[LiRect]:
+    gy = dev["gate_pad_y"]
+    return [LiRect(n, x - LI_W / 2, gy, x + LI_W / 2, ptracks[n] + 0.085)
+            for n, xs in fb.items() for x in xs]
 
 
 def _pin_tracks(pads: dict[str, list[float]], inputs, tpl) -> tuple[tuple[str, float], ...]:

@@ -21,7 +21,7 @@ from nac130 import arrays, cells as _cells, template as _template, verilog
 from nac130.build import write_gds
 from nac130.spec import CellSpec
 
-from . import benches, klayout_deck, magic, netgen, ngspice
+from . import benches, klayout_deck, magic, netgen, ngspice, seq_bench
 from .report import write_report
 
 REPO = _template.REPO
@@ -101,6 +101,10 @@ def lvs_stage(name: str, gds: Path, work: Path, sch: Path | None = None) -> Stag
 
 
 def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl) -> Stage:
+    if seq_bench.kind(spec.name):       # clocked cells: their own bench
+        ok, problems, secs, figs = seq_bench.run_corner(spec, pex, corner, work, tpl)
+        return Stage(ok, len(problems), round(secs, 2), "; ".join(problems) or
+                     "function, hold gain, setup/hold/clk-to-Q measured", figs)
     m = tpl["mcml"]
     b = benches.BenchSpec(
         cell=spec.name, family=spec.family, ports=magic.subckt_ports(pex, spec.name),

@@ -2,10 +2,10 @@
 from __future__ import annotations
 
 from ..spec import CellSpec, PhysicalSpec
-from . import cmos, mcml, physical
+from . import cmos, mcml, mcml_seq, physical
 
 ALL: dict[str, CellSpec | PhysicalSpec] = {
-    s.name: s for s in (*physical.CELLS, *cmos.CELLS, *mcml.CELLS)
+    s.name: s for s in (*physical.CELLS, *cmos.CELLS, *mcml.CELLS, *mcml_seq.CELLS)
 }
 
 

@@ -1,0 +1,38 @@
+"""MCML sequential cells: a D latch and a rising-edge D flip-flop.
+
+A latch is one current-steering tree (thesis ch. 2.3): the clock pair on the
+tail sends the current either to the sense pair (gated by D: the output
+follows D) or to the hold pair, whose gates are the outputs themselves, so
+the cross-coupled pair keeps the last state while CLK is low.  It is
+bistable when the pair's small-signal gain exceeds one; the sequential bench
+measures it (`signoff.seq_bench`).
+
+The flip-flop is two latch trees in one cell, each with its own tail and
+loads: the master (internal M/M_N) is transparent while CLK is low, the slave
+while CLK is high, so Q takes D at the rising edge.
+"""
+from ..mcml_tree import Pair, Tree, mcml_cell
+
+DCLK = ("D", "D_N", "CLK", "CLK_N")
+Q = ("Q", "Q_N")
+
+
+def latch_tree(d: str, clk: str, out: tuple[str, str], tag: str) -> Tree:
+    """Transparent while `clk` is high: out follows d, else holds.  A high
+    gate pulls its `on_true` drain low, hence the drains (comp, true)."""
+    q, qn = out
+    return Tree(out, f"{tag}TAIL", (
+        Pair(clk, f"{tag}TAIL", f"{tag}S", f"{tag}H"),
+        Pair(d, f"{tag}S", qn, q),
+        Pair(q, f"{tag}H", qn, q)))
+
+
+LATCH = mcml_cell(
+    "nac130_mcml_latch_1", (latch_tree("D", "CLK", Q, ""),),
+    inputs=DCLK, outputs=Q,
+    verilog="reg q; always @* if (CLK) q = D; assign Q = q; assign Q_N = ~q;")
+
+# how each cell is clocked, for the sequential bench: level (latch) or edge
+KIND = {LATCH.name: "latch"}
+
+CELLS = (LATCH,)
