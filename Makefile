@@ -69,3 +69,9 @@ lint: gds
 		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
 		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
 		--lyrdb build/naclint/naclint.lyrdb --stats
+
+# MCML latch/flip-flop (issue 4): full sign-off plus setup, hold and clock-to-Q
+# on the extracted netlists at tt and ss.
+.PHONY: seq-report
+seq-report: $(VPY)
+	$(VPY) -m signoff.seq_bench --jobs $(JOBS) --report reports/mcml_seq.md

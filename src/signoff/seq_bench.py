@@ -214,8 +214,8 @@ def function_deck(b: SeqSpec, corner: str, clk, d, samples, stop) -> tuple[str, 
     # transparent twin for the gain: CLK high, D swept differentially around its common mode
     cm = b.vdd - b.swing / 2
     m = {"D": "gd", "D_N": "gdn", "CLK": "vpwr", "CLK_N": "gclkn", "Q": "gq", "Q_N": "gqn"}
-    lines += [f"vgclkn gclkn 0 {b.vdd - b.swing}", "vsw gsw 0 0",
-              f"egd gd 0 vol='{cm} + v(gsw) / 2'", f"egdn gdn 0 vol='{cm} - v(gsw) / 2'",
+    lines += [f"vgclkn gclkn 0 {b.vdd - b.swing}", "vsw gsw 0 0", f"vgcm gcm 0 {cm}",
+              "egd gd gcm gsw 0 0.5", "egdn gdn gcm gsw 0 -0.5",
               f"xg {' '.join(_power(p) or m[p] for p in b.ports)} {b.cell}",
               f"xgl {' '.join(_power(p) or {'D': 'gq', 'D_N': 'gqn', 'Q': 'glq', 'Q_N': 'glqn'}.get(p, m[p]) for p in b.ports)} {b.cell}"]
     meas, expect = [], []
@@ -225,7 +225,7 @@ def function_deck(b: SeqSpec, corner: str, clk, d, samples, stop) -> tuple[str, 
     ctl = ["dc vsw -0.4 0.4 0.002", "let g = abs(deriv(v(gq) - v(gqn)))",
            "let gmax = vecmax(g)", "echo MEAS gain $&gmax", "run", *meas]
     expect.append("gain")
-    lines += [f".tran 20p {stop:.6g}", ".control", *ctl, "quit", ".endc", ".end"]
+    lines += [f".tran 5p {stop:.6g}", ".control", *ctl, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", expect
 
 
@@ -248,10 +248,22 @@ def judge_function(b: SeqSpec, measures: dict, model: list[str]) -> tuple[list[s
     return problems, figs
 
 
-def narrow(lo: float, hi: float, passes: list[bool]) -> tuple[float, float] | str:
-    """Grid over [lo, hi]: the cell between the last fail and the first pass
-    after it, or why there is none."""
-    xs = [lo + (hi - lo) * i / (len(passes) - 1) for i in range(len(passes))]
+def grid(lo: float, hi: float, first: bool) -> list[float]:
+    """The offsets of one round: the whole first range, then the inside of
+    the bracket left by the previous round (its ends are known)."""
+    if first:
+        return [lo + (hi - lo) * i / (GRID - 1) for i in range(GRID)]
+    return [lo + (hi - lo) * (i + 1) / (GRID + 1) for i in range(GRID)]
+
+
+def narrow(xs: list[float], passes: list[bool], first: bool) -> tuple[float, float] | str:
+    """The bracket between the last failing offset and the next one (which
+    passes), or why there is none.  After the first round the bracket's
+    ends count as fail (low) and pass (high)."""
+    lo, hi = xs[0], xs[-1]
+    if not first:
+        step = (xs[1] - xs[0])
+        xs, passes = [xs[0] - step, *xs, xs[-1] + step], [False, *passes, True]
     if all(passes):
         return f"passes over the whole range from {lo * 1e12:.0f} ps"
     if not passes[-1]:
@@ -267,9 +279,10 @@ def setup_hold(b: SeqSpec, corner: str, work: Path, run) -> tuple[list[str], dic
     problems, figs, secs = [], {}, 0.0
     for rnd in range(ROUNDS):
         copies = []
-        for (t, n), (lo, hi) in ranges.items():
-            for i in range(GRID):
-                copies.append((f"{t[0]}{n}_{i}", t, n, lo + (hi - lo) * i / (GRID - 1)))
+        xs = {k: grid(lo, hi, rnd == 0) for k, (lo, hi) in ranges.items()}
+        for (t, n), offs in xs.items():
+            for i, off in enumerate(offs):
+                copies.append((f"{t[0]}{n}_{i}", t, n, off))
         text, expect = timing_deck(b, corner, copies)
         r = run(text, work / f"seq_{corner}", f"{b.cell}_r{rnd}", expect)
         secs += r.seconds
@@ -277,12 +290,12 @@ def setup_hold(b: SeqSpec, corner: str, work: Path, run) -> tuple[list[str], dic
             return [f"round {rnd}: {r.message}"], figs, secs
         if rnd == 0:
             figs.update({k: r.measures[k] for k in ("tcq_rise", "tcq_fall")})
-        for (t, n), (lo, hi) in list(ranges.items()):
+        for (t, n) in list(ranges):
             ok = []
             for i in range(GRID):
                 v = r.measures[f"v_{t[0]}{n}_{i}"]
                 ok.append(v >= b.swing_min if n else v <= -b.swing_min)
-            res = narrow(lo, hi, ok)
+            res = narrow(xs[(t, n)], ok, rnd == 0)
             if isinstance(res, str):
                 return [f"{t} (D {'rising' if n else 'falling'}): {res}"], figs, secs
             ranges[(t, n)] = res
@@ -316,3 +329,77 @@ def run_corner(spec, pex: Path, corner: str, work: Path, tpl) -> tuple[bool, lis
         problems.append(f"swing {figs.get('swing', 0):.3f} V < {b.swing_min} V")
     p2, f2, secs = setup_hold(b, corner, work, lambda t, w, n, e: ngspice.run(t, w, n, expect=e))
     return not (problems or p2), problems + p2, r.seconds + secs, {**figs, **f2}
+
+
+# ------------------------------------------------------------------ report
+def write_report(out: dict, path: Path, tpl) -> None:
+    """reports/mcml_seq.md: sign-off verdicts and timing of the clocked cells."""
+    m = tpl["mcml"]
+    res = out["results"]
+    ps = lambda v: f"{v * 1e12:.0f}"
+    L = ["# nac130 MCML sequential cells: setup, hold, clock-to-Q", "",
+         "Regenerate: `make seq-report` (runs `python -m signoff.seq_bench --report reports/mcml_seq.md`).", "",
+         "Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC between taps "
+         "and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and "
+         "the sequential bench (`signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy "
+         f"of the cell, ideal bias RFN = {m['ideal_rfn']} V, RFP = {m['ideal_rfp']} V, clock and data "
+         f"differential {m['swing_target']} V with {EDGE * 1e12:.0f} ps edges, {m['temperature']} C.", "",
+         "- function: a clocked stimulus (including 40 ns with the clock high and 40 ns low while D keeps "
+         "switching) compared sample by sample with the Verilog model run through iverilog.",
+         "- gain: peak d(Q - Q_N)/d(D - D_N) with the cell transparent; the hold pair is the sense pair's "
+         f"twin, so this is the cross-coupled loop gain (limit >= {m['gain_min']}; > 1 makes the hold bistable).",
+         "- clk-to-Q: clock pair crossing to Q - Q_N crossing (latch: opening edge, flip-flop: rising edge).",
+         "- setup / hold: around the capturing edge (latch: closing, flip-flop: rising), the smallest offset "
+         f"of a D change that still captures the right value (|Q - Q_N| >= {m['swing_min']} V half a period "
+         f"later), found by {ROUNDS} rounds of a {GRID}-point grid, worse data polarity.", "",
+         "| cell | corner | sign-off | clk-to-Q rise / fall (ps) | setup (ps) | hold (ps) | gain | swing (V) |",
+         "|---|---|---|---|---|---|---|---|"]
+    for n, st in res.items():
+        if not kind(n):
+            continue
+        ok = all(s.ok is not False for s in st.values())
+        for c in ("tt", "ss"):
+            f = st[f"sim_{c}"].figures
+            if "setup" not in f:
+                L.append(f"| {n} | {c} | {'pass' if ok else '**FAIL**'} | - | - | - | - | - |")
+                continue
+            L.append(f"| {n} | {c} | {'pass' if ok else '**FAIL**'} | {ps(f['tcq_rise'])} / {ps(f['tcq_fall'])} | "
+                     f"{ps(f['setup'])} | {ps(f['hold'])} | {f['gain']:.2f} | {f['swing']:.3f} |")
+    fails = [(n, k, s) for n, st in res.items() for k, s in st.items() if s.ok is False]
+    L += ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Sign off the clocked cells and write their timing report."""
+    import argparse
+    import sys
+    from nac130 import cells as _cells, template as _template
+    from nac130.cells import mcml_seq
+    from . import flow
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("cells", nargs="*", help="default: every clocked cell")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--build", type=Path, default=flow.REPO / "build" / "seq")
+    ap.add_argument("--report", type=Path, default=flow.REPO / "reports" / "mcml_seq.md")
+    a = ap.parse_args(argv)
+    names = a.cells or list(mcml_seq.KIND)
+    bad = [n for n in names if not kind(n)]
+    try:
+        for n in names:
+            _cells.get(n)
+    except KeyError as e:
+        print(f"error: {e.args[0]}", file=sys.stderr)
+        return 2
+    if bad:
+        print(f"error: not clocked cells: {', '.join(bad)}", file=sys.stderr)
+        return 2
+    out = flow.signoff(names, a.build.resolve(), a.jobs)
+    write_report(out, a.report, _template.default())
+    print(f"wrote {a.report}")
+    return 0 if all(flow.passed(st) for st in out["results"].values()) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
