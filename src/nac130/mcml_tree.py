@@ -194,14 +194,22 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True):
 
 # ---- gates driven by the cell's own outputs (a latch's hold pair) ----
 # Such a gate's contact climbs in li1 straight up to its output's wire over
-# the pmos row; the wire is stretched to reach it.  The riser may not cross a
-# load's strips, so placements putting the gate under a load are refused.
+# the pmos row; the wire is stretched to reach it.  The riser may pass
+# between a load's strips (over its poly) but keeps li1 spacing from the
+# strips and the output tabs; placements that do not are refused.
+RISER_CLEAR = LI_W + 0.17       # riser centre to another li1's centre line (li.3 0.17)
+
+
 def _feedback_gates(name, tabs, pads, loads_x) -> dict[str, list[float]]:
     fb = {n: xs for n, xs in pads.items() if n in tabs}
+    keep = []                   # li1 of the loads: strips and tabs, (x0, x1) centre lines
+    for lx in loads_x:
+        keep += [(lx - 0.23, lx), (lx + LOAD_PITCH, lx + LOAD_PITCH),
+                 (lx + 2 * LOAD_PITCH, lx + 2 * LOAD_PITCH + 0.23)]
     for n, xs in fb.items():
         for x in xs:
-            if any(lx - 0.53 <= x <= lx + 2 * LOAD_PITCH + 0.53 for lx in loads_x):
-                raise LayoutError(f"{name}: gate of {n} at {x} under a load")
+            if any(a - RISER_CLEAR < x < b + RISER_CLEAR for a, b in keep):
+                raise LayoutError(f"{name}: gate of {n} at {x} too near a load's li1")
     return fb
 
 

@@ -11,7 +11,8 @@ The flip-flop is two latch trees in one cell, each with its own tail and
 loads: the master (internal M/M_N) is transparent while CLK is low, the slave
 while CLK is high, so Q takes D at the rising edge.
 """
-from ..mcml_tree import Pair, Tree, mcml_cell
+from ..mcml_tree import Pair, Tree
+from .mcml import _tree_cell     # registers the trees for `python -m nac130.balance`
 
 DCLK = ("D", "D_N", "CLK", "CLK_N")
 Q = ("Q", "Q_N")
@@ -27,9 +28,14 @@ def latch_tree(d: str, clk: str, out: tuple[str, str], tag: str) -> Tree:
         Pair(q, f"{tag}H", qn, q)))
 
 
-LATCH = mcml_cell(
+LATCH = _tree_cell(
     "nac130_mcml_latch_1", (latch_tree("D", "CLK", Q, ""),),
     inputs=DCLK, outputs=Q,
+    # tail | clock pair | hold pair | sense pair, the loads over the last two:
+    # every output drain lies between the two output tabs, so neither output
+    # wire passes over the other output's pin; the hold gates climb between
+    # the load strips.  Output met1 7 % apart, extracted C: `nac130.balance`
+    order=(("T", 0), (0, 0), (0, 2), (0, 1)),
     verilog="reg q; always @* if (CLK) q = D; assign Q = q; assign Q_N = ~q;")
 
 # how each cell is clocked, for the sequential bench: level (latch) or edge

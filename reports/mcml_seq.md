@@ -11,8 +11,8 @@ Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC
 
 | cell | corner | sign-off | clk-to-Q rise / fall (ps) | setup (ps) | hold (ps) | gain | swing (V) |
 |---|---|---|---|---|---|---|---|
-| nac130_mcml_latch_1 | tt | pass | 285 / 294 | 173 | -160 | 2.25 | 0.387 |
-| nac130_mcml_latch_1 | ss | pass | 313 / 322 | 166 | -155 | 1.97 | 0.315 |
+| nac130_mcml_latch_1 | tt | pass | 296 / 294 | 164 | -151 | 2.25 | 0.386 |
+| nac130_mcml_latch_1 | ss | pass | 326 / 324 | 157 | -144 | 1.97 | 0.315 |
 
 ## Failures
 
