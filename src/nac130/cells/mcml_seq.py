@@ -1,4 +1,4 @@
-"""MCML sequential cells: a D latch and a rising-edge D flip-flop.
+"""MCML sequential cells: the D latch (a flip-flop is not drawn yet, see below).
 
 A latch is one current-steering tree (thesis ch. 2.3): the clock pair on the
 tail sends the current either to the sense pair (gated by D: the output
@@ -7,9 +7,16 @@ the cross-coupled pair keeps the last state while CLK is low.  It is
 bistable when the pair's small-signal gain exceeds one; the sequential bench
 measures it (`signoff.seq_bench`).
 
-The flip-flop is two latch trees in one cell, each with its own tail and
-loads: the master (internal M/M_N) is transparent while CLK is low, the slave
-while CLK is high, so Q takes D at the rising edge.
+No flip-flop yet.  Two latch trees in one row (master M/M_N transparent
+while CLK is low, slave while high) do not route in mcml_tree's track model:
+M/M_N must reach the slave's sense gates, so where master and slave meet four
+output wires (M, M_N, Q, Q_N) want the two pmos-row tracks, and the clock
+pairs of both latches need CLK and CLK_N trunks across the same place, where
+only the one input track is free (the met2 track is cut by every output
+drain's jumper).  Merging neighbouring gate contacts saves one trunk each
+for M and CLK, but then the four internal nets of the two trees need four
+nmos-row tracks (there are three).  The sequential bench already handles
+edge-triggered cells (`signoff.seq_bench`, kind "dff").
 """
 from ..mcml_tree import Pair, Tree
 from .mcml import _tree_cell     # registers the trees for `python -m nac130.balance`
@@ -38,7 +45,7 @@ LATCH = _tree_cell(
     order=(("T", 0), (0, 0), (0, 2), (0, 1)),
     verilog="reg q; always @* if (CLK) q = D; assign Q = q; assign Q_N = ~q;")
 
-# how each cell is clocked, for the sequential bench: level (latch) or edge
+# how each cell is clocked, for the sequential bench: "latch" (level) or "dff" (edge)
 KIND = {LATCH.name: "latch"}
 
 CELLS = (LATCH,)
