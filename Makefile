@@ -105,3 +105,9 @@ mcml-bias: $(VPY)
 .PHONY: mcml-report
 mcml-report: $(VPY)
 	$(VPY) -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md
+
+# MCML latch/flip-flop (issue 4): full sign-off plus setup, hold and clock-to-Q
+# on the extracted netlists at tt and ss.
+.PHONY: seq-report
+seq-report: $(VPY)
+	$(VPY) -m signoff.seq_bench --jobs $(JOBS) --report reports/mcml_seq.md

@@ -119,6 +119,8 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
         tabs[tr.out[0]] = x + 2 * lp + 0.23
     # outputs' wires over the pmos row and inputs' trunks share the upper tracks
     pspans = {n: (min(sd[n] + [tabs[n]]), max(sd[n] + [tabs[n]])) for n in tabs}
+    fb = _feedback_gates(name, tabs, pads, loads_x, lp)
+    pspans.update({n: (min(pspans[n][0], *xs), max(pspans[n][1], *xs)) for n, xs in fb.items()})
     # neighbouring contacts of one input (no other gate contact between them)
     # join in li1 along the contact row; only separate groups need a trunk
     row = sorted((x, n) for n, xs in pads.items() for x in xs)
@@ -128,7 +130,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
             groups[n][-1].append(x)
         else:
             groups.setdefault(n, []).append([x])
-    multi = {n: (groups[n][0][0], groups[n][-1][0]) for n in pads if len(groups[n]) > 1}
+    multi = {n: (groups[n][0][0], groups[n][-1][0]) for n in pads if len(groups[n]) > 1 and n not in fb}
     # an input's li1 riser may not climb into a load's strips: P tracks only
     # for nets whose groups all sit outside the loads
     load_ranges = [(x - 0.23 - 0.3, x + 2 * lp + 0.23 + 0.3) for x in loads_x]
@@ -188,6 +190,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     for net, yp in ptracks.items():
         a, b = pspans[net]
         wires.append(Wire(net, a, yp, b, yp))
+    lis += _feedback_risers(fb, ptracks, dev)
     # inputs on several gates: a trunk above the contact row, li1 risers up to it
     gy = dev["gate_pad_y"]
     for net, gs in groups.items():
@@ -277,6 +280,32 @@ def _hops(name, wires, tabs, drops):
         if w.x1 > a:
             out.append(Wire(w.net, a, w.y0, w.x1, w.y0))
     return out, hops
+
+
+# ---- gates driven by the cell's own outputs (a latch's hold pair) ----
+# Such a gate's contact climbs in li1 straight up to its output's wire over
+# the pmos row; the wire is stretched to reach it.  The riser may pass
+# between a load's strips (over its poly) but keeps li1 spacing from the
+# strips and the output tabs; placements that do not are refused.
+FB_RISER_CLEAR = LI_W + 0.17    # riser centre to another li1's centre line (li.3 0.17)
+
+
+def _feedback_gates(name, tabs, pads, loads_x, lp=LOAD_PITCH) -> dict[str, list[float]]:
+    fb = {n: xs for n, xs in pads.items() if n in tabs}
+    keep = []                   # li1 of the loads: strips and tabs, (x0, x1) centre lines
+    for lx in loads_x:
+        keep += [(lx - 0.23, lx), (lx + lp, lx + lp), (lx + 2 * lp, lx + 2 * lp + 0.23)]
+    for n, xs in fb.items():
+        for x in xs:
+            if any(a - FB_RISER_CLEAR < x < b + FB_RISER_CLEAR for a, b in keep):
+                raise LayoutError(f"{name}: gate of {n} at {x} too near a load's li1")
+    return fb
+
+
+def _feedback_risers(fb, ptracks, dev) -> list[LiRect]:
+    gy = dev["gate_pad_y"]
+    return [LiRect(n, x - LI_W / 2, gy, x + LI_W / 2, ptracks[n] + 0.085)
+            for n, xs in fb.items() for x in xs]
 
 
 def _pin_tracks(pads: dict[str, list[float]], inputs, tpl) -> tuple[tuple[str, float], ...]:

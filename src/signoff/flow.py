@@ -21,7 +21,8 @@ from nac130 import arrays, cells as _cells, template as _template, verilog
 from nac130.build import write_gds
 from nac130.spec import CellSpec
 
-from . import benches, bias_bench, bias_point, conv_bench, klayout_deck, magic, mcml_figures, netgen, ngspice
+from . import (benches, bias_bench, bias_point, conv_bench, klayout_deck, magic, mcml_figures, netgen,
+               ngspice, seq_bench)
 from .report import write_report
 
 REPO = _template.REPO
@@ -104,6 +105,10 @@ def lvs_stage(name: str, gds: Path, work: Path, sch: Path | None = None) -> Stag
 def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl, extra: tuple[str, ...] = ()) -> Stage:
     """Extracted simulation at `corner`; `extra` netlist lines are added to
     the deck (tests plant faults with them)."""
+    if seq_bench.kind(spec.name):       # clocked cells: their own bench
+        ok, problems, secs, figs = seq_bench.run_corner(spec, pex, corner, work, tpl)
+        return Stage(ok, len(problems), round(secs, 2), "; ".join(problems) or
+                     "function, hold gain, setup/hold/clk-to-Q measured", figs)
     m = tpl["mcml"]
     rfn, rfp = bias_point.row_bias(corner)
     b = benches.BenchSpec(
