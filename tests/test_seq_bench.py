@@ -65,7 +65,9 @@ def test_timing_deck_places_d_edges_around_the_capturing_edge(kind):
     plan = sb._plan(kind)
     copies = [("s1_0", "setup", 1, 0.2e-9), ("h0_0", "hold", 0, -0.1e-9)]
     text, expect = sb.timing_deck(b, "tt", copies)
-    assert expect == ["v_s1_0", "v_h0_0", "tcq_rise", "tcq_fall"]
+    # clock-to-Q per Q edge, and the 20-80 % transition of each single-ended output in it
+    assert expect == ["v_s1_0", "v_h0_0", "tcq_rise", "ttr_q_rise", "ttr_qn_fall",
+                      "tcq_fall", "ttr_q_fall", "ttr_qn_rise"]
     e = plan["capture"]
     # setup: D rises (to the captured 1) 0.2 ns before the edge; hold: D leaves 0 at e - 0.1 ns
     assert sb._scenario("setup", 1, 0.2e-9, plan) == (0, [(e - 0.2e-9, 1)])

@@ -136,7 +136,8 @@ def _independent_delay(name: str, related: str, output: str, sense: str, side: d
 def test_independent_bench_matches_table(regenerated, name):
     lib = libparse.read(LIB / "nac130_tt.lib")
     c = lib.one("cell", name)
-    pin = next(p for p in c.find("pin") if p.find("timing"))
+    # the first arc of the first output (an input pin's timing groups are setup/hold checks)
+    pin = next(p for p in c.find("pin") if p.attrs.get("direction") == "output" and p.find("timing"))
     arc = pin.find("timing")[0]
     sense = arc.attrs["timing_sense"]
     rel = arc.attrs["related_pin"]
@@ -157,8 +158,12 @@ def _sta(libs: list[Path], tmp_path: Path) -> str:
     net = REPO / "tests" / "cases" / "views" / "views_top.v"
     script = tmp_path / "sta.tcl"
     script.write_text("\n".join([*(f"read_liberty {l}" for l in libs), f"read_verilog {net}",
-                                 f"link_design {stanet.TOP}", "create_clock -name vclk -period 10",
-                                 "set_input_delay 0 -clock vclk [all_inputs]",
+                                 f"link_design {stanet.TOP}",
+                                 # latches are clocked from the netlist's clock port
+                                 f"create_clock -name vclk -period 10 [get_ports {stanet.CLOCK}]"
+                                 if re.search(rf"\binput {stanet.CLOCK};", net.read_text())
+                                 else "create_clock -name vclk -period 10",
+                                 "set_input_delay 0 -clock vclk [all_inputs -no_clocks]",
                                  "set_output_delay 0 -clock vclk [all_outputs]",
                                  "set_input_transition 0.1 [all_inputs]", "set_load 0.005 [all_outputs]",
                                  "report_checks -path_delay max -group_path_count 100 -digits 4",

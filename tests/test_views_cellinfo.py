@@ -5,6 +5,7 @@ from __future__ import annotations
 import itertools
 
 from charlib.cellinfo import info
+from nac130 import cells
 from charlib.libparse import compare, lookup, parse
 from nac130.spec import CellSpec
 
@@ -64,3 +65,38 @@ def test_compare_sees_text_and_number_changes():
     assert compare(LIB, LIB.replace('"3, 4"', '"3, 4.01"'), 1e-3)
     assert not compare(LIB, LIB.replace('"3, 4"', '"3, 4.001"'), 1e-3)
     assert compare(LIB, LIB.replace("cell_rise", "cell_fall"), 1e-3)
+
+
+def test_latch_pins_come_from_the_spec_not_the_x_truth_table():
+    """The latch's model holds Q at x while closed; cellinfo gives it the Liberty
+    latch state functions and D arcs measured transparent (CLK high)."""
+    ci = info(cells.get("nac130_mcml_latch_1"))
+    assert (ci.latch.enable, ci.latch.data, ci.latch.q, ci.latch.qn) == ("CLK", "D", "Q", "Q_N")
+    assert ci.functions == {"Q": "IQ", "Q_N": "IQN"}
+    assert [(a.related, a.output, a.sense, a.side) for a in ci.arcs] == [
+        ("D", "Q", "positive_unate", (("CLK", 1),)), ("D", "Q_N", "negative_unate", (("CLK", 1),))]
+    assert [p for p, _ in ci.cap_only] == ["CLK"]      # CLK's capacitance is still measured
+
+
+def test_committed_liberty_has_the_latch_group_and_checks():
+    from charlib.libparse import floats, read
+    from nac130.template import REPO
+
+    def scalar(g):      # the one value of a `scalar` table
+        (v,) = floats(",".join(g.complex["values"]))
+        return v
+    for corner in ("tt", "ss"):
+        c = read(REPO / "lib" / f"nac130_{corner}.lib").one("cell", "nac130_mcml_latch_1")
+        g = c.one("latch")
+        assert g.args == ["IQ", "IQN"] and (g.attrs["enable"], g.attrs["data_in"]) == ("CLK", "D")
+        checks = {t.attrs["timing_type"]: t for t in c.one("pin", "D").find("timing")}
+        assert set(checks) == {"setup_falling", "hold_falling"}
+        assert all(t.attrs["related_pin"] == "CLK" for t in checks.values())
+        su = [scalar(checks["setup_falling"].one(k)) for k in ("rise_constraint", "fall_constraint")]
+        assert all(0 < v < 1 for v in su), su            # ns: a positive setup under a clock phase
+        for q in ("Q", "Q_N"):
+            arcs = {t.attrs["related_pin"]: t for t in c.one("pin", q).find("timing")}
+            assert arcs["D"].attrs["timing_type"] == "combinational"
+            ck = arcs["CLK"]
+            assert (ck.attrs["timing_type"], ck.attrs["timing_sense"]) == ("rising_edge", "non_unate")
+            assert all(scalar(ck.one(k)) > 0 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))

@@ -12,6 +12,8 @@ from dataclasses import dataclass, field
 from nac130 import verilog
 from nac130.spec import CellSpec
 
+from . import CharError
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -32,6 +34,39 @@ class CellInfo:
     complement: dict[str, str] = field(default_factory=dict)   # pin -> its pair
     functions: dict[str, str] = field(default_factory=dict)    # output -> Liberty function
     arcs: list[Arc] = field(default_factory=list)
+    # pins with no combinational arc, whose capacitance is still measured: (pin, side levels)
+    cap_only: list[tuple[str, tuple[tuple[str, int], ...]]] = field(default_factory=list)
+    latch: Latch | None = None
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A level-sensitive latch, transparent while `enable` is high."""
+    enable: str
+    data: str
+    q: str                        # function "IQ"
+    qn: str                       # function "IQN"
+
+
+ENABLE = "CLK"                    # the clock pin of every clocked cell (nac130.cells.mcml_seq)
+
+
+def _latch(spec: CellSpec, ci: CellInfo) -> CellInfo:
+    """Latch pins and arcs.  Its Verilog model holds Q at x while closed, so
+    nothing comes from the truth table: D moves Q (Q_N) positively
+    (negatively) while CLK is high; clock-to-Q and setup/hold are measured
+    by the sequential bench, not as combinational arcs."""
+    data = [p for p in ci.free if p != ENABLE]
+    pairs = [(t, c) for t, c in spec.pairs if t in spec.outputs]
+    if ENABLE not in ci.free or len(data) != 1 or len(pairs) != 1:
+        raise CharError(f"{spec.name}: a latch needs {ENABLE}, one data input and one output pair")
+    (d,), ((q, qn),) = data, pairs
+    ci.latch = Latch(ENABLE, d, q, qn)
+    ci.functions = {q: "IQ", qn: "IQN"}
+    side = ((ENABLE, 1),)
+    ci.arcs = [Arc(d, q, "positive_unate", side), Arc(d, qn, "negative_unate", side)]
+    ci.cap_only = [(ENABLE, ((d, 1),))]
+    return ci
 
 
 def _table(spec: CellSpec) -> list[tuple[dict, dict]]:
@@ -83,6 +118,11 @@ def _arcs(rows, free: list[str], outputs: list[str]) -> list[Arc]:
     return arcs
 
 
+def _kind(name: str) -> str | None:
+    from nac130.cells import mcml_seq
+    return mcml_seq.KIND.get(name)
+
+
 def info(spec) -> CellInfo:
     """Pins, functions and arcs of `spec` (physical cells: none)."""
     if not isinstance(spec, CellSpec):
@@ -91,8 +131,10 @@ def info(spec) -> CellInfo:
     for t, c in spec.pairs:
         comp[t], comp[c] = c, t
     free = [p for p in spec.inputs if p not in {c for t, c in spec.pairs}]
-    rows = _table(spec)
     ci = CellInfo(spec.name, spec.family, list(spec.inputs), list(spec.outputs), free, comp)
+    if _kind(spec.name) == "latch":
+        return _latch(spec, ci)
+    rows = _table(spec)
     ci.functions = {o: _function(rows, free, o) for o in spec.outputs}
     ci.arcs = _arcs(rows, free, list(spec.outputs))
     return ci

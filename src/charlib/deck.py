@@ -50,6 +50,8 @@ def groups(ci: CellInfo) -> list[tuple[str, tuple, list[Arc]]]:
     out: dict = {}
     for a in ci.arcs:
         out.setdefault((a.related, a.side), []).append(a)
+    for p, side in ci.cap_only:       # no arc: the transient only measures the input charge
+        out.setdefault((p, side), [])
     return [(k[0], k[1], v) for k, v in out.items()]
 
 

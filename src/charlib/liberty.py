@@ -25,6 +25,10 @@ def _tmpl_name(family: str, kind: str = "delay") -> str:
     return f"nac130_{family}_{kind}"
 
 
+def _scalar(kind: str, v: float, ind: str) -> list[str]:
+    return [f'{ind}{kind} (scalar) {{', f'{ind}  values ("{num(v)}");', f"{ind}}}"]
+
+
 def _table(kind: str, family: str, tb: Tables, vals: list[list[float]], ind: str) -> list[str]:
     rows = ", \\\n".join(f"{ind}    {_list(r)}" for r in vals)
     tmpl = _tmpl_name(family, "power" if kind.endswith("_power") else "delay")
@@ -97,11 +101,12 @@ def _complement(spec, pin: str) -> list[str]:
 def _arc(a: ArcTables, family: str, tb: Tables) -> list[str]:
     ind = "        "
     out = ["      timing () {", f'        related_pin : "{a.related}";',
-           f"        timing_sense : {a.sense};", "        timing_type : combinational;"]
+           f"        timing_sense : {a.sense};", f"        timing_type : {a.timing_type};"]
     if a.when:
         out += [f'        when : "{a.when}";', f'        sdf_cond : "{_sdf(a.when)}";']
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        out += _table(kind, family, tb, getattr(a, kind), ind)
+        vals = getattr(a, kind)
+        out += _scalar(kind, vals[0][0], ind) if a.scalar else _table(kind, family, tb, vals, ind)
     out.append("      }")
     if a.rise_power is not None:
         out += ["      internal_power () {", f'        related_pin : "{a.related}";']
@@ -110,6 +115,17 @@ def _arc(a: ArcTables, family: str, tb: Tables) -> list[str]:
         out += _table("rise_power", family, tb, a.rise_power, ind)
         out += _table("fall_power", family, tb, a.fall_power, ind)
         out.append("      }")
+    return out
+
+
+def _constraints(d: CellData, pin: str) -> list[str]:
+    out = []
+    for k in d.constraints:
+        if k.pin == pin:
+            out += ["      timing () {", f'        related_pin : "{k.related}";',
+                    f"        timing_type : {k.timing_type};",
+                    *_scalar("rise_constraint", k.rise, "        "),
+                    *_scalar("fall_constraint", k.fall, "        "), "      }"]
     return out
 
 
@@ -127,13 +143,16 @@ def cell(d: CellData | None, c: Canvas, spec) -> list[str]:
         for st, v in d.leakage:
             out += ["    leakage_power () {", f'      when : "{_when(st)}";', f"      value : {num(v)};", "    }"]
     out += _pg_pins(c)
+    if ci.latch:
+        out += ['    latch ("IQ", "IQN") {', f'      enable : "{ci.latch.enable}";',
+                f'      data_in : "{ci.latch.data}";', "    }"]
     rel = [r for r in _related(c) if r]
     for p in ci.inputs:
         rise, fall = d.cap[p] if p in d.cap else (0.0, 0.0)
         out += [f'    pin ("{p}") {{', "      direction : input;",
                 f"      capacitance : {num((rise + fall) / 2)};",
                 f"      rise_capacitance : {num(rise)};", f"      fall_capacitance : {num(fall)};"]
-        out += _complement(spec, p) + rel + ["    }"]
+        out += _complement(spec, p) + rel + _constraints(d, p) + ["    }"]
     for p in spec.bias:
         out += [f'    pin ("{p}") {{', "      direction : input;", *rel, "    }"]
     for o in ci.outputs:

@@ -30,6 +30,18 @@ class ArcTables:
     fall_transition: list[list[float]]
     rise_power: list[list[float]] | None = None    # pJ per output rise
     fall_power: list[list[float]] | None = None
+    timing_type: str = "combinational"
+    scalar: bool = False              # 1x1 tables written as Liberty `scalar`
+
+
+@dataclass
+class Constraint:
+    """A setup or hold check of `pin` against `related` (ns, scalar)."""
+    pin: str
+    related: str
+    timing_type: str                  # setup_falling | hold_falling | ...
+    rise: float                       # D rising
+    fall: float                       # D falling
 
 
 @dataclass
@@ -41,6 +53,7 @@ class CellData:
     cap: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> (rise, fall) pF
     arcs: list[ArcTables] = field(default_factory=list)
     swing: dict[str, float] = field(default_factory=dict)   # output -> V (MCML: settled swing)
+    constraints: list[Constraint] = field(default_factory=list)
     seconds: float = 0.0
 
 

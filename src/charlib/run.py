@@ -11,7 +11,7 @@ from nac130 import template as _template
 from nac130.generate import build
 from nac130.spec import CellSpec
 
-from . import liberty, netlists
+from . import liberty, netlists, sequential
 from signoff import bias_point
 
 from .cellinfo import info
@@ -46,8 +46,14 @@ def _one(spec: CellSpec, pex: tuple[Path, list[str]], build_dir: Path, corner: C
     ci = info(spec)
     netlist, ports = pex
     tb = TABLES[ci.family]
-    return characterise(ci, netlist, ports, corner, tb, levels(ci.family, corner, tpl, any(p in ci.complement for p in ci.inputs)),
-                        build_dir / "sim" / spec.name)
+    lv = levels(ci.family, corner, tpl, any(p in ci.complement for p in ci.inputs))
+    d = characterise(ci, netlist, ports, corner, tb, lv, build_dir / "sim" / spec.name)
+    if ci.latch:
+        arcs, d.constraints, secs = sequential.latch(ci, netlist, ports, corner, lv, tpl,
+                                                     build_dir / "sim" / spec.name)
+        d.arcs += arcs
+        d.seconds += secs
+    return d
 
 
 def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None) -> list[Path]:
@@ -57,12 +63,18 @@ def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None) -> lis
     specs = list(_cells.ALL.values())
     canvases = {s.name: build(s, tpl) for s in specs}
     logic = [s for s in specs if isinstance(s, CellSpec)]
+    # the row bias once per corner before the workers ask for it: bias_point's
+    # cache is per process, so two threads would extract into the same directory
+    for corner in CORNERS.values():
+        bias_point.row_bias(corner.process)
     # extract once per cell before the corners share the netlist
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         pex = dict(zip((s.name for s in logic),
                        pool.map(lambda s: netlists.extracted(gds, s.name, build_dir / "pex" / s.name), logic)))
         # longest runs first (transients x their length) so two workers finish together
-        cost = {s.name: len(groups(info(s))) * (TABLES[info(s).family].t_settle + 1) for s in logic}
+        # (a latch's sequential bench runs about as long as its two table groups)
+        cost = {s.name: len(groups(info(s))) * (TABLES[info(s).family].t_settle + 1) * (2 if info(s).latch else 1)
+                for s in logic}
         order = sorted(((s, c) for c in CORNERS for s in logic), key=lambda sc: -cost[sc[0].name])
         futs = {(s.name, c): pool.submit(_one, s, pex[s.name], build_dir, CORNERS[c], tpl)
                 for s, c in order}
@@ -74,10 +86,11 @@ def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None) -> lis
     out.mkdir(parents=True, exist_ok=True)
     files = []
     used = {info(s).family for s in logic}
+    nts = notes(tpl) + (sequential.note(tpl) if any(info(s).latch for s in logic) else [])
     for c, corner in CORNERS.items():
         rows = [(data.get((s.name, c)), canvases[s.name], s) for s in specs]
         text = liberty.library(f"nac130_{corner.name}", corner, rows,
-                               {f: TABLES[f] for f in sorted(used)}, notes(tpl))
+                               {f: TABLES[f] for f in sorted(used)}, nts)
         path = out / f"nac130_{c}.lib"
         path.write_text(text)
         files.append(path)

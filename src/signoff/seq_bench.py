@@ -202,9 +202,21 @@ def timing_deck(b: SeqSpec, corner: str, copies: list[tuple[str, str, int, float
         tag = f"cq{new}"
         lines += _copy(b, tag, (1 - new, [(p["d_early"], new)]))
         d = "rise" if new else "fall"
-        meas.append(f"meas tran tcq_{d} trig v(dclk) val=0 rise=1 td={p['launch'] - 1 * NS:.6g} "
-                    f"targ v(dq_{tag}) val=0 {d}=1 td={p['launch'] - 1 * NS:.6g}")
+        t0 = p["launch"] - 1 * NS
+        meas.append(f"meas tran tcq_{d} trig v(dclk) val=0 rise=1 td={t0:.6g} "
+                    f"targ v(dq_{tag}) val=0 {d}=1 td={t0:.6g}")
         expect.append(f"tcq_{d}")
+        # 20-80 % transition of each single-ended output between its settled levels (for Liberty)
+        for net, up in ((f"q_{tag}", new), (f"q_{tag}n", 1 - new)):
+            od, nm = ("rise" if up else "fall"), ("q" if net.endswith(tag) else "qn") + f"_{'rise' if up else 'fall'}"
+            lo_hi = (f"{net}_lo", f"{net}_hi") if up else (f"{net}_hi", f"{net}_lo")
+            meas += [f"meas tran {net}_a find v({net}) at={t0:.6g}",
+                     f"meas tran {net}_b find v({net}) at={p['stop'] - 0.1 * NS:.6g}",
+                     f"let {net}_lo = min({net}_a, {net}_b) + 0.2 * abs({net}_a - {net}_b)",
+                     f"let {net}_hi = min({net}_a, {net}_b) + 0.8 * abs({net}_a - {net}_b)",
+                     f"meas tran ttr_{nm} trig v({net}) val=$&{lo_hi[0]} {od}=1 td={t0:.6g} "
+                     f"targ v({net}) val=$&{lo_hi[1]} {od}=1 td={t0:.6g}"]
+            expect.append(f"ttr_{nm}")
     lines += [f".tran 20p {p['stop']:.6g}", ".control", "run", *meas, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", expect
 
@@ -290,7 +302,7 @@ def setup_hold(b: SeqSpec, corner: str, work: Path, run) -> tuple[list[str], dic
         if not r.ok:
             return [f"round {rnd}: {r.message}"], figs, secs
         if rnd == 0:
-            figs.update({k: r.measures[k] for k in ("tcq_rise", "tcq_fall")})
+            figs.update({k: v for k, v in r.measures.items() if k.startswith(("tcq_", "ttr_"))})
         for (t, n) in list(ranges):
             ok = []
             for i in range(GRID):
@@ -300,6 +312,8 @@ def setup_hold(b: SeqSpec, corner: str, work: Path, run) -> tuple[list[str], dic
             if isinstance(res, str):
                 return [f"{t} (D {'rising' if n else 'falling'}): {res}"], figs, secs
             ranges[(t, n)] = res
+    for (t, n), (_lo, hi) in ranges.items():   # per data polarity, for Liberty's rise/fall constraints
+        figs[f"{t}_{'rise' if n else 'fall'}"] = hi
     for t in ("setup", "hold"):
         figs[t] = max(ranges[(t, n)][1] for n in (1, 0))   # the first passing offset, worst polarity
     figs["tcq"] = max(figs["tcq_rise"], figs["tcq_fall"])

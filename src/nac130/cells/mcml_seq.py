@@ -48,8 +48,7 @@ LATCH = _tree_cell(
 # how each cell is clocked, for the sequential bench: "latch" (level) or "dff" (edge)
 KIND = {LATCH.name: "latch"}
 
-# The latch passes every sign-off stage, but charlib cannot characterise a
-# clocked cell yet (no Liberty latch group), so it has no timing view and
-# stays out of the shipped library until it has one.
-CELLS = ()
-DRAFTS = (LATCH,)
+# The latch passes every sign-off stage; charlib writes its Liberty latch
+# group (D -> Q tables, CLK -> Q and setup/hold from signoff.seq_bench).
+CELLS = (LATCH,)
+DRAFTS = ()

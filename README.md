@@ -20,6 +20,7 @@ repository generates every cell from data, signs each one off, writes its views 
 | physical | `nac130_tap_1`, `nac130_fill_1`, `nac130_fill_2` |
 | CMOS | `nac130_inv_1`, `nac130_buf_1`, `nac130_tiehi_1`, `nac130_tielo_1` |
 | MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` |
+| MCML sequential | `nac130_mcml_latch_1` (D latch, transparent while CLK high) |
 
 **Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, right in function
 after extraction, but short of a limit, so not shipped): `nac130_mcml_xor3_1` (C arc skew
@@ -64,6 +65,8 @@ and the ideal bias at every corner). 3 x 3 NLDM tables; delays at 50 % and trans
 checks that regenerated LEF and Liberty equal the committed ones (1e-3 relative; three
 regenerations matched byte for byte), re-simulates one arc per cell with an independent bench
 (within 10 % of the table), and has OpenSTA read both files.
+The latch has a Liberty `latch` group: D -> Q tables measured transparent, CLK -> Q (`rising_edge`)
+and `setup_falling` / `hold_falling` of D as scalar values from `signoff.seq_bench` (see the header notes).
 
 naclint reads the kit's rules at run time: grid, pitches, widths and spacings from the tech LEF
 (`sky130_fd_sc_hd__nom.tlef`), well and implant rules from the KLayout deck and the Magic tech
