@@ -102,6 +102,57 @@ module nac130_mcml_xor2_1 (A, A_N, B, B_N, Z, Z_N,
   assign Z = A ^ B; assign Z_N = ~(A ^ B);
 endmodule
 
+module nac130_mcml_nand2_1 (A, A_N, B, B_N, Z, Z_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  output Z;
+  output Z_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  assign Z = A & B; assign Z_N = ~(A & B);
+endmodule
+
+module nac130_mcml_nor2_1 (A, A_N, B, B_N, Z, Z_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  output Z;
+  output Z_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  assign Z = A | B; assign Z_N = ~(A | B);
+endmodule
+
+module nac130_mcml_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input D;
+  input D_N;
+  input CLK;
+  input CLK_N;
+  output Q;
+  output Q_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  reg q; always @* if (CLK) q = D; assign Q = q; assign Q_N = ~q;
+endmodule
+
 module nac130_mcml_c2m_1 (A, Z, Z_N, 
 `ifdef USE_POWER_PINS
   RFN, RFP, VGND, VNB, VPB, VPWR
