@@ -79,7 +79,7 @@ def test_latch_pins_come_from_the_spec_not_the_x_truth_table():
 
 
 def test_committed_liberty_has_the_latch_group_and_checks():
-    from charlib.libparse import floats, read
+    from charlib.libparse import floats, read, table
     from nac130.template import REPO
 
     def scalar(g):      # the one value of a `scalar` table
@@ -99,4 +99,7 @@ def test_committed_liberty_has_the_latch_group_and_checks():
             assert arcs["D"].attrs["timing_type"] == "combinational"
             ck = arcs["CLK"]
             assert (ck.attrs["timing_type"], ck.attrs["timing_sense"]) == ("rising_edge", "non_unate")
-            assert all(scalar(ck.one(k)) > 0 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                i1, i2, v = table(ck.one(k))      # NLDM over the same index as the D -> Q arc
+                assert (i1, i2) == table(arcs["D"].one(k))[:2] and min(map(min, v)) > 0, (q, k)
+                assert all(r[0] < r[-1] for r in v), (q, k)    # slower into a larger load

@@ -49,7 +49,7 @@ def _one(spec: CellSpec, pex: tuple[Path, list[str]], build_dir: Path, corner: C
     lv = levels(ci.family, corner, tpl, any(p in ci.complement for p in ci.inputs))
     d = characterise(ci, netlist, ports, corner, tb, lv, build_dir / "sim" / spec.name)
     if ci.latch:
-        arcs, d.constraints, secs = sequential.latch(ci, netlist, ports, corner, lv, tpl,
+        arcs, d.constraints, secs = sequential.latch(ci, netlist, ports, corner, lv, tb, tpl,
                                                      build_dir / "sim" / spec.name)
         d.arcs += arcs
         d.seconds += secs

@@ -68,13 +68,13 @@ def kind(name: str) -> str | None:
 
 # ---------------------------------------------------------------- stimulus
 # A waveform is (initial bit, [(time of the 50 % crossing, new bit), ...]).
-def _pwl(b: SeqSpec, wave, invert=False) -> str:
+def _pwl(b: SeqSpec, wave, invert=False, edge: float = EDGE) -> str:
     lo, hi = b.vdd - b.swing, b.vdd
     v0, ev = wave
     lv = lambda bit: hi if bool(bit) != invert else lo
     pts, last = [f"0 {lv(v0)}"], v0
     for t, bit in ev:
-        pts += [f"{t - EDGE / 2:.6g} {lv(last)}", f"{t + EDGE / 2:.6g} {lv(bit)}"]
+        pts += [f"{t - edge / 2:.6g} {lv(last)}", f"{t + edge / 2:.6g} {lv(bit)}"]
         last = bit
     return f"pwl({' '.join(pts)})"
 
@@ -96,10 +96,10 @@ def _copy(b: SeqSpec, tag: str, dwave) -> list[str]:
             f"e_{tag} dq_{tag} 0 q_{tag} q_{tag}n 1"]
 
 
-def _head(b: SeqSpec, corner: str, title: str, clk) -> list[str]:
+def _head(b: SeqSpec, corner: str, title: str, clk, edge: float = EDGE) -> list[str]:
     return [f"* {b.cell} at {corner}: {title}", model_lib_line(corner), f".include {b.netlist}",
             f".temp {b.temperature}", f"vdd vpwr 0 {b.vdd}", f"vrfn rfn 0 {b.rfn}",
-            f"vrfp rfp 0 {b.rfp}", f"vclk clk 0 {_pwl(b, clk)}", f"vclkn clkn 0 {_pwl(b, clk, True)}",
+            f"vrfp rfp 0 {b.rfp}", f"vclk clk 0 {_pwl(b, clk, edge=edge)}", f"vclkn clkn 0 {_pwl(b, clk, True, edge)}",
             "e_clk dclk 0 clk clkn 1"]
 
 
@@ -189,6 +189,29 @@ def _scenario(test: str, new: int, offset: float, plan) -> tuple:
     return (new, [(e + offset, 1 - new)])     # hold: new throughout, leaves at e + offset
 
 
+def clock_to_q(tag: str, new: int, t0: float, t1: float, name: str = "") -> tuple[list[str], list[str]]:
+    """Measures of copy `tag` whose Q goes to `new` on the clock edge after t0:
+    clock pair crossing to Q - Q_N crossing (tcq_rise|fall<name>), and the 20-80 %
+    transition of each single-ended output between its levels at t0 and t1
+    (ttr_q|qn_rise|fall<name>, for Liberty)."""
+    d = "rise" if new else "fall"
+    meas = [f"meas tran tcq_{d}{name} trig v(dclk) val=0 rise=1 td={t0:.6g} "
+            f"targ v(dq_{tag}) val=0 {d}=1 td={t0:.6g}"]
+    expect = [f"tcq_{d}{name}"]
+    for out, net, up in (("q", f"q_{tag}", new), ("qn", f"q_{tag}n", 1 - new)):
+        od = "rise" if up else "fall"
+        nm = f"{out}_{od}{name}"
+        lo_hi = (f"{net}_lo", f"{net}_hi") if up else (f"{net}_hi", f"{net}_lo")
+        meas += [f"meas tran {net}_a find v({net}) at={t0:.6g}",
+                 f"meas tran {net}_b find v({net}) at={t1:.6g}",
+                 f"let {net}_lo = min({net}_a, {net}_b) + 0.2 * abs({net}_a - {net}_b)",
+                 f"let {net}_hi = min({net}_a, {net}_b) + 0.8 * abs({net}_a - {net}_b)",
+                 f"meas tran ttr_{nm} trig v({net}) val=$&{lo_hi[0]} {od}=1 td={t0:.6g} "
+                 f"targ v({net}) val=$&{lo_hi[1]} {od}=1 td={t0:.6g}"]
+        expect.append(f"ttr_{nm}")
+    return meas, expect
+
+
 def timing_deck(b: SeqSpec, corner: str, copies: list[tuple[str, str, int, float]]) -> tuple[str, list[str]]:
     """Setup/hold copies (tag, test, new, offset) plus the clock-to-Q copies."""
     p = _plan(b.kind)
@@ -201,22 +224,9 @@ def timing_deck(b: SeqSpec, corner: str, copies: list[tuple[str, str, int, float
     for new in (1, 0):
         tag = f"cq{new}"
         lines += _copy(b, tag, (1 - new, [(p["d_early"], new)]))
-        d = "rise" if new else "fall"
-        t0 = p["launch"] - 1 * NS
-        meas.append(f"meas tran tcq_{d} trig v(dclk) val=0 rise=1 td={t0:.6g} "
-                    f"targ v(dq_{tag}) val=0 {d}=1 td={t0:.6g}")
-        expect.append(f"tcq_{d}")
-        # 20-80 % transition of each single-ended output between its settled levels (for Liberty)
-        for net, up in ((f"q_{tag}", new), (f"q_{tag}n", 1 - new)):
-            od, nm = ("rise" if up else "fall"), ("q" if net.endswith(tag) else "qn") + f"_{'rise' if up else 'fall'}"
-            lo_hi = (f"{net}_lo", f"{net}_hi") if up else (f"{net}_hi", f"{net}_lo")
-            meas += [f"meas tran {net}_a find v({net}) at={t0:.6g}",
-                     f"meas tran {net}_b find v({net}) at={p['stop'] - 0.1 * NS:.6g}",
-                     f"let {net}_lo = min({net}_a, {net}_b) + 0.2 * abs({net}_a - {net}_b)",
-                     f"let {net}_hi = min({net}_a, {net}_b) + 0.8 * abs({net}_a - {net}_b)",
-                     f"meas tran ttr_{nm} trig v({net}) val=$&{lo_hi[0]} {od}=1 td={t0:.6g} "
-                     f"targ v({net}) val=$&{lo_hi[1]} {od}=1 td={t0:.6g}"]
-            expect.append(f"ttr_{nm}")
+        m, e = clock_to_q(tag, new, p["launch"] - 1 * NS, p["stop"] - 0.1 * NS)
+        meas += m
+        expect += e
     lines += [f".tran 20p {p['stop']:.6g}", ".control", "run", *meas, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", expect
 

@@ -66,7 +66,8 @@ checks that regenerated LEF and Liberty equal the committed ones (1e-3 relative;
 regenerations matched byte for byte), re-simulates one arc per cell with an independent bench
 (within 10 % of the table), and has OpenSTA read both files.
 The latch has a Liberty `latch` group: D -> Q tables measured transparent, CLK -> Q (`rising_edge`)
-and `setup_falling` / `hold_falling` of D as scalar values from `signoff.seq_bench` (see the header notes).
+tables over clock slew and load, and `setup_falling` / `hold_falling` of D as scalar values from
+`signoff.seq_bench` (see the header notes).
 
 naclint reads the kit's rules at run time: grid, pitches, widths and spacings from the tech LEF
 (`sky130_fd_sc_hd__nom.tlef`), well and implant rules from the KLayout deck and the Magic tech
