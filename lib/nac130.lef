@@ -1078,6 +1078,434 @@ MACRO nac130_mcml_xor2_1
   END
 END nac130_mcml_xor2_1
 
+MACRO nac130_mcml_nand2_1
+  CLASS CORE ;
+  FOREIGN nac130_mcml_nand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.960 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE nac130_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.850 1.745 7.180 1.915 ;
+        RECT 6.850 1.745 7.180 1.955 ;
+        RECT 6.850 1.745 7.215 1.955 ;
+        RECT 6.930 1.830 7.100 3.125 ;
+        RECT 7.015 1.745 8.395 1.915 ;
+        RECT 8.230 1.745 8.560 1.915 ;
+        RECT 8.230 1.745 8.560 1.955 ;
+        RECT 10.300 1.745 10.630 1.915 ;
+        RECT 10.300 1.745 10.630 1.955 ;
+        RECT 10.380 1.830 10.550 3.125 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.125 1.745 6.490 1.955 ;
+        RECT 6.160 1.745 6.490 1.915 ;
+        RECT 6.160 1.745 6.490 1.955 ;
+        RECT 6.240 1.830 6.410 2.335 ;
+        RECT 8.920 1.745 9.250 1.915 ;
+        RECT 8.920 1.745 9.250 1.955 ;
+        RECT 9.000 1.830 9.170 2.335 ;
+        RECT 10.990 1.745 11.320 1.915 ;
+        RECT 10.990 1.745 11.320 1.955 ;
+        RECT 11.070 1.830 11.240 2.335 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.745 1.745 5.110 1.955 ;
+        RECT 4.780 1.745 5.110 1.915 ;
+        RECT 4.780 1.745 5.110 1.955 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.090 1.745 4.420 1.915 ;
+        RECT 4.090 1.745 4.420 1.955 ;
+        RECT 4.090 1.745 4.455 1.955 ;
+    END
+  END B_N
+  PIN RFN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.380 11.960 0.640 ;
+    END
+  END RFN
+  PIN RFP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.440 11.960 3.700 ;
+    END
+  END RFP
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.960 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 11.960 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 11.960 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 11.960 4.320 ;
+    END
+  END VPWR
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 9.345 0.780 9.515 1.450 ;
+        RECT 9.345 0.865 9.515 1.115 ;
+        RECT 10.035 0.780 10.205 1.450 ;
+        RECT 10.035 0.865 10.205 1.115 ;
+        RECT 10.955 2.520 11.125 3.190 ;
+        RECT 10.955 2.520 11.355 3.190 ;
+        RECT 11.415 0.780 11.585 1.450 ;
+        RECT 11.415 0.865 11.585 1.115 ;
+    END
+  END Z
+  PIN Z_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.895 0.780 6.065 1.450 ;
+        RECT 5.895 0.865 6.065 1.115 ;
+        RECT 6.125 2.520 6.525 3.190 ;
+        RECT 6.355 2.520 6.525 3.190 ;
+        RECT 7.275 0.780 7.445 1.450 ;
+        RECT 7.275 0.865 7.445 1.115 ;
+        RECT 7.965 0.780 8.135 1.450 ;
+        RECT 7.965 0.865 8.135 1.115 ;
+    END
+  END Z_N
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 11.960 0.085 ;
+        RECT 0.000 3.995 11.960 4.165 ;
+        RECT 0.375 0.000 0.545 1.165 ;
+        RECT 0.985 0.425 1.315 0.595 ;
+        RECT 1.755 0.835 1.925 1.165 ;
+        RECT 1.755 0.865 1.925 1.035 ;
+        RECT 2.365 0.425 2.695 0.595 ;
+        RECT 3.135 0.000 3.305 1.165 ;
+        RECT 3.825 0.780 3.995 1.450 ;
+        RECT 3.825 1.115 3.995 1.435 ;
+        RECT 4.515 0.780 4.685 1.450 ;
+        RECT 4.515 0.865 4.685 1.115 ;
+        RECT 5.205 0.465 5.375 1.115 ;
+        RECT 5.205 0.780 5.375 1.450 ;
+        RECT 6.585 0.780 6.755 1.450 ;
+        RECT 6.585 0.865 6.755 1.115 ;
+        RECT 7.425 3.485 7.755 3.655 ;
+        RECT 8.655 0.465 8.825 1.115 ;
+        RECT 8.655 0.780 8.825 1.450 ;
+        RECT 8.655 2.520 8.825 4.080 ;
+        RECT 9.725 3.485 10.055 3.655 ;
+        RECT 10.725 0.780 10.895 1.450 ;
+        RECT 10.725 1.115 10.895 1.435 ;
+      LAYER met1 ;
+        RECT 0.990 0.380 1.310 0.640 ;
+        RECT 1.695 0.835 4.745 1.065 ;
+        RECT 2.370 0.380 2.690 0.640 ;
+        RECT 3.765 1.235 10.955 1.465 ;
+        RECT 5.145 0.435 8.885 0.665 ;
+        RECT 5.820 0.820 6.140 1.080 ;
+        RECT 5.820 2.510 6.140 2.770 ;
+        RECT 5.835 2.525 8.195 2.755 ;
+        RECT 6.180 2.135 11.300 2.365 ;
+        RECT 6.870 2.925 10.610 3.155 ;
+        RECT 7.200 0.820 7.520 1.080 ;
+        RECT 7.200 2.510 7.520 2.770 ;
+        RECT 7.430 3.440 7.750 3.700 ;
+        RECT 7.890 0.820 8.210 1.080 ;
+        RECT 7.890 2.510 8.210 2.770 ;
+        RECT 9.270 0.820 9.590 1.080 ;
+        RECT 9.270 2.510 9.590 2.770 ;
+        RECT 9.285 2.525 11.645 2.755 ;
+        RECT 9.730 3.440 10.050 3.700 ;
+        RECT 9.960 0.820 10.280 1.080 ;
+        RECT 9.960 2.510 10.280 2.770 ;
+        RECT 11.340 0.820 11.660 1.080 ;
+        RECT 11.340 2.510 11.660 2.770 ;
+      LAYER met2 ;
+        RECT 5.820 0.820 6.140 1.080 ;
+        RECT 5.820 2.510 6.140 2.770 ;
+        RECT 5.850 0.790 6.110 2.800 ;
+        RECT 7.200 0.820 7.520 1.080 ;
+        RECT 7.200 2.510 7.520 2.770 ;
+        RECT 7.230 0.790 7.490 2.800 ;
+        RECT 7.890 0.820 8.210 1.080 ;
+        RECT 7.890 2.510 8.210 2.770 ;
+        RECT 7.920 0.790 8.180 2.800 ;
+        RECT 9.270 0.820 9.590 1.080 ;
+        RECT 9.270 2.510 9.590 2.770 ;
+        RECT 9.300 0.790 9.560 2.800 ;
+        RECT 9.960 0.820 10.280 1.080 ;
+        RECT 9.960 2.510 10.280 2.770 ;
+        RECT 9.990 0.790 10.250 2.800 ;
+        RECT 11.340 0.820 11.660 1.080 ;
+        RECT 11.340 2.510 11.660 2.770 ;
+        RECT 11.370 0.790 11.630 2.800 ;
+  END
+END nac130_mcml_nand2_1
+
+MACRO nac130_mcml_nor2_1
+  CLASS CORE ;
+  FOREIGN nac130_mcml_nor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.960 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE nac130_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.330 1.745 1.660 1.915 ;
+        RECT 1.330 1.745 1.660 1.955 ;
+        RECT 1.330 1.745 1.695 1.955 ;
+        RECT 1.410 1.830 1.580 3.125 ;
+        RECT 1.495 1.745 2.875 1.915 ;
+        RECT 2.710 1.745 3.040 1.915 ;
+        RECT 2.710 1.745 3.040 1.955 ;
+        RECT 4.780 1.745 5.110 1.915 ;
+        RECT 4.780 1.745 5.110 1.955 ;
+        RECT 4.860 1.830 5.030 3.125 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.745 0.970 1.955 ;
+        RECT 0.640 1.745 0.970 1.915 ;
+        RECT 0.640 1.745 0.970 1.955 ;
+        RECT 0.720 1.830 0.890 2.335 ;
+        RECT 3.400 1.745 3.730 1.915 ;
+        RECT 3.400 1.745 3.730 1.955 ;
+        RECT 3.480 1.830 3.650 2.335 ;
+        RECT 5.470 1.745 5.800 1.915 ;
+        RECT 5.470 1.745 5.800 1.955 ;
+        RECT 5.550 1.830 5.720 2.335 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 7.505 1.745 7.870 1.955 ;
+        RECT 7.540 1.745 7.870 1.915 ;
+        RECT 7.540 1.745 7.870 1.955 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.850 1.745 7.180 1.915 ;
+        RECT 6.850 1.745 7.180 1.955 ;
+        RECT 6.850 1.745 7.215 1.955 ;
+    END
+  END B_N
+  PIN RFN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.380 11.960 0.640 ;
+    END
+  END RFN
+  PIN RFP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.440 11.960 3.700 ;
+    END
+  END RFP
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.960 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 11.960 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 11.960 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 11.960 4.320 ;
+    END
+  END VPWR
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.825 0.780 3.995 1.450 ;
+        RECT 3.825 0.865 3.995 1.115 ;
+        RECT 4.515 0.780 4.685 1.450 ;
+        RECT 4.515 0.865 4.685 1.115 ;
+        RECT 5.435 2.520 5.605 3.190 ;
+        RECT 5.435 2.520 5.835 3.190 ;
+        RECT 5.895 0.780 6.065 1.450 ;
+        RECT 5.895 0.865 6.065 1.115 ;
+    END
+  END Z
+  PIN Z_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 0.780 0.545 1.450 ;
+        RECT 0.375 0.865 0.545 1.115 ;
+        RECT 0.605 2.520 1.005 3.190 ;
+        RECT 0.835 2.520 1.005 3.190 ;
+        RECT 1.755 0.780 1.925 1.450 ;
+        RECT 1.755 0.865 1.925 1.115 ;
+        RECT 2.445 0.780 2.615 1.450 ;
+        RECT 2.445 0.865 2.615 1.115 ;
+    END
+  END Z_N
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 11.960 0.085 ;
+        RECT 0.000 3.995 11.960 4.165 ;
+        RECT 1.065 0.780 1.235 1.450 ;
+        RECT 1.065 1.115 1.235 1.435 ;
+        RECT 1.905 3.485 2.235 3.655 ;
+        RECT 3.135 0.465 3.305 1.115 ;
+        RECT 3.135 0.780 3.305 1.450 ;
+        RECT 3.135 2.520 3.305 4.080 ;
+        RECT 4.205 3.485 4.535 3.655 ;
+        RECT 5.205 0.780 5.375 1.450 ;
+        RECT 5.205 0.865 5.375 1.115 ;
+        RECT 6.585 0.465 6.755 1.115 ;
+        RECT 6.585 0.780 6.755 1.450 ;
+        RECT 7.275 0.780 7.445 1.450 ;
+        RECT 7.275 0.865 7.445 1.115 ;
+        RECT 7.965 0.780 8.135 1.450 ;
+        RECT 7.965 1.115 8.135 1.435 ;
+        RECT 8.655 0.000 8.825 1.165 ;
+        RECT 9.265 0.425 9.595 0.595 ;
+        RECT 10.035 0.835 10.205 1.165 ;
+        RECT 10.035 0.865 10.205 1.035 ;
+        RECT 10.645 0.425 10.975 0.595 ;
+        RECT 11.415 0.000 11.585 1.165 ;
+      LAYER met1 ;
+        RECT 0.300 0.820 0.620 1.080 ;
+        RECT 0.300 2.510 0.620 2.770 ;
+        RECT 0.315 2.525 2.675 2.755 ;
+        RECT 0.660 2.135 5.780 2.365 ;
+        RECT 1.005 1.235 8.195 1.465 ;
+        RECT 1.350 2.925 5.090 3.155 ;
+        RECT 1.680 0.820 2.000 1.080 ;
+        RECT 1.680 2.510 2.000 2.770 ;
+        RECT 1.910 3.440 2.230 3.700 ;
+        RECT 2.370 0.820 2.690 1.080 ;
+        RECT 2.370 2.510 2.690 2.770 ;
+        RECT 3.075 0.435 6.815 0.665 ;
+        RECT 3.750 0.820 4.070 1.080 ;
+        RECT 3.750 2.510 4.070 2.770 ;
+        RECT 3.765 2.525 6.125 2.755 ;
+        RECT 4.210 3.440 4.530 3.700 ;
+        RECT 4.440 0.820 4.760 1.080 ;
+        RECT 4.440 2.510 4.760 2.770 ;
+        RECT 5.820 0.820 6.140 1.080 ;
+        RECT 5.820 2.510 6.140 2.770 ;
+        RECT 7.215 0.835 10.265 1.065 ;
+        RECT 9.270 0.380 9.590 0.640 ;
+        RECT 10.650 0.380 10.970 0.640 ;
+      LAYER met2 ;
+        RECT 0.300 0.820 0.620 1.080 ;
+        RECT 0.300 2.510 0.620 2.770 ;
+        RECT 0.330 0.790 0.590 2.800 ;
+        RECT 1.680 0.820 2.000 1.080 ;
+        RECT 1.680 2.510 2.000 2.770 ;
+        RECT 1.710 0.790 1.970 2.800 ;
+        RECT 2.370 0.820 2.690 1.080 ;
+        RECT 2.370 2.510 2.690 2.770 ;
+        RECT 2.400 0.790 2.660 2.800 ;
+        RECT 3.750 0.820 4.070 1.080 ;
+        RECT 3.750 2.510 4.070 2.770 ;
+        RECT 3.780 0.790 4.040 2.800 ;
+        RECT 4.440 0.820 4.760 1.080 ;
+        RECT 4.440 2.510 4.760 2.770 ;
+        RECT 4.470 0.790 4.730 2.800 ;
+        RECT 5.820 0.820 6.140 1.080 ;
+        RECT 5.820 2.510 6.140 2.770 ;
+        RECT 5.850 0.790 6.110 2.800 ;
+  END
+END nac130_mcml_nor2_1
+
 MACRO nac130_mcml_c2m_1
   CLASS CORE ;
   FOREIGN nac130_mcml_c2m_1 ;

@@ -102,6 +102,40 @@ module nac130_mcml_xor2_1 (A, A_N, B, B_N, Z, Z_N,
   assign Z = A ^ B; assign Z_N = ~(A ^ B);
 endmodule
 
+module nac130_mcml_nand2_1 (A, A_N, B, B_N, Z, Z_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  output Z;
+  output Z_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  assign Z = A & B; assign Z_N = ~(A & B);
+endmodule
+
+module nac130_mcml_nor2_1 (A, A_N, B, B_N, Z, Z_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  output Z;
+  output Z_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  assign Z = A | B; assign Z_N = ~(A | B);
+endmodule
+
 module nac130_mcml_c2m_1 (A, Z, Z_N, 
 `ifdef USE_POWER_PINS
   RFN, RFP, VGND, VNB, VPB, VPWR
