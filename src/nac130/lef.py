@@ -24,7 +24,9 @@ from .canvas import Canvas, Rect
 from .generate import LayoutError, build
 from .spec import PhysicalSpec
 
-OBS_LAYERS = ("li1", "met1", "met2")   # met2: jumpers and runs of the larger MCML cells
+OBS_LAYERS = ("li1", "mcon", "met1", "via", "met2")  # met2: jumpers and runs of the larger MCML cells;
+# cuts: a router dropping its own mcon/via must keep cut spacing to the cell's
+PORT_LAYERS = ("li1", "met1")          # a signal pin's port: its net on these layers
 # sky130_fd_sc_hd spelling of directions/uses; the bias pins are our choice:
 # analog inputs that join by abutment (no timing, not power).
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
@@ -80,6 +82,16 @@ def macro(spec, c: Canvas, site: str) -> str:
             out.append("    SHAPE ABUTMENT ;")
         out += ["    PORT", f"      LAYER {pin.layer} ;"]
         out += [f"        {_rect_line(r)}" for r in _port_rects(c, pin)]
+        if pin.use == "signal" and pin.layer in PORT_LAYERS:
+            # the pin net's met1 straps joining the pin's li1 pieces are port
+            # too: a router may land on them, not just avoid them.  Its met2
+            # jumpers stay OBS so routes do not leave a cell on met2 (which
+            # would cross the rows' bias tracks)
+            for layer in PORT_LAYERS[PORT_LAYERS.index(pin.layer) + 1:]:
+                rects = _unique([r for r in c.on(layer) if r.net == pin.name])
+                if rects:
+                    covered.setdefault(layer, set()).add(pin.name)
+                    out += [f"      LAYER {layer} ;", *(f"        {_rect_line(r)}" for r in rects)]
         out += ["    END", f"  END {pin.name}"]
     obs = []
     for layer in OBS_LAYERS:
