@@ -69,3 +69,8 @@ lint: gds
 		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
 		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
 		--lyrdb build/naclint/naclint.lyrdb --stats
+
+# Issue 7: the routed block (every row cell), signed off; reports/block.md.
+.PHONY: block
+block: $(VPY)
+	$(VPY) -m block.flow --threads 2 --report reports/block.md

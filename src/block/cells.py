@@ -129,7 +129,8 @@ def classify(name: str, lib: libparse.Group) -> Cell:
         q = [p for p, f in true_out.items() if f.strip() == s.args[0]]
         if not q:
             raise BlockError(f"{name}: no output with function {s.args[0]!r}")
-        return Cell(name, "dff" if s.kind == "ff" else "latch", [d, clk], q, comp)
+        kind = ("mcml_" if d in comp else "") + ("dff" if s.kind == "ff" else "latch")
+        return Cell(name, kind, [d, clk], q, comp)
     if not signal:
         return Cell(name, "fill")   # tap and fill are told apart by the registry
     if not true_in and len(true_out) == 1:

@@ -60,6 +60,7 @@ def merge(def_file: Path, lefs: list[Path], lib_gds: Path, top: str, out: Path) 
     lib.read(str(lib_gds))
     # LEF macro cells are named after the macro; a LEF/GDS name mismatch is an error
     cfg = kdb.LEFDEFReaderConfiguration()
+    out.parent.mkdir(parents=True, exist_ok=True)
     cfg.map_file = str(_map_file(out.with_suffix(".map")))
     cfg.lef_files = [str(p) for p in lefs]
     cfg.read_lef_with_def = False
@@ -69,6 +70,9 @@ def merge(def_file: Path, lefs: list[Path], lib_gds: Path, top: str, out: Path) 
     cfg.produce_regions = False
     cfg.produce_obstructions = False
     cfg.produce_blockages = False
+    cfg.produce_lef_pins = False           # macro contents come from the GDS
+    cfg.produce_lef_labels = False
+    cfg.produce_via_geometry = True
     opt = kdb.LoadLayoutOptions()
     opt.lefdef_config = cfg
     layout = kdb.Layout()

@@ -35,6 +35,18 @@ TOP = "nac130_block"
 BITS = 4
 PLACED_BY_FLOW = ("tap", "fill")
 
+FALLBACKS = {
+    "c2m": "CMOS-to-MCML converter: the pin and a CMOS inverter",
+    "m2c": "MCML-to-CMOS converter: the true (or complement) rail straight into buf_1 (inv_1)",
+    "mcml_fa": "full adder: XOR2/XOR3 sum and a MUX2 carry (p ? c : a)",
+    "mcml_xor3": "XOR3: two XOR2",
+    "mcml_mux4": "MUX4: three MUX2",
+    "mcml_and2": "AND2 (NAND2 cell): MUX2 with a constant 0",
+    "mcml_or2": "OR2 (NOR2 cell): MUX2 with a constant 1",
+    "mcml_latch": "latch: op not latched",
+    "mcml_dff": "flip-flop: outputs not registered",
+    "bias": "RFN/RFP bias cells: RFN and RFP are block pins",
+}
 Diff = tuple[str, str]      # (true net, complement net)
 
 
@@ -205,6 +217,10 @@ class Builder:
             if extra:
                 raise BlockError(f"{c.name}: bias cell with pins {extra}; give them a role")
             self.insts.append((c.name, f"u{len(self.insts)}_bias", {}))
+
+    def fallbacks(self) -> list[str]:
+        """What stands in for the cells the library does not have yet."""
+        return [text for kind, text in FALLBACKS.items() if not self.has(kind)]
 
     def _out(self, name: str) -> str:
         self.outputs.append(name)
