@@ -927,12 +927,6 @@ MACRO nac130_mcml_mux2_1
         RECT 9.345 1.115 9.515 1.435 ;
         RECT 9.575 2.520 9.745 3.190 ;
         RECT 9.575 2.520 9.975 3.190 ;
-      LAYER met1 ;
-        RECT 7.200 1.220 7.520 1.480 ;
-        RECT 7.200 2.910 7.520 3.170 ;
-        RECT 7.215 2.925 10.035 3.155 ;
-        RECT 9.270 1.220 9.590 1.480 ;
-        RECT 9.270 2.910 9.590 3.170 ;
     END
   END Z
   PIN Z_N
@@ -946,12 +940,6 @@ MACRO nac130_mcml_mux2_1
         RECT 5.895 2.520 6.065 3.190 ;
         RECT 7.965 0.780 8.135 1.450 ;
         RECT 7.965 0.865 8.135 1.115 ;
-      LAYER met1 ;
-        RECT 5.605 2.525 8.195 2.755 ;
-        RECT 5.820 0.820 6.140 1.080 ;
-        RECT 5.820 2.510 6.140 2.770 ;
-        RECT 7.890 0.820 8.210 1.080 ;
-        RECT 7.890 2.510 8.210 2.770 ;
     END
   END Z_N
   OBS
@@ -1044,8 +1032,18 @@ MACRO nac130_mcml_mux2_1
         RECT 2.370 0.380 2.690 0.640 ;
         RECT 3.765 1.235 6.815 1.465 ;
         RECT 5.145 0.435 8.885 0.665 ;
+        RECT 5.605 2.525 8.195 2.755 ;
+        RECT 5.820 0.820 6.140 1.080 ;
+        RECT 5.820 2.510 6.140 2.770 ;
         RECT 6.740 3.440 7.060 3.700 ;
+        RECT 7.200 1.220 7.520 1.480 ;
+        RECT 7.200 2.910 7.520 3.170 ;
+        RECT 7.215 2.925 10.035 3.155 ;
+        RECT 7.890 0.820 8.210 1.080 ;
+        RECT 7.890 2.510 8.210 2.770 ;
         RECT 8.580 3.440 8.900 3.700 ;
+        RECT 9.270 1.220 9.590 1.480 ;
+        RECT 9.270 2.910 9.590 3.170 ;
       LAYER via ;
         RECT 1.075 0.435 1.225 0.585 ;
         RECT 2.455 0.435 2.605 0.585 ;
@@ -1194,12 +1192,6 @@ MACRO nac130_mcml_xor2_1
         RECT 3.825 1.115 3.995 1.435 ;
         RECT 4.055 2.520 4.225 3.190 ;
         RECT 4.055 2.520 4.455 3.190 ;
-      LAYER met1 ;
-        RECT 1.680 1.220 2.000 1.480 ;
-        RECT 1.680 2.910 2.000 3.170 ;
-        RECT 1.695 2.925 4.515 3.155 ;
-        RECT 3.750 1.220 4.070 1.480 ;
-        RECT 3.750 2.910 4.070 3.170 ;
     END
   END Z
   PIN Z_N
@@ -1213,12 +1205,6 @@ MACRO nac130_mcml_xor2_1
         RECT 0.375 2.520 0.545 3.190 ;
         RECT 2.445 0.780 2.615 1.450 ;
         RECT 2.445 0.865 2.615 1.115 ;
-      LAYER met1 ;
-        RECT 0.085 2.525 2.675 2.755 ;
-        RECT 0.300 0.820 0.620 1.080 ;
-        RECT 0.300 2.510 0.620 2.770 ;
-        RECT 2.370 0.820 2.690 1.080 ;
-        RECT 2.370 2.510 2.690 2.770 ;
     END
   END Z_N
   OBS
@@ -1308,10 +1294,20 @@ MACRO nac130_mcml_xor2_1
         RECT 9.805 -0.085 9.975 0.085 ;
         RECT 9.805 3.995 9.975 4.165 ;
       LAYER met1 ;
+        RECT 0.085 2.525 2.675 2.755 ;
+        RECT 0.300 0.820 0.620 1.080 ;
+        RECT 0.300 2.510 0.620 2.770 ;
         RECT 1.005 0.435 4.745 0.665 ;
         RECT 1.220 3.440 1.540 3.700 ;
+        RECT 1.680 1.220 2.000 1.480 ;
+        RECT 1.680 2.910 2.000 3.170 ;
+        RECT 1.695 2.925 4.515 3.155 ;
+        RECT 2.370 0.820 2.690 1.080 ;
+        RECT 2.370 2.510 2.690 2.770 ;
         RECT 3.060 3.440 3.380 3.700 ;
         RECT 3.075 0.835 6.125 1.065 ;
+        RECT 3.750 1.220 4.070 1.480 ;
+        RECT 3.750 2.910 4.070 3.170 ;
         RECT 5.145 1.235 8.195 1.465 ;
         RECT 7.200 0.380 7.520 0.640 ;
         RECT 8.580 0.380 8.900 0.640 ;

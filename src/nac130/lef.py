@@ -14,13 +14,17 @@ regeneration is byte-identical.
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
+
 from .output import write_or_fail
 from . import cells as _cells
+from . import rules as _rules
 from . import template as _template
-from .canvas import Canvas, Rect
+from .canvas import DBU, Canvas, Rect
 from .generate import LayoutError, build
 from .spec import PhysicalSpec
 
@@ -62,6 +66,30 @@ def _port_rects(c: Canvas, pin) -> list[tuple]:
     return _unique(shapes or [pin.rect])
 
 
+def _on_track(rects: list[Rect]) -> list[tuple]:
+    """The met1 pieces (merged shapes) of a pin net that hold a horizontal met1
+    track for a minimum-width wire, as sorted rectangles: those are where a
+    router can land; the rest (short landing pads) stay OBS."""
+    tpl = _template.default()
+    pitch, off = tpl.num("tracks", "pitch"), tpl.num("tracks", "y_offset")
+    half = _rules.sky130().m1_width / 2
+    rects = _unique(rects)
+    keep = []
+    merged = kdb.Region([kdb.DBox(*r).to_itype(DBU) for r in rects]).merged()
+    for poly in merged.each():
+        core = kdb.Region(poly).sized(0, -int(round((half - DBU) / DBU)), 2)
+        bb = poly.bbox()
+        k = math.ceil((bb.bottom * DBU - off) / pitch - 1e-9)
+        while off + k * pitch <= bb.top * DBU:
+            t = int(round((off + k * pitch) / DBU))
+            if not (core & kdb.Region(kdb.Box(bb.left, t - 1, bb.right, t + 1))).is_empty():
+                keep.append(poly)
+                break
+            k += 1
+    inside = kdb.Region(keep)
+    return [r for r in rects if (kdb.Region(kdb.DBox(*r).to_itype(DBU)) - inside).is_empty()]
+
+
 def _macro_class(spec) -> str:
     if isinstance(spec, PhysicalSpec):
         return "CORE WELLTAP" if spec.kind == "tap" else "CORE SPACER"
@@ -74,6 +102,7 @@ def macro(spec, c: Canvas, site: str) -> str:
            "  ORIGIN 0.000 0.000 ;", f"  SIZE {_f(c.width)} BY {_f(c.height)} ;",
            "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     covered: dict[str, set[str]] = {}
+    port_extra: dict[str, set[tuple]] = {}    # met1 shapes of signal pins written as port
     for pin in sorted(c.pins, key=lambda p: p.name):
         covered.setdefault(pin.layer, set()).add(pin.name)
         out += [f"  PIN {pin.name}", f"    DIRECTION {DIRECTION[pin.direction]} ;",
@@ -88,14 +117,15 @@ def macro(spec, c: Canvas, site: str) -> str:
             # jumpers stay OBS so routes do not leave a cell on met2 (which
             # would cross the rows' bias tracks)
             for layer in PORT_LAYERS[PORT_LAYERS.index(pin.layer) + 1:]:
-                rects = _unique([r for r in c.on(layer) if r.net == pin.name])
+                rects = _on_track([r for r in c.on(layer) if r.net == pin.name])
                 if rects:
-                    covered.setdefault(layer, set()).add(pin.name)
+                    port_extra.setdefault(layer, set()).update(rects)
                     out += [f"      LAYER {layer} ;", *(f"        {_rect_line(r)}" for r in rects)]
         out += ["    END", f"  END {pin.name}"]
     obs = []
     for layer in OBS_LAYERS:
-        rects = _unique([r for r in c.on(layer) if r.net not in covered.get(layer, set())])
+        rects = [r for r in _unique([r for r in c.on(layer) if r.net not in covered.get(layer, set())])
+                 if r not in port_extra.get(layer, ())]
         if rects:
             obs.append(f"      LAYER {layer} ;")
             obs += [f"        {_rect_line(r)}" for r in rects]

@@ -69,7 +69,8 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
             axis, pitch, off, w = tr
             ok = False
             half = max(w // 2 - 1, 0)
-            core = reg.merged().sized(-half, 0) if axis == "x" else reg.merged().sized(0, -half)
+            # sized(dx, dy, mode): with two arguments KLayout reads sized(d, mode)
+            core = reg.merged().sized(-half, 0, 2) if axis == "x" else reg.merged().sized(0, -half, 2)
             bb = reg.bbox()
             lo, hi = (bb.left, bb.right) if axis == "x" else (bb.bottom, bb.top)
             k = -(-(lo - off) // pitch)
