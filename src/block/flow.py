@@ -11,6 +11,10 @@ with the SPEF.  Exit 0 only if every check passes; results in
 """
 from __future__ import annotations
 
+import time
+
+_T0 = time.monotonic()      # before the imports (PDKMaster alone takes ~10 s)
+
 import argparse
 import json
 import os
@@ -18,7 +22,6 @@ import platform
 import re
 import subprocess
 import sys
-import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -183,12 +186,14 @@ def _unannotated(text: str) -> list[str]:
 
 def _finish(res: dict, out: Path, t0: float) -> dict:
     res["seconds"] = round(time.monotonic() - t0, 1)
+    res["seconds_with_imports"] = round(time.monotonic() - _T0, 1)
     (out / "result.json").write_text(json.dumps(res, indent=1))
     return res
 
 
 def report(res: dict) -> str:
-    cpu = f"{res['threads']} threads, {os.cpu_count()} CPUs visible ({platform.machine()})"
+    cpu = (f"OpenROAD {res['threads']} threads, at most 2 jobs, {len(os.sched_getaffinity(0))} "
+           f"CPUs available ({platform.machine()})")
     lines = ["# nac130 block (issue 7)", "",
              "Regenerate: `make block` (runs `python -m block.flow --report reports/block.md`).", "",
              f"A 4-bit ALU (`{TOP}`, `src/block/netlist.py`): carry-select adder, XOR/AND/OR, "
@@ -198,8 +203,8 @@ def report(res: dict) -> str:
     if res.get("error"):
         return "\n".join(lines + [f"**FAILED:** {res['error']}", ""])
     d, c = res["die_um"], res["core_um"]
-    lines += [f"Result: **{'pass' if res['ok'] else 'FAIL'}**; wall time **{res['seconds']} s** "
-              f"({cpu}); steps: " + ", ".join(f"{k} {v} s" for k, v in res["steps"].items()) + ".", "",
+    lines += [f"Result: **{'pass' if res['ok'] else 'FAIL'}**; wall time **{res['seconds_with_imports']} s** "
+              f"with Python imports ({cpu}); steps: " + ", ".join(f"{k} {v} s" for k, v in res["steps"].items()) + ".", "",
               f"- Die {d[0]:.2f} x {d[1]:.2f} um = {d[0] * d[1]:.0f} um^2; core {c[0]:.2f} x "
               f"{c[1]:.2f} um; cell area {res['cell_area_um2']} um^2, utilisation "
               f"{res['utilisation_pct']}% (OpenROAD `report_design_area`).",

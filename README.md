@@ -114,3 +114,17 @@ tools exit 0 on failure: each runner decides from positive evidence in their out
 
 Until the RFN/RFP bias cells exist the benches use ideal bias written in the template
 (RFN 0.90 V, RFP 0.18 V, measured at tt to give 10 uA and 0.40 V), held fixed at ss.
+
+## The routed block (issue 7)
+
+`make block` -> `reports/block.md`; `tests/test_block.py` runs the same flow (about a minute on
+2 CPUs). `python -m block.netlist` writes a 4-bit ALU (carry-select adder, XOR/AND/OR, result
+select, parity) from whichever row cells `nac130.cells.ALL` holds: each cell's role (XOR2, MUX4,
+full adder, flip-flop, converter, ...) is read from its Liberty functions, a missing cell is
+stood in for by others, and the build fails if a row cell is left unused. `block/flow.tcl`
+(plain OpenROAD) floors it on `nac130_site`, puts taps at both row ends and in a checkerboard,
+met1 rails with met4 straps, joins every row's RFN/RFP met2 tracks with met3 straps in the
+left/right end taps, blocks met2 over the bias tracks for the routers, places, fills and routes
+signals on met1-met4. `block.gds` merges DEF and cell GDS; then Magic `drc(full)`, the kit's
+deck, Magic extraction + netgen LVS against OpenROAD's netlist with supply pins over
+`cells/schematics/`, and OpenSTA at tt and ss with OpenRCX SPEF. Nothing routed is committed.

@@ -4,7 +4,7 @@ Regenerate: `make block` (runs `python -m block.flow --report reports/block.md`)
 
 A 4-bit ALU (`nac130_block`, `src/block/netlist.py`): carry-select adder, XOR/AND/OR, result select by `op`, parity; placed and routed by plain OpenROAD (`block/flow.tcl`) on the library's own site, taps and fill; RFN/RFP met2 tracks joined by abutment in each row and strapped on met3 at the row ends.
 
-Result: **pass**; wall time **45.0 s** (2 threads, 8 CPUs visible (x86_64)); steps: netlist 0.0 s, library_gds 0.0 s, openroad 30.5 s, merge_gds 0.5 s, signoff 13.9 s.
+Result: **pass**; wall time **45.5 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 2 CPUs available (x86_64)); steps: netlist 0.0 s, library_gds 0.0 s, openroad 19.4 s, merge_gds 0.5 s, signoff 14.5 s.
 
 - Die 81.18 x 81.18 um = 6590 um^2; core 68.54 x 65.28 um; cell area 2170.0 um^2, utilisation 48% (OpenROAD `report_design_area`).
 - Detailed routing violations: 0.
@@ -13,16 +13,16 @@ Result: **pass**; wall time **45.0 s** (2 threads, 8 CPUs visible (x86_64)); ste
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | critical path |
 |---|---|---|---|
-| tt | 0.499 | 0.533 | b[0] -> par, 4.501 ns through 9 cells |
-| ss | 0.535 | 0.578 | b[0] -> par, 4.465 ns through 9 cells |
+| tt | 0.537 | 0.528 | b[0] -> par, 4.463 ns through 9 cells |
+| ss | 0.564 | 0.574 | b[0] -> par, 4.436 ns through 9 cells |
 
 OpenSTA with `lib/nac130_<corner>.lib` and the SPEF of OpenRCX (kit rules `rules.openrcx.sky130A.nom.calibre`); inputs and outputs against a 5 ns clock (virtual when the block has no registers), 0.1 ns input slew, 5 fF output load.
 
 | row cell | instances |
 |---|---|
 | nac130_tap_1 | 68 |
-| nac130_fill_1 | 36 |
-| nac130_fill_2 | 596 |
+| nac130_fill_1 | 42 |
+| nac130_fill_2 | 593 |
 | nac130_inv_1 | 12 |
 | nac130_buf_1 | 5 |
 | nac130_tiehi_1 | 1 |
