@@ -43,14 +43,14 @@ PERIOD_NS = 5.0
 UTIL = 40
 
 
-def _env(out: Path, tpl, cells, threads: int) -> dict[str, str]:
+def _env(out: Path, lib: Path, tpl, cells, threads: int) -> dict[str, str]:
     by = {k: [c.name for c in v] for k, v in _netlist.by_kind(cells).items()}
     fills = sorted(by.get("fill", []), key=lambda n: -_registry.ALL[n].width_sites)
     env = dict(os.environ)
     env.update({
         "TLEF": str(pdk_file("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")),
-        "CELL_LEF": str(REPO / "lib" / "nac130.lef"),
-        "LIB_TT": str(REPO / "lib" / "nac130_tt.lib"),
+        "CELL_LEF": str(lib / "nac130.lef"),
+        "LIB_TT": str(lib / "nac130_tt.lib"),
         "VERILOG": str(out / f"{TOP}.v"), "TOP": TOP, "OUT": str(out),
         "RCX": str(pdk_file("libs.tech", "openlane", "rules.openrcx.sky130A.nom.calibre")),
         "UTIL": str(UTIL), "TAP_CELL": tpl["taps"]["cell"], "FILL_CELLS": " ".join(fills),
@@ -81,7 +81,7 @@ def _grab(pattern: str, text: str, cast=str):
     return cast(m.group(1)) if m else None
 
 
-def run(out: Path, threads: int) -> dict:
+def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
     """Run every step; return the results (also written to out/result.json)."""
     t0 = time.monotonic()
     tpl = _template.default()
@@ -95,14 +95,14 @@ def run(out: Path, threads: int) -> dict:
         steps[name] = round(time.monotonic() - s, 1)
         return v
 
-    liberty = REPO / "lib" / "nac130_tt.lib"
+    liberty = lib / "nac130_tt.lib"
     b = timed("netlist", lambda: _netlist.build(liberty))
     (out / f"{TOP}.v").write_text(_netlist.verilog(b))
     res["fallbacks"] = b.fallbacks()
     lib_gds = out / "nac130.gds"
     timed("library_gds", lambda: write_gds(list(_registry.ALL), lib_gds))
 
-    env = _env(out, tpl, b.cells, threads)
+    env = _env(out, lib, tpl, b.cells, threads)
     text = timed("openroad", lambda: _run(
         ["openroad", "-exit", "-no_init", str(REPO / "block" / "flow.tcl")],
         env, out / "openroad.log", out, 1800))
@@ -131,7 +131,7 @@ def run(out: Path, threads: int) -> dict:
             fm = ex.submit(magic.drc, gds, TOP, work)
             fk = ex.submit(klayout_deck.run_deck, gds, TOP, work, 1)
             fe = ex.submit(lvs_step, gds, out, work)
-            fs = {c: ex.submit(sta_step, c, out) for c in CORNERS}
+            fs = {c: ex.submit(sta_step, c, out, lib) for c in CORNERS}
             return fm.result(), fk.result(), fe.result(), {c: f.result() for c, f in fs.items()}
 
     m, k, lv, sta = timed("signoff", checks)
@@ -158,8 +158,8 @@ def lvs_step(gds: Path, out: Path, work: Path) -> dict:
     return {"ok": r.ok, "message": r.message, "report": str(r.report)}
 
 
-def sta_step(corner: str, out: Path) -> dict:
-    env = dict(os.environ, LIB=str(REPO / "lib" / f"nac130_{corner}.lib"),
+def sta_step(corner: str, out: Path, lib: Path) -> dict:
+    env = dict(os.environ, LIB=str(lib / f"nac130_{corner}.lib"),
                VERILOG=str(out / f"{TOP}_routed.v"), SPEF=str(out / f"{TOP}.spef"),
                TOP=TOP, PERIOD=f"{PERIOD_NS:g}")
     log = out / f"sta_{corner}.log"
@@ -240,9 +240,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=REPO / "build" / "block")
     ap.add_argument("--threads", type=int, default=2)
     ap.add_argument("--report", type=Path)
+    ap.add_argument("--lib", type=Path, default=REPO / "lib",
+                    help="folder with nac130.lef and nac130_{tt,ss}.lib")
     a = ap.parse_args(argv)
     try:
-        res = run(a.out.resolve(), a.threads)
+        res = run(a.out.resolve(), a.threads, a.lib.resolve())
     except (BlockError, CharError, LayoutError, ToolError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -4,7 +4,7 @@ Regenerate: `make block` (runs `python -m block.flow --report reports/block.md`)
 
 A 4-bit ALU (`nac130_block`, `src/block/netlist.py`): carry-select adder, XOR/AND/OR, result select by `op`, parity; placed and routed by plain OpenROAD (`block/flow.tcl`) on the library's own site, taps and fill; RFN/RFP met2 tracks joined by abutment in each row and strapped on met3 at the row ends.
 
-Result: **pass**; wall time **45.5 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 2 CPUs available (x86_64)); steps: netlist 0.0 s, library_gds 0.0 s, openroad 19.4 s, merge_gds 0.5 s, signoff 14.5 s.
+Result: **pass**; wall time **45.3 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 2 CPUs available (x86_64)); steps: netlist 0.0 s, library_gds 0.0 s, openroad 18.5 s, merge_gds 0.6 s, signoff 16.0 s.
 
 - Die 81.18 x 81.18 um = 6590 um^2; core 68.54 x 65.28 um; cell area 2170.0 um^2, utilisation 48% (OpenROAD `report_design_area`).
 - Detailed routing violations: 0.
