@@ -111,3 +111,8 @@ mcml-report: $(VPY)
 .PHONY: seq-report
 seq-report: $(VPY)
 	$(VPY) -m signoff.seq_bench --jobs $(JOBS) --report reports/mcml_seq.md
+
+# Issue 7: the routed block (every row cell), signed off; reports/block.md.
+.PHONY: block
+block: $(VPY)
+	$(VPY) -m block.flow --threads 2 --report reports/block.md

@@ -116,5 +116,19 @@ tools exit 0 on failure: each runner decides from positive evidence in their out
 
 Every bench is biased as a row is: RFN and RFP are the DC point, at the bench's corner, of the
 RFN current mirror (IREF = 10 uA) and the RFP replica-bias cell (VREF = VDD - 0.40 V), solved from
-their hand-written schematics (`signoff/bias_point.py`). The RFP loop itself is not simulated in
+their parasitic-extracted layouts (`signoff/bias_point.py`). The RFP loop itself is not simulated in
 each gate bench (it needs >= 100 fF on the track to settle, `reports/mcml_bias.md`).
+
+## The routed block (issue 7)
+
+`make block` -> `reports/block.md`; `tests/test_block.py` runs the same flow (about a minute on
+2 CPUs). `python -m block.netlist` writes a 4-bit ALU (carry-select adder, XOR/AND/OR, result
+select, parity) from whichever row cells `nac130.cells.ALL` holds: each cell's role (XOR2, MUX4,
+full adder, flip-flop, converter, ...) is read from its Liberty functions, a missing cell is
+stood in for by others, and the build fails if a row cell is left unused. `block/flow.tcl`
+(plain OpenROAD) floors it on `nac130_site`, puts taps at both row ends and in a checkerboard,
+met1 rails with met4 straps, joins every row's RFN/RFP met2 tracks with met3 straps in the
+left/right end taps, blocks met2 over the bias tracks for the routers, places, fills and routes
+signals on met1-met4. `block.gds` merges DEF and cell GDS; then Magic `drc(full)`, the kit's
+deck, Magic extraction + netgen LVS against OpenROAD's netlist with supply pins over
+`cells/schematics/`, and OpenSTA at tt and ss with OpenRCX SPEF. Nothing routed is committed.
