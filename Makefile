@@ -103,8 +103,10 @@ mcml-bias: $(VPY)
 # Measured figures of every MCML cell (shipped and draft) at tt and ss after
 # extraction, judged against the template [mcml] limits (issue 3).
 .PHONY: mcml-report
+# Folds in reports/mcml_seq.md and reports/mcml_bias.md (run seq-report and mcml-bias first).
 mcml-report: $(VPY)
-	$(VPY) -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md
+	$(VPY) -m signoff.mcml_report --jobs $(JOBS) --out reports/mcml_cells.md \
+		--append reports/mcml_seq.md reports/mcml_bias.md
 
 # MCML latch/flip-flop (issue 4): full sign-off plus setup, hold and clock-to-Q
 # on the extracted netlists at tt and ss.

@@ -12,6 +12,7 @@ track to settle (reports/mcml_bias.md); its DC point is what a row sees.
 from __future__ import annotations
 
 import os
+import threading
 from functools import cache
 from pathlib import Path
 
@@ -70,9 +71,17 @@ def describe() -> str:
             "(RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target)")
 
 
-@cache
+_LOCK = threading.Lock()        # benches may run in threads of one process
+
+
 def row_bias(corner: str, work: str | None = None) -> tuple[float, float]:
     """(RFN, RFP) in volts at `corner`; cached within one process only."""
+    with _LOCK:
+        return _row_bias(corner, work)
+
+
+@cache
+def _row_bias(corner: str, work: str | None) -> tuple[float, float]:
     # per process: sign-off runs cells in parallel processes
     w = Path(work or _template.REPO / "build" / "bias") / str(os.getpid())
     tpl = _template.load()

@@ -154,13 +154,29 @@ def write(res: dict, areas: dict, seconds: float, jobs: int, path: Path, tpl) ->
     path.write_text("\n".join(L).rstrip("\n") + "\n")
 
 
+def fold(out: Path, parts: list[Path]) -> None:
+    """Append other reports to `out`, each under its own heading one level down."""
+    text = out.read_text()
+    for p in parts:
+        body = p.read_text().splitlines()
+        text += "\n" + "\n".join(("#" + ln if ln.startswith("#") else ln) for ln in body) + "\n"
+        text += f"\n(folded in from `{p.relative_to(REPO) if p.is_absolute() else p}`)\n"
+    out.write_text(text)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="default: every MCML cell, shipped and draft")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--build", type=Path, default=REPO / "build" / "mcml_report")
     ap.add_argument("--out", type=Path, default=REPO / "reports" / "mcml_cells.md")
+    ap.add_argument("--append", type=Path, nargs="*", default=[],
+                    help="reports of the other MCML cells (sequential, converters, bias) to fold in")
     a = ap.parse_args(argv)
+    for f in a.append:
+        if not f.is_file():
+            print(f"error: {f}: no such report (run its make target first)", file=sys.stderr)
+            return 2
     names = a.cells or mcml_cells()
     for n in names:
         if n not in mcml_cells():
@@ -181,8 +197,11 @@ def main(argv: list[str] | None = None) -> int:
             if not s.ok:
                 print(f"    {c}: {s.message}")
     write(res, areas, seconds, a.jobs, a.out, tpl)
+    if a.append:
+        fold(a.out, a.append)
     print(f"wrote {a.out} ({seconds:.0f} s)")
-    return 0 if all(s.ok for st in res.values() for s in st.values()) else 1
+    # drafts are reported failing but do not fail the command; a shipped cell does
+    return 0 if all(s.ok for n, st in res.items() if n not in _cells.DRAFTS for s in st.values()) else 1
 
 
 if __name__ == "__main__":
