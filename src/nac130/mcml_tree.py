@@ -95,7 +95,7 @@ def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float
 
 def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
            exact_risers: bool = False, bridge: bool = False, m2_trunks: bool = False,
-           lp: float = LOAD_PITCH):
+           lp: float = LOAD_PITCH, low_outputs: bool = False):
     """Trunks, strip extensions, jumpers and risers for one placement."""
     dev = tpl["devices"]
     sd: dict[str, list[float]] = {}
@@ -117,8 +117,12 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     for tr, x in zip(trees, loads_x):
         tabs[tr.out[1]] = x - 0.23
         tabs[tr.out[0]] = x + 2 * lp + 0.23
+    # with `low_outputs` an output's drains join on its stub track and one
+    # jumper (at the drain nearest its tab) climbs: the upper tracks stay free
+    # of output wires, so no input trunk runs along one output only
+    ups = {n: [min(sd[n], key=lambda x: abs(x - tabs[n]))] if low_outputs else sd[n] for n in tabs}
     # outputs' wires over the pmos row and inputs' trunks share the upper tracks
-    pspans = {n: (min(sd[n] + [tabs[n]]), max(sd[n] + [tabs[n]])) for n in tabs}
+    pspans = {n: (min(ups[n] + [tabs[n]]), max(ups[n] + [tabs[n]])) for n in tabs}
     # neighbouring contacts of one input (no other gate contact between them)
     # join in li1 along the contact row; only separate groups need a trunk
     row = sorted((x, n) for n, xs in pads.items() for x in xs)
@@ -143,7 +147,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
                        for g in groups[n] for a, b in load_li)
         return all(not (a <= g[0] <= b) for g in groups[n] for a, b in load_ranges)
     # the met2 run under the input trunks must keep off the output jumpers
-    stub_x = [x for n in tabs for x in sd[n]]
+    stub_x = [x for n in tabs for x in ups[n]]
     in_allowed = {n: IN_TRACKS + (P_TRACKS if clear_of_loads(n) else ()) + (M2_TRACK,) for n in multi}
     # an output wire passing over another output's tab would take that pin's
     # on-track access point away.  With `bridge`, a wire may pass a tab by
@@ -156,22 +160,39 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     if free_tabs and not exact_risers:  # an input trunk on a P track takes it just the same
         tab_keepout.update({n: {t: [(x - 0.3, x + 0.3) for x in tabs.values()] for t in P_TRACKS}
                             for n in multi})
-    upper = _assign({**pspans, **multi}, {**{n: P_TRACKS for n in pspans}, **in_allowed},
-                    {M2_TRACK: [(x - 0.3, x + 0.3) for x in stub_x]}, name, keepout=tab_keepout)
-    # internal nets: one trunk each.  Outputs: a stub at each drain climbing on
-    # met2 to the output's wire; the stub track pairs with the wire's track so
-    # every jumper of OUT and OUTB has the same length
-    spans, allowed = {}, {}
-    for n, xs in sd.items():
-        if n in tabs:
-            for x in xs:
-                spans[(n, x)] = (x, x)
-                allowed[(n, x)] = (OUT_TRACKS[P_TRACKS.index(upper[n])],)
-        else:
-            spans[(n, None)] = (min(xs), max(xs))
-            allowed[(n, None)] = N_TRACKS
-    blocked = {N_TRACKS[2]: [(x - TAIL_PAD_KEEPOUT, x + TAIL_PAD_KEEPOUT) for x in tail_gates]}
-    tracks = _assign(spans, allowed, blocked, name)
+    # with `low_outputs` each output's wire track is chosen with its low
+    # trunk's (they pair): every combination is tried, the complement output
+    # high first (its low trunk on the upper N track, off the 0.55 internal
+    # trunk: XOR3's OUT/OUTB C 19.5 % apart the other way round)
+    import itertools
+    combos = list(itertools.product(P_TRACKS, repeat=len(pspans)))[::-1] if low_outputs else [None]
+    for ci, combo in enumerate(combos):
+        p_allowed = {n: P_TRACKS if combo is None else (t,) for n, t in zip(pspans, combo or pspans)}
+        try:
+            upper = _assign({**pspans, **multi}, {**p_allowed, **in_allowed},
+                            {M2_TRACK: [(x - 0.3, x + 0.3) for x in stub_x]}, name, keepout=tab_keepout)
+            # internal nets: one trunk each.  Outputs: a stub at each drain climbing on
+            # met2 to the output's wire; the stub track pairs with the wire's track so
+            # every jumper of OUT and OUTB has the same length
+            spans, allowed = {}, {}
+            for n, xs in sd.items():
+                if n in tabs and low_outputs:
+                    spans[(n, None)] = (min(xs), max(xs))
+                    allowed[(n, None)] = (OUT_TRACKS[P_TRACKS.index(upper[n])],)
+                elif n in tabs:
+                    for x in xs:
+                        spans[(n, x)] = (x, x)
+                        allowed[(n, x)] = (OUT_TRACKS[P_TRACKS.index(upper[n])],)
+                else:
+                    spans[(n, None)] = (min(xs), max(xs))
+                    allowed[(n, None)] = N_TRACKS
+            blocked = {N_TRACKS[2]: [(x - TAIL_PAD_KEEPOUT, x + TAIL_PAD_KEEPOUT) for x in tail_gates]}
+            tracks = _assign(spans, allowed, blocked, name)
+        except LayoutError:
+            if ci == len(combos) - 1:
+                raise
+            continue
+        break
     ptracks = {n: upper[n] for n in pspans}
     in_tracks = {n: upper[n] for n in multi}
     wires, drops, lis = [], [], []
@@ -182,7 +203,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
         for x in ([at] if at is not None else sd[net]):
             sy = _strip_y(strips[x][1], dev)
             lis.append(LiRect(net, x - LI_W / 2, min(t - 0.085, sy), x + LI_W / 2, max(t + 0.085, sy)))
-            if at is not None:
+            if at is not None or (net in tabs and x in ups[net]):
                 drops.append(Drop(net, x, t, ptracks[net]))
     runs = []
     for net, yp in ptracks.items():
@@ -391,7 +412,7 @@ def _flips_only(trees, order, name: str):
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
               order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
-              tpl=None) -> CellSpec:
+              low_outputs: bool = False, tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
@@ -401,7 +422,8 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     unless each pair entry carries its mirroring as a third item
     (tree, pair, flipped).  `m2_trunks` draws input trunks clear of output
     jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
-    (and so the two output tabs) further apart."""
+    (and so the two output tabs) further apart; `low_outputs` joins each
+    output's drains on a metal-1 trunk over the nmos row with one jumper up."""
     tpl = tpl or _template.default()
     load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
     last_err = None
@@ -423,7 +445,7 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
                 try:
                     routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
                                     exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
-                                    lp=load_pitch)
+                                    lp=load_pitch, low_outputs=low_outputs)
                 except LayoutError as e:
                     last_err = e
                     continue

@@ -106,9 +106,18 @@ XOR2 = _tree_cell(
                       Pair("A", "N1", "Z", "Z_N"), Pair("A", "N0", "Z_N", "Z"))),),
     inputs=AB, outputs=Z, verilog="assign Z = A ^ B; assign Z_N = ~(A ^ B);")
 
+# XOR3: an input and its complement must couple alike to the output pair.
+# With output wires over the pmos row, the C-level pairs (one drain on each
+# output) spread both wires over both upper tracks and only one of C / C_N
+# gets a trunk, right under them (0.46 vs 0.08 fF to the outputs, C-arc skew
+# 11-13 %).  `low_outputs` joins each output's drains on an nmos-row track
+# and climbs once, at the end drain beside its tab: the C trunk has no output
+# wire above it.  The C pairs' mirroring sets which output's trunk runs over
+# the P1 trunk (OUT/OUTB C 1.12 / 1.10 fF here); worst skew 7.5 % tt, 7.8 % ss.
 XOR3 = _tree_cell(
     "nac130_mcml_xor3_1", (_xor3_tree("A", "B", "C", Z, ""),),
-    inputs=(*AB, "C", "C_N"), outputs=Z,
+    inputs=(*AB, "C", "C_N"), outputs=Z, low_outputs=True,
+    order=(("T", 0), (0, 0, 1), (0, 1, 1), (0, 2, 0), (0, 3, 0), (0, 4, 1)),
     verilog="assign Z = A ^ B ^ C; assign Z_N = ~(A ^ B ^ C);")
 
 MUX4 = _tree_cell(
@@ -129,16 +138,6 @@ MUX4 = _tree_cell(
 FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
             _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
 
-CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4, XOR3)
 
-# Drawn, DRC- and LVS-clean and functionally right after extraction, but not
-# yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
-# XOR3's C arc is 11-13 %.  Output C is balanced (2.01 vs 2.02 fF in some
-# placements) yet the skew stays: coupling from an input speeds the output
-# that moves with it and slows the other, so C and C_N must couple alike to
-# the output pair.  Each C-level pair has one drain on each output, so the
-# two output wires overlap and take both P tracks; only one of C / C_N gets a
-# trunk (on the track below), the other joins in li1: 0.46 vs 0.08 fF.  Every
-# mirroring of the searched order was extracted: 11.1-12.0 % at tt.  Signed
-# off on its own by `make drafts`.
-DRAFTS = (XOR3,)
+DRAFTS = ()
