@@ -135,8 +135,24 @@ MUX4 = _tree_cell(
     m2_trunks=True,
     verilog="assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;")
 
-FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
-            _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
+# Full adder, not built yet: no placement routes.  Every input gates pairs
+# in both trees, so A/A_N, B/B_N and CI/CI_N all want trunks across the
+# cell, more than the upper tracks hold (met1 2.25, the two P tracks, met2
+# 1.85); the two trees' output wires take the P tracks too.  Tried (all "do
+# not fit the tracks"): the random search (3000 orders) with and without
+# m2_trunks; with low_outputs (outputs off the P tracks); designer orders
+# tree by tree (sum | carry, CI pairs meeting in the middle) and pairs of one
+# input interleaved across the trees, every mirroring; met2 trunks stacked
+# over the metal-1 input tracks (tree by tree: no fit either; not kept).
+# What is left: more horizontal resources (a taller cell, or met2 tracks
+# between the bias rails with jumpers routed around them) or one pin per
+# tree joined on met2 if naclint/LEF accept it.  Schematic: cells/schematics/nac130_mcml_fa_1.spice.
+FA_TREES = (_xor3_tree("A", "B", "CI", ("S", "S_N"), "S"),
+            _maj_tree("A", "B", "CI", ("CO", "CO_N"), "C"))
+FA_ARGS = dict(trees=FA_TREES, inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"),
+               outputs=("S", "S_N", "CO", "CO_N"), low_outputs=True,
+               verilog="assign S = A ^ B ^ CI; assign S_N = ~S; "
+                       "assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;")
 
 CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4, XOR3)
 
