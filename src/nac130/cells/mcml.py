@@ -141,7 +141,8 @@ MUX4 = _tree_cell(
 # 1.85); the two trees' output wires take the P tracks too.  Tried (all "do
 # not fit the tracks"): the random search (3000 orders) with and without
 # m2_trunks; with low_outputs (outputs off the P tracks); designer orders
-# tree by tree (sum | carry, CI pairs meeting in the middle) and pairs of one
+# tree by tree (sum | carry, CI pairs meeting in the middle; or tails and A
+# pairs in the middle) and pairs of one
 # input interleaved across the trees, every mirroring; met2 trunks stacked
 # over the metal-1 input tracks (tree by tree: no fit either; not kept).
 # What is left: more horizontal resources (a taller cell, or met2 tracks

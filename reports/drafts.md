@@ -22,7 +22,8 @@ none
   cells/schematics/nac130_mcml_fa_1.spice): `mcml_cell` raises "nets A, A_N, B, B_N,
   CI, CI_N, CO, CO_N, S, S_N do not fit the tracks" for the random search (3000
   orders; with and without `m2_trunks`, with `low_outputs`) and for designer orders
-  (tree by tree, inputs interleaved across the trees; all 512 mirrorings). Every input
+  (tree by tree with CI pairs or with tails and A pairs in the middle, inputs
+  interleaved across the trees; all 512 mirrorings). Every input
   gates pairs in both trees, so all six input nets want trunks across the cell: more
   than the four upper tracks (met1 2.25, P tracks 2.64/3.04, met2 1.85). Needs more
   horizontal routing (taller cell or met2 tracks between the bias rails) or one pin
