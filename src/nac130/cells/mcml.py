@@ -106,9 +106,18 @@ XOR2 = _tree_cell(
                       Pair("A", "N1", "Z", "Z_N"), Pair("A", "N0", "Z_N", "Z"))),),
     inputs=AB, outputs=Z, verilog="assign Z = A ^ B; assign Z_N = ~(A ^ B);")
 
+# XOR3: an input and its complement must couple alike to the output pair.
+# With output wires over the pmos row, the C-level pairs (one drain on each
+# output) spread both wires over both upper tracks and only one of C / C_N
+# gets a trunk, right under them (0.46 vs 0.08 fF to the outputs, C-arc skew
+# 11-13 %).  `low_outputs` joins each output's drains on an nmos-row track
+# and climbs once, at the end drain beside its tab: the C trunk has no output
+# wire above it.  The C pairs' mirroring sets which output's trunk runs over
+# the P1 trunk (OUT/OUTB C 1.12 / 1.10 fF here); worst skew 7.5 % tt, 7.8 % ss.
 XOR3 = _tree_cell(
     "nac130_mcml_xor3_1", (_xor3_tree("A", "B", "C", Z, ""),),
-    inputs=(*AB, "C", "C_N"), outputs=Z,
+    inputs=(*AB, "C", "C_N"), outputs=Z, low_outputs=True,
+    order=(("T", 0), (0, 0, 1), (0, 1, 1), (0, 2, 0), (0, 3, 0), (0, 4, 1)),
     verilog="assign Z = A ^ B ^ C; assign Z_N = ~(A ^ B ^ C);")
 
 MUX4 = _tree_cell(
@@ -126,27 +135,35 @@ MUX4 = _tree_cell(
     m2_trunks=True,
     verilog="assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;")
 
-FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
-            _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
+# Full adder, not built yet: no placement routes.  Every input gates pairs
+# in both trees, so A/A_N, B/B_N and CI/CI_N all want trunks across the
+# cell, more than the upper tracks hold (met1 2.25, the two P tracks, met2
+# 1.85); the two trees' output wires take the P tracks too.  Tried (all "do
+# not fit the tracks"): the random search (3000 orders) with and without
+# m2_trunks; with low_outputs (outputs off the P tracks); designer orders
+# tree by tree (sum | carry, CI pairs meeting in the middle; or tails and A
+# pairs in the middle) and pairs of one
+# input interleaved across the trees, every mirroring; met2 trunks stacked
+# over the metal-1 input tracks (tree by tree: no fit either; not kept).
+# What is left: more horizontal resources (a taller cell, or met2 tracks
+# between the bias rails with jumpers routed around them) or one pin per
+# tree joined on met2 if naclint/LEF accept it.  Schematic: cells/schematics/nac130_mcml_fa_1.spice.
+FA_TREES = (_xor3_tree("A", "B", "CI", ("S", "S_N"), "S"),
+            _maj_tree("A", "B", "CI", ("CO", "CO_N"), "C"))
+FA_ARGS = dict(trees=FA_TREES, inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"),
+               outputs=("S", "S_N", "CO", "CO_N"), low_outputs=True,
+               verilog="assign S = A ^ B ^ CI; assign S_N = ~S; "
+                       "assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;")
 
 CELLS = (BUF, MUX2, XOR2, NAND2, NOR2)
 
-# MUX4 fails the swing ratio (thesis 3.3.3: output swing >= 98 % of the 0.40 V
-# input) after extraction with the row bias: 0.968 / 0.967 at tt / ss.  Its
-# select pairs sit two and three levels above the tail and each leaks a little
+# MUX4 and XOR3 fail the swing ratio (thesis 3.3.3: output swing >= 98 % of
+# the 0.40 V input) after extraction with the row bias: MUX4 0.968 / 0.967,
+# XOR3 0.974 / 0.973 at tt / ss (XOR3's skew is within 10 % since its outputs
+# moved to low trunks).  Their upper pairs sit two and three levels above the tail and each leaks a little
 # current to the off side at 0.40 V: a W 0.65 pair (what the nmos row holds)
 # does not switch completely.  On the schematic a W 1.0 pair meets the limit,
 # so the fix is wider (folded) pairs.
-SWING_DRAFTS = (MUX4,)
+SWING_DRAFTS = (MUX4, XOR3)
 
-# Drawn, DRC- and LVS-clean and functionally right after extraction, but not
-# yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
-# XOR3's C arc is 11-13 %.  Output C is balanced (2.01 vs 2.02 fF in some
-# placements) yet the skew stays: coupling from an input speeds the output
-# that moves with it and slows the other, so C and C_N must couple alike to
-# the output pair.  Each C-level pair has one drain on each output, so the
-# two output wires overlap and take both P tracks; only one of C / C_N gets a
-# trunk (on the track below), the other joins in li1: 0.46 vs 0.08 fF.  Every
-# mirroring of the searched order was extracted: 11.1-12.0 % at tt.  Signed
-# off on its own by `make drafts`.
-DRAFTS = (*SWING_DRAFTS, XOR3)
+DRAFTS = SWING_DRAFTS
