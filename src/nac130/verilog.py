@@ -42,6 +42,19 @@ def library() -> str:
            "`timescale 1ns/1ps\n\n" + "\n\n".join(body) + "\n"
 
 
+def simulate(model: str, tb: list[str]) -> str:
+    """Compile a model and its testbench with iverilog; vvp's stdout."""
+    with tempfile.TemporaryDirectory() as d:
+        d = Path(d)
+        (d / "lib.v").write_text(model + "\n")
+        (d / "tb.v").write_text("\n".join(tb) + "\n")
+        env = dict(os.environ, TMPDIR="/tmp")
+        subprocess.run(["iverilog", "-o", str(d / "a.out"), str(d / "tb.v"), str(d / "lib.v")],
+                       check=True, capture_output=True, text=True, env=env)
+        return subprocess.run(["vvp", "-n", str(d / "a.out")], check=True, capture_output=True,
+                              text=True, env=env).stdout
+
+
 def truth_table(spec: CellSpec) -> list[tuple[dict[str, int], dict[str, int]]]:
     """Every input combination and the model's outputs, via iverilog."""
     ins, outs = list(spec.inputs), list(spec.outputs)
@@ -61,15 +74,7 @@ def truth_table(spec: CellSpec) -> list[tuple[dict[str, int], dict[str, int]]]:
         fmt = " ".join(f"{p}=%b" for p in ins + outs)
         tb += ["    #1;", f'    $display("{fmt}", {", ".join(ins + outs)});']
     tb += ["    $finish;", "  end", "endmodule"]
-    with tempfile.TemporaryDirectory() as d:
-        d = Path(d)
-        (d / "lib.v").write_text(module(spec) + "\n")  # this spec's model, as given
-        (d / "tb.v").write_text("\n".join(tb) + "\n")
-        env = dict(os.environ, TMPDIR="/tmp")
-        subprocess.run(["iverilog", "-o", str(d / "a.out"), str(d / "tb.v"), str(d / "lib.v")],
-                       check=True, capture_output=True, text=True, env=env)
-        out = subprocess.run(["vvp", "-n", str(d / "a.out")], check=True, capture_output=True,
-                             text=True, env=env).stdout
+    out = simulate(module(spec), tb)   # this spec's model, as given
     rows = []
     for line in out.splitlines():
         if "=" not in line:

@@ -28,10 +28,7 @@ between VDD - swing and VDD; every copy drives a second copy (fan-out of one).
 """
 from __future__ import annotations
 
-import os
 import random
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -149,15 +146,8 @@ def model_samples(b: SeqSpec, verilog_module: str, clk, d, samples) -> list[str]
         tb.append(f'    #{ps(t) - now} $display("S %b %b", Q, Q_N);')
         now = ps(t)
     tb += ["    $finish;", "  end", "endmodule"]
-    with tempfile.TemporaryDirectory() as tmp:
-        tmp = Path(tmp)
-        (tmp / "lib.v").write_text(verilog_module + "\n")
-        (tmp / "tb.v").write_text("\n".join(tb) + "\n")
-        env = dict(os.environ, TMPDIR="/tmp")
-        subprocess.run(["iverilog", "-o", str(tmp / "a.out"), str(tmp / "tb.v"), str(tmp / "lib.v")],
-                       check=True, capture_output=True, text=True, env=env)
-        out = subprocess.run(["vvp", "-n", str(tmp / "a.out")], check=True, capture_output=True,
-                             text=True, env=env).stdout
+    from nac130.verilog import simulate
+    out = simulate(verilog_module, tb)
     rows = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("S ")]
     if len(rows) != len(samples):
         raise ValueError(f"{b.cell}: model printed {len(rows)} samples, expected {len(samples)}")
