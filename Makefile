@@ -103,11 +103,18 @@ mcml-bias: $(VPY)
 # Measured figures of every MCML cell (shipped and draft) at tt and ss after
 # extraction, judged against the template [mcml] limits (issue 3).
 .PHONY: mcml-report
+# Folds in reports/mcml_seq.md and reports/mcml_bias.md (run seq-report and mcml-bias first).
 mcml-report: $(VPY)
-	$(VPY) -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md
+	$(VPY) -m signoff.mcml_report --jobs $(JOBS) --out reports/mcml_cells.md \
+		--append reports/mcml_seq.md reports/mcml_bias.md
 
 # MCML latch/flip-flop (issue 4): full sign-off plus setup, hold and clock-to-Q
 # on the extracted netlists at tt and ss.
 .PHONY: seq-report
 seq-report: $(VPY)
 	$(VPY) -m signoff.seq_bench --jobs $(JOBS) --report reports/mcml_seq.md
+
+# Issue 7: the routed block (every row cell), signed off; reports/block.md.
+.PHONY: block
+block: $(VPY)
+	$(VPY) -m block.flow --threads 2 --report reports/block.md
