@@ -63,10 +63,6 @@ def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None) -> lis
     specs = list(_cells.ALL.values())
     canvases = {s.name: build(s, tpl) for s in specs}
     logic = [s for s in specs if isinstance(s, CellSpec)]
-    # the row bias once per corner before the workers ask for it: bias_point's
-    # cache is per process, so two threads would extract into the same directory
-    for corner in CORNERS.values():
-        bias_point.row_bias(corner.process)
     # extract once per cell before the corners share the netlist
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         pex = dict(zip((s.name for s in logic),

@@ -26,7 +26,7 @@ repository generates every cell from data, signs each one off, writes its views 
 after extraction, but short of a limit, so not shipped): `nac130_mcml_xor3_1` (C arc skew
 11-13 % against a 10 % limit: the one C-level input trunk that fits couples to the outputs,
 its complement joins in li1 and does not; see `src/nac130/cells/mcml.py`). The full adder's two trees do not yet
-fit the row's routing tracks (see `src/nac130/mcml_tree.py`); latch, flip-flop, converters and
+fit the row's routing tracks (see `src/nac130/mcml_tree.py`); the flip-flop, converters and
 bias cells are not drawn yet.
 
 MCML pin convention: inputs `X`/`X_N`, outputs `Z`/`Z_N`; the pairs are declared once in the
