@@ -18,14 +18,15 @@ from nac130 import cells as _cells, template as _template
 from nac130.build import write_gds
 from nac130.spec import CellSpec
 
-from . import bias_point, magic
+from . import bias_point, magic, seq_bench
 from .flow import CORNERS, REPO, Stage, sim_stage
 
 
 def mcml_cells() -> list[str]:
-    """Every MCML cell of the registry: shipped first, then drafts."""
+    """Every combinational MCML cell of the registry: shipped first, then
+    drafts (clocked cells have their own bench and report, folded in)."""
     return [n for n, s in [*_cells.ALL.items(), *_cells.DRAFTS.items()]
-            if isinstance(s, CellSpec) and s.family == "mcml"]
+            if isinstance(s, CellSpec) and s.family == "mcml" and not seq_bench.kind(n)]
 
 
 def measure(name: str, gds: Path, build: Path, tpl) -> dict[str, Stage]:

@@ -1,6 +1,6 @@
 # nac130 MCML converters and bias cells (issue 4)
 
-Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 35.2 s.
+Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 56.0 s.
 
 Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the full abutment array (`nac130__array`, every row cell incl. these), Magic extraction vs the hand-written `cells/schematics/` in netgen. Converters: extracted transient chain at tt and ss against their Verilog models; bias cells: extracted DC benches at tt, ss and ff (columns sim_tt / sim_ss / dc_ff).
 
@@ -16,14 +16,14 @@ Registry: nac130_mcml_c2m_1 in ALL (shipped), nac130_mcml_m2c_1 in ALL (shipped)
 
 ## Converter delays (extracted)
 
-Chain `nac130_inv_1 -> c2m -> nac130_mcml_buf_1 -> m2c -> nac130_inv_1 -> 2 fF`, every cell parasitic-extracted, ideal bias RFN 0.9 V / RFP 0.18 V, VDD 1.8 V. c2m: input 50 % to output-pair crossing; m2c: input-pair crossing to output 50 %. Rise/fall name the output edge.
+Chain `nac130_inv_1 -> c2m -> nac130_mcml_buf_1 -> m2c -> nac130_inv_1 -> 2 fF`, every cell parasitic-extracted, bias from the bias cells' DC point, VDD 1.8 V. c2m: input 50 % to output-pair crossing; m2c: input-pair crossing to output 50 %. Rise/fall name the output edge.
 
 | cell | corner | tp rise (ps) | tp fall (ps) | min c2m swing (V) |
 |---|---|---|---|---|
-| nac130_mcml_c2m_1 | tt | 162 | 137 | 0.393 |
-| nac130_mcml_c2m_1 | ss | 181 | 150 | 0.319 |
-| nac130_mcml_m2c_1 | tt | 971 | 400 | - |
-| nac130_mcml_m2c_1 | ss | 1060 | 599 | - |
+| nac130_mcml_c2m_1 | tt | 165 | 140 | 0.407 |
+| nac130_mcml_c2m_1 | ss | 175 | 144 | 0.407 |
+| nac130_mcml_m2c_1 | tt | 939 | 407 | - |
+| nac130_mcml_m2c_1 | ss | 821 | 545 | - |
 
 ## RFN mirror: tail current of nac130_mcml_buf_1 / IREF
 
@@ -79,7 +79,7 @@ Power-up, then VREF stepped +20 mV at 3 us; 10 uA, one buffer plus C on RFP. RFP
 | corner | 20 fF | 40 fF | 100 fF | 1000 fF |
 |---|---|---|---|---|
 | tt | 94.3 / 61.8 | 48.5 / 19.2 | 0.0 / 0.0 | 0.0 / 0.0 |
-| ss | 118.3 / 92.2 | 76.4 / 54.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| ss | 118.3 / 94.0 | 76.4 / 54.0 | 0.0 / 0.0 | 0.0 / 0.0 |
 | ff | 50.6 / 6.8 | 11.9 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
 
 ## Failures

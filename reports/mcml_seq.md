@@ -2,7 +2,7 @@
 
 Regenerate: `make seq-report` (runs `python -m signoff.seq_bench --report reports/mcml_seq.md`).
 
-Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC between taps and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and the sequential bench (`signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy of the cell, ideal bias RFN = 0.9 V, RFP = 0.18 V, clock and data differential 0.4 V with 50 ps edges, 25.0 C.
+Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC between taps and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and the sequential bench (`signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy of the cell, bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target), clock and data differential 0.4 V with 50 ps edges, 25.0 C.
 
 - function: a clocked stimulus (including 40 ns with the clock high and 40 ns low while D keeps switching) compared sample by sample with the Verilog model run through iverilog.
 - gain: peak d(Q - Q_N)/d(D - D_N) with the cell transparent; the hold pair is the sense pair's twin, so this is the cross-coupled loop gain (limit >= 1.4; > 1 makes the hold bistable).
@@ -11,8 +11,8 @@ Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC
 
 | cell | corner | sign-off | clk-to-Q rise / fall (ps) | setup (ps) | hold (ps) | gain | swing (V) |
 |---|---|---|---|---|---|---|---|
-| nac130_mcml_latch_1 | tt | pass | 296 / 294 | 164 | -151 | 2.25 | 0.386 |
-| nac130_mcml_latch_1 | ss | pass | 326 / 324 | 157 | -144 | 1.97 | 0.315 |
+| nac130_mcml_latch_1 | tt | pass | 303 / 302 | 171 | -157 | 2.29 | 0.398 |
+| nac130_mcml_latch_1 | ss | pass | 318 / 316 | 175 | -162 | 2.30 | 0.401 |
 
 ## Failures
 
