@@ -56,3 +56,19 @@ def test_a_wire_hops_another_nets_tab_on_met2(tpl):
     assert all(not (w.x0 < 4.37 < w.x1) for w in cut)
     assert min(hops[0].xs) < 4.37 < max(hops[0].xs)
     assert _tabs_reachable(tabs, cut, [], tpl)
+
+
+def test_a_folded_pair_keeps_each_inputs_gates_together():
+    """fingers=2: src|A|on|A|src|A_N|off|A_N|src, twice the W of a plain pair,
+    and other widths are refused."""
+    from nac130.mcml_tree import Pair
+    mux4 = cells.get("nac130_mcml_mux4_1")
+    sel = [c for c in mux4.chains if any(isinstance(i, Gate) and i.net == "S1" for i in c.items)]
+    assert len(sel) == 1
+    items = sel[0].items
+    assert [i.net for i in items if isinstance(i, Gate)] == ["S1", "S1", "S1_N", "S1_N"]
+    assert [i for i in items if isinstance(i, str)] == ["TAIL", "H", "TAIL", "L", "TAIL"]
+    with pytest.raises(LayoutError, match="fingers must be 1 or 2"):
+        from nac130.mcml_tree import Tree, mcml_cell
+        mcml_cell("bad", (Tree(("Z", "Z_N"), "TAIL", (Pair("A", "TAIL", "Z_N", "Z", fingers=3),)),),
+                  inputs=("A", "A_N"), outputs=("Z", "Z_N"), verilog="")

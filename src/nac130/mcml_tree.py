@@ -45,6 +45,10 @@ class Pair:
     src: str
     on_true: str
     on_comp: str
+    # 2: each transistor drawn as two parallel WN_PAIR fingers (effective W
+    # 1.3 in a row that holds ~0.76 um of diffusion), for select pairs deep
+    # in a tree that must switch fully at the 0.40 V swing (thesis 3.3.3)
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -341,6 +345,12 @@ def _chains(trees, order, flips, tpl) -> tuple[list[Chain], float]:
             p = trees[ti].pairs[pi]
             a, b = (p.on_true, Gate(p.inp, pitch=PAIR_PITCH)), (Gate(comp(p.inp), pitch=PAIR_PITCH), p.on_comp)
             items = (*a, p.src, *b) if not flips[(ti, pi)] else (b[1], b[0], p.src, a[1], a[0])
+            if p.fingers == 2:  # src|G|drain|G|src|G|drain|G|src: each input's two
+                # gate contacts stay neighbours (joined in li1), each drain one column
+                ga, gb = items[1], items[3]
+                items = (p.src, ga, items[0], ga, p.src, gb, items[4], gb, p.src)
+            elif p.fingers != 1:
+                raise LayoutError(f"pair {p.inp} at {p.src}: fingers must be 1 or 2, not {p.fingers}")
             ch = Chain("n", WN_PAIR, items, x0=x)
         chains.append(ch)
         x = chain_columns(ch, tpl)[0][-1][0] + CHAIN_GAP
@@ -418,6 +428,17 @@ def _flips_only(trees, order, name: str):
             yield order, {k: rng.random() < 0.5 for k in idx}
 
 
+def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
+    """A load's RFP gate on the same column as an nmos gate would be drawn as
+    one shared poly gate (generate.draw_gates refuses it)."""
+    n_gates = {round(x, 3) for ch in chains for x, _ in chain_columns(ch, tpl)[1]}
+    for tr, lx in zip(trees, loads_x):
+        ch = Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx)
+        if any(round(x, 3) in n_gates for x, _ in chain_columns(ch, tpl)[1]):
+            return True
+    return False
+
+
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
               order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
               tpl=None) -> CellSpec:
@@ -449,6 +470,8 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
         for order_, flips in cands:
             chains, n_end = _chains(trees, order_, flips, tpl)
             for loads_x in _load_sites(trees, chains, n_end, tpl, load_pitch):
+                if _gate_clash(trees, chains, loads_x, load, tpl):
+                    continue
                 try:
                     routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
                                     exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,

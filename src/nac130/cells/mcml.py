@@ -113,12 +113,13 @@ XOR3 = _tree_cell(
 
 MUX4 = _tree_cell(
     "nac130_mcml_mux4_1",
-    (Tree(Z, "TAIL", (Pair("S1", "TAIL", "H", "L"),
-                      Pair("S0", "H", "N3", "N2"), Pair("S0", "L", "N1", "N0"),
+    (Tree(Z, "TAIL", (Pair("S1", "TAIL", "H", "L", fingers=2),
+                      Pair("S0", "H", "N3", "N2", fingers=2), Pair("S0", "L", "N1", "N0", fingers=2),
                       Pair("A3", "N3", "Z_N", "Z"), Pair("A2", "N2", "Z_N", "Z"),
                       Pair("A1", "N1", "Z_N", "Z"), Pair("A0", "N0", "Z_N", "Z"))),),
     inputs=("A0", "A0_N", "A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "S0", "S0_N", "S1", "S1_N"),
     outputs=Z,
+    # select pairs folded (W 1.3) for the swing ratio, see CELLS below;
     # data pairs beside their select pair, the tail and S1 in the middle
     order=((0, 3), (0, 4), (0, 1), ("T", 0), (0, 0), (0, 2), (0, 5), (0, 6)),
     # OUT bridges OUTB's tab on met2; S0's trunk on met2 couples to both
@@ -129,15 +130,16 @@ MUX4 = _tree_cell(
 FA_TREES = (_xor3_tree("A", "B", "CIN", ("SUM", "SUM_N"), "S"),
             _maj_tree("A", "B", "CIN", ("COUT", "COUT_N"), "C"))
 
-CELLS = (BUF, MUX2, XOR2, NAND2, NOR2)
+# MUX4's select pairs sit two and three levels above the tail; at W 0.65
+# (what the nmos row holds) each leaked a little current to the off side at
+# the 0.40 V swing: swing ratio (thesis 3.3.3, >= 0.98) 0.968 / 0.967 at
+# tt / ss after extraction.  Folded into two fingers (W 1.3) they switch
+# fully: 0.999 / 1.005 on the schematic, 0.981 / 0.985 extracted.  Folding
+# only S1 was not enough (0.980 / 0.9795 on the schematic).
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 
-# MUX4 fails the swing ratio (thesis 3.3.3: output swing >= 98 % of the 0.40 V
-# input) after extraction with the row bias: 0.968 / 0.967 at tt / ss.  Its
-# select pairs sit two and three levels above the tail and each leaks a little
-# current to the off side at 0.40 V: a W 0.65 pair (what the nmos row holds)
-# does not switch completely.  On the schematic a W 1.0 pair meets the limit,
-# so the fix is wider (folded) pairs.
-SWING_DRAFTS = (MUX4,)
+# cells drawn but short of the swing ratio limit
+SWING_DRAFTS = ()
 
 # Drawn, DRC- and LVS-clean and functionally right after extraction, but not
 # yet within the OUT/OUTB skew limit (template [mcml] skew_tolerance, 10 %):
