@@ -136,6 +136,31 @@ module nac130_mcml_nor2_1 (A, A_N, B, B_N, Z, Z_N,
   assign Z = A | B; assign Z_N = ~(A | B);
 endmodule
 
+module nac130_mcml_mux4_1 (A0, A0_N, A1, A1_N, A2, A2_N, A3, A3_N, S0, S0_N, S1, S1_N, Z, Z_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input A0;
+  input A0_N;
+  input A1;
+  input A1_N;
+  input A2;
+  input A2_N;
+  input A3;
+  input A3_N;
+  input S0;
+  input S0_N;
+  input S1;
+  input S1_N;
+  output Z;
+  output Z_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;
+endmodule
+
 module nac130_mcml_c2m_1 (A, Z, Z_N, 
 `ifdef USE_POWER_PINS
   RFN, RFP, VGND, VNB, VPB, VPWR
