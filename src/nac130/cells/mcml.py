@@ -122,12 +122,13 @@ XOR3 = _tree_cell(
 
 MUX4 = _tree_cell(
     "nac130_mcml_mux4_1",
-    (Tree(Z, "TAIL", (Pair("S1", "TAIL", "H", "L"),
-                      Pair("S0", "H", "N3", "N2"), Pair("S0", "L", "N1", "N0"),
+    (Tree(Z, "TAIL", (Pair("S1", "TAIL", "H", "L", fingers=2),
+                      Pair("S0", "H", "N3", "N2", fingers=2), Pair("S0", "L", "N1", "N0", fingers=2),
                       Pair("A3", "N3", "Z_N", "Z"), Pair("A2", "N2", "Z_N", "Z"),
                       Pair("A1", "N1", "Z_N", "Z"), Pair("A0", "N0", "Z_N", "Z"))),),
     inputs=("A0", "A0_N", "A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "S0", "S0_N", "S1", "S1_N"),
     outputs=Z,
+    # select pairs folded (W 1.3) for the swing ratio, see CELLS below;
     # data pairs beside their select pair, the tail and S1 in the middle
     order=((0, 3), (0, 4), (0, 1), ("T", 0), (0, 0), (0, 2), (0, 5), (0, 6)),
     # OUT bridges OUTB's tab on met2; S0's trunk on met2 couples to both
@@ -155,15 +156,20 @@ FA_ARGS = dict(trees=FA_TREES, inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"),
                verilog="assign S = A ^ B ^ CI; assign S_N = ~S; "
                        "assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;")
 
-CELLS = (BUF, MUX2, XOR2, NAND2, NOR2)
+# MUX4's select pairs sit two and three levels above the tail; at W 0.65
+# (what the nmos row holds) each leaked a little current to the off side at
+# the 0.40 V swing: swing ratio (thesis 3.3.3, >= 0.98) 0.968 / 0.967 at
+# tt / ss after extraction.  Folded into two fingers (W 1.3) they switch
+# fully: 0.999 / 1.005 on the schematic, 0.981 / 0.985 extracted.  Folding
+# only S1 was not enough (0.980 / 0.9795 on the schematic).
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 
-# MUX4 and XOR3 fail the swing ratio (thesis 3.3.3: output swing >= 98 % of
-# the 0.40 V input) after extraction with the row bias: MUX4 0.968 / 0.967,
-# XOR3 0.974 / 0.973 at tt / ss (XOR3's skew is within 10 % since its outputs
-# moved to low trunks).  Their upper pairs sit two and three levels above the tail and each leaks a little
-# current to the off side at 0.40 V: a W 0.65 pair (what the nmos row holds)
-# does not switch completely.  On the schematic a W 1.0 pair meets the limit,
-# so the fix is wider (folded) pairs.
-SWING_DRAFTS = (MUX4, XOR3)
+# XOR3 fails the swing ratio (thesis 3.3.3: output swing >= 98 % of the
+# 0.40 V input) after extraction with the row bias: 0.974 / 0.973 at tt / ss
+# (its skew is within 10 % since its outputs moved to low trunks).  Folding
+# its B pairs (schematic 0.992 / 0.996) needs one more input trunk track or a
+# placement with each input's B contacts side by side: none routes yet;
+# folding only the A pair routes but gives 0.979 at tt.
+SWING_DRAFTS = (XOR3,)
 
 DRAFTS = SWING_DRAFTS
