@@ -54,12 +54,28 @@ add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
 set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
 set cw [expr {([$core xMax] - [$core xMin]) / double($dbu)}]
+proc um_ {x} { return [expr {int(round($x * [[ord::get_db_block] getDbUnitsPerMicron]))}] }
 # met4 straps clear of the end-cap columns that carry the bias straps
 set pitch [expr {0.92 * max(11, round($cw / 3.0 / 0.92))}]
 add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch $pitch -offset [expr {0.92 * round($pitch / 2.0 / 0.92)}] \
   -extend_to_boundary
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
+# a met4 strap over an end-cap column drops its met1-met4 via stack (met3
+# pad 1.6 wide) onto the RFN/RFP met3 strap there: bias shorted to a supply.
+# Checked on what pdngen drew (both nets), before anything else is built.
+set tapw_um [expr {[[[ord::get_db] findMaster $TAP_CELL] getWidth] / double($dbu)}]
+foreach n {VPWR VGND} {
+  foreach sw [[$block findNet $n] getSWires] {
+    foreach b [$sw getWires] {
+      if {[$b isVia] || [[$b getTechLayer] getName] ne "met4"} { continue }
+      if {[$b xMin] < [$core xMin] + [um_ [expr {$tapw_um + 0.3}]] || [$b xMax] > [$core xMax] - [um_ [expr {$tapw_um + 0.3}]]} {
+        puts "BLOCK_ERROR $n met4 strap x [expr {[$b xMin] / double($dbu)}]..[expr {[$b xMax] / double($dbu)}] over an end-cap bias column"
+        exit 1
+      }
+    }
+  }
+}
 
 stage {bias}
 # -- bias straps: the rows' met2 RFN/RFP tracks meet a vertical met3 strap in
