@@ -41,6 +41,7 @@ TOP = _netlist.TOP
 CORNERS = ("tt", "ss")
 PERIOD_NS = 5.0
 UTIL = 40
+UTILS = (UTIL, UTIL - 1, UTIL + 1, UTIL - 2, UTIL + 2)   # tried in turn, see run()
 
 
 def _env(out: Path, lib: Path, tpl, cells, threads: int) -> dict[str, str]:
@@ -103,9 +104,20 @@ def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
     timed("library_gds", lambda: write_gds(list(_registry.ALL), lib_gds))
 
     env = _env(out, lib, tpl, b.cells, threads)
-    text = timed("openroad", lambda: _run(
-        ["openroad", "-exit", "-no_init", str(REPO / "block" / "flow.tcl")],
-        env, out / "openroad.log", out, 1800))
+
+    def openroad():
+        # the core width follows the utilisation; a width that puts a met4
+        # supply strap on an end-cap bias column is refused by flow.tcl right
+        # after pdngen (before placement), so the next utilisation is tried
+        for util in UTILS:
+            env["UTIL"] = str(util)
+            res["util_target"] = util
+            text = _run(["openroad", "-exit", "-no_init", str(REPO / "block" / "flow.tcl")],
+                        env, out / "openroad.log", out, 1800)
+            if "over an end-cap bias column" not in text:
+                break
+        return text
+    text = timed("openroad", openroad)
     if "BLOCK_DONE" not in text:
         err = _grab(r"^(\[ERROR.*|BLOCK_ERROR.*|Error:.*|openroad: .*)$", text) or "no BLOCK_DONE"
         res["error"] = f"OpenROAD failed: {err} (log {out / 'openroad.log'})"
@@ -207,7 +219,9 @@ def report(res: dict) -> str:
               f"with Python imports ({cpu}); steps: " + ", ".join(f"{k} {v} s" for k, v in res["steps"].items()) + ".", "",
               f"- Die {d[0]:.2f} x {d[1]:.2f} um = {d[0] * d[1]:.0f} um^2; core {c[0]:.2f} x "
               f"{c[1]:.2f} um; cell area {res['cell_area_um2']} um^2, utilisation "
-              f"{res['utilisation_pct']}% (OpenROAD `report_design_area`).",
+              f"{res['utilisation_pct']}% (OpenROAD `report_design_area`; floorplan target "
+              f"{res.get('util_target')}%, the first of {list(UTILS)} whose core keeps the met4 "
+              "supply straps off the end-cap bias columns).",
               f"- Detailed routing violations: {res['route_violations']}.",
               f"- Magic drc(full): {res['drc_magic']['message']}; KLayout sky130A_mr.drc "
               f"(feol, beol, offgrid): {res['drc_klayout']['message']}.",
