@@ -19,15 +19,21 @@ repository generates every cell from data, signs each one off, writes its views 
 |---|---|
 | physical | `nac130_tap_1`, `nac130_fill_1`, `nac130_fill_2` |
 | CMOS | `nac130_inv_1`, `nac130_buf_1`, `nac130_tiehi_1`, `nac130_tielo_1` |
-| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` |
-| MCML sequential | `nac130_mcml_latch_1` (D latch, transparent while CLK high) |
+| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_latch_1` |
+| converters | `nac130_mcml_c2m_1` (CMOS -> MCML), `nac130_mcml_m2c_1` (MCML -> CMOS) |
 
-**Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, right in function
-after extraction, but short of a limit, so not shipped): `nac130_mcml_xor3_1` (C arc skew
-11-13 % against a 10 % limit: the one C-level input trunk that fits couples to the outputs,
-its complement joins in li1 and does not; see `src/nac130/cells/mcml.py`). The full adder's two trees do not yet
-fit the row's routing tracks (see `src/nac130/mcml_tree.py`); the flip-flop, converters and
-bias cells are not drawn yet.
+**Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, but short of a
+limit, so not shipped):
+- `nac130_mcml_xor3_1`: swing ratio 0.974 / 0.973 (tt / ss) against 0.98; folding its B pairs
+  fixes it on the schematic but no placement routes yet (`src/nac130/cells/mcml.py`).
+- `nac130_mcml_rfn_1` (RFN current mirror) and `nac130_mcml_rfp_1` (RFP replica bias): pass
+  at 5 and 10 uA at tt, ss and ff, fail at 20 uA: the gates' pfet loads cannot drop 0.40 V at
+  20 uA even with RFP at 0 V (`reports/mcml_bias.md`). No Liberty view for bias cells yet.
+
+Not drawn: the full adder (its two trees need more horizontal tracks than the row holds:
+schematic `cells/schematics/nac130_mcml_fa_1.spice`, reasons in `src/nac130/cells/mcml.py`)
+and the flip-flop (master and slave outputs and the clock pair need more tracks over the
+pmos row than exist: `src/nac130/cells/mcml_seq.py`).
 
 MCML pin convention: inputs `X`/`X_N`, outputs `Z`/`Z_N`; the pairs are declared once in the
 cell data (`pairs`) and written into the Liberty as `complementary_pin`. Every row cell carries
@@ -37,7 +43,7 @@ the RFN and RFP met2 tracks as feed-through pins.
 
 | path | what |
 |---|---|
-| `tech/nac130_template.toml` | the 12-track template: the one source of truth for our own numbers (site, rails, bias tracks, wells, device rows, MCML targets, ideal bias) |
+| `tech/nac130_template.toml` | the 12-track template: the one source of truth for our own numbers (site, rails, bias tracks, wells, device rows, MCML targets and limits, bias-cell limits) |
 | `src/nac130/` | the library: `template.py` (reads the template), `rules.py` (kit rules from PDKMaster), `spec.py` (cells as data), `generate.py` (draws a spec), `cells/` (the cell data), `arrays.py` (tap-wrapped and abutment placements), `verilog.py` (behavioural models and truth tables), `build.py` (GDS) |
 | `src/signoff/` | sign-off runners (`magic.py`, `klayout_deck.py`, `netgen.py`, `ngspice.py`), `benches.py` (ngspice decks), `flow.py` (the parallel harness), `report.py` |
 | `cells/schematics/` | hand-written SPICE schematics for LVS (never derived from layout) |
@@ -56,7 +62,7 @@ the RFN and RFP met2 tracks as feed-through pins.
 | `make hd-lint` | naclint over the kit's own sky130_fd_sc_hd read in place from `$PDK_ROOT` (manifest and row template in `tests/cases/hd/`): `reports/hd_lint.md` with counts per check, cells not checked and why, and a reviewed sample with Magic and KLayout-deck markers at each spot; full list in `build/hd/hd_lint.json` (~1 min) |
 | `make hd-bench` | naclint against the kit's KLayout deck over the same hd cells, half and all of them: times, ratio, cells/s, peak memory (`build/hd/bench.json`; run before `make hd-lint`) |
 | `make drafts` | sign-off of the draft cells into `reports/drafts.md` |
-| `make mcml-report` | `reports/mcml_cells.md`: per MCML cell (shipped and draft) at tt and ss after extraction: area, swing, swing ratio, DC gain, tp and trf of OUT/OUTB rise/fall, trf/tp, skew, static current, each judged against the template limits |
+| `make mcml-report` | `reports/mcml_cells.md`: per MCML cell (shipped and draft) at tt and ss after extraction: area, swing, swing ratio, DC gain, tp and trf of OUT/OUTB rise/fall, trf/tp, skew, static current, each judged against the template limits; folds in `reports/mcml_seq.md` (`make seq-report`) and `reports/mcml_bias.md` (`make mcml-bias`) |
 | `python -m nac130.balance CELL` | extracted OUT/OUTB capacitance of an MCML cell's candidate placements |
 
 Liberty: tt = tt models, 1.80 V, 25 C; ss = ss models, 1.80 V, 25 C (the template holds 25 C
@@ -125,8 +131,8 @@ each gate bench (it needs >= 100 fF on the track to settle, `reports/mcml_bias.m
 
 ## The routed block (issue 7)
 
-`make block` -> `reports/block.md`; `tests/test_block.py` runs the same flow (about a minute on
-2 CPUs). `python -m block.netlist` writes a 4-bit ALU (carry-select adder, XOR/AND/OR, result
+`make block` -> `reports/block.md`; `tests/test_block.py` runs the same flow (about three minutes on
+2 CPUs; see `reports/ci_time.md`). `python -m block.netlist` writes a 4-bit ALU (carry-select adder, XOR/AND/OR, result
 select, parity) from whichever row cells `nac130.cells.ALL` holds: each cell's role (XOR2, MUX4,
 full adder, flip-flop, converter, ...) is read from its Liberty functions, a missing cell is
 stood in for by others, and the build fails if a row cell is left unused. `block/flow.tcl`
