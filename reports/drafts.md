@@ -2,7 +2,7 @@
 
 Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
 
-Run: 6 layouts, 3 parallel jobs on 8 CPUs (x86_64), wall time **188.7 s**.
+Run: 4 layouts, 4 parallel jobs on 8 CPUs (x86_64), wall time **23.8 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
@@ -10,12 +10,10 @@ Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted la
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_mcml_mux4_1 | pass 1.7s | pass 3.4s | pass 0.5s | **FAIL** (1) 31.4s | **FAIL** (1) 21.9s |
-| nac130_mcml_xor3_1 | pass 1.7s | pass 3.4s | pass 0.4s | **FAIL** (2) 10.8s | **FAIL** (2) 7.0s |
-| nac130_mcml_latch_1 | pass 1.8s | pass 3.3s | pass 0.5s | pass 93.7s | pass 82.8s |
-| nac130_mcml_rfn_1 | pass 1.8s | pass 3.8s | pass 0.6s | **FAIL** (1) 4.5s | **FAIL** (1) 4.5s |
-| nac130_mcml_rfp_1 | pass 1.4s | pass 3.2s | pass 0.4s | **FAIL** (1) 4.3s | **FAIL** (1) 4.4s |
-| nac130__array | pass 1.6s | pass 4.7s | - | - | - |
+| nac130_mcml_xor3_1 | pass 1.3s | pass 2.9s | pass 0.4s | **FAIL** (1) 5.5s | **FAIL** (1) 5.6s |
+| nac130_mcml_rfn_1 | pass 1.2s | pass 2.6s | pass 0.4s | **FAIL** (1) 4.1s | **FAIL** (1) 4.0s |
+| nac130_mcml_rfp_1 | pass 1.3s | pass 3.1s | pass 0.4s | **FAIL** (1) 4.0s | **FAIL** (1) 4.0s |
+| nac130__array | pass 1.5s | pass 3.3s | - | - | - |
 
 ## MCML figures (extracted, every single-input arc)
 
@@ -23,19 +21,13 @@ tp: input pair crossing to each output's own 50 % level; skew: |tp(OUT) - tp(OUT
 
 | cell | corner | swing (V) | tp min / max (ps) | worst skew | at |
 |---|---|---|---|---|---|
-| nac130_mcml_mux4_1 | tt | 0.387 | 316 / 642 | 6.3% | a3_z_fall |
-| nac130_mcml_mux4_1 | ss | 0.387 | 331 / 663 | 6.5% | a3_z_fall |
-| nac130_mcml_xor3_1 | tt | 0.390 | 168 / 485 | 11.7% | c_z_rise |
-| nac130_mcml_xor3_1 | ss | 0.390 | 176 / 505 | 11.3% | c_z_rise |
-| nac130_mcml_latch_1 | tt | - | - | - | - |
-| nac130_mcml_latch_1 | ss | - | - | - | - |
+| nac130_mcml_xor3_1 | tt | 0.390 | 156 / 467 | 7.5% | a_z_rise |
+| nac130_mcml_xor3_1 | ss | 0.389 | 165 / 487 | 7.1% | a_z_rise |
 
 ## Failures
 
-- nac130_mcml_mux4_1 sim_tt: swing ratio 0.968 < 0.98
-- nac130_mcml_mux4_1 sim_ss: swing ratio 0.967 < 0.98
-- nac130_mcml_xor3_1 sim_tt: tp_c_z_rise 167.6 ps vs tp_c_z_n_rise 188.3 ps: skew 11.7% > 10%; swing ratio 0.975 < 0.98
-- nac130_mcml_xor3_1 sim_ss: tp_c_z_rise 176.3 ps vs tp_c_z_n_rise 197.5 ps: skew 11.3% > 10%; swing ratio 0.974 < 0.98
+- nac130_mcml_xor3_1 sim_tt: swing ratio 0.974 < 0.98
+- nac130_mcml_xor3_1 sim_ss: swing ratio 0.973 < 0.98
 - nac130_mcml_rfn_1 sim_tt: VDD 1.62 V, IREF 20 uA: tail 0.866 x IREF (limit 10%)
 - nac130_mcml_rfn_1 sim_ss: VDD 1.62 V, IREF 20 uA: tail 0.768 x IREF (limit 10%)
 - nac130_mcml_rfp_1 sim_tt: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%
