@@ -5,18 +5,18 @@ Kit views are read in place from `$PDK_ROOT` as the manifest `tests/cases/hd/sky
 library's own row template is `tests/cases/hd/sky130_fd_sc_hd_template.toml`.
 The full list (1992 findings) is in `build/hd/hd_lint.json` (not committed).
 
-- cells: 437 (every cell of the library LEF); naclint wall time in this run: 30.3 s (one process, no Magic extraction)
+- cells: 437 (every cell of the library LEF); naclint wall time in this run: 26.2 s (one process, no Magic extraction)
 - no cell crashed naclint; cells a check could not run on are listed below with the reason.
 
 ## Findings per check
 
 | check | findings | cells | seconds |
 |---|---:|---:|---:|
-| abutment | 137 | 98 | 20.4 |
-| wells | 1317 | 143 | 0.3 |
-| offgrid | 314 | 99 | 0.6 |
-| pin_access | 187 | 111 | 3.5 |
-| views | 37 | 19 | 3.7 |
+| abutment | 137 | 98 | 16.4 |
+| wells | 1317 | 143 | 0.2 |
+| offgrid | 314 | 99 | 0.5 |
+| pin_access | 187 | 111 | 3.1 |
+| views | 37 | 19 | 3.8 |
 | differential | 0 | 0 | 0.0 |
 | bias | 0 | 0 | 0.0 |
 
@@ -138,10 +138,10 @@ naclint: one process, every check, no Magic extraction, whole kit views read eac
 
 | cells | naclint s | deck s | naclint / deck | naclint cells/s | deck cells/s | naclint peak MiB | deck peak MiB | naclint findings | deck markers |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 219 (half) | 16.4 | 5.2 | 3.14 | 13.4 | 42.1 | 257 | 409 | 1071 | 1 |
-| 437 (all) | 30.6 | 7.0 | 4.40 | 14.3 | 62.9 | 257 | 418 | 1992 | 2 |
+| 219 (half) | 13.4 | 4.9 | 2.73 | 16.3 | 44.5 | 253 | 409 | 1071 | 1 |
+| 437 (all) | 25.1 | 9.2 | 2.74 | 17.4 | 47.7 | 253 | 415 | 1992 | 2 |
 
-Doubling the cells multiplies naclint's time by 1.87 and the deck's by 1.34.
+Doubling the cells multiplies naclint's time by 1.87 and the deck's by 1.86.
 
 The deck's own markers over all cells in that run, and what naclint says about those cells:
 
