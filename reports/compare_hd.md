@@ -7,30 +7,31 @@ Each cell: ours / hd.
 |---|---|---|---|---|---|---|---|---|---|
 | nac130_inv_1 | sky130_fd_sc_hd__inv_1 | 5.63 / 3.754 | A->Y / A->Y | 0.0816 / 0.08417 | 0.05889 / 0.05887 | 0.2409 / 0.005327 | 147 / 133 | 23.42 / 20.93 | -1.1 / -1.884 |
 | nac130_buf_1 | sky130_fd_sc_hd__buf_1 | 11.26 / 3.754 | A->X / A->X | 0.0994 / 0.1135 | 0.107 / 0.1223 | 0.4817 / 0.001181 | 164 / 109 | 22.64 / 18.54 | 14.49 / 7.724 |
-| nac130_mcml_buf_1 | sky130_fd_sc_hd__buf_1 | 18.77 / 3.754 | A->Z / A->X | 0.1949 / 0.1135 | 0.2696 / 0.1223 | 1.794e+04 / 0.001181 | 1.78 / 109 | -0.003636 / 18.54 | -0.00374 / 7.724 |
+| nac130_mcml_buf_1 | sky130_fd_sc_hd__buf_1 | 18.77 / 3.754 | A->Z / A->X | 0.1991 / 0.1135 | 0.2841 / 0.1223 | 1.782e+04 / 0.001181 | 1.82 / 109 | -0.001746 / 18.54 | -0.001753 / 7.724 |
 | nac130_tiehi_1 | sky130_fd_sc_hd__conb_1 | 9.384 / 3.754 | none / none | n/a / n/a | n/a / n/a | 3.747e-08 / 0.00324 | n/a / n/a | n/a / n/a | n/a / n/a |
 | nac130_tielo_1 | sky130_fd_sc_hd__conb_1 | 9.384 / 3.754 | none / none | n/a / n/a | n/a / n/a | 3.747e-08 / 0.00324 | n/a / n/a | n/a / n/a | n/a / n/a |
-| nac130_mcml_mux2_1 | sky130_fd_sc_hd__mux2_1 | 41.29 / 11.26 | A0->Z / A0->X | 0.2358 / 0.1489 | 0.3183 / 0.313 | 1.789e+04 / 0.004028 | 2.5 / 117 | 0.1743 / 21.34 | -0.1678 / 8.493 |
-| nac130_mcml_xor2_1 | sky130_fd_sc_hd__xor2_1 | 41.29 / 8.758 | A->Z / A->X | 0.2364 / 0.172 | 0.3179 / 0.1861 | 1.789e+04 / 0.004278 | 2.68 / 112 | 0.2002 / 29.68 | -0.2076 / -3.156 |
+| nac130_mcml_mux2_1 | sky130_fd_sc_hd__mux2_1 | 41.29 / 11.26 | A0->Z / A0->X | 0.2415 / 0.1489 | 0.3372 / 0.313 | 1.778e+04 / 0.004028 | 2.53 / 117 | 0.1838 / 21.34 | -0.1721 / 8.493 |
+| nac130_mcml_xor2_1 | sky130_fd_sc_hd__xor2_1 | 41.29 / 8.758 | A->Z / A->X | 0.2422 / 0.172 | 0.3363 / 0.1861 | 1.778e+04 / 0.004278 | 2.7 / 112 | 0.1964 / 29.68 | -0.2012 / -3.156 |
 
 How each number was obtained:
 
 - **area**: Liberty `area` (ours: lib/nac130_tt.lib, = LEF SIZE width x height; hd: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time).
 - **delay**: the first timing arc of each cell, bilinear interpolation of `cell_rise` / `cell_fall` at input slew 0.1 ns and load 0.005 pF in both tt Liberty files (1.8 V, 25 C). Ours: extracted-netlist ngspice tables of `python -m charlib`; MCML at 50 % of each signal's own swing (0.40 V input swing). Ties have no arc.
 - **static power**: `cell_leakage_power` of both Liberty files (ours: mean over input states from `op`; MCML: the constant tail current x VDD).
-- **supply current p-p**: one ngspice tt transient holding both cells, each on its own VDD source; input ramps (0.1 ns 20-80 %) up at 1.0 ns and down at 11.0 ns, 0.005 pF on every output; max - min of the VDD current from 0.5 to 20.0 ns. Ours: Magic parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, ideal bias); hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, inputs driven 0/VDD. Ties have no input (n/a).
+- **supply current p-p**: one ngspice tt transient holding both cells, each on its own VDD source; input ramps (0.1 ns 20-80 %) up at 1.0 ns and down at 11.0 ns, 0.005 pF on every output; max - min of the VDD current from 0.5 to 20.0 ns. Ours: Magic parasitic-extracted netlist (MCML inputs driven differentially at VDD-0.40/VDD, bias from the bias cells' DC point); hd: the kit's `sky130_fd_sc_hd.spice` subcircuit, inputs driven 0/VDD. Ties have no input (n/a).
 - **dynamic energy per output transition** (same transient, no extra run): for each input edge, VDD x the integral of the VDD current (ngspice `meas integ`) over a window from the edge to the next edge or the end (1.0 to 11.0 ns after the rising input edge, 11.0 to 20.0 ns after the falling one), minus the static part VDD x (current 0.1 ns before the edge) x window length. Reported by the output's direction (rise = the edge on which the output rises, see in phase / inverted below), in fJ, not averaged; a missing or non-finite measure fails the bench. It includes the charge into the load and the cell's internal and short-circuit charge drawn from VDD (CMOS: the load is charged from VDD on the output rise only). For MCML the static part subtracted (below) is the tail current over the whole window and dwarfs the dynamic part, which is the small difference left; a small or negative value there is the result, not a rounding to zero. The baseline is the current before the edge, so if the settled current differs between the two output states (last column below) that difference x window x VDD is part of the figure. Negative values mean charge returned to VDD (e.g. the input edge coupling through gate capacitance to the VDD-tied source/body exceeds what the cell draws).
 - **stimulus** (which input is pulsed, with the others held so that the output follows it): ours: the related pin of the cell's first arc and that arc's side state, both from the truth table of the Verilog model (`nac130.verilog.truth_table`), every declared pair (`spec.pairs`) driven complementary; hd: from the Liberty `function` of the output, the same-named input if the output is sensitive to it (else the first that is), the other inputs at ours' side state where it sensitises, else at the first sensitising state. The bench fails unless each output, sampled 0.1 ns before each edge and before the end, moves by >= 0.5 x its swing (MCML: input swing; CMOS: VDD) in the expected direction on both edges:
 
 | cell | pulsed -> output | other inputs | output before / after rise / after fall V | static part subtracted, input rise / fall edge fJ | settled VDD current before / after rise / after fall uA |
 |---|---|---|---|---|---|
-| nac130_inv_1 | A -> Y (inverted) | - | 1.8 / 3.72e-07 / 1.8 | 3.445e-05 / 0.004304 | 1.91394e-06 / 0.000265709 / 1.91392e-06 |
-| nac130_inv_1 / sky130_fd_sc_hd__inv_1 | A -> Y (inverted) | - | 1.8 / 4.64e-09 / 1.8 | 3.462e-05 / 5.318e-05 | 1.92323e-06 / 3.28295e-06 / 1.92323e-06 |
+| nac130_inv_1 | A -> Y (inverted) | - | 1.8 / 3.72e-07 / 1.8 | 3.445e-05 / 0.004304 | 1.91392e-06 / 0.000265709 / 1.9139e-06 |
+| nac130_inv_1 / sky130_fd_sc_hd__inv_1 | A -> Y (inverted) | - | 1.8 / 4.64e-09 / 1.8 | 3.462e-05 / 5.318e-05 | 1.92323e-06 / 3.28294e-06 / 1.92323e-06 |
 | nac130_buf_1 | A -> X (in phase) | - | 3.72e-07 / 1.8 / 3.72e-07 | 0.004817 / 0.004336 | 0.000267625 / 0.000267628 / 0.000267516 |
-| nac130_buf_1 / sky130_fd_sc_hd__buf_1 | A -> X (in phase) | - | 6.1e-09 / 1.8 / 6.1e-09 | 9.264e-05 / 7.652e-05 | 5.14691e-06 / 4.72326e-06 / 4.67205e-06 |
-| nac130_mcml_buf_1 | A -> Z (in phase) | - | 1.41 / 1.8 / 1.41 | 179.4 / 161.4 | 9.96564 / 9.96564 / 9.96564 |
-| nac130_mcml_buf_1 / sky130_fd_sc_hd__buf_1 | A -> X (in phase) | - | 6.1e-09 / 1.8 / 6.1e-09 | 9.264e-05 / 7.652e-05 | 5.14692e-06 / 4.72329e-06 / 4.67199e-06 |
-| nac130_mcml_mux2_1 | A0 -> Z (in phase) | A1=0, S=0 | 1.41 / 1.8 / 1.41 | 178.9 / 161 | 9.93898 / 9.94012 / 9.93553 |
-| nac130_mcml_mux2_1 / sky130_fd_sc_hd__mux2_1 | A0 -> X (in phase) | A1=0, S=0 | 4.64e-09 / 1.8 / 4.64e-09 | 0.0001589 / 0.01406 | 8.82618e-06 / 0.000867998 / 5.24443e-06 |
-| nac130_mcml_xor2_1 | A -> Z (inverted) | B=1 | 1.8 / 1.41 / 1.8 | 178.9 / 161 | 9.93904 / 9.93914 / 9.93953 |
-| nac130_mcml_xor2_1 / sky130_fd_sc_hd__xor2_1 | A -> X (inverted) | B=1 | 1.8 / 1.09e-05 / 1.8 | 0.0001793 / 0.04336 | 9.96335e-06 / 0.00267625 / 0.00211275 |
+| nac130_buf_1 / sky130_fd_sc_hd__buf_1 | A -> X (in phase) | - | 6.1e-09 / 1.8 / 6.1e-09 | 9.264e-05 / 7.652e-05 | 5.14691e-06 / 4.72323e-06 / 4.67203e-06 |
+| nac130_mcml_buf_1 | A -> Z (in phase) | - | 1.39 / 1.8 / 1.39 | 178.2 / 160.4 | 9.90109 / 9.90109 / 9.90109 |
+| nac130_mcml_buf_1 / sky130_fd_sc_hd__buf_1 | A -> X (in phase) | - | 6.1e-09 / 1.8 / 6.1e-09 | 9.264e-05 / 7.652e-05 | 5.14691e-06 / 4.72326e-06 / 4.67199e-06 |
+| nac130_mcml_mux2_1 | A0 -> Z (in phase) | A1=0, S=0 | 1.4 / 1.8 / 1.4 | 177.8 / 160 | 9.87503 / 9.87622 / 9.87129 |
+| nac130_mcml_mux2_1 / sky130_fd_sc_hd__mux2_1 | A0 -> X (in phase) | A1=0, S=0 | 4.64e-09 / 1.8 / 4.64e-09 | 0.0001589 / 0.01406 | 8.82622e-06 / 0.000867996 / 5.24437e-06 |
+| nac130_mcml_xor2_1 | A -> Z (inverted) | B=1 | 1.8 / 1.4 / 1.8 | 177.8 / 160 | 9.8751 / 9.87521 / 9.87558 |
+| nac130_mcml_xor2_1 / sky130_fd_sc_hd__xor2_1 | A -> X (inverted) | B=1 | 1.8 / 1.09e-05 / 1.8 | 0.0001793 / 0.04336 | 9.96339e-06 / 0.00267625 / 0.00211275 |
+- Logic cells without an hd match (add to HD_MATCH): nac130_mcml_nand2_1, nac130_mcml_nor2_1, nac130_mcml_mux4_1, nac130_mcml_latch_1, nac130_mcml_c2m_1, nac130_mcml_m2c_1.
