@@ -20,13 +20,10 @@ from nac130 import template as _template
 from nac130.build import write_gds
 
 from . import magic, ngspice
+from .bias_bench import _inst   # port order from the extracted .subckt line
 from .tools import ToolError
 
 RFN_CELL, RFP_CELL = "nac130_mcml_rfn_1", "nac130_mcml_rfp_1"
-
-
-def _inst(name: str, cell: str, ports: list[str], nodes: dict[str, str]) -> str:
-    return f"{name} {' '.join(nodes[p] for p in ports)} {cell}"
 
 
 def netlists(work: Path) -> dict[str, tuple[Path, list[str]]]:

@@ -248,6 +248,17 @@ def passed(stages: dict[str, Stage]) -> bool:
     return all(s.ok is not False for s in stages.values())
 
 
+def unknown_cell(names: list[str]) -> bool:
+    """Print a one-line error for the first name the registry lacks."""
+    try:
+        for n in names:
+            _cells.get(n)
+    except KeyError as e:
+        print(f"error: {e.args[0]}", file=sys.stderr)
+        return True
+    return False
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="default: every cell")
@@ -257,11 +268,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--drafts", action="store_true", help="sign off the draft cells instead")
     a = ap.parse_args(argv)
     names = a.cells or list(_cells.DRAFTS if a.drafts else _cells.ALL)
-    try:
-        for n in names:
-            _cells.get(n)
-    except KeyError as e:
-        print(f"error: {e.args[0]}", file=sys.stderr)
+    if unknown_cell(names):
         return 2
     out = signoff(names, a.build.resolve(), a.jobs)
     res = out["results"]

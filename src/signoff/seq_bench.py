@@ -391,7 +391,7 @@ def main(argv: list[str] | None = None) -> int:
     """Sign off the clocked cells and write their timing report."""
     import argparse
     import sys
-    from nac130 import cells as _cells, template as _template
+    from nac130 import template as _template
     from nac130.cells import mcml_seq
     from . import flow
     ap = argparse.ArgumentParser(description=main.__doc__)
@@ -402,11 +402,7 @@ def main(argv: list[str] | None = None) -> int:
     a = ap.parse_args(argv)
     names = a.cells or list(mcml_seq.KIND)
     bad = [n for n in names if not kind(n)]
-    try:
-        for n in names:
-            _cells.get(n)
-    except KeyError as e:
-        print(f"error: {e.args[0]}", file=sys.stderr)
+    if flow.unknown_cell(names):
         return 2
     if bad:
         print(f"error: not clocked cells: {', '.join(bad)}", file=sys.stderr)
