@@ -284,14 +284,37 @@ def test_ngspice_missing_expect(tmp_path: Path) -> None:
     assert not res.ok and res.details == ["missing measurement: nope"]
 
 
+ABORT_DECK = """* a diode clamp driven by an ideal step: the transient gives up
+V1 a 0 pwl(0 0 1n 0 1.0000001n 1e6)
+D1 a 0 dmod
+.model dmod d is=1e-14
+.tran 1p 2n
+.control
+run
+meas tran vmax max v(a) from=0 to=2n
+quit
+.endc
+.end
+"""
+
+
+def test_ngspice_aborted_transient_fails(tmp_path: Path) -> None:
+    res = ngspice.run(ABORT_DECK, tmp_path, "abort", expect=["vmax"])
+    assert not res.ok
+    assert any("too small" in d.lower() or "aborted" in d.lower() for d in res.details), res.details
+
+
 def test_ngspice_parsers() -> None:
     text = ("tpd_r               =  1.234e-10 targ=  2e-09 trig=  1e-09\n"
             "x = 3.500000e+00\nMEAS foo -2.5\nStack = 0 bytes.\n"
             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     assert ngspice.parse_measures(text) == {"tpd_r": 1.234e-10, "x": 3.5, "foo": -2.5}
     probs = ngspice.find_problems("errors=0\nerror = 0\nError: bad thing\n"
-                                  "x failed!\nsimulation error: y\nMEAS my_error 1\n")
-    assert probs == ["Error: bad thing", "x failed!", "simulation error: y"]
+                                  "x failed!\nsimulation error: y\nMEAS my_error 1\n"
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-07\n"
+                                  "run simulation(s) aborted\n")
+    assert probs == ["Error: bad thing", "x failed!", "simulation error: y",
+                     "doAnalyses: TRAN:  Timestep too small; time = 1e-07", "run simulation(s) aborted"]
 
 
 def test_model_lib_line(monkeypatch: pytest.MonkeyPatch) -> None:

@@ -18,7 +18,10 @@ _MEAS_RE = re.compile(
 )
 # Our echo convention: "MEAS name value".
 _ECHO_RE = re.compile(rf"^\s*MEAS\s+(\S+)\s+({_NUM})\s*$")
-_ERROR_RE = re.compile(r"\berror\b(?!\s*=)|failed!|\bfatal\b", re.I)
+# an aborted transient ("Timestep too small", "simulation(s) aborted") still
+# prints its measures (as 0 over a truncated window) and exits 0
+_ERROR_RE = re.compile(r"\berror\b(?!\s*=)|failed!|\bfatal\b|timestep too small|"
+                       r"simulation\(s\) aborted", re.I)
 _DONE_RE = re.compile(r"^ngspice-\S+ done\s*$|Total elapsed time", re.M)
 
 
