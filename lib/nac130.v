@@ -161,6 +161,25 @@ module nac130_mcml_mux4_1 (A0, A0_N, A1, A1_N, A2, A2_N, A3, A3_N, S0, S0_N, S1,
   assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;
 endmodule
 
+module nac130_mcml_xor3_1 (A, A_N, B, B_N, C, C_N, Z, Z_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  input C;
+  input C_N;
+  output Z;
+  output Z_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  assign Z = A ^ B ^ C; assign Z_N = ~(A ^ B ^ C);
+endmodule
+
 module nac130_mcml_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, 
 `ifdef USE_POWER_PINS
   RFN, RFP, VGND, VNB, VPB, VPWR

@@ -22,6 +22,9 @@ from dataclasses import dataclass
 from .ngspice import model_lib_line
 
 GATE = "nac130_mcml_buf_1"
+# gates whose swing the RFP test judges (those shipped): one level (buffer),
+# two (MUX2, XOR2) and three (XOR3, the replica's model)
+SWING_GATES = (GATE, "nac130_mcml_mux2_1", "nac130_mcml_xor2_1", "nac130_mcml_xor3_1")
 
 
 @dataclass(frozen=True)
@@ -114,7 +117,7 @@ def judge_rfn(measures: dict, pts: list[Point], tol: float) -> tuple[list[str], 
 
 def judge_rfp(measures: dict, pts: list[Point], gates: list[str], target: float,
               band: float) -> tuple[list[str], dict]:
-    """Judged: the first gate (the replica's model); the rest reported."""
+    """Every gate in `gates`, both input states, within `band` of `target`."""
     problems, figs = [], {}
     for p in pts:
         figs[f"rfp_{p.tag}"] = measures.get(f"rfp_{p.tag}")
@@ -125,11 +128,10 @@ def judge_rfp(measures: dict, pts: list[Point], gates: list[str], target: float,
                 continue
             figs[f"swing_{g}_{p.tag}"] = min(sw)
             figs[f"swingmax_{g}_{p.tag}"] = max(sw)
-            if k == 0:
-                for v in sw:
-                    if abs(v / target - 1) > band:
-                        problems.append(f"{g} VDD {p.vdd} V, IREF {p.iref * 1e6:.0f} uA: swing "
-                                        f"{v:.3f} V, target {target} V +/- {band:.0%}")
+            for v in sw:
+                if abs(v / target - 1) > band:
+                    problems.append(f"{g} VDD {p.vdd} V, IREF {p.iref * 1e6:.0f} uA: swing "
+                                    f"{v:.3f} V, target {target} V +/- {band:.0%}")
     return problems, figs
 
 

@@ -114,13 +114,13 @@ def write(res: dict, seconds: float, sweep: dict, stab: dict, path: Path, tpl) -
                 w = max(rs, key=lambda r: abs(r - 1)) if rs else None
                 cells.append("-" if w is None else f"{w:.3f}" + ("" if abs(w - 1) <= b["match_tol"] else " **x**"))
             L.append(f"| {c} | {v} | " + " | ".join(cells) + " |")
-    gates = [bias_bench.GATE, "nac130_mcml_mux2_1", "nac130_mcml_xor2_1"]
+    gates = [g for g in bias_bench.SWING_GATES if g in _cells.ALL]
     L += ["", "## RFP replica bias: output swing (V) of gates biased by it", "",
           f"Target {m['swing_target']} V, band +/- {b['swing_band']:.0%} "
           f"({m['swing_target'] * (1 - b['swing_band']):.2f}-{m['swing_target'] * (1 + b['swing_band']):.2f} V), "
-          f"judged on {bias_bench.GATE} (the replica's model), both input states (worst shown); "
-          f"VDD {tpl.num('library', 'vdd')} V, VREF pin = VDD - {m['swing_target']} V, RFN from the RFN cell. "
-          "MUX2 / XOR2 on the same bias are reported, not judged.", "",
+          "judged on every gate shown, both input states (worst shown); the replica models the "
+          "three-level XOR3 path, so shallower gates swing a little more (thesis 5.3e); "
+          f"VDD {tpl.num('library', 'vdd')} V, VREF pin = VDD - {m['swing_target']} V, RFN from the RFN cell.", "",
           "| corner | IREF (uA) | RFP (V) | " + " | ".join(g.replace("nac130_mcml_", "") for g in gates) + " |",
           "|---|---|---|" + "---|" * len(gates)]
     rfp = res["nac130_mcml_rfp_1"]
@@ -129,13 +129,13 @@ def write(res: dict, seconds: float, sweep: dict, stab: dict, path: Path, tpl) -
         for i in b["iref"]:
             t = bias_bench.Point(tpl.num("library", "vdd"), i).tag
             row = []
-            for k, g in enumerate(gates):
+            for g in gates:
                 lo, hi = f.get(f"swing_{g}_{t}"), f.get(f"swingmax_{g}_{t}")
                 if lo is None:
                     row.append("-")
                     continue
                 w = max((lo, hi), key=lambda s: abs(s / m["swing_target"] - 1))
-                bad = k == 0 and abs(w / m["swing_target"] - 1) > b["swing_band"]
+                bad = abs(w / m["swing_target"] - 1) > b["swing_band"]
                 row.append(f"{w:.3f}" + (" **x**" if bad else ""))
             L.append(f"| {c} | {i * 1e6:.0f} | {f.get(f'rfp_{t}', float('nan')):.3f} | " + " | ".join(row) + " |")
     L += ["", "## Where the gates' loads run out (nominal VDD, buffer with A high)", "",

@@ -192,8 +192,7 @@ def bias_stages(spec: CellSpec, gds: Path, work: Path, tpl) -> dict[str, Stage]:
     compare with a Verilog model."""
     m, b = tpl["mcml"], tpl["bias_cells"]
     rfn = "RFN" in spec.drives          # the mirror's test; an RFP driver gets the swing test
-    gates = [bias_bench.GATE] + [n for n in ("nac130_mcml_mux2_1", "nac130_mcml_xor2_1")
-                                 if n in _cells.ALL and not rfn]
+    gates = [bias_bench.GATE] + [n for n in bias_bench.SWING_GATES[1:] if n in _cells.ALL and not rfn]
     need = ["nac130_mcml_rfn_1", "nac130_mcml_rfp_1", *gates]
     nets, err = _pex_all(need, gds, work)
     st = {}

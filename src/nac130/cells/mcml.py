@@ -162,14 +162,9 @@ FA_ARGS = dict(trees=FA_TREES, inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"),
 # tt / ss after extraction.  Folded into two fingers (W 1.3) they switch
 # fully: 0.999 / 1.005 on the schematic, 0.981 / 0.985 extracted.  Folding
 # only S1 was not enough (0.980 / 0.9795 on the schematic).
-CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
+# XOR3 fell short of the swing ratio (0.974 / 0.973 at tt / ss) while the
+# RFP replica modelled a one-level buffer; since it models a three-level path
+# (bias.py, thesis 5.3e) it meets every limit.
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4, XOR3)
 
-# XOR3 fails the swing ratio (thesis 3.3.3: output swing >= 98 % of the
-# 0.40 V input) after extraction with the row bias: 0.974 / 0.973 at tt / ss
-# (its skew is within 10 % since its outputs moved to low trunks).  Folding
-# its B pairs (schematic 0.992 / 0.996) needs one more input trunk track or a
-# placement with each input's B contacts side by side: none routes yet;
-# folding only the A pair routes but gives 0.979 at tt.
-SWING_DRAFTS = (XOR3,)
-
-DRAFTS = SWING_DRAFTS
+DRAFTS = ()

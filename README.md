@@ -19,16 +19,19 @@ repository generates every cell from data, signs each one off, writes its views 
 |---|---|
 | physical | `nac130_tap_1`, `nac130_fill_1`, `nac130_fill_2` |
 | CMOS | `nac130_inv_1`, `nac130_buf_1`, `nac130_tiehi_1`, `nac130_tielo_1` |
-| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_latch_1` |
+| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_xor3_1`, `nac130_mcml_latch_1` |
 | converters | `nac130_mcml_c2m_1` (CMOS -> MCML), `nac130_mcml_m2c_1` (MCML -> CMOS) |
 
 **Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, but short of a
 limit, so not shipped):
-- `nac130_mcml_xor3_1`: swing ratio 0.974 / 0.973 (tt / ss) against 0.98; folding its B pairs
-  fixes it on the schematic but no placement routes yet (`src/nac130/cells/mcml.py`).
 - `nac130_mcml_rfn_1` (RFN current mirror) and `nac130_mcml_rfp_1` (RFP replica bias): pass
-  at 5 and 10 uA at tt, ss and ff, fail at 20 uA: the gates' pfet loads cannot drop 0.40 V at
-  20 uA even with RFP at 0 V (`reports/mcml_bias.md`). No Liberty view for bias cells yet.
+  at 5 and 10 uA at tt, ss and ff, fail at 20 uA: the gates' 0.79/1.0 pfet loads carry ~13 uA
+  at 0.40 V with RFP at 0 V, and RFP cannot go below ground on one supply (the thesis' answer,
+  5.3, is a negative RFP). Loads strong enough for 20 uA sit near saturation at 10 uA: in a
+  trial sign-off (not kept) with L 0.5 / 0.35 loads the shipped gates reached slope ratios of
+  5.2-6.1 (limit 5) and swing ratios down to 0.93 / 0.90 (limit 0.98). The limits at 10 uA
+  and the 5-20 uA range cannot both be met with `pfet_01v8` loads on one supply, so the
+  bias cells stay drafts (`reports/mcml_bias.md`). No Liberty view for bias cells yet.
 
 Not drawn: the full adder (its two trees need more horizontal tracks than the row holds:
 schematic `cells/schematics/nac130_mcml_fa_1.spice`, reasons in `src/nac130/cells/mcml.py`)
@@ -126,7 +129,9 @@ tools exit 0 on failure: each runner decides from positive evidence in their out
 
 Every bench is biased as a row is: RFN and RFP are the DC point, at the bench's corner, of the
 RFN current mirror (IREF = 10 uA) and the RFP replica-bias cell (VREF = VDD - 0.40 V), solved from
-their parasitic-extracted layouts (`signoff/bias_point.py`). The RFP loop itself is not simulated in
+their parasitic-extracted layouts (`signoff/bias_point.py`). The RFP replica models the deepest
+gate path, three stacked pairs with the bottom level's off nfet leaking (thesis 5.3e): three-level
+gates (XOR3) get the target swing, shallower ones 4-7 % more. The RFP loop itself is not simulated in
 each gate bench (it needs >= 100 fF on the track to settle, `reports/mcml_bias.md`).
 
 ## The routed block (issue 7)

@@ -4,37 +4,38 @@ Regenerate: `make block` (runs `python -m block.flow --report reports/block.md`)
 
 A 4-bit ALU (`nac130_block`, `src/block/netlist.py`): carry-select adder, XOR/AND/OR, result select by `op`, parity; placed and routed by plain OpenROAD (`block/flow.tcl`) on the library's own site, taps and fill; RFN/RFP met2 tracks joined by abutment in each row and strapped on met3 at the row ends.
 
-Result: **pass**; wall time **168.4 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 8 CPUs available (x86_64)); steps: netlist 0.0 s, library_gds 0.0 s, openroad 144.9 s, merge_gds 0.7 s, signoff 18.0 s.
+Result: **pass**; wall time **293.4 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 8 CPUs available (x86_64)); steps: netlist 0.1 s, library_gds 0.1 s, openroad 240.7 s, merge_gds 1.5 s, signoff 39.3 s.
 
-- Die 89.71 x 89.71 um = 8048 um^2; core 76.82 x 73.44 um; cell area 2738.0 um^2, utilisation 49% (OpenROAD `report_design_area`; floorplan target 40%, the first of [40, 39, 41, 38, 42] whose core keeps the met4 supply straps off the end-cap bias columns).
+- Die 91.94 x 91.94 um = 8453 um^2; core 79.12 x 77.52 um; cell area 2830.0 um^2, utilisation 46% (OpenROAD `report_design_area`; floorplan target 39%, the first of [40, 39, 41, 38, 42] whose core keeps the met4 supply straps off the end-cap bias columns).
 - Detailed routing violations: 0.
 - Magic drc(full): clean; KLayout sky130A_mr.drc (feol, beol, offgrid): clean.
 - LVS (Magic extraction vs write_verilog -include_pwr_gnd over cells/schematics, netgen): Circuits match uniquely.
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | critical path |
 |---|---|---|---|
-| tt | -0.463 | 1.621 | a[0] -> par, 5.463 ns through 10 cells |
-| ss | -0.541 | 1.849 | a[0] -> par, 5.541 ns through 10 cells |
+| tt | -1.309 | 1.639 | a[0] -> par, 6.309 ns through 10 cells |
+| ss | -1.348 | 1.942 | a[0] -> par, 6.348 ns through 10 cells |
 
 OpenSTA with `lib/nac130_<corner>.lib` and the SPEF of OpenRCX (kit rules `rules.openrcx.sky130A.nom.calibre`); inputs and outputs against a 5 ns clock (virtual when the block has no registers), 0.1 ns input slew, 5 fF output load.
 
 | row cell | instances |
 |---|---|
-| nac130_tap_1 | 86 |
-| nac130_fill_1 | 55 |
-| nac130_fill_2 | 746 |
+| nac130_tap_1 | 90 |
+| nac130_fill_1 | 30 |
+| nac130_fill_2 | 865 |
 | nac130_inv_1 | 1 |
 | nac130_buf_1 | 5 |
 | nac130_tiehi_1 | 1 |
 | nac130_tielo_1 | 1 |
 | nac130_mcml_buf_1 | 3 |
 | nac130_mcml_mux2_1 | 9 |
-| nac130_mcml_xor2_1 | 13 |
+| nac130_mcml_xor2_1 | 5 |
 | nac130_mcml_nand2_1 | 4 |
 | nac130_mcml_nor2_1 | 4 |
 | nac130_mcml_mux4_1 | 4 |
+| nac130_mcml_xor3_1 | 7 |
 | nac130_mcml_latch_1 | 2 |
 | nac130_mcml_c2m_1 | 12 |
 | nac130_mcml_m2c_1 | 6 |
 
-Functions built from other cells because the library has no cell for them yet: full adder: XOR2/XOR3 sum and a MUX2 carry (p ? c : a); XOR3: two XOR2; flip-flop: outputs not registered; RFN/RFP bias cells: RFN and RFP are block pins.
+Functions built from other cells because the library has no cell for them yet: full adder: XOR2/XOR3 sum and a MUX2 carry (p ? c : a); flip-flop: outputs not registered; RFN/RFP bias cells: RFN and RFP are block pins.

@@ -2,7 +2,7 @@
 
 Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
 
-Run: 4 layouts, 4 parallel jobs on 8 CPUs (x86_64), wall time **23.8 s**.
+Run: 3 layouts, 4 parallel jobs on 8 CPUs (x86_64), wall time **38.0 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
@@ -10,26 +10,14 @@ Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted la
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_mcml_xor3_1 | pass 1.3s | pass 2.9s | pass 0.4s | **FAIL** (1) 5.5s | **FAIL** (1) 5.6s |
-| nac130_mcml_rfn_1 | pass 1.2s | pass 2.6s | pass 0.4s | **FAIL** (1) 4.1s | **FAIL** (1) 4.0s |
-| nac130_mcml_rfp_1 | pass 1.3s | pass 3.1s | pass 0.4s | **FAIL** (1) 4.0s | **FAIL** (1) 4.0s |
-| nac130__array | pass 1.5s | pass 3.3s | - | - | - |
-
-## MCML figures (extracted, every single-input arc)
-
-tp: input pair crossing to each output's own 50 % level; skew: |tp(OUT) - tp(OUTB)| / mean on the same input arc, worst over arcs and edges.
-
-| cell | corner | swing (V) | tp min / max (ps) | worst skew | at |
-|---|---|---|---|---|---|
-| nac130_mcml_xor3_1 | tt | 0.390 | 156 / 467 | 7.5% | a_z_rise |
-| nac130_mcml_xor3_1 | ss | 0.389 | 165 / 487 | 7.1% | a_z_rise |
+| nac130_mcml_rfn_1 | pass 2.1s | pass 5.9s | pass 0.7s | **FAIL** (1) 7.4s | **FAIL** (1) 8.3s |
+| nac130_mcml_rfp_1 | pass 2.4s | pass 5.8s | pass 0.7s | **FAIL** (4) 8.4s | **FAIL** (4) 7.8s |
+| nac130__array | pass 2.4s | pass 7.2s | - | - | - |
 
 ## Failures
 
-- nac130_mcml_xor3_1 sim_tt: swing ratio 0.974 < 0.98
-- nac130_mcml_xor3_1 sim_ss: swing ratio 0.973 < 0.98
 - nac130_mcml_rfn_1 sim_tt: VDD 1.62 V, IREF 20 uA: tail 0.866 x IREF (limit 10%)
 - nac130_mcml_rfn_1 sim_ss: VDD 1.62 V, IREF 20 uA: tail 0.768 x IREF (limit 10%)
-- nac130_mcml_rfp_1 sim_tt: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%
-- nac130_mcml_rfp_1 sim_ss: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 1.104 V, target 0.4 V +/- 10%
-- nac130_mcml_rfp_1 dc_ff: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.689 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 sim_tt: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%; nac130_mcml_mux2_1 VDD 1.8 V, IREF 20 uA: swing 0.973 V, target 0.4 V +/- 10%; nac130_mcml_xor2_1 VDD 1.8 V, IREF 20 uA: swing 0.881 V, target 0.4 V +/- 10%; nac130_mcml_xor3_1 VDD 1.8 V, IREF 20 uA: swing 0.676 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 sim_ss: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 1.104 V, target 0.4 V +/- 10%; nac130_mcml_mux2_1 VDD 1.8 V, IREF 20 uA: swing 1.089 V, target 0.4 V +/- 10%; nac130_mcml_xor2_1 VDD 1.8 V, IREF 20 uA: swing 1.023 V, target 0.4 V +/- 10%; nac130_mcml_xor3_1 VDD 1.8 V, IREF 20 uA: swing 0.846 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 dc_ff: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.689 V, target 0.4 V +/- 10%; nac130_mcml_mux2_1 VDD 1.8 V, IREF 20 uA: swing 0.686 V, target 0.4 V +/- 10%; nac130_mcml_xor2_1 VDD 1.8 V, IREF 20 uA: swing 0.661 V, target 0.4 V +/- 10%; nac130_mcml_xor3_1 VDD 1.8 V, IREF 20 uA: swing 0.586 V, target 0.4 V +/- 10%

@@ -2,9 +2,9 @@
 
 Regenerate: `make mcml-report` (runs `python -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md`).
 
-Run: 7 cells x 2 corners, 4 parallel jobs on 8 CPUs, wall time **74 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
+Run: 7 cells x 2 corners, 4 parallel jobs on 8 CPUs, wall time **142 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
 
-Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target): tt RFN 0.8989 V / RFP 0.1921 V, ss RFN 0.9333 V / RFP 0.1549 V; VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.
+Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target): tt RFN 0.8989 V / RFP 0.205 V, ss RFN 0.9333 V / RFP 0.1702 V; VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.
 
 ## Limits (tech/nac130_template.toml [mcml]; none loosened)
 
@@ -25,25 +25,24 @@ tp / trf columns: worst (largest) over arcs, ps, for the true outputs (OUT) and 
 
 | cell | area um^2 | corner | swing V | VSR | gain | tp OUT r/f | tp OUTB r/f | trf OUT r/f | trf OUTB r/f | SSR | skew | Idd uA | function | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nac130_mcml_buf_1 | 18.77 | tt | 0.406 PASS | 1.015 PASS | 2.01 PASS | 97 / 149 | 97 / 149 | 326 / 558 | 326 / 558 | 3.75 PASS | 0.0% PASS | 9.90-9.90 | PASS | PASS |
-| nac130_mcml_buf_1 | 18.77 | ss | 0.407 PASS | 1.017 PASS | 1.95 PASS | 103 / 153 | 103 / 153 | 342 / 571 | 342 / 571 | 3.72 PASS | 0.0% PASS | 9.77-9.77 | PASS | PASS |
-| nac130_mcml_mux2_1 | 41.29 | tt | 0.402 PASS | 1.004 PASS | 2.17 PASS | 240 / 371 | 237 / 364 | 625 / 1039 | 608 / 1023 | 3.83 PASS | 3.7% PASS | 9.88-9.88 | PASS | PASS |
-| nac130_mcml_mux2_1 | 41.29 | ss | 0.404 PASS | 1.011 PASS | 2.15 PASS | 253 / 386 | 250 / 380 | 657 / 1062 | 639 / 1046 | 3.79 PASS | 3.6% PASS | 9.78-9.78 | PASS | PASS |
-| nac130_mcml_xor2_1 | 41.29 | tt | 0.402 PASS | 1.004 PASS | 2.13 PASS | 252 / 372 | 246 / 361 | 634 / 1048 | 631 / 1045 | 3.82 PASS | 4.2% PASS | 9.88-9.88 | PASS | PASS |
-| nac130_mcml_xor2_1 | 41.29 | ss | 0.404 PASS | 1.011 PASS | 2.09 PASS | 266 / 388 | 260 / 376 | 666 / 1071 | 663 / 1068 | 3.77 PASS | 4.1% PASS | 9.78-9.78 | PASS | PASS |
-| nac130_mcml_nand2_1 | 48.80 | tt | 0.401 PASS | 1.003 PASS | 2.18 PASS | 266 / 389 | 272 / 386 | 673 / 1117 | 666 / 1130 | 4.00 PASS | 6.8% PASS | 9.88-9.88 | PASS | PASS |
-| nac130_mcml_nand2_1 | 48.80 | ss | 0.404 PASS | 1.010 PASS | 2.16 PASS | 281 / 406 | 288 / 404 | 709 / 1147 | 703 / 1159 | 3.93 PASS | 6.5% PASS | 9.78-9.78 | PASS | PASS |
-| nac130_mcml_nor2_1 | 48.80 | tt | 0.401 PASS | 1.003 PASS | 2.18 PASS | 272 / 385 | 267 / 394 | 665 / 1127 | 674 / 1119 | 3.98 PASS | 6.1% PASS | 9.88-9.88 | PASS | PASS |
-| nac130_mcml_nor2_1 | 48.80 | ss | 0.404 PASS | 1.010 PASS | 2.16 PASS | 288 / 403 | 282 / 411 | 702 / 1156 | 711 / 1149 | 3.92 PASS | 5.9% PASS | 9.78-9.78 | PASS | PASS |
-| nac130_mcml_mux4_1 | 91.96 | tt | 0.393 PASS | 0.981 PASS | 2.13 PASS | 522 / 783 | 520 / 764 | 1268 / 1958 | 1240 / 1901 | 3.92 PASS | 9.6% PASS | 9.87-9.87 | PASS | PASS |
-| nac130_mcml_mux4_1 | 91.96 | ss | 0.394 PASS | 0.985 PASS | 2.10 PASS | 550 / 815 | 549 / 798 | 1331 / 1991 | 1303 / 1934 | 3.86 PASS | 9.3% PASS | 9.78-9.78 | PASS | PASS |
-| nac130_mcml_xor3_1 (draft) | 58.18 | tt | 0.390 PASS | 0.974 **FAIL** | 1.97 PASS | 313 / 453 | 337 / 467 | 702 / 1050 | 736 / 1039 | 4.13 PASS | 7.5% PASS | 9.82-9.82 | PASS | **FAIL** |
-| nac130_mcml_xor3_1 (draft) | 58.18 | ss | 0.389 PASS | 0.973 **FAIL** | 1.89 PASS | 331 / 472 | 355 / 487 | 739 / 1071 | 774 / 1059 | 4.05 PASS | 7.1% PASS | 9.71-9.71 | PASS | **FAIL** |
+| nac130_mcml_buf_1 | 18.77 | tt | 0.429 PASS | 1.073 PASS | 2.07 PASS | 98 / 161 | 98 / 161 | 331 / 604 | 331 / 604 | 3.76 PASS | 0.0% PASS | 9.90-9.90 | PASS | PASS |
+| nac130_mcml_buf_1 | 18.77 | ss | 0.432 PASS | 1.080 PASS | 2.02 PASS | 104 / 167 | 104 / 167 | 348 / 622 | 348 / 622 | 3.73 PASS | 0.0% PASS | 9.77-9.77 | PASS | PASS |
+| nac130_mcml_mux2_1 | 41.29 | tt | 0.424 PASS | 1.061 PASS | 2.24 PASS | 244 / 392 | 241 / 385 | 635 / 1136 | 618 / 1119 | 3.89 PASS | 3.8% PASS | 9.87-9.87 | PASS | PASS |
+| nac130_mcml_mux2_1 | 41.29 | ss | 0.430 PASS | 1.074 PASS | 2.22 PASS | 258 / 410 | 255 / 403 | 669 / 1170 | 652 / 1152 | 3.85 PASS | 3.7% PASS | 9.78-9.78 | PASS | PASS |
+| nac130_mcml_xor2_1 | 41.29 | tt | 0.424 PASS | 1.061 PASS | 2.19 PASS | 256 / 394 | 250 / 382 | 644 / 1147 | 642 / 1144 | 3.89 PASS | 4.1% PASS | 9.87-9.87 | PASS | PASS |
+| nac130_mcml_xor2_1 | 41.29 | ss | 0.430 PASS | 1.074 PASS | 2.16 PASS | 270 / 412 | 265 / 400 | 678 / 1180 | 676 / 1177 | 3.84 PASS | 3.9% PASS | 9.78-9.78 | PASS | PASS |
+| nac130_mcml_nand2_1 | 48.80 | tt | 0.424 PASS | 1.060 PASS | 2.24 PASS | 271 / 411 | 277 / 408 | 685 / 1224 | 679 / 1238 | 4.08 PASS | 6.6% PASS | 9.87-9.87 | PASS | PASS |
+| nac130_mcml_nand2_1 | 48.80 | ss | 0.429 PASS | 1.073 PASS | 2.23 PASS | 287 / 432 | 294 / 428 | 723 / 1266 | 717 / 1279 | 4.02 PASS | 6.4% PASS | 9.78-9.78 | PASS | PASS |
+| nac130_mcml_nor2_1 | 48.80 | tt | 0.424 PASS | 1.060 PASS | 2.24 PASS | 277 / 407 | 272 / 416 | 678 / 1235 | 686 / 1227 | 4.06 PASS | 6.1% PASS | 9.87-9.87 | PASS | PASS |
+| nac130_mcml_nor2_1 | 48.80 | ss | 0.429 PASS | 1.073 PASS | 2.23 PASS | 294 / 428 | 288 / 436 | 716 / 1276 | 725 / 1268 | 4.00 PASS | 5.8% PASS | 9.78-9.78 | PASS | PASS |
+| nac130_mcml_mux4_1 | 91.96 | tt | 0.412 PASS | 1.031 PASS | 2.20 PASS | 533 / 822 | 530 / 801 | 1286 / 2114 | 1256 / 2053 | 3.93 PASS | 9.4% PASS | 9.87-9.87 | PASS | PASS |
+| nac130_mcml_mux4_1 | 91.96 | ss | 0.416 PASS | 1.040 PASS | 2.17 PASS | 562 / 858 | 560 / 839 | 1352 / 2161 | 1321 / 2099 | 3.87 PASS | 9.1% PASS | 9.77-9.78 | PASS | PASS |
+| nac130_mcml_xor3_1 | 58.18 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 316 / 472 | 341 / 486 | 710 / 1137 | 743 / 1125 | 4.19 PASS | 7.4% PASS | 9.82-9.82 | PASS | PASS |
+| nac130_mcml_xor3_1 | 58.18 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 335 / 493 | 359 / 508 | 748 / 1165 | 782 / 1153 | 4.11 PASS | 6.9% PASS | 9.71-9.71 | PASS | PASS |
 
 ## Failures (every problem the bench reported)
 
-- nac130_mcml_xor3_1 (draft) tt: swing ratio 0.974 < 0.98
-- nac130_mcml_xor3_1 (draft) ss: swing ratio 0.973 < 0.98
+none
 
 ## Per arc
 
@@ -53,10 +52,10 @@ gain worst at input_output a_z; SSR worst at a_z_n_fall; skew worst at a_z_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 149 | 558 | 3.75 | 0.0% |
-| a_z_n_fall | 149 | 558 | 3.75 | 0.0% |
-| a_z_n_rise | 97 | 326 | 3.34 | 0.0% |
-| a_z_rise | 97 | 326 | 3.34 | 0.0% |
+| a_z_fall | 161 | 604 | 3.76 | 0.0% |
+| a_z_n_fall | 161 | 604 | 3.76 | 0.0% |
+| a_z_n_rise | 98 | 331 | 3.39 | 0.0% |
+| a_z_rise | 98 | 331 | 3.39 | 0.0% |
 
 ### nac130_mcml_buf_1 at ss
 
@@ -64,10 +63,10 @@ gain worst at input_output a_z; SSR worst at a_z_n_fall; skew worst at a_z_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 153 | 571 | 3.72 | 0.0% |
-| a_z_n_fall | 153 | 571 | 3.72 | 0.0% |
-| a_z_n_rise | 103 | 342 | 3.31 | 0.0% |
-| a_z_rise | 103 | 342 | 3.31 | 0.0% |
+| a_z_fall | 167 | 622 | 3.73 | 0.0% |
+| a_z_n_fall | 167 | 622 | 3.73 | 0.0% |
+| a_z_n_rise | 104 | 348 | 3.36 | 0.0% |
+| a_z_rise | 104 | 348 | 3.36 | 0.0% |
 
 ### nac130_mcml_mux2_1 at tt
 
@@ -75,18 +74,18 @@ gain worst at input_output a0_z; SSR worst at a0_z_fall; skew worst at a1_z_fall
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a0_z_fall | 263 | 1008 | 3.83 | 2.9% |
-| a0_z_n_fall | 256 | 977 | 3.82 | 2.9% |
-| a0_z_n_rise | 180 | 550 | 3.06 | 0.1% |
-| a0_z_rise | 180 | 550 | 3.06 | 0.1% |
-| a1_z_fall | 266 | 1006 | 3.78 | 3.7% |
-| a1_z_n_fall | 256 | 972 | 3.80 | 3.7% |
-| a1_z_n_rise | 180 | 552 | 3.06 | 0.1% |
-| a1_z_rise | 181 | 555 | 3.07 | 0.1% |
-| s_z_fall | 371 | 1039 | 2.80 | 1.7% |
-| s_z_n_fall | 364 | 1023 | 2.81 | 1.7% |
-| s_z_n_rise | 237 | 608 | 2.57 | 1.2% |
-| s_z_rise | 240 | 625 | 2.60 | 1.2% |
+| a0_z_fall | 285 | 1108 | 3.89 | 2.9% |
+| a0_z_n_fall | 276 | 1075 | 3.89 | 2.9% |
+| a0_z_n_rise | 184 | 562 | 3.06 | 0.1% |
+| a0_z_rise | 184 | 562 | 3.06 | 0.1% |
+| a1_z_fall | 287 | 1105 | 3.85 | 3.8% |
+| a1_z_n_fall | 276 | 1068 | 3.86 | 3.8% |
+| a1_z_n_rise | 184 | 564 | 3.06 | 0.1% |
+| a1_z_rise | 185 | 567 | 3.07 | 0.1% |
+| s_z_fall | 392 | 1136 | 2.90 | 1.7% |
+| s_z_n_fall | 385 | 1119 | 2.90 | 1.7% |
+| s_z_n_rise | 241 | 618 | 2.57 | 1.3% |
+| s_z_rise | 244 | 635 | 2.60 | 1.3% |
 
 ### nac130_mcml_mux2_1 at ss
 
@@ -94,18 +93,18 @@ gain worst at input_output a0_z; SSR worst at a0_z_fall; skew worst at a1_z_fall
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a0_z_fall | 272 | 1030 | 3.79 | 2.7% |
-| a0_z_n_fall | 265 | 998 | 3.77 | 2.7% |
-| a0_z_n_rise | 189 | 577 | 3.06 | 0.1% |
-| a0_z_rise | 189 | 577 | 3.06 | 0.1% |
-| a1_z_fall | 275 | 1028 | 3.74 | 3.6% |
-| a1_z_n_fall | 265 | 993 | 3.75 | 3.6% |
-| a1_z_n_rise | 189 | 579 | 3.06 | 0.1% |
-| a1_z_rise | 190 | 582 | 3.07 | 0.1% |
-| s_z_fall | 386 | 1062 | 2.75 | 1.6% |
-| s_z_n_fall | 380 | 1046 | 2.75 | 1.6% |
-| s_z_n_rise | 250 | 639 | 2.55 | 1.2% |
-| s_z_rise | 253 | 657 | 2.59 | 1.2% |
+| a0_z_fall | 296 | 1141 | 3.85 | 2.8% |
+| a0_z_n_fall | 288 | 1107 | 3.84 | 2.8% |
+| a0_z_n_rise | 193 | 591 | 3.06 | 0.1% |
+| a0_z_rise | 194 | 591 | 3.05 | 0.1% |
+| a1_z_fall | 299 | 1137 | 3.80 | 3.7% |
+| a1_z_n_fall | 288 | 1099 | 3.82 | 3.7% |
+| a1_z_n_rise | 194 | 594 | 3.06 | 0.1% |
+| a1_z_rise | 194 | 597 | 3.07 | 0.1% |
+| s_z_fall | 410 | 1170 | 2.85 | 1.7% |
+| s_z_n_fall | 403 | 1152 | 2.86 | 1.7% |
+| s_z_n_rise | 255 | 652 | 2.55 | 1.2% |
+| s_z_rise | 258 | 669 | 2.59 | 1.2% |
 
 ### nac130_mcml_xor2_1 at tt
 
@@ -113,14 +112,14 @@ gain worst at input_output a_z; SSR worst at a_z_fall; skew worst at a_z_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 260 | 991 | 3.82 | 3.3% |
-| a_z_n_fall | 269 | 1006 | 3.75 | 3.3% |
-| a_z_n_rise | 163 | 555 | 3.41 | 4.2% |
-| a_z_rise | 170 | 557 | 3.28 | 4.2% |
-| b_z_fall | 372 | 1048 | 2.81 | 3.1% |
-| b_z_n_fall | 361 | 1045 | 2.90 | 3.1% |
-| b_z_n_rise | 246 | 631 | 2.56 | 2.4% |
-| b_z_rise | 252 | 634 | 2.51 | 2.4% |
+| a_z_fall | 280 | 1090 | 3.89 | 3.2% |
+| a_z_n_fall | 290 | 1106 | 3.82 | 3.2% |
+| a_z_n_rise | 167 | 567 | 3.40 | 4.1% |
+| a_z_rise | 174 | 569 | 3.27 | 4.1% |
+| b_z_fall | 394 | 1147 | 2.91 | 2.9% |
+| b_z_n_fall | 382 | 1144 | 2.99 | 2.9% |
+| b_z_n_rise | 250 | 642 | 2.56 | 2.3% |
+| b_z_rise | 256 | 644 | 2.51 | 2.3% |
 
 ### nac130_mcml_xor2_1 at ss
 
@@ -128,14 +127,14 @@ gain worst at input_output a_z; SSR worst at a_z_fall; skew worst at a_z_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 269 | 1013 | 3.77 | 3.3% |
-| a_z_n_fall | 278 | 1027 | 3.70 | 3.3% |
-| a_z_n_rise | 172 | 582 | 3.39 | 4.1% |
-| a_z_rise | 179 | 584 | 3.27 | 4.1% |
-| b_z_fall | 388 | 1071 | 2.76 | 3.2% |
-| b_z_n_fall | 376 | 1068 | 2.84 | 3.2% |
-| b_z_n_rise | 260 | 663 | 2.55 | 2.2% |
-| b_z_rise | 266 | 666 | 2.51 | 2.2% |
+| a_z_fall | 292 | 1121 | 3.84 | 3.1% |
+| a_z_n_fall | 301 | 1137 | 3.77 | 3.1% |
+| a_z_n_rise | 177 | 597 | 3.38 | 3.9% |
+| a_z_rise | 184 | 599 | 3.26 | 3.9% |
+| b_z_fall | 412 | 1180 | 2.87 | 2.9% |
+| b_z_n_fall | 400 | 1177 | 2.95 | 2.9% |
+| b_z_n_rise | 265 | 676 | 2.55 | 2.2% |
+| b_z_rise | 270 | 678 | 2.51 | 2.2% |
 
 ### nac130_mcml_nand2_1 at tt
 
@@ -143,14 +142,14 @@ gain worst at input_output a_z; SSR worst at a_z_n_fall; skew worst at a_z_fall.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 288 | 1099 | 3.82 | 6.8% |
-| a_z_n_fall | 269 | 1074 | 4.00 | 6.8% |
-| a_z_n_rise | 195 | 602 | 3.08 | 3.4% |
-| a_z_rise | 202 | 600 | 2.97 | 3.4% |
-| b_z_fall | 389 | 1117 | 2.87 | 0.7% |
-| b_z_n_fall | 386 | 1130 | 2.93 | 0.7% |
-| b_z_n_rise | 272 | 666 | 2.45 | 2.3% |
-| b_z_rise | 266 | 673 | 2.53 | 2.3% |
+| a_z_fall | 310 | 1211 | 3.91 | 6.6% |
+| a_z_n_fall | 290 | 1184 | 4.08 | 6.6% |
+| a_z_n_rise | 200 | 616 | 3.07 | 3.3% |
+| a_z_rise | 207 | 613 | 2.96 | 3.3% |
+| b_z_fall | 411 | 1224 | 2.98 | 0.7% |
+| b_z_n_fall | 408 | 1238 | 3.03 | 0.7% |
+| b_z_n_rise | 277 | 679 | 2.45 | 2.3% |
+| b_z_rise | 271 | 685 | 2.53 | 2.3% |
 
 ### nac130_mcml_nand2_1 at ss
 
@@ -158,14 +157,14 @@ gain worst at input_output a_z; SSR worst at a_z_n_fall; skew worst at a_z_fall.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 299 | 1129 | 3.78 | 6.5% |
-| a_z_n_fall | 280 | 1102 | 3.93 | 6.5% |
-| a_z_n_rise | 206 | 633 | 3.08 | 3.2% |
-| a_z_rise | 213 | 632 | 2.97 | 3.2% |
-| b_z_fall | 406 | 1147 | 2.82 | 0.7% |
-| b_z_n_fall | 404 | 1159 | 2.87 | 0.7% |
-| b_z_n_rise | 288 | 703 | 2.44 | 2.2% |
-| b_z_rise | 281 | 709 | 2.52 | 2.2% |
+| a_z_fall | 324 | 1253 | 3.86 | 6.4% |
+| a_z_n_fall | 304 | 1223 | 4.02 | 6.4% |
+| a_z_n_rise | 212 | 650 | 3.06 | 3.1% |
+| a_z_rise | 219 | 648 | 2.96 | 3.1% |
+| b_z_fall | 432 | 1266 | 2.93 | 0.7% |
+| b_z_n_fall | 428 | 1279 | 2.99 | 0.7% |
+| b_z_n_rise | 294 | 717 | 2.44 | 2.3% |
+| b_z_rise | 287 | 723 | 2.52 | 2.3% |
 
 ### nac130_mcml_nor2_1 at tt
 
@@ -173,14 +172,14 @@ gain worst at input_output a_z; SSR worst at a_z_n_fall; skew worst at a_z_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 280 | 1070 | 3.82 | 1.6% |
-| a_z_n_fall | 276 | 1097 | 3.98 | 1.6% |
-| a_z_n_rise | 192 | 592 | 3.09 | 6.1% |
-| a_z_rise | 204 | 600 | 2.94 | 6.1% |
-| b_z_fall | 385 | 1127 | 2.92 | 2.1% |
-| b_z_n_fall | 394 | 1119 | 2.84 | 2.1% |
-| b_z_n_rise | 267 | 674 | 2.53 | 2.1% |
-| b_z_rise | 272 | 665 | 2.44 | 2.1% |
+| a_z_fall | 301 | 1178 | 3.91 | 1.0% |
+| a_z_n_fall | 298 | 1210 | 4.06 | 1.0% |
+| a_z_n_rise | 197 | 606 | 3.08 | 6.1% |
+| a_z_rise | 209 | 614 | 2.93 | 6.1% |
+| b_z_fall | 407 | 1235 | 3.03 | 2.1% |
+| b_z_n_fall | 416 | 1227 | 2.95 | 2.1% |
+| b_z_n_rise | 272 | 686 | 2.53 | 2.1% |
+| b_z_rise | 277 | 678 | 2.44 | 2.1% |
 
 ### nac130_mcml_nor2_1 at ss
 
@@ -188,14 +187,14 @@ gain worst at input_output a_z; SSR worst at a_z_n_fall; skew worst at a_z_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 291 | 1097 | 3.77 | 1.4% |
-| a_z_n_fall | 287 | 1126 | 3.92 | 1.4% |
-| a_z_n_rise | 203 | 624 | 3.08 | 5.9% |
-| a_z_rise | 215 | 631 | 2.94 | 5.9% |
-| b_z_fall | 403 | 1156 | 2.87 | 1.9% |
-| b_z_n_fall | 411 | 1149 | 2.80 | 1.9% |
-| b_z_n_rise | 282 | 711 | 2.52 | 2.0% |
-| b_z_rise | 288 | 702 | 2.44 | 2.0% |
+| a_z_fall | 315 | 1217 | 3.86 | 0.9% |
+| a_z_n_fall | 312 | 1251 | 4.00 | 0.9% |
+| a_z_n_rise | 209 | 640 | 3.07 | 5.8% |
+| a_z_rise | 221 | 648 | 2.93 | 5.8% |
+| b_z_fall | 428 | 1276 | 2.98 | 1.9% |
+| b_z_n_fall | 436 | 1268 | 2.91 | 1.9% |
+| b_z_n_rise | 288 | 725 | 2.52 | 2.0% |
+| b_z_rise | 294 | 716 | 2.44 | 2.0% |
 
 ### nac130_mcml_mux4_1 at tt
 
@@ -203,30 +202,30 @@ gain worst at input_output a0_z; SSR worst at a3_z_n_fall; skew worst at a3_z_fa
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a0_z_fall | 502 | 1898 | 3.78 | 7.5% |
-| a0_z_n_fall | 466 | 1821 | 3.91 | 7.5% |
-| a0_z_n_rise | 333 | 1025 | 3.08 | 5.7% |
-| a0_z_rise | 352 | 1081 | 3.07 | 5.7% |
-| a1_z_fall | 502 | 1889 | 3.77 | 6.4% |
-| a1_z_n_fall | 470 | 1823 | 3.87 | 6.4% |
-| a1_z_n_rise | 333 | 1026 | 3.08 | 5.2% |
-| a1_z_rise | 351 | 1071 | 3.05 | 5.2% |
-| a2_z_fall | 555 | 1954 | 3.52 | 7.7% |
-| a2_z_n_fall | 514 | 1860 | 3.62 | 7.7% |
-| a2_z_n_rise | 356 | 1015 | 2.85 | 5.8% |
-| a2_z_rise | 377 | 1079 | 2.86 | 5.8% |
-| a3_z_fall | 506 | 1908 | 3.77 | 9.6% |
-| a3_z_n_fall | 460 | 1804 | 3.92 | 9.6% |
-| a3_z_n_rise | 332 | 1025 | 3.09 | 5.6% |
-| a3_z_rise | 351 | 1072 | 3.05 | 5.6% |
-| s0_z_fall | 647 | 1958 | 3.03 | 5.5% |
-| s0_z_n_fall | 612 | 1901 | 3.11 | 5.5% |
-| s0_z_n_rise | 453 | 1093 | 2.41 | 4.6% |
-| s0_z_rise | 475 | 1165 | 2.45 | 4.6% |
-| s1_z_fall | 783 | 1926 | 2.46 | 2.5% |
-| s1_z_n_fall | 764 | 1849 | 2.42 | 2.5% |
-| s1_z_n_rise | 520 | 1240 | 2.38 | 0.3% |
-| s1_z_rise | 522 | 1268 | 2.43 | 0.3% |
+| a0_z_fall | 544 | 2060 | 3.79 | 7.4% |
+| a0_z_n_fall | 505 | 1980 | 3.92 | 7.4% |
+| a0_z_n_rise | 343 | 1046 | 3.05 | 5.8% |
+| a0_z_rise | 363 | 1105 | 3.04 | 5.8% |
+| a1_z_fall | 543 | 2049 | 3.77 | 6.3% |
+| a1_z_n_fall | 510 | 1981 | 3.88 | 6.3% |
+| a1_z_n_rise | 343 | 1047 | 3.05 | 5.2% |
+| a1_z_rise | 361 | 1095 | 3.03 | 5.2% |
+| a2_z_fall | 597 | 2114 | 3.54 | 7.6% |
+| a2_z_n_fall | 553 | 2017 | 3.65 | 7.6% |
+| a2_z_n_rise | 366 | 1037 | 2.83 | 5.9% |
+| a2_z_rise | 388 | 1103 | 2.84 | 5.9% |
+| a3_z_fall | 548 | 2066 | 3.77 | 9.4% |
+| a3_z_n_fall | 499 | 1962 | 3.93 | 9.4% |
+| a3_z_n_rise | 342 | 1046 | 3.06 | 5.7% |
+| a3_z_rise | 362 | 1096 | 3.03 | 5.7% |
+| s0_z_fall | 688 | 2111 | 3.07 | 5.4% |
+| s0_z_n_fall | 651 | 2053 | 3.15 | 5.4% |
+| s0_z_n_rise | 464 | 1112 | 2.40 | 4.7% |
+| s0_z_rise | 486 | 1186 | 2.44 | 4.7% |
+| s1_z_fall | 822 | 2073 | 2.52 | 2.6% |
+| s1_z_n_fall | 801 | 1994 | 2.49 | 2.6% |
+| s1_z_n_rise | 530 | 1256 | 2.37 | 0.4% |
+| s1_z_rise | 533 | 1286 | 2.41 | 0.4% |
 
 ### nac130_mcml_mux4_1 at ss
 
@@ -234,68 +233,68 @@ gain worst at input_output a0_z; SSR worst at a3_z_n_fall; skew worst at a3_z_fa
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a0_z_fall | 516 | 1927 | 3.74 | 7.2% |
-| a0_z_n_fall | 480 | 1849 | 3.86 | 7.2% |
-| a0_z_n_rise | 348 | 1071 | 3.08 | 5.6% |
-| a0_z_rise | 368 | 1130 | 3.07 | 5.6% |
-| a1_z_fall | 515 | 1920 | 3.73 | 6.3% |
-| a1_z_n_fall | 484 | 1851 | 3.83 | 6.3% |
-| a1_z_n_rise | 349 | 1072 | 3.07 | 5.0% |
-| a1_z_rise | 366 | 1118 | 3.05 | 5.0% |
-| a2_z_fall | 568 | 1986 | 3.49 | 7.5% |
-| a2_z_n_fall | 527 | 1889 | 3.58 | 7.5% |
-| a2_z_n_rise | 371 | 1062 | 2.86 | 5.7% |
-| a2_z_rise | 393 | 1128 | 2.87 | 5.7% |
-| a3_z_fall | 520 | 1939 | 3.73 | 9.3% |
-| a3_z_n_fall | 474 | 1832 | 3.86 | 9.3% |
-| a3_z_n_rise | 348 | 1071 | 3.08 | 5.5% |
-| a3_z_rise | 367 | 1120 | 3.05 | 5.5% |
-| s0_z_fall | 668 | 1991 | 2.98 | 5.2% |
-| s0_z_n_fall | 634 | 1934 | 3.05 | 5.2% |
-| s0_z_n_rise | 474 | 1144 | 2.41 | 4.5% |
-| s0_z_rise | 496 | 1217 | 2.45 | 4.5% |
-| s1_z_fall | 815 | 1961 | 2.41 | 2.1% |
-| s1_z_n_fall | 798 | 1883 | 2.36 | 2.1% |
-| s1_z_n_rise | 549 | 1303 | 2.38 | 0.2% |
-| s1_z_rise | 550 | 1331 | 2.42 | 0.2% |
+| a0_z_fall | 562 | 2104 | 3.74 | 7.1% |
+| a0_z_n_fall | 524 | 2023 | 3.86 | 7.1% |
+| a0_z_n_rise | 360 | 1097 | 3.05 | 5.7% |
+| a0_z_rise | 381 | 1157 | 3.04 | 5.7% |
+| a1_z_fall | 561 | 2095 | 3.73 | 6.1% |
+| a1_z_n_fall | 528 | 2023 | 3.83 | 6.1% |
+| a1_z_n_rise | 360 | 1097 | 3.05 | 5.0% |
+| a1_z_rise | 379 | 1145 | 3.02 | 5.0% |
+| a2_z_fall | 615 | 2161 | 3.51 | 7.4% |
+| a2_z_n_fall | 571 | 2061 | 3.61 | 7.4% |
+| a2_z_n_rise | 383 | 1088 | 2.84 | 5.9% |
+| a2_z_rise | 406 | 1156 | 2.85 | 5.9% |
+| a3_z_fall | 567 | 2112 | 3.72 | 9.1% |
+| a3_z_n_fall | 517 | 2004 | 3.87 | 9.1% |
+| a3_z_n_rise | 359 | 1097 | 3.05 | 5.5% |
+| a3_z_rise | 380 | 1147 | 3.02 | 5.5% |
+| s0_z_fall | 714 | 2158 | 3.02 | 5.2% |
+| s0_z_n_fall | 678 | 2099 | 3.10 | 5.2% |
+| s0_z_n_rise | 487 | 1168 | 2.40 | 4.5% |
+| s0_z_rise | 509 | 1241 | 2.44 | 4.5% |
+| s1_z_fall | 858 | 2119 | 2.47 | 2.3% |
+| s1_z_n_fall | 839 | 2040 | 2.43 | 2.3% |
+| s1_z_n_rise | 560 | 1321 | 2.36 | 0.4% |
+| s1_z_rise | 562 | 1352 | 2.40 | 0.4% |
 
-### nac130_mcml_xor3_1 (draft) at tt
-
-gain worst at input_output c_z; SSR worst at c_z_fall; skew worst at a_z_rise.
-
-| arc (input_output_edge) | tp ps | trf ps | SSR | skew |
-|---|---|---|---|---|
-| a_z_fall | 453 | 1050 | 2.32 | 3.1% |
-| a_z_n_fall | 467 | 1039 | 2.22 | 3.1% |
-| a_z_n_rise | 337 | 736 | 2.18 | 7.5% |
-| a_z_rise | 313 | 702 | 2.24 | 7.5% |
-| b_z_fall | 360 | 980 | 2.72 | 4.2% |
-| b_z_n_fall | 376 | 1023 | 2.72 | 4.2% |
-| b_z_n_rise | 219 | 600 | 2.74 | 4.9% |
-| b_z_rise | 230 | 628 | 2.73 | 4.9% |
-| c_z_fall | 222 | 920 | 4.13 | 1.8% |
-| c_z_n_fall | 218 | 875 | 4.01 | 1.8% |
-| c_z_n_rise | 161 | 513 | 3.17 | 3.2% |
-| c_z_rise | 156 | 509 | 3.25 | 3.2% |
-
-### nac130_mcml_xor3_1 (draft) at ss
+### nac130_mcml_xor3_1 at tt
 
 gain worst at input_output c_z; SSR worst at c_z_fall; skew worst at a_z_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_z_fall | 472 | 1071 | 2.27 | 3.1% |
-| a_z_n_fall | 487 | 1059 | 2.18 | 3.1% |
-| a_z_n_rise | 355 | 774 | 2.18 | 7.1% |
-| a_z_rise | 331 | 739 | 2.23 | 7.1% |
-| b_z_fall | 374 | 999 | 2.67 | 4.1% |
-| b_z_n_fall | 390 | 1041 | 2.67 | 4.1% |
-| b_z_n_rise | 232 | 634 | 2.74 | 4.7% |
-| b_z_rise | 243 | 662 | 2.73 | 4.7% |
-| c_z_fall | 231 | 936 | 4.05 | 1.7% |
-| c_z_n_fall | 227 | 890 | 3.91 | 1.7% |
-| c_z_n_rise | 170 | 539 | 3.17 | 3.1% |
-| c_z_rise | 165 | 534 | 3.24 | 3.1% |
+| a_z_fall | 472 | 1137 | 2.41 | 3.0% |
+| a_z_n_fall | 486 | 1125 | 2.31 | 3.0% |
+| a_z_n_rise | 341 | 743 | 2.18 | 7.4% |
+| a_z_rise | 316 | 710 | 2.24 | 7.4% |
+| b_z_fall | 378 | 1064 | 2.81 | 4.3% |
+| b_z_n_fall | 395 | 1111 | 2.81 | 4.3% |
+| b_z_n_rise | 223 | 610 | 2.74 | 4.9% |
+| b_z_rise | 234 | 637 | 2.73 | 4.9% |
+| c_z_fall | 240 | 1005 | 4.19 | 2.2% |
+| c_z_n_fall | 235 | 956 | 4.08 | 2.2% |
+| c_z_n_rise | 165 | 524 | 3.17 | 3.1% |
+| c_z_rise | 160 | 520 | 3.25 | 3.1% |
+
+### nac130_mcml_xor3_1 at ss
+
+gain worst at input_output c_z; SSR worst at c_z_fall; skew worst at a_z_rise.
+
+| arc (input_output_edge) | tp ps | trf ps | SSR | skew |
+|---|---|---|---|---|
+| a_z_fall | 493 | 1165 | 2.36 | 2.9% |
+| a_z_n_fall | 508 | 1153 | 2.27 | 2.9% |
+| a_z_n_rise | 359 | 782 | 2.18 | 6.9% |
+| a_z_rise | 335 | 748 | 2.23 | 6.9% |
+| b_z_fall | 394 | 1089 | 2.77 | 4.2% |
+| b_z_n_fall | 411 | 1136 | 2.77 | 4.2% |
+| b_z_n_rise | 236 | 645 | 2.73 | 4.6% |
+| b_z_rise | 247 | 674 | 2.73 | 4.6% |
+| c_z_fall | 251 | 1029 | 4.11 | 2.1% |
+| c_z_n_fall | 246 | 979 | 3.99 | 2.1% |
+| c_z_n_rise | 175 | 553 | 3.17 | 3.0% |
+| c_z_rise | 169 | 547 | 3.23 | 3.0% |
 
 ## nac130 MCML sequential cells: setup, hold, clock-to-Q
 
@@ -310,8 +309,8 @@ Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC
 
 | cell | corner | sign-off | clk-to-Q rise / fall (ps) | setup (ps) | hold (ps) | gain | swing (V) |
 |---|---|---|---|---|---|---|---|
-| nac130_mcml_latch_1 | tt | pass | 303 / 302 | 171 | -157 | 2.29 | 0.398 |
-| nac130_mcml_latch_1 | ss | pass | 318 / 316 | 175 | -162 | 2.30 | 0.401 |
+| nac130_mcml_latch_1 | tt | pass | 314 / 312 | 182 | -169 | 2.36 | 0.418 |
+| nac130_mcml_latch_1 | ss | pass | 329 / 328 | 187 | -174 | 2.38 | 0.423 |
 
 ### Failures
 
@@ -321,7 +320,7 @@ none
 
 ## nac130 MCML converters and bias cells (issue 4)
 
-Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 56.0 s.
+Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 37.5 s.
 
 Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the full abutment array (`nac130__array`, every row cell incl. these), Magic extraction vs the hand-written `cells/schematics/` in netgen. Converters: extracted transient chain at tt and ss against their Verilog models; bias cells: extracted DC benches at tt, ss and ff (columns sim_tt / sim_ss / dc_ff).
 
@@ -330,7 +329,7 @@ Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the f
 | nac130_mcml_c2m_1 | pass | pass | pass | pass | pass | - |
 | nac130_mcml_m2c_1 | pass | pass | pass | pass | pass | - |
 | nac130_mcml_rfn_1 | pass | pass | pass | **FAIL** (1) | **FAIL** (1) | pass |
-| nac130_mcml_rfp_1 | pass | pass | pass | **FAIL** (1) | **FAIL** (1) | **FAIL** (1) |
+| nac130_mcml_rfp_1 | pass | pass | pass | **FAIL** (4) | **FAIL** (4) | **FAIL** (4) |
 | nac130__array | pass | pass | - | - | - | - |
 
 Registry: nac130_mcml_c2m_1 in ALL (shipped), nac130_mcml_m2c_1 in ALL (shipped), nac130_mcml_rfn_1 in DRAFTS, nac130_mcml_rfp_1 in DRAFTS.
@@ -341,10 +340,10 @@ Chain `nac130_inv_1 -> c2m -> nac130_mcml_buf_1 -> m2c -> nac130_inv_1 -> 2 fF`,
 
 | cell | corner | tp rise (ps) | tp fall (ps) | min c2m swing (V) |
 |---|---|---|---|---|
-| nac130_mcml_c2m_1 | tt | 165 | 140 | 0.407 |
-| nac130_mcml_c2m_1 | ss | 175 | 144 | 0.407 |
-| nac130_mcml_m2c_1 | tt | 939 | 407 | - |
-| nac130_mcml_m2c_1 | ss | 821 | 545 | - |
+| nac130_mcml_c2m_1 | tt | 170 | 145 | 0.430 |
+| nac130_mcml_c2m_1 | ss | 180 | 149 | 0.433 |
+| nac130_mcml_m2c_1 | tt | 896 | 415 | - |
+| nac130_mcml_m2c_1 | ss | 799 | 551 | - |
 
 ### RFN mirror: tail current of nac130_mcml_buf_1 / IREF
 
@@ -354,29 +353,29 @@ IREF into `nac130_mcml_rfn_1`, RFP from `nac130_mcml_rfp_1` (VREF = VDD - 0.4 V)
 |---|---|---|---|---|
 | tt | 1.62 | 0.987 | 0.972 | 0.866 **x** |
 | tt | 1.8 | 1.004 | 0.990 | 0.962 |
-| tt | 1.98 | 1.020 | 1.005 | 0.986 |
+| tt | 1.98 | 1.019 | 1.005 | 0.986 |
 | ss | 1.62 | 0.974 | 0.956 | 0.768 **x** |
 | ss | 1.8 | 0.993 | 0.977 | 0.930 |
 | ss | 1.98 | 1.010 | 0.994 | 0.972 |
-| ff | 1.62 | 0.998 | 0.984 | 0.920 |
+| ff | 1.62 | 0.997 | 0.984 | 0.920 |
 | ff | 1.8 | 1.013 | 1.000 | 0.980 |
-| ff | 1.98 | 1.027 | 1.013 | 0.997 |
+| ff | 1.98 | 1.027 | 1.013 | 0.996 |
 
 ### RFP replica bias: output swing (V) of gates biased by it
 
-Target 0.4 V, band +/- 10% (0.36-0.44 V), judged on nac130_mcml_buf_1 (the replica's model), both input states (worst shown); VDD 1.8 V, VREF pin = VDD - 0.4 V, RFN from the RFN cell. MUX2 / XOR2 on the same bias are reported, not judged.
+Target 0.4 V, band +/- 10% (0.36-0.44 V), judged on every gate shown, both input states (worst shown); the replica models the three-level XOR3 path, so shallower gates swing a little more (thesis 5.3e); VDD 1.8 V, VREF pin = VDD - 0.4 V, RFN from the RFN cell.
 
-| corner | IREF (uA) | RFP (V) | buf_1 | mux2_1 | xor2_1 |
-|---|---|---|---|---|---|
-| tt | 5 | 0.425 | 0.400 | 0.396 | 0.395 |
-| tt | 10 | 0.192 | 0.406 | 0.404 | 0.402 |
-| tt | 20 | 0.000 | 0.958 **x** | 0.973 | 0.881 |
-| ss | 5 | 0.398 | 0.400 | 0.402 | 0.401 |
-| ss | 10 | 0.155 | 0.407 | 0.408 | 0.405 |
-| ss | 20 | 0.000 | 1.104 **x** | 1.089 | 1.023 |
-| ff | 5 | 0.451 | 0.400 | 0.393 | 0.392 |
-| ff | 10 | 0.229 | 0.406 | 0.403 | 0.401 |
-| ff | 20 | 0.000 | 0.689 **x** | 0.686 | 0.661 |
+| corner | IREF (uA) | RFP (V) | buf_1 | mux2_1 | xor2_1 | xor3_1 |
+|---|---|---|---|---|---|---|
+| tt | 5 | 0.427 | 0.426 | 0.421 | 0.419 | 0.405 |
+| tt | 10 | 0.205 | 0.429 | 0.427 | 0.425 | 0.412 |
+| tt | 20 | 0.000 | 0.958 **x** | 0.973 **x** | 0.881 **x** | 0.676 **x** |
+| ss | 5 | 0.400 | 0.420 | 0.423 | 0.421 | 0.406 |
+| ss | 10 | 0.170 | 0.432 | 0.433 | 0.430 | 0.414 |
+| ss | 20 | 0.000 | 1.104 **x** | 1.089 **x** | 1.023 **x** | 0.846 **x** |
+| ff | 5 | 0.454 | 0.430 | 0.420 | 0.419 | 0.405 |
+| ff | 10 | 0.239 | 0.426 | 0.423 | 0.421 | 0.410 |
+| ff | 20 | 0.000 | 0.689 **x** | 0.686 **x** | 0.661 **x** | 0.586 **x** |
 
 ### Where the gates' loads run out (nominal VDD, buffer with A high)
 
@@ -384,13 +383,13 @@ RFP cannot go below 0 V (single supply, thesis 5.3). Once it reaches 0 V the lib
 
 | IREF (uA) | tt: RFP / swing / tail ratio | ss: RFP / swing / tail ratio | ff: RFP / swing / tail ratio |
 |---|---|---|---|
-| 5 | 0.425 / 0.400 / 1.004 | 0.398 / 0.400 / 0.993 | 0.451 / 0.400 / 1.013 |
-| 8 | 0.283 / 0.401 / 0.995 | 0.250 / 0.401 / 0.983 | 0.315 / 0.402 / 1.004 |
-| 10 | 0.192 / 0.406 / 0.990 | 0.155 / 0.407 / 0.977 | 0.229 / 0.406 / 1.000 |
-| 12 | 0.107 / 0.417 / 0.985 | 0.066 / 0.417 / 0.972 | 0.148 / 0.417 / 0.996 |
-| 14 | 0.032 / 0.434 / 0.981 | 0.000 / 0.448 / 0.966 | 0.076 / 0.435 / 0.992 |
-| 16 | 0.000 / 0.498 / 0.977 | 0.000 / 0.568 / 0.960 | 0.015 / 0.461 / 0.988 |
-| 18 | 0.000 / 0.631 / 0.972 | 0.000 / 0.830 / 0.952 | 0.000 / 0.542 / 0.984 |
+| 5 | 0.427 / 0.426 / 1.004 | 0.400 / 0.420 / 0.993 | 0.454 / 0.430 / 1.013 |
+| 8 | 0.290 / 0.422 / 0.995 | 0.258 / 0.422 / 0.983 | 0.322 / 0.421 / 1.004 |
+| 10 | 0.205 / 0.429 / 0.990 | 0.170 / 0.432 / 0.977 | 0.239 / 0.426 / 1.000 |
+| 12 | 0.128 / 0.446 / 0.985 | 0.091 / 0.450 / 0.972 | 0.164 / 0.441 / 0.996 |
+| 14 | 0.060 / 0.470 / 0.981 | 0.023 / 0.476 / 0.966 | 0.098 / 0.465 / 0.992 |
+| 16 | 0.007 / 0.508 / 0.977 | 0.000 / 0.568 / 0.960 | 0.043 / 0.497 / 0.988 |
+| 18 | 0.000 / 0.631 / 0.972 | 0.000 / 0.830 / 0.952 | 0.003 / 0.547 / 0.984 |
 | 20 | 0.000 / 0.958 / 0.962 | 0.000 / 1.104 / 0.930 | 0.000 / 0.689 / 0.980 |
 
 ### RFP loop stability (transient, extracted)
@@ -399,16 +398,16 @@ Power-up, then VREF stepped +20 mV at 3 us; 10 uA, one buffer plus C on RFP. RFP
 
 | corner | 20 fF | 40 fF | 100 fF | 1000 fF |
 |---|---|---|---|---|
-| tt | 94.3 / 61.8 | 48.5 / 19.2 | 0.0 / 0.0 | 0.0 / 0.0 |
-| ss | 118.3 / 94.0 | 76.4 / 54.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| ff | 50.6 / 6.8 | 11.9 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| tt | 75.6 / 50.7 | 41.5 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| ss | 110.1 / 94.0 | 72.1 / 49.3 | 0.0 / 0.0 | 0.0 / 0.0 |
+| ff | 43.9 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
 
 ### Failures
 
 - nac130_mcml_rfn_1 sim_tt: VDD 1.62 V, IREF 20 uA: tail 0.866 x IREF (limit 10%)
 - nac130_mcml_rfn_1 sim_ss: VDD 1.62 V, IREF 20 uA: tail 0.768 x IREF (limit 10%)
-- nac130_mcml_rfp_1 sim_tt: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%
-- nac130_mcml_rfp_1 sim_ss: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 1.104 V, target 0.4 V +/- 10%
-- nac130_mcml_rfp_1 dc_ff: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.689 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 sim_tt: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.958 V, target 0.4 V +/- 10%; nac130_mcml_mux2_1 VDD 1.8 V, IREF 20 uA: swing 0.973 V, target 0.4 V +/- 10%; nac130_mcml_xor2_1 VDD 1.8 V, IREF 20 uA: swing 0.881 V, target 0.4 V +/- 10%; nac130_mcml_xor3_1 VDD 1.8 V, IREF 20 uA: swing 0.676 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 sim_ss: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 1.104 V, target 0.4 V +/- 10%; nac130_mcml_mux2_1 VDD 1.8 V, IREF 20 uA: swing 1.089 V, target 0.4 V +/- 10%; nac130_mcml_xor2_1 VDD 1.8 V, IREF 20 uA: swing 1.023 V, target 0.4 V +/- 10%; nac130_mcml_xor3_1 VDD 1.8 V, IREF 20 uA: swing 0.846 V, target 0.4 V +/- 10%
+- nac130_mcml_rfp_1 dc_ff: nac130_mcml_buf_1 VDD 1.8 V, IREF 20 uA: swing 0.689 V, target 0.4 V +/- 10%; nac130_mcml_mux2_1 VDD 1.8 V, IREF 20 uA: swing 0.686 V, target 0.4 V +/- 10%; nac130_mcml_xor2_1 VDD 1.8 V, IREF 20 uA: swing 0.661 V, target 0.4 V +/- 10%; nac130_mcml_xor3_1 VDD 1.8 V, IREF 20 uA: swing 0.586 V, target 0.4 V +/- 10%
 
 (folded in from `reports/mcml_bias.md`)

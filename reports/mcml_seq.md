@@ -11,8 +11,8 @@ Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC
 
 | cell | corner | sign-off | clk-to-Q rise / fall (ps) | setup (ps) | hold (ps) | gain | swing (V) |
 |---|---|---|---|---|---|---|---|
-| nac130_mcml_latch_1 | tt | pass | 303 / 302 | 171 | -157 | 2.29 | 0.398 |
-| nac130_mcml_latch_1 | ss | pass | 318 / 316 | 175 | -162 | 2.30 | 0.401 |
+| nac130_mcml_latch_1 | tt | pass | 314 / 312 | 182 | -169 | 2.36 | 0.418 |
+| nac130_mcml_latch_1 | ss | pass | 329 / 328 | 187 | -174 | 2.38 | 0.423 |
 
 ## Failures
 

@@ -2,7 +2,7 @@
 
 Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
 
-Run: 17 layouts, 4 parallel jobs on 8 CPUs (x86_64), wall time **173.8 s**.
+Run: 18 layouts, 4 parallel jobs on 8 CPUs (x86_64), wall time **342.7 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
@@ -10,23 +10,24 @@ Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted la
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_tap_1 | pass 1.3s | pass 3.0s | pass 0.4s | n/a | n/a |
-| nac130_fill_1 | pass 1.4s | pass 2.7s | pass 0.3s | n/a | n/a |
-| nac130_fill_2 | pass 1.3s | pass 2.9s | pass 0.3s | n/a | n/a |
-| nac130_inv_1 | pass 1.3s | pass 3.0s | pass 0.4s | pass 3.5s | pass 3.4s |
-| nac130_buf_1 | pass 1.5s | pass 3.2s | pass 0.5s | pass 3.5s | pass 3.0s |
-| nac130_tiehi_1 | pass 1.3s | pass 2.9s | pass 0.5s | pass 3.5s | pass 2.9s |
-| nac130_tielo_1 | pass 1.5s | pass 3.0s | pass 0.5s | pass 3.2s | pass 2.9s |
-| nac130_mcml_buf_1 | pass 1.3s | pass 2.8s | pass 0.4s | pass 3.3s | pass 3.1s |
-| nac130_mcml_mux2_1 | pass 1.3s | pass 2.7s | pass 0.4s | pass 4.0s | pass 4.0s |
-| nac130_mcml_xor2_1 | pass 1.2s | pass 2.8s | pass 0.4s | pass 3.5s | pass 3.4s |
-| nac130_mcml_nand2_1 | pass 1.3s | pass 2.8s | pass 0.4s | pass 3.7s | pass 3.5s |
-| nac130_mcml_nor2_1 | pass 1.3s | pass 2.4s | pass 0.4s | pass 3.5s | pass 3.8s |
-| nac130_mcml_mux4_1 | pass 1.3s | pass 2.6s | pass 0.4s | pass 22.2s | pass 21.6s |
-| nac130_mcml_latch_1 | pass 1.3s | pass 2.5s | pass 0.4s | pass 65.4s | pass 72.4s |
-| nac130_mcml_c2m_1 | pass 1.2s | pass 2.4s | pass 0.4s | pass 3.6s | pass 3.9s |
-| nac130_mcml_m2c_1 | pass 1.4s | pass 2.5s | pass 0.4s | pass 3.5s | pass 3.5s |
-| nac130__array | pass 1.4s | pass 2.8s | - | - | - |
+| nac130_tap_1 | pass 1.9s | pass 3.4s | pass 0.5s | n/a | n/a |
+| nac130_fill_1 | pass 1.7s | pass 3.5s | pass 0.5s | n/a | n/a |
+| nac130_fill_2 | pass 1.7s | pass 3.7s | pass 0.5s | n/a | n/a |
+| nac130_inv_1 | pass 1.7s | pass 3.5s | pass 0.5s | pass 5.2s | pass 5.0s |
+| nac130_buf_1 | pass 1.7s | pass 3.8s | pass 0.5s | pass 4.9s | pass 4.9s |
+| nac130_tiehi_1 | pass 1.8s | pass 3.6s | pass 0.5s | pass 4.4s | pass 4.7s |
+| nac130_tielo_1 | pass 2.0s | pass 3.4s | pass 0.5s | pass 4.4s | pass 4.5s |
+| nac130_mcml_buf_1 | pass 1.9s | pass 3.9s | pass 0.6s | pass 4.9s | pass 4.8s |
+| nac130_mcml_mux2_1 | pass 1.8s | pass 3.6s | pass 0.5s | pass 6.1s | pass 5.8s |
+| nac130_mcml_xor2_1 | pass 1.7s | pass 3.5s | pass 0.6s | pass 5.1s | pass 5.8s |
+| nac130_mcml_nand2_1 | pass 2.3s | pass 3.6s | pass 0.6s | pass 5.9s | pass 5.9s |
+| nac130_mcml_nor2_1 | pass 1.7s | pass 3.8s | pass 0.5s | pass 5.5s | pass 5.7s |
+| nac130_mcml_mux4_1 | pass 2.1s | pass 4.2s | pass 0.5s | pass 31.7s | pass 31.3s |
+| nac130_mcml_xor3_1 | pass 2.4s | pass 4.1s | pass 0.5s | pass 6.5s | pass 6.8s |
+| nac130_mcml_latch_1 | pass 1.8s | pass 3.6s | pass 0.5s | pass 146.1s | pass 145.1s |
+| nac130_mcml_c2m_1 | pass 1.9s | pass 3.5s | pass 0.5s | pass 7.1s | pass 6.8s |
+| nac130_mcml_m2c_1 | pass 1.8s | pass 4.1s | pass 0.7s | pass 6.2s | pass 5.7s |
+| nac130__array | pass 2.0s | pass 5.0s | - | - | - |
 
 ## MCML figures (extracted, every single-input arc)
 
@@ -34,18 +35,20 @@ tp: input pair crossing to each output's own 50 % level; skew: |tp(OUT) - tp(OUT
 
 | cell | corner | swing (V) | tp min / max (ps) | worst skew | at |
 |---|---|---|---|---|---|
-| nac130_mcml_buf_1 | tt | 0.406 | 97 / 149 | 0.0% | a_z_rise |
-| nac130_mcml_buf_1 | ss | 0.407 | 103 / 153 | 0.0% | a_z_rise |
-| nac130_mcml_mux2_1 | tt | 0.402 | 180 / 371 | 3.7% | a1_z_fall |
-| nac130_mcml_mux2_1 | ss | 0.404 | 189 / 386 | 3.6% | a1_z_fall |
-| nac130_mcml_xor2_1 | tt | 0.402 | 163 / 372 | 4.2% | a_z_rise |
-| nac130_mcml_xor2_1 | ss | 0.404 | 172 / 388 | 4.1% | a_z_rise |
-| nac130_mcml_nand2_1 | tt | 0.401 | 195 / 389 | 6.8% | a_z_fall |
-| nac130_mcml_nand2_1 | ss | 0.404 | 206 / 406 | 6.5% | a_z_fall |
-| nac130_mcml_nor2_1 | tt | 0.401 | 192 / 394 | 6.1% | a_z_rise |
-| nac130_mcml_nor2_1 | ss | 0.404 | 203 / 411 | 5.9% | a_z_rise |
-| nac130_mcml_mux4_1 | tt | 0.393 | 332 / 783 | 9.6% | a3_z_fall |
-| nac130_mcml_mux4_1 | ss | 0.394 | 348 / 815 | 9.3% | a3_z_fall |
+| nac130_mcml_buf_1 | tt | 0.429 | 98 / 161 | 0.0% | a_z_rise |
+| nac130_mcml_buf_1 | ss | 0.432 | 104 / 167 | 0.0% | a_z_rise |
+| nac130_mcml_mux2_1 | tt | 0.424 | 184 / 392 | 3.8% | a1_z_fall |
+| nac130_mcml_mux2_1 | ss | 0.430 | 193 / 410 | 3.7% | a1_z_fall |
+| nac130_mcml_xor2_1 | tt | 0.424 | 167 / 394 | 4.1% | a_z_rise |
+| nac130_mcml_xor2_1 | ss | 0.430 | 177 / 412 | 3.9% | a_z_rise |
+| nac130_mcml_nand2_1 | tt | 0.424 | 200 / 411 | 6.6% | a_z_fall |
+| nac130_mcml_nand2_1 | ss | 0.429 | 212 / 432 | 6.4% | a_z_fall |
+| nac130_mcml_nor2_1 | tt | 0.424 | 197 / 416 | 6.1% | a_z_rise |
+| nac130_mcml_nor2_1 | ss | 0.429 | 209 / 436 | 5.8% | a_z_rise |
+| nac130_mcml_mux4_1 | tt | 0.412 | 342 / 822 | 9.4% | a3_z_fall |
+| nac130_mcml_mux4_1 | ss | 0.416 | 359 / 858 | 9.1% | a3_z_fall |
+| nac130_mcml_xor3_1 | tt | 0.411 | 160 / 486 | 7.4% | a_z_rise |
+| nac130_mcml_xor3_1 | ss | 0.412 | 169 / 508 | 6.9% | a_z_rise |
 | nac130_mcml_latch_1 | tt | - | - | - | - |
 | nac130_mcml_latch_1 | ss | - | - | - | - |
 
