@@ -58,3 +58,26 @@ def test_slow_tail_fails_slope_ratio(pex, tpl):
     assert max(f["ssr_a_z_rise"], f["ssr_a_z_fall"]) > tpl["mcml"]["slope_ratio_max"]
     assert f["ssr_a_z_n_rise"] <= tpl["mcml"]["slope_ratio_max"]
     assert "slope ratio" in st.message
+
+
+def _bench(name):
+    from nac130 import verilog
+    from signoff.benches import BenchSpec
+    s = cells.get(name)
+    return BenchSpec(cell=name, family=s.family, ports=list(s.ports), inputs=list(s.inputs),
+                     outputs=list(s.outputs), pairs=list(s.pairs), rows=verilog.truth_table(s),
+                     netlist="/dev/null", vdd=1.8, rfn=0.9, rfp=0.5, swing=0.4, temperature=25.0)
+
+
+def test_every_input_times_every_output_it_moves_both_ways():
+    """Full adder: A moves S in one state and CO in another; each is timed
+    alone, rising and falling, for OUT and OUTB.  A one-output cell keeps
+    its sequence: Gray code, then one up-down per input, then back."""
+    from signoff.benches import _arcs, sequence
+    b = _bench("nac130_mcml_fa_1")
+    arcs = {(i, o, up) for _, i, _, o, up in _arcs(b, sequence(b))}
+    for i in ("A", "B", "CI"):
+        for o in ("S", "S_N", "CO", "CO_N"):
+            assert {(i, o, 0), (i, o, 1)} <= arcs, (i, o)
+    x = _bench("nac130_mcml_xor2_1")
+    assert len(sequence(x)) == 4 + 2 * 3 + 1

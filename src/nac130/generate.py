@@ -107,6 +107,17 @@ def chain_columns(ch: Chain, tpl=None, rules=None):
     return columns(_Ctx(None, tpl, rules or _rules.sky130()), ch)
 
 
+def contact_strip_y(ch: Chain, tpl=None, rules=None) -> tuple[float, float]:
+    """y extent of the li1 strip over each contact column of a chain (what
+    `draw_chain` draws, before any route extends it)."""
+    ctx = _Ctx(None, tpl or _template.default(), rules or _rules.sky130())
+    d = ctx.dev
+    y0, y1 = (d["ndiff_y0"], d["ndiff_y0"] + ch.w) if ch.kind == "n" else (d["pdiff_y1"] - ch.w, d["pdiff_y1"])
+    rows = _licon_rows(ctx, y0, y1)
+    half = ctx.r.licon / 2 + ctx.r.li_licon_enc[1]
+    return snap(rows[0] - half), snap(rows[-1] + half)
+
+
 def _licon_rows(ctx: _Ctx, y0: float, y1: float) -> list[float]:
     r = ctx.r
     enc = r.licon_diff_enc[1] / 2  # 0.06: licon.5c, the wider enclosure across the strip

@@ -49,6 +49,9 @@ class Pair:
     # 1.3 in a row that holds ~0.76 um of diffusion), for select pairs deep
     # in a tree that must switch fully at the 0.40 V swing (thesis 3.3.3)
     fingers: int = 1
+    # a pair whose two drains are one net (a dummy pair): drawn inside out,
+    # src|G|drain|G|src, so the drain is one contact between the two gates
+    shared_drain: bool = False
 
 
 @dataclass(frozen=True)
@@ -249,21 +252,24 @@ M1_HALF, M1_EXT = 0.115, 0.145      # metal-1 wire half-width and end extension 
 ACCESS_PAD = (0.145, 0.115)         # met1 landing of an mcon on a tab (half x, half y)
 M1_SPACE = 0.14
 TAB_INSET = 0.06                    # the tab's li1 (contact strip) inside the load's diffusion
+MCON_HALF = 0.085
 
 
-def _tabs_reachable(tabs, wires, drops, tpl) -> bool:
+def _tabs_reachable(tabs, wires, drops, tpl, boxes=()) -> bool:
     """Every output tab keeps an on-track point whose met1 landing clears
-    other nets' metal 1 (naclint pin_access, judged on the drawn data)."""
+    other nets' metal 1 (naclint pin_access, judged on the drawn data);
+    `boxes`: more metal 1 as (net, x0, y0, x1, y1)."""
     off, pitch = tpl.num("tracks", "y_offset"), tpl.num("tracks", "pitch")
     top = tpl.num("devices", "pdiff_y1")
-    boxes = [(w.net, min(w.x0, w.x1) - M1_EXT, min(w.y0, w.y1) - M1_HALF,
-              max(w.x0, w.x1) + M1_EXT, max(w.y0, w.y1) + M1_HALF) for w in wires]
+    boxes = list(boxes) + [(w.net, min(w.x0, w.x1) - M1_EXT, min(w.y0, w.y1) - M1_HALF,
+                            max(w.x0, w.x1) + M1_EXT, max(w.y0, w.y1) + M1_HALF) for w in wires]
     boxes += [(d.net, d.x - 0.16, y - 0.13, d.x + 0.16, y + 0.13) for d in drops for y in (d.y0, d.y1)]
     for net, x in tabs.items():
         ok = False
         for k in range(20):
             y = off + k * pitch
-            if not top - WP_LOAD + TAB_INSET <= y <= top - TAB_INSET:   # the tab's li1
+            # the mcon lies inside the tab's li1
+            if not top - WP_LOAD + TAB_INSET + MCON_HALF <= y <= top - TAB_INSET - MCON_HALF:
                 continue
             px0, py0, px1, py1 = x - ACCESS_PAD[0], y - ACCESS_PAD[1], x + ACCESS_PAD[0], y + ACCESS_PAD[1]
             if all(n == net or bx1 + M1_SPACE <= px0 or px1 + M1_SPACE <= bx0 or
@@ -366,7 +372,12 @@ def _chains(trees, order, flips, tpl) -> tuple[list[Chain], float]:
             p = trees[ti].pairs[pi]
             a, b = (p.on_true, Gate(p.inp, pitch=PAIR_PITCH)), (Gate(comp(p.inp), pitch=PAIR_PITCH), p.on_comp)
             items = (*a, p.src, *b) if not flips[(ti, pi)] else (b[1], b[0], p.src, a[1], a[0])
-            if p.fingers == 2:  # src|G|drain|G|src|G|drain|G|src: each input's two
+            if p.shared_drain:
+                if p.on_true != p.on_comp or p.fingers != 1:
+                    raise LayoutError(f"pair {p.inp} at {p.src}: a shared drain needs one drain net "
+                                      "and one finger")
+                items = (p.src, items[1], p.on_true, items[3], p.src)
+            elif p.fingers == 2:  # src|G|drain|G|src|G|drain|G|src: each input's two
                 # gate contacts stay neighbours (joined in li1), each drain one column
                 ga, gb = items[1], items[3]
                 items = (p.src, ga, items[0], ga, p.src, gb, items[4], gb, p.src)
@@ -431,6 +442,35 @@ def _load_sites(trees, chains, n_end, tpl, lp=LOAD_PITCH):
             yield xs
 
 
+LOAD_SLIDE = 4                  # sites each tree's loads may slide from over its outputs
+
+
+def _load_sites_each(trees, chains, n_end, tpl, lp=LOAD_PITCH):
+    """Load positions to try, each tree's loads slid on their own (up to
+    LOAD_SLIDE sites either way from over its output drains), nearest first;
+    no two loads overlap."""
+    import itertools
+    x0, grid = tpl.num("devices", "first_contact_x"), tpl.site_width
+    drains = {}
+    for ch in chains:
+        for x, net in chain_columns(ch, tpl)[0]:
+            drains.setdefault(net, []).append(x)
+    base = []
+    for tr in trees:
+        xs = drains.get(tr.out[0], []) + drains.get(tr.out[1], [])
+        c = sum(xs) / len(xs) - lp
+        base.append(x0 + round((c - x0) / grid) * grid)
+    offs = sorted(itertools.product(range(-LOAD_SLIDE, LOAD_SLIDE + 1), repeat=len(trees)),
+                  key=lambda o: (sum(map(abs, o)), o))
+    for o in offs:
+        xs = [round(b + k * grid, 3) for b, k in zip(base, o)]
+        s = sorted(xs)
+        if s[0] < x0 or any(q < p + 2 * lp + 0.92 for p, q in zip(s, s[1:])):
+            continue
+        if s[-1] + 2 * lp <= n_end + 0.5:
+            yield xs
+
+
 def _flips_only(trees, order, name: str):
     """A designer-given order: try every mirroring of its pairs (seeded
     sample beyond 2^9)."""
@@ -462,7 +502,7 @@ def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
               order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
-              low_outputs: bool = False, tpl=None) -> CellSpec:
+              low_outputs: bool = False, climb: bool = False, tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
@@ -473,7 +513,9 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     (tree, pair, flipped).  `m2_trunks` draws input trunks clear of output
     jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
     (and so the two output tabs) further apart; `low_outputs` joins each
-    output's drains on a metal-1 trunk over the nmos row with one jumper up."""
+    output's drains on a metal-1 trunk over the nmos row with one jumper up;
+    `climb` lifts each output on an li1 riser beside a chain end instead
+    and opens met2 over the upper band to input trunks (`mcml_climb`)."""
     tpl = tpl or _template.default()
     load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
     last_err = None
@@ -486,18 +528,31 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     # first pass keeps every output tab free of the other outputs' met1 (pin
     # access), the second lets a wire hop a tab on met2; a cell that
     # cannot is still built, and naclint reports its pins
-    for free_tabs, bridge in ((True, False), (True, True), (False, False)):
+    passes = ((True, False),) if climb else ((True, False), (True, True), (False, False))
+    sites = _load_sites_each if climb else _load_sites
+    if climb:
+        from . import mcml_climb    # (imports this module)
+    for free_tabs, bridge in passes:
         cands = _flips_only(trees, list(order), name) if order else _candidates(trees, name)
         skip = pick
         for order_, flips in cands:
             chains, n_end = _chains(trees, order_, flips, tpl)
-            for loads_x in _load_sites(trees, chains, n_end, tpl, load_pitch):
+            if climb:
+                try:            # the nmos row does not depend on the loads
+                    nrow = mcml_climb.nmos_row(name, trees, chains, tpl)
+                except LayoutError as e:
+                    last_err = e
+                    continue
+            for loads_x in sites(trees, chains, n_end, tpl, load_pitch):
                 if _gate_clash(trees, chains, loads_x, load, tpl):
                     continue
                 try:
-                    routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
-                                    exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
-                                    lp=load_pitch, low_outputs=low_outputs)
+                    if climb:
+                        routed = mcml_climb.route(name, trees, chains, loads_x, tpl, load_pitch, nrow)
+                    else:
+                        routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
+                                        exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
+                                        lp=load_pitch, low_outputs=low_outputs)
                 except LayoutError as e:
                     last_err = e
                     continue

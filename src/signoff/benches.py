@@ -48,9 +48,10 @@ def _levels(b: BenchSpec) -> tuple[float, float]:
 
 def sequence(b: BenchSpec) -> list:
     """Every truth-table row in Gray-code order (each step switches one
-    input), then for each input a state where it matters, switched up and
-    down: every state is visited and every input's rising and falling arc is
-    exercised alone.  Rows come in binary counting order."""
+    input), then for each input and each output it moves a state where it
+    moves that output, switched up and down: every state is visited and
+    every input's rising and falling arc to every output is exercised
+    alone.  Rows come in binary counting order."""
     rows = list(b.rows)
     if len(rows) <= 1:
         return rows
@@ -63,11 +64,14 @@ def sequence(b: BenchSpec) -> list:
                 want[c] = 1 - want[p]
         return next(r for r in rows if r[0] == want)
 
+    outs = [o[0] if b.family == "mcml" else o for o in _observed(b)]
     for p in [t for t, _ in b.pairs if t in b.inputs] or list(b.inputs):
-        for r in rows:
-            if r[0][p] == 0 and flip(r, p)[1] != r[1]:
+        states = []     # a full adder's A moves S in one state, CO in another
+        for o in outs:
+            r = next((r for r in rows if r[0][p] == 0 and flip(r, p)[1][o] != r[1][o]), None)
+            if r is not None and r not in states:
+                states.append(r)
                 seq += [r, flip(r, p), r]
-                break
     return seq + [seq[0]]
 
 

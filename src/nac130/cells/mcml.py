@@ -48,12 +48,18 @@ def _xor3_tree(a, b, c, out, tag):
 
 
 def _maj_tree(a, b, c, out, tag):
-    """Majority: A, then B; A != B leaves the vote to C (one merged node)."""
+    """Majority: A, then B; A != B leaves the vote to C (one merged node X).
+    A == B decides alone, but its current still passes a C-level pair whose
+    drains both go to the decided output (Y1, Y0): every path is three
+    devices long, so OUT and OUTB switch alike on a B arc (with B deciding
+    straight onto an output the B-arc skew is 23 / 45 % rise / fall on the
+    schematic at tt; with the dummy pairs 1 / 2 %)."""
     z, zn = out
     return Tree(out, f"{tag}TAIL", (
         Pair(a, f"{tag}TAIL", f"{tag}A1", f"{tag}A0"),
-        Pair(b, f"{tag}A1", zn, f"{tag}X"), Pair(b, f"{tag}A0", f"{tag}X", z),
-        Pair(c, f"{tag}X", zn, z)))
+        Pair(b, f"{tag}A1", f"{tag}Y1", f"{tag}X"), Pair(b, f"{tag}A0", f"{tag}X", f"{tag}Y0"),
+        Pair(c, f"{tag}X", zn, z), Pair(c, f"{tag}Y1", zn, zn, shared_drain=True),
+        Pair(c, f"{tag}Y0", z, z, shared_drain=True)))
 
 
 TREE_ARGS: dict = {}
@@ -136,26 +142,6 @@ MUX4 = _tree_cell(
     m2_trunks=True,
     verilog="assign Z = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); assign Z_N = ~Z;")
 
-# Full adder, not built yet: no placement routes.  Every input gates pairs
-# in both trees, so A/A_N, B/B_N and CI/CI_N all want trunks across the
-# cell, more than the upper tracks hold (met1 2.25, the two P tracks, met2
-# 1.85); the two trees' output wires take the P tracks too.  Tried (all "do
-# not fit the tracks"): the random search (3000 orders) with and without
-# m2_trunks; with low_outputs (outputs off the P tracks); designer orders
-# tree by tree (sum | carry, CI pairs meeting in the middle; or tails and A
-# pairs in the middle) and pairs of one
-# input interleaved across the trees, every mirroring; met2 trunks stacked
-# over the metal-1 input tracks (tree by tree: no fit either; not kept).
-# What is left: more horizontal resources (a taller cell, or met2 tracks
-# between the bias rails with jumpers routed around them) or one pin per
-# tree joined on met2 if naclint/LEF accept it.  Schematic: cells/schematics/nac130_mcml_fa_1.spice.
-FA_TREES = (_xor3_tree("A", "B", "CI", ("S", "S_N"), "S"),
-            _maj_tree("A", "B", "CI", ("CO", "CO_N"), "C"))
-FA_ARGS = dict(trees=FA_TREES, inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"),
-               outputs=("S", "S_N", "CO", "CO_N"), low_outputs=True,
-               verilog="assign S = A ^ B ^ CI; assign S_N = ~S; "
-                       "assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;")
-
 # MUX4's select pairs sit two and three levels above the tail; at W 0.65
 # (what the nmos row holds) each leaked a little current to the off side at
 # the 0.40 V swing: swing ratio (thesis 3.3.3, >= 0.98) 0.968 / 0.967 at
@@ -172,4 +158,28 @@ CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4)
 # folding only the A pair routes but gives 0.979 at tt.
 SWING_DRAFTS = (XOR3,)
 
-DRAFTS = SWING_DRAFTS
+# Full adder (thesis 6.1): an XOR3 sum and a majority carry, each with its
+# own tail and loads.  Every input gates pairs in both trees, so A, B and CI
+# each want two trunks across the cell: more than the default router's upper
+# band holds (metal 1 at 2.25 and the P tracks, one met2 run; its output
+# jumpers cross every met2 track).  `climb` lifts the outputs in li1 beside
+# chain ends instead, which frees met2 for trunks over the upper band and the
+# nmos row (`nac130.mcml_climb`).  Placement: the sum tree mirrored on the
+# left, both tails in the middle, the carry tree on the right (B, A and B
+# pairs, then its CI pairs with X's between the two dummies), so A's contacts
+# meet across the tails.  Mirrorings and the carry's order were
+# chosen by design-time search: OUT/OUTB wiring alike layer by layer, then
+# extracted skew (worst 7.8 % tt, 7.3 % ss).  The carry tree has dummy CI
+# pairs (`_maj_tree`): all its paths are three devices, like the sum's.
+# Draft: both trees are three levels deep and miss the swing ratio like XOR3
+# (0.974 / 0.973 at tt / ss) until the replica bias models a three-level gate.
+FA = _tree_cell(
+    "nac130_mcml_fa_1",
+    (_xor3_tree("A", "B", "CI", ("S", "S_N"), "S"), _maj_tree("A", "B", "CI", ("CO", "CO_N"), "C")),
+    inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"), outputs=("S", "S_N", "CO", "CO_N"), climb=True,
+    order=((0, 4, 1), (0, 3, 0), (0, 2, 0), (0, 1, 0), (0, 0, 0), ("T", 0),
+           ("T", 1), (1, 2, 1), (1, 0, 1), (1, 1, 1), (1, 5, 1), (1, 3, 0), (1, 4, 0)),
+    verilog="assign S = A ^ B ^ CI; assign S_N = ~S; "
+            "assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;")
+
+DRAFTS = (*SWING_DRAFTS, FA)

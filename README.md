@@ -26,13 +26,15 @@ repository generates every cell from data, signs each one off, writes its views 
 limit, so not shipped):
 - `nac130_mcml_xor3_1`: swing ratio 0.974 / 0.973 (tt / ss) against 0.98; folding its B pairs
   fixes it on the schematic but no placement routes yet (`src/nac130/cells/mcml.py`).
+- `nac130_mcml_fa_1` (full adder: XOR3 sum and majority carry, 29.90 um): swing ratio 0.974 /
+  0.973 (tt / ss) against 0.98, both trees being three levels deep like XOR3; every other
+  figure passes (worst skew 7.8 % / 7.3 %). Its outputs climb in li1 (`mcml_cell(climb=True)`,
+  `src/nac130/mcml_climb.py`), which frees met2 for input and internal trunks.
 - `nac130_mcml_rfn_1` (RFN current mirror) and `nac130_mcml_rfp_1` (RFP replica bias): pass
   at 5 and 10 uA at tt, ss and ff, fail at 20 uA: the gates' pfet loads cannot drop 0.40 V at
   20 uA even with RFP at 0 V (`reports/mcml_bias.md`). No Liberty view for bias cells yet.
 
-Not drawn: the full adder (its two trees need more horizontal tracks than the row holds:
-schematic `cells/schematics/nac130_mcml_fa_1.spice`, reasons in `src/nac130/cells/mcml.py`)
-and the flip-flop (master and slave outputs and the clock pair need more tracks over the
+Not drawn: the flip-flop (master and slave outputs and the clock pair need more tracks over the
 pmos row than exist: `src/nac130/cells/mcml_seq.py`).
 
 MCML pin convention: inputs `X`/`X_N`, outputs `Z`/`Z_N`; the pairs are declared once in the
@@ -117,7 +119,7 @@ reversed and rotated order; tap cells in aligned columns as tap insertion places
 parallel: Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the
 wrapped cell and on the array; Magic extraction and netgen LVS against the hand-written
 schematic; Magic parasitic extraction and ngspice at tt and ss stepping through every input
-combination in Gray-code order, then each input switched alone both ways where it matters with a copy of the cell as load,
+combination in Gray-code order, then each input switched alone both ways in a state where it moves each output, with a copy of the cell as load,
 judged against the Verilog model run through iverilog. MCML cells must also reach the
 template's swing floor (0.30 V) and switch OUT and OUTB alike: on every single-input arc,
 |tp(OUT) - tp(OUTB)| / mean <= 10 % for rising and for falling outputs, each output timed at its
