@@ -19,7 +19,7 @@ repository generates every cell from data, signs each one off, writes its views 
 |---|---|
 | physical | `nac130_tap_1`, `nac130_fill_1`, `nac130_fill_2` |
 | CMOS | `nac130_inv_1`, `nac130_buf_1`, `nac130_tiehi_1`, `nac130_tielo_1` |
-| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_xor3_1`, `nac130_mcml_latch_1` |
+| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_xor3_1`, `nac130_mcml_fa_1` (XOR3 sum + majority carry, outputs climbing in li1: `src/nac130/mcml_climb.py`), `nac130_mcml_latch_1` |
 | converters | `nac130_mcml_c2m_1` (CMOS -> MCML), `nac130_mcml_m2c_1` (MCML -> CMOS) |
 
 **Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, but short of a
@@ -33,9 +33,7 @@ limit, so not shipped):
   and the 5-20 uA range cannot both be met with `pfet_01v8` loads on one supply, so the
   bias cells stay drafts (`reports/mcml_bias.md`). No Liberty view for bias cells yet.
 
-Not drawn: the full adder (its two trees need more horizontal tracks than the row holds:
-schematic `cells/schematics/nac130_mcml_fa_1.spice`, reasons in `src/nac130/cells/mcml.py`)
-and the flip-flop (master and slave outputs and the clock pair need more tracks over the
+Not drawn: the flip-flop (master and slave outputs and the clock pair need more tracks over the
 pmos row than exist: `src/nac130/cells/mcml_seq.py`).
 
 MCML pin convention: inputs `X`/`X_N`, outputs `Z`/`Z_N`; the pairs are declared once in the
@@ -120,7 +118,7 @@ reversed and rotated order; tap cells in aligned columns as tap insertion places
 parallel: Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the
 wrapped cell and on the array; Magic extraction and netgen LVS against the hand-written
 schematic; Magic parasitic extraction and ngspice at tt and ss stepping through every input
-combination in Gray-code order, then each input switched alone both ways where it matters with a copy of the cell as load,
+combination in Gray-code order, then each input switched alone both ways in a state where it moves each output, with a copy of the cell as load,
 judged against the Verilog model run through iverilog. MCML cells must also reach the
 template's swing floor (0.30 V) and switch OUT and OUTB alike: on every single-input arc,
 |tp(OUT) - tp(OUTB)| / mean <= 10 % for rising and for falling outputs, each output timed at its
