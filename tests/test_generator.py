@@ -72,3 +72,79 @@ def test_a_folded_pair_keeps_each_inputs_gates_together():
         from nac130.mcml_tree import Tree, mcml_cell
         mcml_cell("bad", (Tree(("Z", "Z_N"), "TAIL", (Pair("A", "TAIL", "Z_N", "Z", fingers=3),)),),
                   inputs=("A", "A_N"), outputs=("Z", "Z_N"), verilog="")
+
+
+DFF = "nac130_mcml_dff_1"
+
+
+def template_default():
+    from nac130 import template
+    return template.default()
+
+
+def _chain_nets(ch):
+    return [i for i in ch.items if isinstance(i, str)]
+
+
+def test_grouped_pairs_share_their_common_drain_column():
+    """An order entry of several pairs is one diffusion chain; neighbouring
+    pairs share the column of their common end drain (sense + hold: 5
+    contacts, not 6), and pairs whose end drains differ are refused."""
+    from nac130.mcml_tree import _chains
+    from nac130.cells.mcml_seq import latch_tree
+    dff = cells.get(DFF)
+    sense_hold = [c for c in dff.chains if {"D", "M"} <= {i.net for i in c.items if isinstance(i, Gate)}]
+    assert len(sense_hold) == 1
+    assert _chain_nets(sense_hold[0]) == ["M_N", "MH", "M", "MS", "M_N"]
+    tree = latch_tree("D", "CLK", ("Q", "Q_N"), "")
+    # sense unflipped ends on Q; hold unflipped starts on Q_N: no shared column
+    with pytest.raises(LayoutError, match="cannot share a column"):
+        _chains((tree,), [((0, 1), (0, 2))], {(0, 1): False, (0, 2): False}, template_default())
+
+
+def test_hold_gates_drop_onto_their_low_output_trunk():
+    """With low_outputs a hold gate's li1 runs from its pad down to its
+    output's low trunk (between the contact strips), never up to the loads."""
+    from nac130.generate import chain_columns
+    from nac130.mcml_tree import N_TRACKS
+    dff = cells.get(DFF)
+    gy = template_default()["devices"]["gate_pad_y"]
+    holds = []
+    for ch in dff.chains:
+        cols, gates = chain_columns(ch)
+        drained = {n for _, n in cols}
+        holds += [(x, g.net) for x, g in gates if g.net in dff.outputs + ("M", "M_N") and g.net in drained]
+    assert len(holds) == 4
+    for x, net in holds:
+        li = [r for r in dff.lis if r.net == net and r.x0 < x < r.x1]
+        assert any(r.y1 == pytest.approx(gy) and min(N_TRACKS) - 0.1 < r.y0 < 1.44 for r in li), (net, x)
+        assert not any(r.y1 > gy + 0.2 for r in li), (net, x)      # no riser towards the loads
+        trunk = [w for w in dff.wires if w.net == net and w.y0 == w.y1 and w.y0 in N_TRACKS]
+        assert any(min(w.x0, w.x1) <= x <= max(w.x0, w.x1) for w in trunk), (net, x)
+
+
+def test_a_hop_stays_within_its_wire():
+    """A tab just past a wire's end: the hop starts at the wire's end, not
+    HOP before the tab (its via stack would crowd the wire's own landing)."""
+    from nac130.mcml_tree import HOP, P_TRACKS, _hops
+    from nac130.spec import Wire
+    y = P_TRACKS[0]
+    cut, hops = _hops("t", [Wire("M", 1.84, y, 9.0, y)], {"M": 9.2, "M_N": 2.07}, [])
+    assert [(h.net, h.xs) for h in hops] == [("M", (1.84, round(2.07 + HOP, 3)))]
+    assert [(w.x0, w.x1) for w in cut] == [(round(2.07 + HOP, 3), 9.0)]
+
+
+def test_two_trees_loads_also_slide_apart():
+    """With two trees the loads are also tried at independent offsets
+    (after the joint slides), each never left of the first contact."""
+    from nac130.generate import chain_columns
+    from nac130.mcml_tree import LOAD_PITCH, _chains, _load_sites
+    from nac130.cells.mcml_seq import latch_tree
+    trees = (latch_tree("D", "CLK_N", ("M", "M_N"), "M"), latch_tree("M", "CLK", ("Q", "Q_N"), "S"))
+    order = [("T", 0), (0, 0), (0, 2), (0, 1), ("T", 1), (1, 0), (1, 2), (1, 1)]
+    tpl = template_default()
+    chains, n_end = _chains(trees, order, {k: False for k in order if k[0] != "T"}, tpl)
+    sites = list(_load_sites(trees, chains, n_end, tpl))
+    gaps = {round(b - a, 3) for a, b in sites}
+    assert len(gaps) > 5 and min(gaps) >= 2 * LOAD_PITCH + 0.92 - 1e-9
+    assert min(a for a, _ in sites) >= tpl.num("devices", "first_contact_x")

@@ -76,3 +76,49 @@ def test_timing_deck_places_d_edges_around_the_capturing_edge(kind):
     # the capturing edge: the latch closes (falls), the flip-flop rises
     assert _level(plan["clk"], e + 1e-12) == (0 if kind == "latch" else 1)
     assert _level(plan["clk"], e - 1e-12) == (1 if kind == "latch" else 0)
+
+
+DFF = "nac130_mcml_dff_1"
+# a flip-flop's slave as extracted: sense pair gated by the master's outputs
+# (unnamed nets), hold pair by the ports Q / Q_N, and a master device
+_NETLIST = """* extracted
+.subckt nac130_mcml_dff_1 VGND VPWR RFN RFP VPB VNB D D_N CLK CLK_N Q Q_N
+X0 Q_N a_134_333# a_25_1# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 a_25_1# a_63_158# Q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 Q_N Q a_26_1# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 a_26_1# Q_N Q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X4 Q RFP VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=1
+X5 a_452_158# D_N a_134_333# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+"""
+
+
+def test_flip_flop_master_outputs_are_the_slave_sense_gates(tmp_path):
+    net = tmp_path / "ff.spice"
+    net.write_text(_NETLIST)
+    assert sb.master_outputs(str(net), DFF) == ("a_134_333#", "a_63_158#")
+    probe = sb.write_probe(str(net), DFF, tmp_path / "probe.spice")
+    head = [ln for ln in probe.read_text().splitlines() if ln.startswith(".subckt")]
+    assert head == [f".subckt {DFF}{sb.PROBE} VGND VPWR RFN RFP VPB VNB D D_N CLK CLK_N Q Q_N "
+                    "a_134_333# a_63_158#"]
+    # a second unnamed gate on Q_N's drains: no single master output to expose
+    net.write_text(_NETLIST.replace("X2 Q_N Q a_26_1#", "X2 Q_N a_9_9# a_26_1#"))
+    with pytest.raises(ValueError, match="2 non-port gates drive Q_N"):
+        sb.master_outputs(str(net), DFF)
+
+
+def test_flip_flop_gain_deck_measures_each_latch_on_the_probe():
+    """Master transparent (CLK low) with D swept, M - M_N observed; slave
+    transparent (CLK high) with M / M_N driven by the sweep, Q - Q_N observed."""
+    b = sb.SeqSpec(**{**vars(_spec("dff")), "cell": DFF})
+    clk, d, samples, stop = sb.function_stimulus(DFF)
+    text, expect = sb.function_deck(b, "tt", clk, d, samples, stop, "/w/probe.spice")
+    assert expect[-2:] == ["gain_master", "gain_slave"] and "gain" not in expect
+    assert ".include /w/probe.spice" in text
+    lines = {ln.split()[0]: ln.split() for ln in text.splitlines() if ln[:3] in ("xgm", "xgs")}
+    order = b.ports + ["M", "M_N"]
+    xgm, xgs = (dict(zip(order, lines[k][1:-1])) for k in ("xgm", "xgs"))
+    assert lines["xgm"][-1] == lines["xgs"][-1] == DFF + sb.PROBE
+    assert (xgm["CLK"], xgm["CLK_N"], xgm["D"], xgm["M"]) == ("gclkl", "vpwr", "gd", "gm")
+    assert (xgs["CLK"], xgs["CLK_N"], xgs["M"], xgs["M_N"]) == ("vpwr", "gclkl", "gd", "gdn")
+    assert "echo MEAS gain_master" in text and "v(gm) - v(gmn)" in text and "v(gsq) - v(gsqn)" in text

@@ -103,3 +103,36 @@ def test_committed_liberty_has_the_latch_group_and_checks():
                 i1, i2, v = table(ck.one(k))      # NLDM over the same index as the D -> Q arc
                 assert (i1, i2) == table(arcs["D"].one(k))[:2] and min(map(min, v)) > 0, (q, k)
                 assert all(r[0] < r[-1] for r in v), (q, k)    # slower into a larger load
+
+
+def test_flip_flop_has_no_combinational_arc_and_an_ff_group():
+    """The flip-flop's Liberty: ff group (clocked_on CLK, next_state D), CLK ->
+    Q / Q_N rising_edge arcs and setup_rising / hold_rising checks on D, from
+    the sequential bench's numbers (here given)."""
+    from charlib import liberty
+    from charlib.config import CORNERS, TABLES
+    from charlib.measure import ArcTables, CellData, Constraint
+    from nac130.generate import build
+    spec = cells.get("nac130_mcml_dff_1")
+    ci = info(spec)
+    assert (ci.ff.clock, ci.ff.data, ci.ff.q, ci.ff.qn) == ("CLK", "D", "Q", "Q_N") and ci.latch is None
+    assert ci.functions == {"Q": "IQ", "Q_N": "IQN"} and ci.arcs == []
+    assert ci.cap_only == [("CLK", (("D", 1),)), ("D", (("CLK", 0),))]
+    tb = TABLES[ci.family]
+    grid = [[0.3 + 0.1 * i + 0.2 * j for j in range(len(tb.loads))] for i in range(len(tb.slews))]
+    d = CellData(ci, CORNERS["tt"], tb, leakage=[({"D": 0, "CLK": 0}, 3600.0)],
+                 cap={"CLK": (0.002, 0.002), "D": (0.001, 0.001)},
+                 arcs=[ArcTables("CLK", q, "non_unate", "", grid, grid, grid, grid, timing_type="rising_edge")
+                       for q in ("Q", "Q_N")],
+                 constraints=[Constraint("D", "CLK", "setup_rising", 0.32, 0.24),
+                              Constraint("D", "CLK", "hold_rising", -0.23, -0.32)])
+    lib = parse("library (x) {\n" + "\n".join(liberty.cell(d, build(spec), spec)) + "\n}\n")
+    c = lib.one("cell", "nac130_mcml_dff_1")
+    g = c.one("ff")
+    assert g.args == ["IQ", "IQN"] and (g.attrs["clocked_on"], g.attrs["next_state"]) == ("CLK", "D")
+    assert not c.find("latch")
+    checks = {t.attrs["timing_type"] for t in c.one("pin", "D").find("timing")}
+    assert checks == {"setup_rising", "hold_rising"}
+    for q in ("Q", "Q_N"):
+        (arc,) = c.one("pin", q).find("timing")
+        assert (arc.attrs["related_pin"], arc.attrs["timing_type"]) == ("CLK", "rising_edge")

@@ -37,6 +37,12 @@ class CellInfo:
     # pins with no combinational arc, whose capacitance is still measured: (pin, side levels)
     cap_only: list[tuple[str, tuple[tuple[str, int], ...]]] = field(default_factory=list)
     latch: Latch | None = None
+    ff: FlipFlop | None = None
+
+    @property
+    def clocked(self) -> Latch | FlipFlop | None:
+        """The latch or flip-flop group of a clocked cell."""
+        return self.latch or self.ff
 
 
 @dataclass(frozen=True)
@@ -46,6 +52,19 @@ class Latch:
     data: str
     q: str                        # function "IQ"
     qn: str                       # function "IQN"
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    """An edge-triggered flip-flop: Q takes `data` at the rising edge of `clock`."""
+    clock: str
+    data: str
+    q: str                        # function "IQ"
+    qn: str                       # function "IQN"
+
+    @property
+    def enable(self) -> str:      # the clock pin, named as for a latch
+        return self.clock
 
 
 ENABLE = "CLK"                    # the clock pin of every clocked cell (nac130.cells.mcml_seq)
@@ -66,6 +85,23 @@ def _latch(spec: CellSpec, ci: CellInfo) -> CellInfo:
     side = ((ENABLE, 1),)
     ci.arcs = [Arc(d, q, "positive_unate", side), Arc(d, qn, "negative_unate", side)]
     ci.cap_only = [(ENABLE, ((d, 1),))]
+    return ci
+
+
+def _flip_flop(spec: CellSpec, ci: CellInfo) -> CellInfo:
+    """Flip-flop pins: no combinational arc at all (D reaches Q only at a
+    clock edge; clock-to-Q and setup/hold come from the sequential bench).
+    Input capacitance: CLK's with D high, D's with CLK low (the master
+    transparent, so D sees its Miller load)."""
+    data = [p for p in ci.free if p != ENABLE]
+    pairs = [(t, c) for t, c in spec.pairs if t in spec.outputs]
+    if ENABLE not in ci.free or len(data) != 1 or len(pairs) != 1:
+        raise CharError(f"{spec.name}: a flip-flop needs {ENABLE}, one data input and one output pair")
+    (d,), ((q, qn),) = data, pairs
+    ci.ff = FlipFlop(ENABLE, d, q, qn)
+    ci.functions = {q: "IQ", qn: "IQN"}
+    ci.arcs = []
+    ci.cap_only = [(ENABLE, ((d, 1),)), (d, ((ENABLE, 0),))]
     return ci
 
 
@@ -134,6 +170,8 @@ def info(spec) -> CellInfo:
     ci = CellInfo(spec.name, spec.family, list(spec.inputs), list(spec.outputs), free, comp)
     if _kind(spec.name) == "latch":
         return _latch(spec, ci)
+    if _kind(spec.name) == "dff":
+        return _flip_flop(spec, ci)
     rows = _table(spec)
     ci.functions = {o: _function(rows, free, o) for o in spec.outputs}
     ci.arcs = _arcs(rows, free, list(spec.outputs))

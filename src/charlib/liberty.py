@@ -146,6 +146,9 @@ def cell(d: CellData | None, c: Canvas, spec) -> list[str]:
     if ci.latch:
         out += ['    latch ("IQ", "IQN") {', f'      enable : "{ci.latch.enable}";',
                 f'      data_in : "{ci.latch.data}";', "    }"]
+    if ci.ff:
+        out += ['    ff ("IQ", "IQN") {', f'      clocked_on : "{ci.ff.clock}";',
+                f'      next_state : "{ci.ff.data}";', "    }"]
     rel = [r for r in _related(c) if r]
     for p in ci.inputs:
         rise, fall = d.cap[p] if p in d.cap else (0.0, 0.0)

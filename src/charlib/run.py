@@ -48,9 +48,9 @@ def _one(spec: CellSpec, pex: tuple[Path, list[str]], build_dir: Path, corner: C
     tb = TABLES[ci.family]
     lv = levels(ci.family, corner, tpl, any(p in ci.complement for p in ci.inputs))
     d = characterise(ci, netlist, ports, corner, tb, lv, build_dir / "sim" / spec.name)
-    if ci.latch:
-        arcs, d.constraints, secs = sequential.latch(ci, netlist, ports, corner, lv, tb, tpl,
-                                                     build_dir / "sim" / spec.name)
+    if ci.clocked:
+        arcs, d.constraints, secs = sequential.clocked(ci, netlist, ports, corner, lv, tb, tpl,
+                                                       build_dir / "sim" / spec.name)
         d.arcs += arcs
         d.seconds += secs
     return d
@@ -68,8 +68,8 @@ def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None) -> lis
         pex = dict(zip((s.name for s in logic),
                        pool.map(lambda s: netlists.extracted(gds, s.name, build_dir / "pex" / s.name), logic)))
         # longest runs first (transients x their length) so two workers finish together
-        # (a latch's sequential bench runs about as long as its two table groups)
-        cost = {s.name: len(groups(info(s))) * (TABLES[info(s).family].t_settle + 1) * (2 if info(s).latch else 1)
+        # (a clocked cell's sequential bench runs about as long as its two table groups)
+        cost = {s.name: len(groups(info(s))) * (TABLES[info(s).family].t_settle + 1) * (2 if info(s).clocked else 1)
                 for s in logic}
         order = sorted(((s, c) for c in CORNERS for s in logic), key=lambda sc: -cost[sc[0].name])
         futs = {(s.name, c): pool.submit(_one, s, pex[s.name], build_dir, CORNERS[c], tpl)
@@ -82,7 +82,9 @@ def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None) -> lis
     out.mkdir(parents=True, exist_ok=True)
     files = []
     used = {info(s).family for s in logic}
-    nts = notes(tpl) + (sequential.note(tpl) if any(info(s).latch for s in logic) else [])
+    kinds = [k for k, on in (("latch", any(info(s).latch for s in logic)), ("dff", any(info(s).ff for s in logic)))
+             if on]
+    nts = notes(tpl) + (sequential.note(tpl, kinds) if kinds else [])
     for c, corner in CORNERS.items():
         rows = [(data.get((s.name, c)), canvases[s.name], s) for s in specs]
         text = liberty.library(f"nac130_{corner.name}", corner, rows,

@@ -1,12 +1,15 @@
-"""Clock-to-Q and setup/hold of a latch for its Liberty view, on the extracted
-netlist with the sign-off sequential bench's stimulus (signoff.seq_bench).
+"""Clock-to-Q and setup/hold of a latch or flip-flop for its Liberty view, on
+the extracted netlist with the sign-off sequential bench's stimulus
+(signoff.seq_bench).
 
 CLK -> Q: NLDM over the family's slew/load index.  One deck per clock slew
 (ideal differential clock ramp, 20-80 % = the index slew), one copy per load
-and Q polarity (D changes long before the opening edge, both outputs loaded
-alike with the index load, no fan-out copy); the clock pair's crossing to the
-Q - Q_N crossing, transitions 20-80 % of each single-ended output.
-Setup / hold: seq_bench's multisection (each copy drives one copy of the
+and Q polarity (D changes long before the edge that moves Q: a latch's
+opening edge, a flip-flop's rising edge; both outputs loaded alike with the
+index load, no fan-out copy); the clock pair's crossing to the Q - Q_N
+crossing, transitions 20-80 % of each single-ended output.
+Setup / hold: seq_bench's multisection around the capturing edge (a latch's
+closing edge, a flip-flop's rising edge; each copy drives one copy of the
 cell, 50 ps edges), one number per D polarity, so scalar tables; the header
 notes say so.
 """
@@ -25,19 +28,26 @@ from .measure import ArcTables, Constraint
 NS, PF = 1e-9, 1e-12
 
 
-def note(tpl) -> list[str]:
+def note(tpl, kinds=("latch",)) -> list[str]:
+    """Header notes for the clocked cells of `kinds` ("latch", "dff")."""
     m = tpl["mcml"]
-    return ["Latches: D -> Q tables as above with CLK high (transparent); CLK -> Q (rising_edge) tables",
-            "over clock slew and load, D settled before the opening edge.  setup_falling / hold_falling of",
-            "D vs CLK are scalar (1x1): signoff.seq_bench on the extracted netlist, ideal differential",
-            f"clock and data ({m['swing_target']} V, {seq_bench.EDGE * 1e12:.0f} ps edges), Q loaded by one copy "
-            f"of the cell, first passing offset of a {seq_bench.ROUNDS}-round {seq_bench.GRID}-point",
-            "multisection, per D polarity."]
+    out = []
+    if "latch" in kinds:
+        out += ["Latches: D -> Q tables as above with CLK high (transparent); CLK -> Q (rising_edge) tables",
+                "over clock slew and load, D settled before the opening edge.  setup_falling / hold_falling of"]
+    if "dff" in kinds:
+        out += ["Flip-flops: no D -> Q arc; CLK -> Q (rising_edge) tables over clock slew and load, D settled",
+                "before the rising edge.  setup_rising / hold_rising of"]
+    return out + [
+        "D vs CLK are scalar (1x1): signoff.seq_bench on the extracted netlist, ideal differential",
+        f"clock and data ({m['swing_target']} V, {seq_bench.EDGE * 1e12:.0f} ps edges), Q loaded by one copy "
+        f"of the cell, first passing offset of a {seq_bench.ROUNDS}-round {seq_bench.GRID}-point",
+        "multisection, per D polarity."]
 
 
 def _cq_deck(b: seq_bench.SeqSpec, corner: str, slew: float, tb: Tables) -> tuple[str, list[str]]:
     """One clock slew (ns), every load: copies c<j>_<new>."""
-    p = seq_bench._plan("latch")
+    p = seq_bench._plan(b.kind)
     lines = seq_bench._head(b, corner, f"clock-to-Q at clock slew {slew} ns", p["clk"],
                             edge=slew * NS / (SLEW_HI - SLEW_LO))
     meas, expect = [], []
@@ -72,11 +82,17 @@ def _clock_to_q(b, corner: Corner, tb: Tables, work: Path) -> tuple[dict, float]
     return grids, secs
 
 
-def latch(ci: CellInfo, netlist: Path, ports: list[str], corner: Corner, lv: Levels, tb: Tables,
-          tpl, work: Path) -> tuple[list[ArcTables], list[Constraint], float]:
-    """CLK -> Q/Q_N arcs, setup and hold of D, seconds of ngspice."""
-    m, L = tpl["mcml"], ci.latch
-    b = seq_bench.SeqSpec(cell=ci.name, kind="latch", ports=ports, netlist=str(netlist), vdd=lv.vdd,
+# Liberty constraint types: the capturing edge of each kind
+CONSTRAINT_EDGE = {"latch": "falling", "dff": "rising"}
+
+
+def clocked(ci: CellInfo, netlist: Path, ports: list[str], corner: Corner, lv: Levels, tb: Tables,
+            tpl, work: Path) -> tuple[list[ArcTables], list[Constraint], float]:
+    """CLK -> Q/Q_N arcs, setup and hold of D, seconds of ngspice, for a
+    latch or a flip-flop (`ci.clocked`)."""
+    m, L = tpl["mcml"], ci.clocked
+    kind = "latch" if ci.latch else "dff"
+    b = seq_bench.SeqSpec(cell=ci.name, kind=kind, ports=ports, netlist=str(netlist), vdd=lv.vdd,
                           rfn=lv.rfn, rfp=lv.rfp, swing=lv.hi - lv.lo, swing_min=m["swing_min"],
                           gain_min=m["gain_min"], temperature=corner.temp)
     g, secs = _clock_to_q(b, corner, tb, work)
@@ -91,6 +107,8 @@ def latch(ci: CellInfo, netlist: Path, ports: list[str], corner: Corner, lv: Lev
             ArcTables(L.enable, L.qn, "non_unate", "", cell_rise=g["tcq_fall"], cell_fall=g["tcq_rise"],
                       rise_transition=g["ttr_qn_rise"], fall_transition=g["ttr_qn_fall"],
                       timing_type="rising_edge")]
-    cons = [Constraint(L.data, L.enable, f"{t}_falling", f[f"{t}_rise"] * 1e9, f[f"{t}_fall"] * 1e9)
+    edge = CONSTRAINT_EDGE[kind]
+    cons = [Constraint(L.data, L.enable, f"{t}_{edge}", f[f"{t}_rise"] * 1e9, f[f"{t}_fall"] * 1e9)
             for t in ("setup", "hold")]
     return arcs, cons, secs + s2
+

@@ -5,7 +5,7 @@
 Cells with inputs form one chain in registry order: the first free input of
 each cell (and its complement, when it has one) takes the first output of the
 previous cell (and that output's pair partner, else an inverted copy through
-a primary input).  Latch enables share the primary input `clk` (and `clk_n`),
+a primary input).  Latch enables and flip-flop clocks share the primary input `clk` (and `clk_n`),
 for a real clock.  Every other input is a primary input, every output a
 primary output.  Tie cells drive primary outputs.
 """
@@ -33,10 +33,10 @@ def netlist() -> str:
         conn = {}
         for p in ci.inputs:
             conn[p] = f"i{k}_{p.lower()}"
-        if ci.latch:     # every latch enable on the one clock port (and its complement)
-            conn[ci.latch.enable] = CLOCK
-            if ci.latch.enable in ci.complement:
-                conn[ci.complement[ci.latch.enable]] = CLOCK + "_n"
+        if ci.clocked:   # every latch enable and flip-flop clock on the one clock port (and its complement)
+            conn[ci.clocked.enable] = CLOCK
+            if ci.clocked.enable in ci.complement:
+                conn[ci.complement[ci.clocked.enable]] = CLOCK + "_n"
             ins += [n for n in (CLOCK, CLOCK + "_n") if n in conn.values() and n not in ins]
         if ci.free and prev is not None:
             first = ci.free[0]

@@ -13,10 +13,14 @@ and the loads in the template's rows and routes the nets:
 * an input that gates several pairs gets a metal-1 trunk above the middle
   gate-contact row, reached by li1 risers from each gate contact.
 
-The loads slide along the pmos row until everything routes.
+The loads slide along the pmos row until everything routes (with several
+trees, each tree's loads also on their own).  Several pairs may be grouped
+into one diffusion chain sharing the column of a common drain, and with
+`low_outputs` a hold pair's gates drop in li1 onto their outputs' low trunks.
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
 from . import template as _template
@@ -125,6 +129,12 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     # jumper (at the drain nearest its tab) climbs: the upper tracks stay free
     # of output wires, so no input trunk runs along one output only
     ups = {n: [min(sd[n], key=lambda x: abs(x - tabs[n]))] if low_outputs else sd[n] for n in tabs}
+    # ... and a hold gate (an output's gate in a chain that drains that output)
+    # drops in li1 between its contact strips onto the output's low trunk
+    # instead of climbing to its wire over the loads
+    downs = _down_gates(chains, tabs, tpl) if low_outputs else {}
+    pads = {n: [x for x in xs if x not in downs.get(n, ())] for n, xs in pads.items()}
+    pads = {n: xs for n, xs in pads.items() if xs}
     # outputs' wires over the pmos row and inputs' trunks share the upper tracks
     pspans = {n: (min(ups[n] + [tabs[n]]), max(ups[n] + [tabs[n]])) for n in tabs}
     fb = _feedback_gates(name, tabs, pads, loads_x, lp)
@@ -183,6 +193,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
             spans, allowed = {}, {}
             for n, xs in sd.items():
                 if n in tabs and low_outputs:
+                    xs = xs + downs.get(n, [])
                     spans[(n, None)] = (min(xs), max(xs))
                     allowed[(n, None)] = (OUT_TRACKS[P_TRACKS.index(upper[n])],)
                 elif n in tabs:
@@ -211,13 +222,15 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
             lis.append(LiRect(net, x - LI_W / 2, min(t - 0.085, sy), x + LI_W / 2, max(t + 0.085, sy)))
             if at is not None or (net in tabs and x in ups[net]):
                 drops.append(Drop(net, x, t, ptracks[net]))
+    gy = dev["gate_pad_y"]
+    lis += [LiRect(n, x - LI_W / 2, tracks[(n, None)] - 0.085, x + LI_W / 2, gy)
+            for n, xs in downs.items() for x in xs]
     runs = []
     for net, yp in ptracks.items():
         a, b = pspans[net]
         wires.append(Wire(net, a, yp, b, yp))
     lis += _feedback_risers(fb, ptracks, dev)
     # inputs on several gates: a trunk above the contact row, li1 risers up to it
-    gy = dev["gate_pad_y"]
     for net, gs in groups.items():
         for g in gs:
             if len(g) > 1:
@@ -237,10 +250,13 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
         for g in groups[net]:
             x = g[0]
             lis.append(LiRect(net, x - LI_W / 2, gy, x + LI_W / 2, t + 0.085))
+    landings = drops
     if bridge:
         wires, hops = _hops(name, wires, tabs, drops)
         runs += hops
-    if exact_risers and free_tabs and not _tabs_reachable(tabs, wires, drops, tpl):
+        landings = drops + [Drop(h.net, x, h.y, h.y) for h in hops for x in h.xs]
+    # a hop clears the wire's metal 1, not a jumper's or a hop end's landing pad
+    if (exact_risers and free_tabs or bridge) and not _tabs_reachable(tabs, wires, landings, tpl):
         raise LayoutError(f"{name}: an output tab has no free access point")
     return wires, drops, lis, pads, runs
 
@@ -291,7 +307,9 @@ def _hops(name, wires, tabs, drops):
         cuts = sorted(x for m, x in tabs.items() if m != w.net and w.x0 - 0.3 < x < w.x1 + 0.3)
         a = w.x0
         for x in cuts:
-            l, r = round(x - HOP, 3), round(x + HOP, 3)
+            # a hop never reaches past the wire's own ends (its stack there
+            # would crowd the wire's end landing, e.g. its jumper)
+            l, r = round(max(x - HOP, w.x0), 3), round(min(x + HOP, w.x1), 3)
             # a jumper reaching this track crosses the hop; one ending below
             # it only clashes with the hop's end pads
             if any(d.net != w.net and (l - HOP_CLEAR < d.x < r + HOP_CLEAR if max(d.y0, d.y1) >= w.y0
@@ -327,6 +345,20 @@ def _feedback_gates(name, tabs, pads, loads_x, lp=LOAD_PITCH) -> dict[str, list[
     return fb
 
 
+def _down_gates(chains, tabs, tpl) -> dict[str, list[float]]:
+    """Gates of an output net in a chain that also drains that net (hold
+    pairs), by net: their li1 drops between the neighbouring contact strips
+    (gate pitch 0.69: 0.175 li1 spacing each side) to the low trunk."""
+    out: dict[str, list[float]] = {}
+    for ch in chains:
+        cols, gates = chain_columns(ch, tpl)
+        drained = {net for _, net in cols}
+        for x, g in gates:
+            if g.net in tabs and g.net in drained:
+                out.setdefault(g.net, []).append(x)
+    return out
+
+
 def _feedback_risers(fb, ptracks, dev) -> list[LiRect]:
     gy = dev["gate_pad_y"]
     return [LiRect(n, x - LI_W / 2, gy, x + LI_W / 2, ptracks[n] + 0.085)
@@ -351,27 +383,53 @@ def _strip_y(ch: Chain, dev) -> float:
     return dev["pdiff_y1"] - ch.w / 2
 
 
+def _pair_items(p: Pair, flipped: bool) -> tuple:
+    """One pair's contact nets and gates, left to right."""
+    a, b = (p.on_true, Gate(p.inp, pitch=PAIR_PITCH)), (Gate(comp(p.inp), pitch=PAIR_PITCH), p.on_comp)
+    items = (*a, p.src, *b) if not flipped else (b[1], b[0], p.src, a[1], a[0])
+    if p.fingers == 2:  # src|G|drain|G|src|G|drain|G|src: each input's two
+        # gate contacts stay neighbours (joined in li1), each drain one column
+        ga, gb = items[1], items[3]
+        items = (p.src, ga, items[0], ga, p.src, gb, items[4], gb, p.src)
+    elif p.fingers != 1:
+        raise LayoutError(f"pair {p.inp} at {p.src}: fingers must be 1 or 2, not {p.fingers}")
+    return items
+
+
+def is_group(entry) -> bool:
+    """An order entry of several pairs drawn as one diffusion chain."""
+    return isinstance(entry[0], tuple)
+
+
+def _keys(entry) -> list:
+    """The (tree, pair) keys an order entry places (none for a tail)."""
+    if is_group(entry):
+        return [k[:2] for k in entry]
+    return [] if entry[0] == "T" else [entry[:2]]
+
+
 def _chains(trees, order, flips, tpl) -> tuple[list[Chain], float]:
     """Chains left to right in `order`: ("T", tree) is a tree's tail module,
-    (tree, pair) one of its pairs, mirrored when `flips` says so.  Returns the
-    chains and the last contact's x."""
+    (tree, pair) one of its pairs, mirrored when `flips` says so, and a tuple
+    of pair keys one diffusion chain in which neighbouring pairs share the
+    contact column where their end drains are one net (an output drain
+    shared by a sense and a hold pair: one column, one stub less).  Returns
+    the chains and the last contact's x."""
     x = tpl.num("devices", "first_contact_x")
     tail = Gate("RFN", l=L_TAIL)
     chains = []
-    for ti, pi in order:
-        if ti == "T":
-            items = ("VGND", tail, trees[pi].tail, tail, "VGND")
+    for entry in order:
+        if entry[0] == "T":
+            items = ("VGND", tail, trees[entry[1]].tail, tail, "VGND")
             ch = Chain("n", WN_TAIL, items, x0=x)
         else:
-            p = trees[ti].pairs[pi]
-            a, b = (p.on_true, Gate(p.inp, pitch=PAIR_PITCH)), (Gate(comp(p.inp), pitch=PAIR_PITCH), p.on_comp)
-            items = (*a, p.src, *b) if not flips[(ti, pi)] else (b[1], b[0], p.src, a[1], a[0])
-            if p.fingers == 2:  # src|G|drain|G|src|G|drain|G|src: each input's two
-                # gate contacts stay neighbours (joined in li1), each drain one column
-                ga, gb = items[1], items[3]
-                items = (p.src, ga, items[0], ga, p.src, gb, items[4], gb, p.src)
-            elif p.fingers != 1:
-                raise LayoutError(f"pair {p.inp} at {p.src}: fingers must be 1 or 2, not {p.fingers}")
+            items = ()
+            for ti, pi in _keys(entry):
+                nxt = _pair_items(trees[ti].pairs[pi], flips[(ti, pi)])
+                if items and items[-1] != nxt[0]:
+                    raise LayoutError(f"pairs {_keys(entry)}: end drains {items[-1]} and {nxt[0]} "
+                                      "cannot share a column")
+                items = items + (nxt[1:] if items else nxt)
             ch = Chain("n", WN_PAIR, items, x0=x)
         chains.append(ch)
         x = chain_columns(ch, tpl)[0][-1][0] + CHAIN_GAP
@@ -405,9 +463,11 @@ def _candidates(trees, name: str, limit: int = 3000):
         yield order, {k: rng.random() < 0.5 for k in idx}
 
 
-def _load_sites(trees, chains, n_end, tpl, lp=LOAD_PITCH):
+def _load_sites(trees, chains, n_end, tpl, lp=LOAD_PITCH, overhang=0.5):
     """Load positions to try: each tree's loads centred over its output
-    drains, then slid left and right together."""
+    drains, then slid left and right together; with several trees, then
+    each tree's loads slid on their own (fewest sites moved first), since
+    one tree's feedback risers may need its loads where another's are not."""
     x0, grid = tpl.num("devices", "first_contact_x"), tpl.site_width
     drains = {}
     for ch in chains:
@@ -418,16 +478,31 @@ def _load_sites(trees, chains, n_end, tpl, lp=LOAD_PITCH):
         xs = drains.get(tr.out[0], []) + drains.get(tr.out[1], [])
         c = sum(xs) / len(xs) - lp
         base.append(x0 + round((c - x0) / grid) * grid)
-    for k in range(0, 2 * int(n_end / grid) + 2):
-        off = (k + 1) // 2 * grid * (1 if k % 2 else -1)
+    steps = range(0, 2 * int(n_end / grid) + 2)
+    offset = lambda k: (k + 1) // 2 * grid * (1 if k % 2 else -1)
+    seen = set()
+
+    def place(ks):
         xs, prev = [], None
-        for b in base:
-            lx = max(x0, b + off)
+        for b, k in zip(base, ks):
+            lx = max(x0, b + offset(k))
             if prev is not None and lx < prev + 2 * lp + 0.92:
                 lx = prev + 2 * lp + 0.92
             xs.append(round(lx, 3))
             prev = lx
-        if xs[-1] + 2 * lp <= n_end + 0.5:
+        return xs
+    together = [[k] * len(base) for k in steps]
+    apart = sorted(itertools.product(steps, repeat=len(base)), key=lambda ks: (sum(ks), ks)) \
+        if len(base) > 1 else []
+    for ks in together:
+        xs = place(ks)
+        seen.add(tuple(xs))
+        if xs[-1] + 2 * lp <= n_end + overhang:
+            yield xs
+    for ks in apart:
+        xs = place(ks)
+        if xs[-1] + 2 * lp <= n_end + overhang and tuple(xs) not in seen:
+            seen.add(tuple(xs))
             yield xs
 
 
@@ -436,10 +511,12 @@ def _flips_only(trees, order, name: str):
     sample beyond 2^9)."""
     import itertools
     import random
-    if any(len(k) == 3 for k in order):     # mirrorings given too: that one placement
-        yield [k[:2] for k in order], {k[:2]: bool(k[2]) for k in order if k[0] != "T"}
+    placed = [k for e in order for k in (e if is_group(e) else [e])]
+    if any(len(k) == 3 for k in placed):     # mirrorings given too: that one placement
+        yield ([tuple(k[:2] for k in e) if is_group(e) else e[:2] for e in order],
+               {k[:2]: bool(k[2]) for k in placed if k[0] != "T"})
         return
-    idx = [k for k in order if k[0] != "T"]
+    idx = [k for e in order for k in _keys(e)]
     if len(idx) <= 9:
         for bits in itertools.product((False, True), repeat=len(idx)):
             yield order, dict(zip(idx, bits))
@@ -462,7 +539,7 @@ def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
               order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
-              low_outputs: bool = False, tpl=None) -> CellSpec:
+              low_outputs: bool = False, overhang: float = 0.5, tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
@@ -473,7 +550,9 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     (tree, pair, flipped).  `m2_trunks` draws input trunks clear of output
     jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
     (and so the two output tabs) further apart; `low_outputs` joins each
-    output's drains on a metal-1 trunk over the nmos row with one jumper up."""
+    output's drains on a metal-1 trunk over the nmos row with one jumper up
+    (and drops its hold gates onto that trunk); `overhang` is how far (um)
+    the last load's contacts may reach past the last nmos contact."""
     tpl = tpl or _template.default()
     load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
     last_err = None
@@ -482,7 +561,7 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     best = None
     # a fully given placement is checked riser by riser against the loads' li1;
     # searched ones keep the coarser keep-out their chosen layouts were made with
-    exact = bool(order) and any(len(k) == 3 for k in order)
+    exact = bool(order) and any(len(k) == 3 for e in order for k in (e if is_group(e) else [e]))
     # first pass keeps every output tab free of the other outputs' met1 (pin
     # access), the second lets a wire hop a tab on met2; a cell that
     # cannot is still built, and naclint reports its pins
@@ -490,8 +569,12 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
         cands = _flips_only(trees, list(order), name) if order else _candidates(trees, name)
         skip = pick
         for order_, flips in cands:
-            chains, n_end = _chains(trees, order_, flips, tpl)
-            for loads_x in _load_sites(trees, chains, n_end, tpl, load_pitch):
+            try:
+                chains, n_end = _chains(trees, order_, flips, tpl)
+            except LayoutError as e:    # a mirroring whose grouped pairs cannot share a drain
+                last_err = e
+                continue
+            for loads_x in _load_sites(trees, chains, n_end, tpl, load_pitch, overhang):
                 if _gate_clash(trees, chains, loads_x, load, tpl):
                     continue
                 try:

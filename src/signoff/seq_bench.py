@@ -11,7 +11,9 @@ Per corner:
   the peak of d(Q - Q_N)/d(D - D_N).  The hold pair is the sense pair's twin
   (same W/L, same tail current, gates at the output levels), so this is the
   gain around the cross-coupled loop that must exceed one for the held state
-  to regenerate; the long hold phases check that it does.
+  to regenerate; the long hold phases check that it does.  A flip-flop is
+  never transparent end to end: each latch is measured apart (`_gain_dff`)
+  and the lower gain reported.
 * clock-to-Q: D set long before the edge that makes Q change (latch: the
   opening edge, flip-flop: the rising edge); clock pair crossing to Q - Q_N
   crossing, for Q rising and falling.
@@ -221,23 +223,104 @@ def timing_deck(b: SeqSpec, corner: str, copies: list[tuple[str, str, int, float
     return "\n".join(lines) + "\n", expect
 
 
-def function_deck(b: SeqSpec, corner: str, clk, d, samples, stop) -> tuple[str, list[str]]:
+def _gain_latch(b: SeqSpec) -> tuple[list[str], list[str]]:
+    """Transparent twin: CLK high, D swept differentially (source gsw)."""
+    m = {"D": "gd", "D_N": "gdn", "CLK": "vpwr", "CLK_N": "gclkl", "Q": "gq", "Q_N": "gqn"}
+    lines = [f"xg {' '.join(_power(p) or m[p] for p in b.ports)} {b.cell}",
+             f"xgl {' '.join(_power(p) or {'D': 'gq', 'D_N': 'gqn', 'Q': 'glq', 'Q_N': 'glqn'}.get(p, m[p]) for p in b.ports)} {b.cell}"]
+    return lines, ["let g = abs(deriv(v(gq) - v(gqn)))", "let gmax = vecmax(g)", "echo MEAS gain $&gmax"]
+
+
+def _gain_dff(b: SeqSpec) -> tuple[list[str], list[str]]:
+    """A flip-flop is never transparent end to end, so each latch apart, on
+    the probe copy of the netlist (master outputs M, M_N as extra ports):
+    the master with CLK low, D swept, M - M_N observed; the slave with CLK
+    high and M, M_N driven by the sweep (overriding the held master),
+    Q - Q_N observed and loaded by a copy.  Each sense pair is the twin of
+    its latch's hold pair, so each is that latch's hold-loop gain."""
+    probe = f"{b.cell}{PROBE}"
+    mm = {"D": "gd", "D_N": "gdn", "CLK": "gclkl", "CLK_N": "vpwr", "Q": "gmq", "Q_N": "gmqn",
+          "M": "gm", "M_N": "gmn"}
+    ms = {"D": "gd", "D_N": "gdn", "CLK": "vpwr", "CLK_N": "gclkl", "Q": "gsq", "Q_N": "gsqn",
+          "M": "gd", "M_N": "gdn"}
+    ld = {"D": "gsq", "D_N": "gsqn", "CLK": "vpwr", "CLK_N": "gclkl", "Q": "glq", "Q_N": "glqn"}
+    ports = [*b.ports, "M", "M_N"]
+    lines = [f"xgm {' '.join(_power(p) or mm[p] for p in ports)} {probe}",
+             f"xgs {' '.join(_power(p) or ms[p] for p in ports)} {probe}",
+             f"xgl {' '.join(_power(p) or ld[p] for p in b.ports)} {b.cell}"]
+    ctl = []
+    for tag, (t, c) in (("master", ("gm", "gmn")), ("slave", ("gsq", "gsqn"))):
+        ctl += [f"let g_{tag} = vecmax(abs(deriv(v({t}) - v({c}))))", f"echo MEAS gain_{tag} $&g_{tag}"]
+    return lines, ctl
+
+
+PROBE = "__probe"       # suffix of a flip-flop netlist copy with its master outputs as ports
+
+
+def master_outputs(netlist: str, cell: str, q: str = "Q", qn: str = "Q_N") -> tuple[str, str]:
+    """The extracted names of a flip-flop's master outputs (M, M_N): the
+    gates, other than ports, of the nfets draining Q_N and Q (the slave's
+    sense pair: M high pulls Q_N low)."""
+    ports, devs = _subckt(netlist, cell)
+    found = []
+    for out in (qn, q):
+        gates = {f[2] for f in devs if "nfet" in f[5] and out in (f[1], f[3]) and f[2] not in ports}
+        if len(gates) != 1:
+            raise ValueError(f"{cell}: {len(gates)} non-port gates drive {out}'s drains, expected one")
+        found.append(gates.pop())
+    return found[0], found[1]
+
+
+def _subckt(netlist: str, cell: str) -> tuple[list[str], list[list[str]]]:
+    ports, devs, inside = [], [], False
+    for line in Path(netlist).read_text().splitlines():
+        f = line.split()
+        if f[:2] == [".subckt", cell]:
+            ports, inside = f[2:], True
+        elif f[:1] == [".ends"]:
+            inside = False
+        elif inside and f and f[0][:1].upper() == "X" and len(f) >= 6:
+            devs.append(f)
+    return ports, devs
+
+
+def write_probe(netlist: str, cell: str, out: Path) -> Path:
+    """A copy of the extracted subckt, renamed, with the master outputs
+    appended to its ports (as M, M_N in that order)."""
+    m, mn = master_outputs(netlist, cell)
+    text = []
+    for line in Path(netlist).read_text().splitlines():
+        f = line.split()
+        if f[:2] == [".subckt", cell]:
+            line = " ".join([".subckt", cell + PROBE, *f[2:], m, mn])
+        text.append(line)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text) + "\n")
+    return out
+
+
+def function_deck(b: SeqSpec, corner: str, clk, d, samples, stop, probe: str = "") -> tuple[str, list[str]]:
+    """Function against the model, plus the hold-loop gain (a flip-flop's
+    needs `probe`, from `write_probe`)."""
     lines = _head(b, corner, "function against the Verilog model, hold-loop gain", clk)
     lines += _copy(b, "f", d)
-    # transparent twin for the gain: CLK high, D swept differentially around its common mode
+    # gain: a DC sweep of gsw, differentially around the common mode
     cm = b.vdd - b.swing / 2
-    m = {"D": "gd", "D_N": "gdn", "CLK": "vpwr", "CLK_N": "gclkn", "Q": "gq", "Q_N": "gqn"}
-    lines += [f"vgclkn gclkn 0 {b.vdd - b.swing}", "vsw gsw 0 0", f"vgcm gcm 0 {cm}",
-              "egd gd gcm gsw 0 0.5", "egdn gdn gcm gsw 0 -0.5",
-              f"xg {' '.join(_power(p) or m[p] for p in b.ports)} {b.cell}",
-              f"xgl {' '.join(_power(p) or {'D': 'gq', 'D_N': 'gqn', 'Q': 'glq', 'Q_N': 'glqn'}.get(p, m[p]) for p in b.ports)} {b.cell}"]
+    lines += [f"vgclkl gclkl 0 {b.vdd - b.swing}", "vsw gsw 0 0", f"vgcm gcm 0 {cm}",
+              "egd gd gcm gsw 0 0.5", "egdn gdn gcm gsw 0 -0.5"]
+    if b.kind == "dff":
+        lines.insert(3, f".include {probe}")
+        g_lines, g_ctl = _gain_dff(b)
+        g_expect = ["gain_master", "gain_slave"]
+    else:
+        (g_lines, g_ctl), g_expect = _gain_latch(b), ["gain"]
+    lines += g_lines
     meas, expect = [], []
     for k, t in enumerate(samples):
         meas.append(f"meas tran s{k} find v(dq_f) at={t:.6g}")
         expect.append(f"s{k}")
-    ctl = ["dc vsw -0.4 0.4 0.002", "let g = abs(deriv(v(gq) - v(gqn)))",
-           "let gmax = vecmax(g)", "echo MEAS gain $&gmax", "run", *meas]
-    expect.append("gain")
+    ctl = ["dc vsw -0.4 0.4 0.002", *g_ctl, "run", *meas]
+    expect += g_expect
     lines += [f".tran 5p {stop:.6g}", ".control", *ctl, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", expect
 
@@ -333,12 +416,17 @@ def run_corner(spec, pex: Path, corner: str, work: Path, tpl) -> tuple[bool, lis
                 temperature=m["temperature"])
     clk, d, samples, stop = function_stimulus(spec.name)
     model = model_samples(b, verilog.module(spec), clk, d, samples)
-    text, expect = function_deck(b, corner, clk, d, samples, stop)
+    probe = ""
+    if b.kind == "dff":
+        probe = str(write_probe(str(pex), spec.name, work / f"seq_{corner}" / f"{spec.name}{PROBE}.spice"))
+    text, expect = function_deck(b, corner, clk, d, samples, stop, probe)
     r = ngspice.run(text, work / f"seq_{corner}", f"{spec.name}_fn", expect=expect)
     if not r.ok:
         return False, [r.message], r.seconds, {}
     problems, figs = judge_function(b, r.measures, model)
-    figs["gain"] = r.measures["gain"]
+    gains = {k: r.measures[k] for k in expect if k.startswith("gain")}
+    figs.update(gains)
+    figs["gain"] = min(gains.values())      # a flip-flop: the weaker of its two latches
     if figs["gain"] < b.gain_min:
         problems.append(f"hold-loop gain {figs['gain']:.2f} < {b.gain_min}")
     if figs.get("swing", 0) < b.swing_min:
@@ -363,7 +451,9 @@ def write_report(out: dict, path: Path, tpl) -> None:
          "- function: a clocked stimulus (including 40 ns with the clock high and 40 ns low while D keeps "
          "switching) compared sample by sample with the Verilog model run through iverilog.",
          "- gain: peak d(Q - Q_N)/d(D - D_N) with the cell transparent; the hold pair is the sense pair's "
-         f"twin, so this is the cross-coupled loop gain (limit >= {m['gain_min']}; > 1 makes the hold bistable).",
+         f"twin, so this is the cross-coupled loop gain (limit >= {m['gain_min']}; > 1 makes the hold bistable). "
+         "A flip-flop: the lower of its master's d(M - M_N)/d(D - D_N) with CLK low and its slave's "
+         "d(Q - Q_N)/d(M - M_N) with CLK high (M, M_N driven), on a netlist copy with M, M_N as ports.",
          "- clk-to-Q: clock pair crossing to Q - Q_N crossing (latch: opening edge, flip-flop: rising edge).",
          "- setup / hold: around the capturing edge (latch: closing, flip-flop: rising), the smallest offset "
          f"of a D change that still captures the right value (|Q - Q_N| >= {m['swing_min']} V half a period "

@@ -1,4 +1,4 @@
-"""MCML sequential cells: the D latch (a flip-flop is not drawn yet, see below).
+"""MCML sequential cells: the D latch and the master-slave D flip-flop.
 
 A latch is one current-steering tree (thesis ch. 2.3): the clock pair on the
 tail sends the current either to the sense pair (gated by D: the output
@@ -7,16 +7,14 @@ the cross-coupled pair keeps the last state while CLK is low.  It is
 bistable when the pair's small-signal gain exceeds one; the sequential bench
 measures it (`signoff.seq_bench`).
 
-No flip-flop yet.  Two latch trees in one row (master M/M_N transparent
-while CLK is low, slave while high) do not route in mcml_tree's track model:
-M/M_N must reach the slave's sense gates, so where master and slave meet four
-output wires (M, M_N, Q, Q_N) want the two pmos-row tracks, and the clock
-pairs of both latches need CLK and CLK_N trunks across the same place, where
-only the one input track is free (the met2 track is cut by every output
-drain's jumper).  Merging neighbouring gate contacts saves one trunk each
-for M and CLK, but then the four internal nets of the two trees need four
-nmos-row tracks (there are three).  The sequential bench already handles
-edge-triggered cells (`signoff.seq_bench`, kind "dff").
+The flip-flop is two latch trees in one row (master M/M_N transparent while
+CLK is low, slave while high).  Drawn the latch's way it did not route:
+where master meets slave four output wires (M, M_N, Q, Q_N) wanted the two
+pmos-row tracks, and both clock trunks had to cross there too.  Three
+router features (`nac130.mcml_tree`, general, off for the other cells) make
+it fit, see DFF below: pairs grouped into one diffusion chain sharing an
+output drain, hold gates dropped onto their outputs' low trunks, and each
+tree's loads slid on their own.
 """
 from ..mcml_tree import Pair, Tree
 from .mcml import _tree_cell     # registers the trees for `python -m nac130.balance`
@@ -45,10 +43,32 @@ LATCH = _tree_cell(
     order=(("T", 0), (0, 0), (0, 2), (0, 1)),
     verilog="reg q; always @* if (CLK) q = D; assign Q = q; assign Q_N = ~q;")
 
+# Master-slave flip-flop: master M/M_N transparent while CLK is low (its
+# clock pair's true input is CLK_N), slave Q/Q_N while CLK is high, so Q
+# takes D at the rising edge.  Placement, left to right:
+#   master sense+hold | master clock | master tail | slave tail | slave clock | slave sense+hold
+# * each latch's sense and hold pairs are one diffusion chain sharing an
+#   output drain (a group in `order`), its clock pair beside it and the tail
+#   outside, so the three internal nets and the two low output trunks fit the
+#   three nmos-row tracks (`low_outputs`);
+# * the hold gates drop onto their outputs' low trunks (no risers into the
+#   loads); only M/M_N climb, on the two pmos-row tracks across both tails
+#   to the slave's sense gates, which sit at the slave's master-facing end;
+# * the clock pairs are two tails apart where no output jumper crosses: CLK
+#   joins in li1 along the contact row, CLK_N on the metal-1 input track;
+# * the slave's loads lie right of its sense gates (M/M_N end there, so no
+#   output wire passes a slave tab): they reach 2.5 um past the nmos row.
+DFF = _tree_cell(
+    "nac130_mcml_dff_1",
+    (latch_tree("D", "CLK_N", ("M", "M_N"), "M"), latch_tree("M", "CLK", Q, "S")),
+    inputs=DCLK, outputs=Q, low_outputs=True, overhang=3.5,
+    order=(((0, 2, 0), (0, 1, 1)), (0, 0, 0), ("T", 0), ("T", 1), (1, 0, 0), ((1, 1, 1), (1, 2, 0))),
+    verilog="reg q; always @(posedge CLK) q <= D; assign Q = q; assign Q_N = ~q;")
+
 # how each cell is clocked, for the sequential bench: "latch" (level) or "dff" (edge)
-KIND = {LATCH.name: "latch"}
+KIND = {LATCH.name: "latch", DFF.name: "dff"}
 
 # The latch passes every sign-off stage; charlib writes its Liberty latch
 # group (D -> Q tables, CLK -> Q and setup/hold from signoff.seq_bench).
 CELLS = (LATCH,)
-DRAFTS = ()
+DRAFTS = (DFF,)
