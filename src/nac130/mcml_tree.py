@@ -62,6 +62,12 @@ class Tree:
     out: tuple[str, str]
     tail: str
     pairs: tuple[Pair, ...]
+    swap_tabs: bool = False     # the true output's tab on the left of the loads
+
+    @property
+    def sides(self) -> tuple[str, str]:
+        """The outputs whose tabs end the loads on the left and the right."""
+        return self.out if self.swap_tabs else (self.out[1], self.out[0])
 
 
 def comp(net: str) -> str:
@@ -103,7 +109,7 @@ def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float
 
 def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
            exact_risers: bool = False, bridge: bool = False, m2_trunks: bool = False,
-           lp: float = LOAD_PITCH, low_outputs: bool = False):
+           lp: float = LOAD_PITCH, low_outputs: bool | tuple[int, ...] = False, track_pick: int = 0):
     """Trunks, strip extensions, jumpers and risers for one placement."""
     dev = tpl["devices"]
     sd: dict[str, list[float]] = {}
@@ -123,16 +129,17 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
                 pads.setdefault(g.net, []).append(x)
     tabs = {}
     for tr, x in zip(trees, loads_x):
-        tabs[tr.out[1]] = x - 0.23
-        tabs[tr.out[0]] = x + 2 * lp + 0.23
+        tabs[tr.sides[0]] = x - 0.23
+        tabs[tr.sides[1]] = x + 2 * lp + 0.23
     # with `low_outputs` an output's drains join on its stub track and one
     # jumper (at the drain nearest its tab) climbs: the upper tracks stay free
     # of output wires, so no input trunk runs along one output only
-    ups = {n: [min(sd[n], key=lambda x: abs(x - tabs[n]))] if low_outputs else sd[n] for n in tabs}
+    low = _low_nets(trees, low_outputs)
+    ups = {n: [min(sd[n], key=lambda x: abs(x - tabs[n]))] if n in low else sd[n] for n in tabs}
     # ... and a hold gate (an output's gate in a chain that drains that output)
     # drops in li1 between its contact strips onto the output's low trunk
     # instead of climbing to its wire over the loads
-    downs = _down_gates(chains, tabs, tpl) if low_outputs else {}
+    downs = _down_gates(chains, low, tpl)
     pads = {n: [x for x in xs if x not in downs.get(n, ())] for n, xs in pads.items()}
     pads = {n: xs for n, xs in pads.items() if xs}
     # outputs' wires over the pmos row and inputs' trunks share the upper tracks
@@ -181,7 +188,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
     # high first (its low trunk on the upper N track, off the 0.55 internal
     # trunk: XOR3's OUT/OUTB C 19.5 % apart the other way round)
     import itertools
-    combos = list(itertools.product(P_TRACKS, repeat=len(pspans)))[::-1] if low_outputs else [None]
+    combos = list(itertools.product(P_TRACKS, repeat=len(pspans)))[::-1] if low else [None]
     for ci, combo in enumerate(combos):
         p_allowed = {n: P_TRACKS if combo is None else (t,) for n, t in zip(pspans, combo or pspans)}
         try:
@@ -192,7 +199,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
             # every jumper of OUT and OUTB has the same length
             spans, allowed = {}, {}
             for n, xs in sd.items():
-                if n in tabs and low_outputs:
+                if n in low:
                     xs = xs + downs.get(n, [])
                     spans[(n, None)] = (min(xs), max(xs))
                     allowed[(n, None)] = (OUT_TRACKS[P_TRACKS.index(upper[n])],)
@@ -209,7 +216,11 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
             if ci == len(combos) - 1:
                 raise
             continue
-        break
+        if track_pick == 0:
+            break
+        track_pick -= 1         # a later combination that routes too
+    else:
+        raise LayoutError(f"{name}: fewer track combinations route than track_pick asks")
     ptracks = {n: upper[n] for n in pspans}
     in_tracks = {n: upper[n] for n in multi}
     wires, drops, lis = [], [], []
@@ -304,7 +315,9 @@ def _hops(name, wires, tabs, drops):
         if w.y0 not in P_TRACKS:
             out.append(w)
             continue
-        cuts = sorted(x for m, x in tabs.items() if m != w.net and w.x0 - 0.3 < x < w.x1 + 0.3)
+        # only tabs the wire passes over: one beside its end keeps the end's
+        # landing pad either way (`_tabs_reachable` judges that one)
+        cuts = sorted(x for m, x in tabs.items() if m != w.net and w.x0 < x < w.x1)
         a = w.x0
         for x in cuts:
             # a hop never reaches past the wire's own ends (its stack there
@@ -343,6 +356,13 @@ def _feedback_gates(name, tabs, pads, loads_x, lp=LOAD_PITCH) -> dict[str, list[
             if any(a - FB_RISER_CLEAR < x < b + FB_RISER_CLEAR for a, b in keep):
                 raise LayoutError(f"{name}: gate of {n} at {x} too near a load's li1")
     return fb
+
+
+def _low_nets(trees, low_outputs) -> set[str]:
+    """Outputs joined on low trunks: every tree's (True) or the given trees'."""
+    if low_outputs is True:
+        return {n for tr in trees for n in tr.out}
+    return {n for i in (low_outputs or ()) for n in trees[i].out}
 
 
 def _down_gates(chains, tabs, tpl) -> dict[str, list[float]]:
@@ -531,7 +551,7 @@ def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
     one shared poly gate (generate.draw_gates refuses it)."""
     n_gates = {round(x, 3) for ch in chains for x, _ in chain_columns(ch, tpl)[1]}
     for tr, lx in zip(trees, loads_x):
-        ch = Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx)
+        ch = Chain("p", WP_LOAD, (tr.sides[0], load, "VPWR", load, tr.sides[1]), x0=lx)
         if any(round(x, 3) in n_gates for x, _ in chain_columns(ch, tpl)[1]):
             return True
     return False
@@ -539,7 +559,8 @@ def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
               order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
-              low_outputs: bool = False, overhang: float = 0.5, tpl=None) -> CellSpec:
+              low_outputs: bool | tuple[int, ...] = False, overhang: float = 0.5, track_pick: int = 0,
+              tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
@@ -551,8 +572,10 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
     (and so the two output tabs) further apart; `low_outputs` joins each
     output's drains on a metal-1 trunk over the nmos row with one jumper up
-    (and drops its hold gates onto that trunk); `overhang` is how far (um)
-    the last load's contacts may reach past the last nmos contact."""
+    (and drops its hold gates onto that trunk), the given trees' outputs only
+    when it is a tuple of tree indices; `overhang` is how far (um) the last
+    load's contacts may reach past the last nmos contact; `track_pick` takes
+    the n-th pairing of output wire and low trunk tracks that routes."""
     tpl = tpl or _template.default()
     load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
     last_err = None
@@ -580,7 +603,7 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
                 try:
                     routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
                                     exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
-                                    lp=load_pitch, low_outputs=low_outputs)
+                                    lp=load_pitch, low_outputs=low_outputs, track_pick=track_pick)
                 except LayoutError as e:
                     last_err = e
                     continue
@@ -594,8 +617,8 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
             break
     if best is not None:
         _, chains, loads_x, (wires, drops, lis, pads, runs) = best
-        pch = tuple(Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx,
-                          tabs=((tr.out[1], "left"), (tr.out[0], "right")))
+        pch = tuple(Chain("p", WP_LOAD, (tr.sides[0], load, "VPWR", load, tr.sides[1]), x0=lx,
+                          tabs=((tr.sides[0], "left"), (tr.sides[1], "right")))
                     for tr, lx in zip(trees, loads_x))
         declared = pairs or tuple((p, comp(p)) for p in (*inputs, *outputs) if not p.endswith("_N"))
         return CellSpec(name, "mcml", chains=(*chains, *pch), wires=tuple(wires),
