@@ -148,3 +148,29 @@ def test_two_trees_loads_also_slide_apart():
     gaps = {round(b - a, 3) for a, b in sites}
     assert len(gaps) > 5 and min(gaps) >= 2 * LOAD_PITCH + 0.92 - 1e-9
     assert min(a for a, _ in sites) >= tpl.num("devices", "first_contact_x")
+
+
+def test_a_gap_entry_leaves_room_before_the_next_chain():
+    from nac130.generate import chain_columns
+    from nac130.mcml_tree import CHAIN_GAP, _chains
+    from nac130.cells.mcml_seq import latch_tree
+    tree = latch_tree("D", "CLK", ("Q", "Q_N"), "")
+    tpl = template_default()
+    first = lambda chains: [chain_columns(c, tpl)[0][0][0] for c in chains]
+    plain, _ = _chains((tree,), [(0, 1), (0, 2)], {(0, 1): False, (0, 2): False}, tpl)
+    spaced, _ = _chains((tree,), [(0, 1), ("G", 0.69), (0, 2)], {(0, 1): False, (0, 2): False}, tpl)
+    assert len(spaced) == 2
+    assert first(spaced)[1] - first(plain)[1] == pytest.approx(0.69)
+    assert first(plain)[1] - chain_columns(plain[0], tpl)[0][-1][0] == pytest.approx(CHAIN_GAP)
+
+
+def test_a_tab_point_whose_mcon_leaves_the_tab_is_no_access():
+    """The load tab's li1 spans 2.52..3.19: an mcon on the 2.55 track would
+    stick out below it, so a wire on the upper P track blocking 2.89 leaves
+    the tab without access (naclint pin_access judges it so too)."""
+    from nac130.mcml_tree import P_TRACKS, _tabs_reachable
+    from nac130.spec import Wire
+    tabs = {"Q_N": 16.79, "Q": 20.93}
+    assert _tabs_reachable(tabs, [], [], template_default())
+    blocking = [Wire("Q", 17.02, P_TRACKS[1], 20.93, P_TRACKS[1])]
+    assert not _tabs_reachable(tabs, blocking, [], template_default())

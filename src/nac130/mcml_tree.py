@@ -62,12 +62,6 @@ class Tree:
     out: tuple[str, str]
     tail: str
     pairs: tuple[Pair, ...]
-    swap_tabs: bool = False     # the true output's tab on the left of the loads
-
-    @property
-    def sides(self) -> tuple[str, str]:
-        """The outputs whose tabs end the loads on the left and the right."""
-        return self.out if self.swap_tabs else (self.out[1], self.out[0])
 
 
 def comp(net: str) -> str:
@@ -109,7 +103,7 @@ def _assign(nets: dict[str, tuple[float, float]], allowed: dict[str, tuple[float
 
 def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
            exact_risers: bool = False, bridge: bool = False, m2_trunks: bool = False,
-           lp: float = LOAD_PITCH, low_outputs: bool | tuple[int, ...] = False, track_pick: int = 0):
+           lp: float = LOAD_PITCH, low_outputs: bool = False):
     """Trunks, strip extensions, jumpers and risers for one placement."""
     dev = tpl["devices"]
     sd: dict[str, list[float]] = {}
@@ -129,12 +123,12 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
                 pads.setdefault(g.net, []).append(x)
     tabs = {}
     for tr, x in zip(trees, loads_x):
-        tabs[tr.sides[0]] = x - 0.23
-        tabs[tr.sides[1]] = x + 2 * lp + 0.23
+        tabs[tr.out[1]] = x - 0.23
+        tabs[tr.out[0]] = x + 2 * lp + 0.23
     # with `low_outputs` an output's drains join on its stub track and one
     # jumper (at the drain nearest its tab) climbs: the upper tracks stay free
     # of output wires, so no input trunk runs along one output only
-    low = _low_nets(trees, low_outputs)
+    low = set(tabs) if low_outputs else set()
     ups = {n: [min(sd[n], key=lambda x: abs(x - tabs[n]))] if n in low else sd[n] for n in tabs}
     # ... and a hold gate (an output's gate in a chain that drains that output)
     # drops in li1 between its contact strips onto the output's low trunk
@@ -216,11 +210,7 @@ def _route(name: str, trees, chains, loads_x, tpl, *, free_tabs: bool = True,
             if ci == len(combos) - 1:
                 raise
             continue
-        if track_pick == 0:
-            break
-        track_pick -= 1         # a later combination that routes too
-    else:
-        raise LayoutError(f"{name}: fewer track combinations route than track_pick asks")
+        break
     ptracks = {n: upper[n] for n in pspans}
     in_tracks = {n: upper[n] for n in multi}
     wires, drops, lis = [], [], []
@@ -276,6 +266,7 @@ M1_HALF, M1_EXT = 0.115, 0.145      # metal-1 wire half-width and end extension 
 ACCESS_PAD = (0.145, 0.115)         # met1 landing of an mcon on a tab (half x, half y)
 M1_SPACE = 0.14
 TAB_INSET = 0.06                    # the tab's li1 (contact strip) inside the load's diffusion
+MCON_HALF = 0.085
 
 
 def _tabs_reachable(tabs, wires, drops, tpl) -> bool:
@@ -290,7 +281,8 @@ def _tabs_reachable(tabs, wires, drops, tpl) -> bool:
         ok = False
         for k in range(20):
             y = off + k * pitch
-            if not top - WP_LOAD + TAB_INSET <= y <= top - TAB_INSET:   # the tab's li1
+            # the access mcon (0.17) inside the tab's li1
+            if not top - WP_LOAD + TAB_INSET + MCON_HALF <= y <= top - TAB_INSET - MCON_HALF:
                 continue
             px0, py0, px1, py1 = x - ACCESS_PAD[0], y - ACCESS_PAD[1], x + ACCESS_PAD[0], y + ACCESS_PAD[1]
             if all(n == net or bx1 + M1_SPACE <= px0 or px1 + M1_SPACE <= bx0 or
@@ -358,13 +350,6 @@ def _feedback_gates(name, tabs, pads, loads_x, lp=LOAD_PITCH) -> dict[str, list[
     return fb
 
 
-def _low_nets(trees, low_outputs) -> set[str]:
-    """Outputs joined on low trunks: every tree's (True) or the given trees'."""
-    if low_outputs is True:
-        return {n for tr in trees for n in tr.out}
-    return {n for i in (low_outputs or ()) for n in trees[i].out}
-
-
 def _down_gates(chains, tabs, tpl) -> dict[str, list[float]]:
     """Gates of an output net in a chain that also drains that net (hold
     pairs), by net: their li1 drops between the neighbouring contact strips
@@ -425,7 +410,7 @@ def _keys(entry) -> list:
     """The (tree, pair) keys an order entry places (none for a tail)."""
     if is_group(entry):
         return [k[:2] for k in entry]
-    return [] if entry[0] == "T" else [entry[:2]]
+    return [] if entry[0] in ("T", "G") else [entry[:2]]
 
 
 def _chains(trees, order, flips, tpl) -> tuple[list[Chain], float]:
@@ -439,6 +424,9 @@ def _chains(trees, order, flips, tpl) -> tuple[list[Chain], float]:
     tail = Gate("RFN", l=L_TAIL)
     chains = []
     for entry in order:
+        if entry[0] == "G":     # ("G", um): extra room before the next chain
+            x += entry[1]
+            continue
         if entry[0] == "T":
             items = ("VGND", tail, trees[entry[1]].tail, tail, "VGND")
             ch = Chain("n", WN_TAIL, items, x0=x)
@@ -534,7 +522,7 @@ def _flips_only(trees, order, name: str):
     placed = [k for e in order for k in (e if is_group(e) else [e])]
     if any(len(k) == 3 for k in placed):     # mirrorings given too: that one placement
         yield ([tuple(k[:2] for k in e) if is_group(e) else e[:2] for e in order],
-               {k[:2]: bool(k[2]) for k in placed if k[0] != "T"})
+               {k[:2]: bool(k[2]) for k in placed if k[0] not in ("T", "G")})
         return
     idx = [k for e in order for k in _keys(e)]
     if len(idx) <= 9:
@@ -551,7 +539,7 @@ def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
     one shared poly gate (generate.draw_gates refuses it)."""
     n_gates = {round(x, 3) for ch in chains for x, _ in chain_columns(ch, tpl)[1]}
     for tr, lx in zip(trees, loads_x):
-        ch = Chain("p", WP_LOAD, (tr.sides[0], load, "VPWR", load, tr.sides[1]), x0=lx)
+        ch = Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx)
         if any(round(x, 3) in n_gates for x, _ in chain_columns(ch, tpl)[1]):
             return True
     return False
@@ -559,8 +547,7 @@ def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
               order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
-              low_outputs: bool | tuple[int, ...] = False, overhang: float = 0.5, track_pick: int = 0,
-              tpl=None) -> CellSpec:
+              low_outputs: bool = False, overhang: float = 0.5, tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
     deterministic candidate order (`python -m nac130.balance CELL` chooses
     `pick` by extracted OUT/OUTB capacitance).
@@ -572,10 +559,9 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
     (and so the two output tabs) further apart; `low_outputs` joins each
     output's drains on a metal-1 trunk over the nmos row with one jumper up
-    (and drops its hold gates onto that trunk), the given trees' outputs only
-    when it is a tuple of tree indices; `overhang` is how far (um) the last
-    load's contacts may reach past the last nmos contact; `track_pick` takes
-    the n-th pairing of output wire and low trunk tracks that routes."""
+    (and drops its hold gates onto that trunk); `overhang` is how far (um)
+    the last load's contacts may reach past the last nmos contact.  An
+    `order` entry ("G", um) leaves that much extra room before the next chain."""
     tpl = tpl or _template.default()
     load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
     last_err = None
@@ -603,7 +589,7 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
                 try:
                     routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
                                     exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
-                                    lp=load_pitch, low_outputs=low_outputs, track_pick=track_pick)
+                                    lp=load_pitch, low_outputs=low_outputs)
                 except LayoutError as e:
                     last_err = e
                     continue
@@ -617,8 +603,8 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
             break
     if best is not None:
         _, chains, loads_x, (wires, drops, lis, pads, runs) = best
-        pch = tuple(Chain("p", WP_LOAD, (tr.sides[0], load, "VPWR", load, tr.sides[1]), x0=lx,
-                          tabs=((tr.sides[0], "left"), (tr.sides[1], "right")))
+        pch = tuple(Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx,
+                          tabs=((tr.out[1], "left"), (tr.out[0], "right")))
                     for tr, lx in zip(trees, loads_x))
         declared = pairs or tuple((p, comp(p)) for p in (*inputs, *outputs) if not p.endswith("_N"))
         return CellSpec(name, "mcml", chains=(*chains, *pch), wires=tuple(wires),

@@ -14,7 +14,7 @@ pmos-row tracks, and both clock trunks had to cross there too.  Three
 router features (`nac130.mcml_tree`, general, off for the other cells) make
 it fit, see DFF below: pairs grouped into one diffusion chain sharing an
 output drain, hold gates dropped onto their outputs' low trunks, and each
-tree's loads slid on their own; `track_pick` balances Q and Q_N.
+tree's loads slid on their own.
 """
 from ..mcml_tree import Pair, Tree
 from .mcml import _tree_cell     # registers the trees for `python -m nac130.balance`
@@ -46,7 +46,7 @@ LATCH = _tree_cell(
 # Master-slave flip-flop: master M/M_N transparent while CLK is low (its
 # clock pair's true input is CLK_N), slave Q/Q_N while CLK is high, so Q
 # takes D at the rising edge.  Placement, left to right:
-#   master hold+sense | master clock | master tail | slave tail | slave clock | slave sense | slave hold
+#   master hold+sense | master clock | master tail | slave tail | slave clock | slave sense | gap | slave hold
 # * the clock pairs sit two tails apart where no output jumper crosses: CLK
 #   joins in li1 along the contact row, CLK_N on the metal-1 input track;
 # * every output's drains join on a low trunk and its hold gates drop onto
@@ -55,16 +55,16 @@ LATCH = _tree_cell(
 #   master's sense and hold pairs share their M column (a group in `order`);
 # * only M/M_N climb, on the two pmos-row tracks across both tails to the
 #   slave's sense gates at its master-facing end; the slave's loads lie right
-#   of those gates (no output wire passes a slave tab), 2.3 um past the nmos row;
+#   of those gates (no output wire passes a slave tab), 1.6 um past the nmos row;
 # * the slave's pairs stay apart (each output two end drains, as in the
-#   latch) and `track_pick` takes the second track pairing: Q_N's trunk off
-#   the SH trunk, so Q and Q_N match per layer and in extracted C (naclint
-#   differential, 10 %).
+#   latch), 0.69 um further apart than usual ("G"): Q_N's and Q's jumpers
+#   then sit alike under the loads, so Q and Q_N match per layer and in
+#   extracted C (naclint differential, 10 %) and both tabs keep access points.
 DFF = _tree_cell(
     "nac130_mcml_dff_1",
     (latch_tree("D", "CLK_N", ("M", "M_N"), "M"), latch_tree("M", "CLK", Q, "S")),
-    inputs=DCLK, outputs=Q, low_outputs=True, overhang=2.5, track_pick=1,
-    order=(((0, 2, 0), (0, 1, 1)), (0, 0, 0), ("T", 0), ("T", 1), (1, 0, 0), (1, 1, 0), (1, 2, 1)),
+    inputs=DCLK, outputs=Q, low_outputs=True, overhang=2.0,
+    order=(((0, 2, 0), (0, 1, 1)), (0, 0, 0), ("T", 0), ("T", 1), (1, 0, 0), (1, 1, 0), ("G", 0.69), (1, 2, 0)),
     verilog="reg q; always @(posedge CLK) q <= D; assign Q = q; assign Q_N = ~q;")
 
 # how each cell is clocked, for the sequential bench: "latch" (level) or "dff" (edge)
