@@ -350,8 +350,8 @@ def _feedback_gates(name, tabs, pads, loads_x, lp=LOAD_PITCH) -> dict[str, list[
     return fb
 
 
-def _down_gates(chains, tabs, tpl) -> dict[str, list[float]]:
-    """Gates of an output net in a chain that also drains that net (hold
+def _down_gates(chains, outputs, tpl) -> dict[str, list[float]]:
+    """Gates of one of `outputs` in a chain that also drains that net (hold
     pairs), by net: their li1 drops between the neighbouring contact strips
     (gate pitch 0.69: 0.175 li1 spacing each side) to the low trunk."""
     out: dict[str, list[float]] = {}
@@ -359,7 +359,7 @@ def _down_gates(chains, tabs, tpl) -> dict[str, list[float]]:
         cols, gates = chain_columns(ch, tpl)
         drained = {net for _, net in cols}
         for x, g in gates:
-            if g.net in tabs and g.net in drained:
+            if g.net in outputs and g.net in drained:
                 out.setdefault(g.net, []).append(x)
     return out
 

@@ -19,7 +19,7 @@ repository generates every cell from data, signs each one off, writes its views 
 |---|---|
 | physical | `nac130_tap_1`, `nac130_fill_1`, `nac130_fill_2` |
 | CMOS | `nac130_inv_1`, `nac130_buf_1`, `nac130_tiehi_1`, `nac130_tielo_1` |
-| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_latch_1` |
+| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_latch_1`, `nac130_mcml_dff_1` (master-slave, rising edge) |
 | converters | `nac130_mcml_c2m_1` (CMOS -> MCML), `nac130_mcml_m2c_1` (MCML -> CMOS) |
 
 **Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, but short of a
@@ -31,9 +31,10 @@ limit, so not shipped):
   20 uA even with RFP at 0 V (`reports/mcml_bias.md`). No Liberty view for bias cells yet.
 
 Not drawn: the full adder (its two trees need more horizontal tracks than the row holds:
-schematic `cells/schematics/nac130_mcml_fa_1.spice`, reasons in `src/nac130/cells/mcml.py`)
-and the flip-flop (master and slave outputs and the clock pair need more tracks over the
-pmos row than exist: `src/nac130/cells/mcml_seq.py`).
+schematic `cells/schematics/nac130_mcml_fa_1.spice`, reasons in `src/nac130/cells/mcml.py`).
+The flip-flop routes with three router features (pairs grouped into one diffusion chain
+sharing an output drain, hold gates dropped onto their outputs' low trunks, each tree's
+loads slid on their own; placement reasons in `src/nac130/cells/mcml_seq.py`).
 
 MCML pin convention: inputs `X`/`X_N`, outputs `Z`/`Z_N`; the pairs are declared once in the
 cell data (`pairs`) and written into the Liberty as `complementary_pin`. Every row cell carries
@@ -73,7 +74,11 @@ regenerations matched byte for byte), re-simulates one arc per cell with an inde
 (within 10 % of the table), and has OpenSTA read both files.
 The latch has a Liberty `latch` group: D -> Q tables measured transparent, CLK -> Q (`rising_edge`)
 tables over clock slew and load, and `setup_falling` / `hold_falling` of D as scalar values from
-`signoff.seq_bench` (see the header notes).
+`signoff.seq_bench` (see the header notes).  The flip-flop has an `ff` group (`clocked_on` CLK,
+`next_state` D), no D -> Q arc, CLK -> Q (`rising_edge`) tables and `setup_rising` /
+`hold_rising` of D, from the same code path.  Its hold-loop gain is measured per latch (master
+D -> M with CLK low, slave M -> Q with CLK high and M/M_N driven) on a copy of the extracted
+netlist with M/M_N as ports; the lower gain is reported.
 
 naclint reads the kit's rules at run time: grid, pitches, widths and spacings from the tech LEF
 (`sky130_fd_sc_hd__nom.tlef`), well and implant rules from the KLayout deck and the Magic tech
