@@ -10,11 +10,12 @@ measures it (`signoff.seq_bench`).
 The flip-flop is two latch trees in one row (master M/M_N transparent while
 CLK is low, slave while high).  Drawn the latch's way it did not route:
 where master meets slave four output wires (M, M_N, Q, Q_N) wanted the two
-pmos-row tracks, and both clock trunks had to cross there too.  Three
-router features (`nac130.mcml_tree`, general, off for the other cells) make
-it fit, see DFF below: pairs grouped into one diffusion chain sharing an
-output drain, hold gates dropped onto their outputs' low trunks, and each
-tree's loads slid on their own.
+pmos-row tracks, and both clock trunks had to cross there too.  Router
+features (`nac130.mcml_tree`, general, unused by the other cells) make it
+fit, see DFF below: pairs grouped into one diffusion chain sharing an output
+drain, hold gates dropped onto their outputs' low trunks, each tree's loads
+slid on their own (and allowed past the nmos row), extra room between two
+chains.
 """
 from ..mcml_tree import Pair, Tree
 from .mcml import _tree_cell     # registers the trees for `python -m nac130.balance`
