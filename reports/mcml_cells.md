@@ -2,7 +2,7 @@
 
 Regenerate: `make mcml-report` (runs `python -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md`).
 
-Run: 7 cells x 2 corners, 4 parallel jobs on 8 CPUs, wall time **142 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
+Run: 8 cells x 2 corners, 6 parallel jobs on 8 CPUs, wall time **93 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
 
 Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target): tt RFN 0.8989 V / RFP 0.205 V, ss RFN 0.9333 V / RFP 0.1702 V; VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.
 
@@ -39,6 +39,8 @@ tp / trf columns: worst (largest) over arcs, ps, for the true outputs (OUT) and 
 | nac130_mcml_mux4_1 | 91.96 | ss | 0.416 PASS | 1.040 PASS | 2.17 PASS | 562 / 858 | 560 / 839 | 1352 / 2161 | 1321 / 2099 | 3.87 PASS | 9.1% PASS | 9.77-9.78 | PASS | PASS |
 | nac130_mcml_xor3_1 | 58.18 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 316 / 472 | 341 / 486 | 710 / 1137 | 743 / 1125 | 4.19 PASS | 7.4% PASS | 9.82-9.82 | PASS | PASS |
 | nac130_mcml_xor3_1 | 58.18 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 335 / 493 | 359 / 508 | 748 / 1165 | 782 / 1153 | 4.11 PASS | 6.9% PASS | 9.71-9.71 | PASS | PASS |
+| nac130_mcml_fa_1 | 121.99 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 334 / 475 | 327 / 511 | 753 / 1185 | 766 / 1198 | 4.42 PASS | 7.6% PASS | 19.64-19.64 | PASS | PASS |
+| nac130_mcml_fa_1 | 121.99 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 353 / 497 | 347 / 521 | 793 / 1214 | 808 / 1226 | 4.30 PASS | 7.1% PASS | 19.42-19.42 | PASS | PASS |
 
 ## Failures (every problem the bench reported)
 
@@ -296,6 +298,68 @@ gain worst at input_output c_z; SSR worst at c_z_fall; skew worst at a_z_rise.
 | c_z_n_rise | 175 | 553 | 3.17 | 3.0% |
 | c_z_rise | 169 | 547 | 3.23 | 3.0% |
 
+### nac130_mcml_fa_1 at tt
+
+gain worst at input_output ci_s; SSR worst at ci_co_n_fall; skew worst at a_s_rise.
+
+| arc (input_output_edge) | tp ps | trf ps | SSR | skew |
+|---|---|---|---|---|
+| a_co_fall | 475 | 1185 | 2.50 | 7.3% |
+| a_co_n_fall | 511 | 1177 | 2.31 | 7.3% |
+| a_co_n_rise | 327 | 766 | 2.35 | 2.1% |
+| a_co_rise | 334 | 753 | 2.26 | 2.1% |
+| a_s_fall | 451 | 1076 | 2.38 | 2.7% |
+| a_s_n_fall | 463 | 1058 | 2.28 | 2.7% |
+| a_s_n_rise | 326 | 713 | 2.18 | 7.6% |
+| a_s_rise | 303 | 675 | 2.23 | 7.6% |
+| b_co_fall | 420 | 1176 | 2.80 | 1.2% |
+| b_co_n_fall | 414 | 1198 | 2.89 | 1.2% |
+| b_co_n_rise | 260 | 723 | 2.78 | 5.7% |
+| b_co_rise | 276 | 681 | 2.47 | 5.7% |
+| b_s_fall | 381 | 1088 | 2.85 | 4.5% |
+| b_s_n_fall | 365 | 1045 | 2.87 | 4.5% |
+| b_s_n_rise | 229 | 621 | 2.71 | 4.3% |
+| b_s_rise | 219 | 604 | 2.76 | 4.3% |
+| ci_co_fall | 270 | 1087 | 4.02 | 5.3% |
+| ci_co_n_fall | 256 | 1132 | 4.42 | 5.3% |
+| ci_co_n_rise | 191 | 575 | 3.01 | 4.5% |
+| ci_co_rise | 183 | 619 | 3.39 | 4.5% |
+| ci_s_fall | 237 | 953 | 4.02 | 5.1% |
+| ci_s_n_fall | 225 | 971 | 4.31 | 5.1% |
+| ci_s_n_rise | 156 | 509 | 3.26 | 2.7% |
+| ci_s_rise | 161 | 516 | 3.21 | 2.7% |
+
+### nac130_mcml_fa_1 at ss
+
+gain worst at input_output ci_s; SSR worst at ci_co_n_fall; skew worst at a_s_rise.
+
+| arc (input_output_edge) | tp ps | trf ps | SSR | skew |
+|---|---|---|---|---|
+| a_co_fall | 497 | 1214 | 2.44 | 4.6% |
+| a_co_n_fall | 521 | 1211 | 2.33 | 4.6% |
+| a_co_n_rise | 347 | 808 | 2.33 | 1.8% |
+| a_co_rise | 353 | 793 | 2.25 | 1.8% |
+| a_s_fall | 473 | 1103 | 2.34 | 2.6% |
+| a_s_n_fall | 485 | 1085 | 2.24 | 2.6% |
+| a_s_n_rise | 345 | 752 | 2.18 | 7.1% |
+| a_s_rise | 321 | 713 | 2.22 | 7.1% |
+| b_co_fall | 439 | 1204 | 2.74 | 1.8% |
+| b_co_n_fall | 431 | 1226 | 2.84 | 1.8% |
+| b_co_n_rise | 276 | 770 | 2.78 | 5.3% |
+| b_co_rise | 291 | 718 | 2.46 | 5.3% |
+| b_s_fall | 397 | 1113 | 2.80 | 4.3% |
+| b_s_n_fall | 380 | 1070 | 2.81 | 4.3% |
+| b_s_n_rise | 242 | 657 | 2.71 | 4.1% |
+| b_s_rise | 232 | 640 | 2.76 | 4.1% |
+| ci_co_fall | 282 | 1111 | 3.94 | 4.4% |
+| ci_co_n_fall | 270 | 1160 | 4.30 | 4.4% |
+| ci_co_n_rise | 201 | 603 | 3.00 | 4.1% |
+| ci_co_rise | 193 | 650 | 3.37 | 4.1% |
+| ci_s_fall | 248 | 975 | 3.94 | 4.9% |
+| ci_s_n_fall | 236 | 995 | 4.21 | 4.9% |
+| ci_s_n_rise | 166 | 536 | 3.24 | 2.6% |
+| ci_s_rise | 170 | 545 | 3.21 | 2.6% |
+
 ## nac130 MCML sequential cells: setup, hold, clock-to-Q
 
 Regenerate: `make seq-report` (runs `python -m signoff.seq_bench --report reports/mcml_seq.md`).
@@ -320,7 +384,7 @@ none
 
 ## nac130 MCML converters and bias cells (issue 4)
 
-Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 37.5 s.
+Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 31.8 s.
 
 Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the full abutment array (`nac130__array`, every row cell incl. these), Magic extraction vs the hand-written `cells/schematics/` in netgen. Converters: extracted transient chain at tt and ss against their Verilog models; bias cells: extracted DC benches at tt, ss and ff (columns sim_tt / sim_ss / dc_ff).
 
