@@ -144,7 +144,7 @@ def test_the_full_adder_climbs_in_li1_and_routes_inputs_on_met2(tpl):
     from nac130.mcml_climb import M2_UPPER
     from nac130.mcml_tree import M2_TRACK, P_TRACKS
     fa = cells.get("nac130_mcml_fa_1")
-    assert fa.name in cells.ALL and not fa.drops
+    assert fa.name in {**cells.ALL, **cells.DRAFTS} and not fa.drops
     gy = tpl.num("devices", "gate_pad_y")
     cols = {round(x, 3) for ch in fa.chains if ch.kind == "n"
             for x, _ in chain_columns(ch, tpl)[0]}

@@ -44,19 +44,22 @@ def test_latch_model_follows_d_while_clk_high_and_holds_while_low():
 
 
 def test_narrow_finds_the_bracket_and_says_when_there_is_none():
-    xs = sb.grid(0.0, 9.0, True)
-    assert sb.narrow(xs, [False] * 4 + [True] * 6, True) == (3.0, 4.0)
+    n = sb.GRID
+    assert n >= 4
+    xs = sb.grid(0.0, n - 1.0, True)          # 0, 1, ..., n - 1
+    assert xs == pytest.approx([float(k) for k in range(n)])
+    assert sb.narrow(xs, [False] * 2 + [True] * (n - 2), True) == (1.0, 2.0)
     # a lone early pass (noise) does not hide the later fail
-    assert sb.narrow(xs, [False, True, False, False, True] + [True] * 5, True) == (3.0, 4.0)
-    assert "passes over the whole range" in sb.narrow(xs, [True] * 10, True)
-    assert "fails up to" in sb.narrow(xs, [True] * 9 + [False], True)
-    inner = sb.grid(3.0, 4.0, False)
-    assert 3.0 < inner[0] and inner[-1] < 4.0
+    assert sb.narrow(xs, [False, True, False] + [True] * (n - 3), True) == (2.0, 3.0)
+    assert "passes over the whole range" in sb.narrow(xs, [True] * n, True)
+    assert "fails up to" in sb.narrow(xs, [True] * (n - 1) + [False], True)
+    inner = sb.grid(1.0, 2.0, False)
+    assert 1.0 < inner[0] and inner[-1] < 2.0 and len(inner) == n
     # bracket ends are known fail (low) and pass (high)
-    lo, hi = sb.narrow(inner, [True] * 10, False)
-    assert lo == pytest.approx(3.0) and hi == pytest.approx(inner[0])
-    lo, hi = sb.narrow(inner, [False] * 10, False)
-    assert lo == pytest.approx(inner[-1]) and hi == pytest.approx(4.0)
+    lo, hi = sb.narrow(inner, [True] * n, False)
+    assert lo == pytest.approx(1.0) and hi == pytest.approx(inner[0])
+    lo, hi = sb.narrow(inner, [False] * n, False)
+    assert lo == pytest.approx(inner[-1]) and hi == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("kind", ["latch", "dff"])
@@ -65,6 +68,8 @@ def test_timing_deck_places_d_edges_around_the_capturing_edge(kind):
     plan = sb._plan(kind)
     copies = [("s1_0", "setup", 1, 0.2e-9), ("h0_0", "hold", 0, -0.1e-9)]
     text, expect = sb.timing_deck(b, "tt", copies)
+    later, _ = sb.timing_deck(b, "tt", copies, clock_to_q_copies=False)
+    assert "cq1" not in later and "tcq_rise" not in later and "v_s1_0" in later
     # clock-to-Q per Q edge, and the 20-80 % transition of each single-ended output in it
     assert expect == ["v_s1_0", "v_h0_0", "tcq_rise", "ttr_q_rise", "ttr_qn_fall",
                       "tcq_fall", "ttr_q_fall", "ttr_qn_rise"]

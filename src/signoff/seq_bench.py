@@ -20,7 +20,7 @@ Per corner:
 * setup and hold around the capturing edge (latch: closing, flip-flop:
   rising): copies of the cell each see D change at another offset from the
   edge; a copy passes when Q - Q_N holds the value D had at the edge, at
-  least swing_min, half a period later.  The boundary is narrowed in
+  least swing_min, 3.5 ns later (the plan's sample time).  The boundary is narrowed in
   rounds (multisection on one grid per round), each data polarity apart;
   the larger of the two is reported.  Setup: D changes to the new value s
   before the edge; hold: D leaves the captured value h after it.
@@ -40,8 +40,8 @@ from .ngspice import model_lib_line
 EDGE = 50e-12
 NS = 1e-9
 SAMPLE_BEFORE = 0.3 * NS
-GRID = 10                      # offsets per round
-ROUNDS = 3
+GRID = 4                       # offsets per round: 2.5 ns / 3 / 5^4 = 1.3 ps
+ROUNDS = 5                     # after five rounds, in fewer copies than 3 x 10
 SEARCH = (-1.0 * NS, 1.5 * NS)  # first round's offset range
 
 
@@ -163,13 +163,15 @@ def model_samples(b: SeqSpec, verilog_module: str, clk, d, samples) -> list[str]
 def _plan(kind_: str) -> dict:
     """Clock, the capturing edge, the edge that moves Q for clock-to-Q (with
     when D changes before it), the sample time and the stop time (s)."""
-    if kind_ == "latch":   # high (transparent) 0-10, low (hold) 10-20, high 20-30
-        return dict(clk=(1, [(10 * NS, 0), (20 * NS, 1)]), capture=10 * NS, cap_dir="fall",
-                    launch=20 * NS, d_early=15 * NS, sample=19 * NS, stop=30 * NS)
-    if kind_ == "dff":     # rising edges at 5 and 15 ns
-        return dict(clk=(0, [(5 * NS, 1), (10 * NS, 0), (15 * NS, 1), (20 * NS, 0)]),
-                    capture=15 * NS, cap_dir="rise", launch=15 * NS, d_early=12 * NS,
-                    sample=19 * NS, stop=25 * NS)
+    # 4 ns phases: several clock-to-Q times at ss, and the search range
+    # (SEARCH) fits between the edges; a longer plan only costs simulation.
+    if kind_ == "latch":   # high (transparent) 0-4, low (hold) 4-8, high 8-12
+        return dict(clk=(1, [(4 * NS, 0), (8 * NS, 1)]), capture=4 * NS, cap_dir="fall",
+                    launch=8 * NS, d_early=6 * NS, sample=7.5 * NS, stop=12 * NS)
+    if kind_ == "dff":     # rising edges at 2 and 6 ns
+        return dict(clk=(0, [(2 * NS, 1), (4 * NS, 0), (6 * NS, 1)]),
+                    capture=6 * NS, cap_dir="rise", launch=6 * NS, d_early=4.5 * NS,
+                    sample=9.5 * NS, stop=10 * NS)
     raise ValueError(f"unknown sequential kind {kind_!r}")
 
 
@@ -204,8 +206,10 @@ def clock_to_q(tag: str, new: int, t0: float, t1: float, name: str = "") -> tupl
     return meas, expect
 
 
-def timing_deck(b: SeqSpec, corner: str, copies: list[tuple[str, str, int, float]]) -> tuple[str, list[str]]:
-    """Setup/hold copies (tag, test, new, offset) plus the clock-to-Q copies."""
+def timing_deck(b: SeqSpec, corner: str, copies: list[tuple[str, str, int, float]],
+                clock_to_q_copies: bool = True) -> tuple[str, list[str]]:
+    """Setup/hold copies (tag, test, new, offset) plus, unless told not to,
+    the clock-to-Q copies."""
     p = _plan(b.kind)
     lines = _head(b, corner, "clock-to-Q, setup and hold", p["clk"])
     meas, expect = [], []
@@ -213,7 +217,7 @@ def timing_deck(b: SeqSpec, corner: str, copies: list[tuple[str, str, int, float
         lines += _copy(b, tag, _scenario(test, new, off, p))
         meas.append(f"meas tran v_{tag} find v(dq_{tag}) at={p['sample']:.6g}")
         expect.append(f"v_{tag}")
-    for new in (1, 0):
+    for new in ((1, 0) if clock_to_q_copies else ()):
         tag = f"cq{new}"
         lines += _copy(b, tag, (1 - new, [(p["d_early"], new)]))
         m, e = clock_to_q(tag, new, p["launch"] - 1 * NS, p["stop"] - 0.1 * NS)
@@ -379,7 +383,7 @@ def setup_hold(b: SeqSpec, corner: str, work: Path, run) -> tuple[list[str], dic
         for (t, n), offs in xs.items():
             for i, off in enumerate(offs):
                 copies.append((f"{t[0]}{n}_{i}", t, n, off))
-        text, expect = timing_deck(b, corner, copies)
+        text, expect = timing_deck(b, corner, copies, clock_to_q_copies=rnd == 0)
         r = run(text, work / f"seq_{corner}", f"{b.cell}_r{rnd}", expect)
         secs += r.seconds
         if not r.ok:
@@ -456,8 +460,8 @@ def write_report(out: dict, path: Path, tpl) -> None:
          "d(Q - Q_N)/d(M - M_N) with CLK high (M, M_N driven), on a netlist copy with M, M_N as ports.",
          "- clk-to-Q: clock pair crossing to Q - Q_N crossing (latch: opening edge, flip-flop: rising edge).",
          "- setup / hold: around the capturing edge (latch: closing, flip-flop: rising), the smallest offset "
-         f"of a D change that still captures the right value (|Q - Q_N| >= {m['swing_min']} V half a period "
-         f"later), found by {ROUNDS} rounds of a {GRID}-point grid, worse data polarity.", "",
+         f"of a D change that still captures the right value (|Q - Q_N| >= {m['swing_min']} V "
+         f"{(_plan('dff')['sample'] - _plan('dff')['capture']) / NS:g} ns later), found by {ROUNDS} rounds of a {GRID}-point grid, worse data polarity.", "",
          "| cell | corner | sign-off | clk-to-Q rise / fall (ps) | setup (ps) | hold (ps) | gain | swing (V) |",
          "|---|---|---|---|---|---|---|---|"]
     for n, st in res.items():

@@ -177,5 +177,6 @@ FA = _tree_cell(
     verilog="assign S = A ^ B ^ CI; assign S_N = ~S; "
             "assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;")
 
-CELLS = (*CELLS, FA)
-DRAFTS = ()
+# Draft until narrower: 29.90 um (65 sites) does not fit between the block's
+# tap cells (checkerboard, <= 28 um apart: 58 sites at most); placement fails.
+DRAFTS = (FA,)

@@ -2,7 +2,7 @@
 
 Regenerate: `make mcml-report` (runs `python -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md`).
 
-Run: 8 cells x 2 corners, 6 parallel jobs on 8 CPUs, wall time **93 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
+Run: 8 cells x 2 corners, 6 parallel jobs on 8 CPUs, wall time **60 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
 
 Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target): tt RFN 0.8989 V / RFP 0.205 V, ss RFN 0.9333 V / RFP 0.1702 V; VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.
 
@@ -39,8 +39,8 @@ tp / trf columns: worst (largest) over arcs, ps, for the true outputs (OUT) and 
 | nac130_mcml_mux4_1 | 91.96 | ss | 0.416 PASS | 1.040 PASS | 2.17 PASS | 562 / 858 | 560 / 839 | 1352 / 2161 | 1321 / 2099 | 3.87 PASS | 9.1% PASS | 9.77-9.78 | PASS | PASS |
 | nac130_mcml_xor3_1 | 58.18 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 316 / 472 | 341 / 486 | 710 / 1137 | 743 / 1125 | 4.19 PASS | 7.4% PASS | 9.82-9.82 | PASS | PASS |
 | nac130_mcml_xor3_1 | 58.18 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 335 / 493 | 359 / 508 | 748 / 1165 | 782 / 1153 | 4.11 PASS | 6.9% PASS | 9.71-9.71 | PASS | PASS |
-| nac130_mcml_fa_1 | 121.99 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 334 / 475 | 327 / 511 | 753 / 1185 | 766 / 1198 | 4.42 PASS | 7.6% PASS | 19.64-19.64 | PASS | PASS |
-| nac130_mcml_fa_1 | 121.99 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 353 / 497 | 347 / 521 | 793 / 1214 | 808 / 1226 | 4.30 PASS | 7.1% PASS | 19.42-19.42 | PASS | PASS |
+| nac130_mcml_fa_1 (draft) | 121.99 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 334 / 475 | 327 / 511 | 753 / 1185 | 766 / 1198 | 4.42 PASS | 7.6% PASS | 19.64-19.64 | PASS | PASS |
+| nac130_mcml_fa_1 (draft) | 121.99 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 353 / 497 | 347 / 521 | 793 / 1214 | 808 / 1226 | 4.30 PASS | 7.1% PASS | 19.42-19.42 | PASS | PASS |
 
 ## Failures (every problem the bench reported)
 
@@ -298,7 +298,7 @@ gain worst at input_output c_z; SSR worst at c_z_fall; skew worst at a_z_rise.
 | c_z_n_rise | 175 | 553 | 3.17 | 3.0% |
 | c_z_rise | 169 | 547 | 3.23 | 3.0% |
 
-### nac130_mcml_fa_1 at tt
+### nac130_mcml_fa_1 (draft) at tt
 
 gain worst at input_output ci_s; SSR worst at ci_co_n_fall; skew worst at a_s_rise.
 
@@ -329,7 +329,7 @@ gain worst at input_output ci_s; SSR worst at ci_co_n_fall; skew worst at a_s_ri
 | ci_s_n_rise | 156 | 509 | 3.26 | 2.7% |
 | ci_s_rise | 161 | 516 | 3.21 | 2.7% |
 
-### nac130_mcml_fa_1 at ss
+### nac130_mcml_fa_1 (draft) at ss
 
 gain worst at input_output ci_s; SSR worst at ci_co_n_fall; skew worst at a_s_rise.
 
@@ -367,14 +367,16 @@ Regenerate: `make seq-report` (runs `python -m signoff.seq_bench --report report
 Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC between taps and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and the sequential bench (`signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy of the cell, bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target), clock and data differential 0.4 V with 50 ps edges, 25.0 C.
 
 - function: a clocked stimulus (including 40 ns with the clock high and 40 ns low while D keeps switching) compared sample by sample with the Verilog model run through iverilog.
-- gain: peak d(Q - Q_N)/d(D - D_N) with the cell transparent; the hold pair is the sense pair's twin, so this is the cross-coupled loop gain (limit >= 1.4; > 1 makes the hold bistable).
+- gain: peak d(Q - Q_N)/d(D - D_N) with the cell transparent; the hold pair is the sense pair's twin, so this is the cross-coupled loop gain (limit >= 1.4; > 1 makes the hold bistable). A flip-flop: the lower of its master's d(M - M_N)/d(D - D_N) with CLK low and its slave's d(Q - Q_N)/d(M - M_N) with CLK high (M, M_N driven), on a netlist copy with M, M_N as ports.
 - clk-to-Q: clock pair crossing to Q - Q_N crossing (latch: opening edge, flip-flop: rising edge).
-- setup / hold: around the capturing edge (latch: closing, flip-flop: rising), the smallest offset of a D change that still captures the right value (|Q - Q_N| >= 0.3 V half a period later), found by 3 rounds of a 10-point grid, worse data polarity.
+- setup / hold: around the capturing edge (latch: closing, flip-flop: rising), the smallest offset of a D change that still captures the right value (|Q - Q_N| >= 0.3 V 3.5 ns later), found by 5 rounds of a 4-point grid, worse data polarity.
 
 | cell | corner | sign-off | clk-to-Q rise / fall (ps) | setup (ps) | hold (ps) | gain | swing (V) |
 |---|---|---|---|---|---|---|---|
-| nac130_mcml_latch_1 | tt | pass | 314 / 312 | 182 | -169 | 2.36 | 0.418 |
-| nac130_mcml_latch_1 | ss | pass | 329 / 328 | 187 | -174 | 2.38 | 0.423 |
+| nac130_mcml_latch_1 | tt | pass | 311 / 309 | 181 | -169 | 2.36 | 0.418 |
+| nac130_mcml_latch_1 | ss | pass | 327 / 325 | 187 | -176 | 2.38 | 0.423 |
+| nac130_mcml_dff_1 | tt | pass | 295 / 302 | 336 | -251 | 2.36 | 0.421 |
+| nac130_mcml_dff_1 | ss | pass | 311 / 318 | 343 | -259 | 2.38 | 0.426 |
 
 ### Failures
 
@@ -384,7 +386,7 @@ none
 
 ## nac130 MCML converters and bias cells (issue 4)
 
-Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 31.8 s.
+Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 55.0 s.
 
 Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the full abutment array (`nac130__array`, every row cell incl. these), Magic extraction vs the hand-written `cells/schematics/` in netgen. Converters: extracted transient chain at tt and ss against their Verilog models; bias cells: extracted DC benches at tt, ss and ff (columns sim_tt / sim_ss / dc_ff).
 
