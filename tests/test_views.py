@@ -132,6 +132,55 @@ def _independent_delay(name: str, related: str, output: str, sense: str, side: d
     return r.measures["dly"] * 1e9
 
 
+def _independent_clock_to_q(name: str, slew: float, load: float, work: Path) -> float:
+    """Clock-to-Q (ns) of a clocked cell, Q rising: the clock pair rises at 1 ns
+    (Q takes D = 0), falls at 3 ns, D goes to 1 at 4 ns, the clock rises again
+    at 5 ns; clock pair crossing to Q - Q_N crossing (the Liberty's stated
+    definition), both outputs loaded with `load` pF.  A latch is transparent
+    from the same edges, a flip-flop captures on them.  Written here,
+    independent of charlib.sequential and signoff.seq_bench."""
+    spec = cells.get(name)
+    ck = info(spec).clocked
+    tpl = template.default()
+    lv = levels(spec.family, CORNERS["tt"], tpl, True)
+    pex = BUILD / "charlib" / "pex" / name / f"{name}_pex.spice"
+    ports = magic.subckt_ports(pex, name)
+    comp = dict(spec.pairs)
+    ramp = slew / 0.6 * 1e-9            # 20-80 % slew -> full ramp
+
+    def pwl(edges, v0):                 # edges: [(t, new level 0/1)], v0: level at 0
+        lvl = lambda b: lv.hi if b else lv.lo
+        pts, v = [(0.0, lvl(v0))], v0
+        for t, b in edges:
+            pts += [(t, lvl(v)), (t + ramp, lvl(b))]
+            v = b
+        return " ".join(f"{t:.6g} {u}" for t, u in pts)
+
+    clk = [(1e-9, 1), (3e-9, 0), (5e-9, 1)]
+    waves = {ck.enable: (clk, 0), ck.data: ([(4e-9, 1)], 0)}
+    src = []
+    for t, (edges, v0) in waves.items():
+        src.append(f"V{t} {t.lower()} 0 PWL({pwl(edges, v0)})")
+        src.append(f"V{comp[t]} {comp[t].lower()} 0 PWL({pwl([(x, 1 - b) for x, b in edges], 1 - v0)})")
+    node = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd", "RFN": "rfn", "RFP": "rfp"}
+    x = " ".join(node.get(p, p.lower()) for p in ports)
+    q, qn = ck.q.lower(), comp[ck.q].lower()
+    clkp, clkn = ck.enable.lower(), comp[ck.enable].lower()
+    text = "\n".join([
+        "* independent clock-to-Q bench", ngspice.model_lib_line("tt"), f".include {pex}",
+        ".temp 25", f"Vdd vdd 0 {lv.vdd}", f"Vrfn rfn 0 {lv.rfn}", f"Vrfp rfp 0 {lv.rfp}", *src,
+        f"X1 {x} {name}", *[f"C{o} {o.lower()} 0 {load}p" for o in spec.outputs],
+        f"Edclk dclk 0 {clkp} {clkn} 1", f"Edq dq 0 {q} {qn} 1",
+        ".tran 1p 9n", ".control", "run",
+        "meas tran before find v(" + q + ") at=4.9n",
+        "meas tran dly trig v(dclk) val=0 rise=2 targ v(dq) val=0 rise=1 td=5n",
+        "quit", ".endc", ".end"])
+    r = ngspice.run(text, work, f"indep_cq_{name}", expect=["dly", "before"])
+    assert r.ok, f"{name}: {r.message} (log {r.log})"
+    assert r.measures["before"] < (lv.lo + lv.hi) / 2, f"{name}: Q not low before the edge"
+    return r.measures["dly"] * 1e9
+
+
 @pytest.mark.parametrize("name", [s.name for s in cells.logic() if s.inputs])
 def test_independent_bench_matches_table(regenerated, name):
     lib = libparse.read(LIB / "nac130_tt.lib")
@@ -141,6 +190,14 @@ def test_independent_bench_matches_table(regenerated, name):
     arc = pin.find("timing")[0]
     sense = arc.attrs["timing_sense"]
     rel = arc.attrs["related_pin"]
+    if arc.attrs.get("timing_type") == "rising_edge":     # a flip-flop: clock to Q, Q rising
+        table = arc.one("cell_rise")
+        i1, i2, _ = libparse.table(table)
+        slew, load = (i1[0] + i1[1]) / 2, (i2[1] + i2[2]) / 2
+        want = libparse.lookup(table, slew, load)
+        got = _independent_clock_to_q(name, slew, load, BUILD / "independent")
+        assert abs(got - want) / want <= INDEPENDENT_TOL, f"{name}: bench {got:.4f} ns vs table {want:.4f} ns"
+        return
     # the side state the arc is defined for (unate arcs: the first sensitising one)
     side = next(a.side for a in info(cells.get(name)).arcs
                 if (a.related, a.output, a.sense, a.when) == (rel, pin.args[0], sense, arc.attrs.get("when", "")))
