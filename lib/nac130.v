@@ -180,6 +180,27 @@ module nac130_mcml_xor3_1 (A, A_N, B, B_N, C, C_N, Z, Z_N,
   assign Z = A ^ B ^ C; assign Z_N = ~(A ^ B ^ C);
 endmodule
 
+module nac130_mcml_fa_1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N, 
+`ifdef USE_POWER_PINS
+  RFN, RFP, VGND, VNB, VPB, VPWR
+`endif
+);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  input CI;
+  input CI_N;
+  output S;
+  output S_N;
+  output CO;
+  output CO_N;
+`ifdef USE_POWER_PINS
+  inout RFN, RFP, VGND, VNB, VPB, VPWR;
+`endif
+  assign S = A ^ B ^ CI; assign S_N = ~S; assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;
+endmodule
+
 module nac130_mcml_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, 
 `ifdef USE_POWER_PINS
   RFN, RFP, VGND, VNB, VPB, VPWR

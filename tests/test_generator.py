@@ -265,3 +265,42 @@ def test_a_tab_point_whose_mcon_leaves_the_tab_is_no_access():
     assert _tabs_reachable(tabs, [], [], template_default())
     blocking = [Wire("Q", 17.02, P_TRACKS[1], 20.93, P_TRACKS[1])]
     assert not _tabs_reachable(tabs, blocking, [], template_default())
+
+
+@pytest.mark.parametrize("name", sorted(n for n, s in cells.ALL.items() if n != "nac130_tap_1"))
+def test_every_row_cell_fits_between_the_blocks_taps(name, tpl):
+    """Tap columns stand at most [taps] max_pitch apart (on the site grid):
+    a wider cell cannot be placed in a block (OpenROAD DPL-0036)."""
+    site = tpl.site_width
+    free = int(tpl.num("taps", "max_pitch") / site + 1e-9) - tpl["taps"]["width_sites"]
+    assert build(cells.get(name)).width / site <= free + 1e-9
+
+
+def test_two_tails_share_their_vgnd_column():
+    """A group of tails is one chain: VGND | RFN | T0 | RFN | VGND | RFN | T1 ...
+    (one column and one chain gap less than two tail modules); a group may
+    not mix tails with pairs (different W)."""
+    from nac130.mcml_tree import WN_TAIL, _chains
+    from nac130.cells.mcml_seq import latch_tree
+    trees = (latch_tree("D", "CLK", ("Q", "Q_N"), "A"), latch_tree("D", "CLK", ("P", "P_N"), "B"))
+    tpl = template_default()
+    chains, _ = _chains(trees, [(("T", 0), ("T", 1))], {}, tpl)
+    assert len(chains) == 1 and chains[0].w == WN_TAIL
+    assert _chain_nets(chains[0]) == ["VGND", "ATAIL", "VGND", "BTAIL", "VGND"]
+    with pytest.raises(LayoutError, match="tails and pairs"):
+        _chains(trees, [(("T", 0), (0, 0))], {(0, 0): False}, tpl)
+
+
+def test_each_tree_may_have_its_own_load_pitch_when_climbing(tpl):
+    """The full adder's sum and carry loads differ in pitch so each tree's
+    tabs land on its risers; without climb one pitch serves every tree."""
+    from nac130.cells.mcml import TREE_ARGS
+    from nac130.mcml_tree import mcml_cell
+    fa = cells.get("nac130_mcml_fa_1")
+    args = TREE_ARGS[fa.name]
+    loads = [c for c in fa.chains if c.kind == "p"]
+    pitches = sorted({g.pitch for c in loads for g in c.items if isinstance(g, Gate)})
+    assert pitches == sorted(set(args["load_pitch"])) and len(pitches) == 2
+    with pytest.raises(LayoutError, match="one load pitch per tree"):
+        mcml_cell("bad", args["trees"], inputs=fa.inputs, outputs=fa.outputs, verilog="",
+                  load_pitch=(1.84, 2.3))

@@ -132,11 +132,12 @@ def _columns(chains, tpl):
     return sd, strips, tail_gates, pads, ends
 
 
-def load_li(trees, loads_x, lp) -> list[tuple[float, float, str]]:
+def load_li(trees, loads_x, lps) -> list[tuple[float, float, str]]:
     """li1 the loads draw in the pmos row, three per load (its OUTB tab and
-    strip, its VPWR strip, its OUT strip and tab): centre lines a..b, net."""
+    strip, its VPWR strip, its OUT strip and tab): centre lines a..b, net.
+    `lps`: each tree's load pitch."""
     out = []
-    for tr, x in zip(trees, loads_x):
+    for tr, x, lp in zip(trees, loads_x, lps):
         out += [(x - 0.23, x, tr.out[1]), (x + lp, x + lp, "VPWR"),
                 (x + 2 * lp, x + 2 * lp + 0.23, tr.out[0])]
     return out
@@ -246,19 +247,20 @@ def nmos_row(name, trees, chains, tpl) -> dict:
     return nmos_tracks(name, sd, {n for tr in trees for n in tr.out}, tail_gates)
 
 
-def route(name, trees, chains, loads_x, tpl, lp, tracks=None):
+def route(name, trees, chains, loads_x, tpl, lps, tracks=None):
     """Trunks, risers and wires for one placement with li1 output climbs;
     returns (wires, drops, lis, pads, runs) as `mcml_tree._route`.
-    `tracks`: the placement's `nmos_row`, when already fitted."""
+    `lps`: each tree's load pitch; `tracks`: the placement's `nmos_row`,
+    when already fitted."""
     dev = tpl["devices"]
     gy = dev["gate_pad_y"]
     sd, strips, tail_gates, pads, ends = _columns(chains, tpl)
     tracks = tracks or nmos_row(name, trees, chains, tpl)
     tabs = {}
-    for tr, x in zip(trees, loads_x):
+    for tr, x, lp in zip(trees, loads_x, lps):
         tabs[tr.out[1]] = x - 0.23
         tabs[tr.out[0]] = x + 2 * lp + 0.23
-    li = load_li(trees, loads_x, lp)
+    li = load_li(trees, loads_x, lps)
     sites = climb_sites(trees, ends, pads, tabs, li)
     if any(not s for s in sites.values()):
         raise LayoutError(f"{name}: an output has no chain end to climb beside")

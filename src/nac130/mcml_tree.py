@@ -418,36 +418,42 @@ def is_group(entry) -> bool:
 def _keys(entry) -> list:
     """The (tree, pair) keys an order entry places (none for a tail)."""
     if is_group(entry):
-        return [k[:2] for k in entry]
+        return [k[:2] for k in entry if k[0] != "T"]
     return [] if entry[0] in ("T", "G") else [entry[:2]]
 
 
 def _chains(trees, order, flips, tpl) -> tuple[list[Chain], float]:
     """Chains left to right in `order`: ("T", tree) is a tree's tail module,
     (tree, pair) one of its pairs, mirrored when `flips` says so, and a tuple
-    of pair keys one diffusion chain in which neighbouring pairs share the
-    contact column where their end drains are one net (an output drain
-    shared by a sense and a hold pair: one column, one stub less).  Returns
-    the chains and the last contact's x."""
+    of pair keys (or of tails) one diffusion chain in which neighbours share
+    the contact column where their end nets are one net (an output drain
+    shared by a sense and a hold pair, or two tails' VGND: one column, one
+    chain gap less).  Returns the chains and the last contact's x."""
     x = tpl.num("devices", "first_contact_x")
     tail = Gate("RFN", l=L_TAIL)
+
+    def items_of(key):
+        if key[0] == "T":
+            return ("VGND", tail, trees[key[1]].tail, tail, "VGND")
+        return _pair_items(trees[key[0]].pairs[key[1]], flips[key[:2]])
+
     chains = []
     for entry in order:
         if entry[0] == "G":     # ("G", um): extra room before the next chain
             x += entry[1]
             continue
-        if entry[0] == "T":
-            items = ("VGND", tail, trees[entry[1]].tail, tail, "VGND")
-            ch = Chain("n", WN_TAIL, items, x0=x)
-        else:
-            items = ()
-            for ti, pi in _keys(entry):
-                nxt = _pair_items(trees[ti].pairs[pi], flips[(ti, pi)])
-                if items and items[-1] != nxt[0]:
-                    raise LayoutError(f"pairs {_keys(entry)}: end drains {items[-1]} and {nxt[0]} "
-                                      "cannot share a column")
-                items = items + (nxt[1:] if items else nxt)
-            ch = Chain("n", WN_PAIR, items, x0=x)
+        keys = [k[:2] for k in entry] if is_group(entry) else [entry[:2]]
+        kinds = {k[0] == "T" for k in keys}
+        if len(kinds) > 1:
+            raise LayoutError(f"chain {keys}: tails and pairs differ in W, one chain cannot hold both")
+        items = ()
+        for key in keys:
+            nxt = items_of(key)
+            if items and items[-1] != nxt[0]:
+                raise LayoutError(f"chain {keys}: end nets {items[-1]} and {nxt[0]} "
+                                  "cannot share a column")
+            items = items + (nxt[1:] if items else nxt)
+        ch = Chain("n", WN_TAIL if kinds == {True} else WN_PAIR, items, x0=x)
         chains.append(ch)
         x = chain_columns(ch, tpl)[0][-1][0] + CHAIN_GAP
     return chains, x - CHAIN_GAP
@@ -526,10 +532,10 @@ def _load_sites(trees, chains, n_end, tpl, lp=LOAD_PITCH, overhang=0.5):
 LOAD_SLIDE = 4                  # sites each tree's loads may slide from over its outputs
 
 
-def _load_sites_each(trees, chains, n_end, tpl, lp=LOAD_PITCH, overhang=0.5):
+def _load_sites_each(trees, chains, n_end, tpl, lps, overhang=0.5):
     """Load positions to try, each tree's loads slid on their own (up to
     LOAD_SLIDE sites either way from over its output drains), nearest first;
-    no two loads overlap."""
+    no two loads overlap.  `lps`: each tree's load pitch."""
     import itertools
     x0, grid = tpl.num("devices", "first_contact_x"), tpl.site_width
     drains = {}
@@ -537,7 +543,7 @@ def _load_sites_each(trees, chains, n_end, tpl, lp=LOAD_PITCH, overhang=0.5):
         for x, net in chain_columns(ch, tpl)[0]:
             drains.setdefault(net, []).append(x)
     base = []
-    for tr in trees:
+    for tr, lp in zip(trees, lps):
         xs = drains.get(tr.out[0], []) + drains.get(tr.out[1], [])
         c = sum(xs) / len(xs) - lp
         base.append(x0 + round((c - x0) / grid) * grid)
@@ -545,10 +551,10 @@ def _load_sites_each(trees, chains, n_end, tpl, lp=LOAD_PITCH, overhang=0.5):
                   key=lambda o: (sum(map(abs, o)), o))
     for o in offs:
         xs = [round(b + k * grid, 3) for b, k in zip(base, o)]
-        s = sorted(xs)
-        if s[0] < x0 or any(q < p + 2 * lp + 0.92 for p, q in zip(s, s[1:])):
+        s = sorted(zip(xs, lps))
+        if s[0][0] < x0 or any(q < p + 2 * lp + 0.92 for (p, lp), (q, _) in zip(s, s[1:])):
             continue
-        if s[-1] + 2 * lp <= n_end + overhang:
+        if s[-1][0] + 2 * s[-1][1] <= n_end + overhang:
             yield xs
 
 
@@ -572,19 +578,26 @@ def _flips_only(trees, order, name: str):
             yield order, {k: rng.random() < 0.5 for k in idx}
 
 
-def _gate_clash(trees, chains, loads_x, load, tpl) -> bool:
+def _load_chain(tr: Tree, lx: float, load: Gate, tabs: bool = False) -> Chain:
+    """A tree's two loads: OUTB | RFP | VPWR | RFP | OUT from x = lx."""
+    return Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx,
+                 tabs=((tr.out[1], "left"), (tr.out[0], "right")) if tabs else ())
+
+
+def _gate_clash(trees, chains, loads_x, loads, tpl) -> bool:
     """A load's RFP gate on the same column as an nmos gate would be drawn as
     one shared poly gate (generate.draw_gates refuses it)."""
     n_gates = {round(x, 3) for ch in chains for x, _ in chain_columns(ch, tpl)[1]}
-    for tr, lx in zip(trees, loads_x):
-        ch = Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx)
+    for tr, lx, load in zip(trees, loads_x, loads):
+        ch = _load_chain(tr, lx, load)
         if any(round(x, 3) in n_gates for x, _ in chain_columns(ch, tpl)[1]):
             return True
     return False
 
 
 def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, pairs=None,
-              order=None, pick: int = 0, m2_trunks: bool = False, load_pitch: float = LOAD_PITCH,
+              order=None, pick: int = 0, m2_trunks: bool = False,
+              load_pitch: float | tuple[float, ...] = LOAD_PITCH,
               low_outputs: bool = False, climb: bool = False, overhang: float = 0.5,
               tpl=None) -> CellSpec:
     """Place and route the trees: the `pick`-th placement that routes, in the
@@ -596,7 +609,8 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     unless each pair entry carries its mirroring as a third item
     (tree, pair, flipped).  `m2_trunks` draws input trunks clear of output
     jumpers on met2 instead of metal 1; `load_pitch` spreads the loads' contacts
-    (and so the two output tabs) further apart; `low_outputs` joins each
+    (and so the two output tabs) further apart (with `climb`, one pitch per
+    tree may be given, so each tree's tabs land on its risers); `low_outputs` joins each
     output's drains on a metal-1 trunk over the nmos row with one jumper up
     (and drops its hold gates onto that trunk); `climb` lifts each output on
     an li1 riser beside a chain end instead and opens met2 over the upper
@@ -604,7 +618,10 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
     load's contacts may reach past the last nmos contact.  An `order` entry
     ("G", um) leaves that much extra room before the next chain."""
     tpl = tpl or _template.default()
-    load = Gate("RFP", l=L_LOAD, pitch=load_pitch)
+    lps = tuple(load_pitch) if isinstance(load_pitch, tuple) else (load_pitch,) * len(trees)
+    if len(lps) != len(trees) or (not climb and len(set(lps)) > 1):
+        raise LayoutError(f"{name}: one load pitch per tree, and per tree only with climb")
+    loads = tuple(Gate("RFP", l=L_LOAD, pitch=lp) for lp in lps)
     last_err = None
     # (wiring-length balance between OUT and OUTB was tried as a tie-break and
     # made the extracted skew worse: capacitance is what matters)
@@ -634,16 +651,16 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
                 except LayoutError as e:
                     last_err = e
                     continue
-            for loads_x in sites(trees, chains, n_end, tpl, load_pitch, overhang):
-                if _gate_clash(trees, chains, loads_x, load, tpl):
+            for loads_x in sites(trees, chains, n_end, tpl, lps if climb else lps[0], overhang):
+                if _gate_clash(trees, chains, loads_x, loads, tpl):
                     continue
                 try:
                     if climb:
-                        routed = mcml_climb.route(name, trees, chains, loads_x, tpl, load_pitch, nrow)
+                        routed = mcml_climb.route(name, trees, chains, loads_x, tpl, lps, nrow)
                     else:
                         routed = _route(name, trees, chains, loads_x, tpl, free_tabs=free_tabs,
                                         exact_risers=exact, bridge=bridge, m2_trunks=m2_trunks,
-                                        lp=load_pitch, low_outputs=low_outputs)
+                                        lp=lps[0], low_outputs=low_outputs)
                 except LayoutError as e:
                     last_err = e
                     continue
@@ -657,9 +674,7 @@ def mcml_cell(name: str, trees: tuple[Tree, ...], *, inputs, outputs, verilog, p
             break
     if best is not None:
         _, chains, loads_x, (wires, drops, lis, pads, runs) = best
-        pch = tuple(Chain("p", WP_LOAD, (tr.out[1], load, "VPWR", load, tr.out[0]), x0=lx,
-                          tabs=((tr.out[1], "left"), (tr.out[0], "right")))
-                    for tr, lx in zip(trees, loads_x))
+        pch = tuple(_load_chain(tr, lx, load, tabs=True) for tr, lx, load in zip(trees, loads_x, loads))
         declared = pairs or tuple((p, comp(p)) for p in (*inputs, *outputs) if not p.endswith("_N"))
         return CellSpec(name, "mcml", chains=(*chains, *pch), wires=tuple(wires),
                         drops=tuple(drops), lis=tuple(lis), runs=tuple(runs), inputs=inputs,

@@ -10,10 +10,11 @@ pmos mirror load), a pmos common-source stage with an RFN current-sink load
 that takes the amplifier's output (which cannot fall below the pair's source,
 ~1 V) to a near-rail level, and a CMOS inverter for sharp full-swing edges.
 """
+from ..mcml_tree import L_LOAD, LOAD_PITCH, WP_LOAD
 from ..spec import CellSpec, Chain, Gate, LiLink, LiRect, Met2Run, Wire
 
 TAIL = Gate("RFN", l=1.0)              # the MCML buffer's tail halves (2 x 0.42/1.0)
-LOAD = Gate("RFP", l=1.0, pitch=1.84)  # the MCML buffer's loads
+LOAD = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)  # the MCML buffer's loads
 WN, WP = 0.42, 0.79                    # MCML pair / load widths (as nac130_mcml_buf_1)
 CWN, CWP = 0.65, 0.96                  # CMOS inverter (as nac130_inv_1)
 N_MID, P_MID = 1.00, 2.855
@@ -30,7 +31,7 @@ C2M = CellSpec(
             Chain("p", CWP, ("VPWR", Gate("A"), "AB"), tabs=(("AB", "right"),)),
             Chain("n", WN, ("Z", Gate("AB"), "TAIL", TAIL, "VGND", TAIL, "TAIL", Gate("A"), "Z_N"),
                   x0=1.84 + DX, tabs=(("Z", "left"), ("Z_N", "right"))),
-            Chain("p", WP, ("Z", LOAD, "VPWR", LOAD, "Z_N"), x0=1.84 + DX,
+            Chain("p", WP_LOAD, ("Z", LOAD, "VPWR", LOAD, "Z_N"), x0=1.84 + DX,
                   tabs=(("Z", "left"), ("Z_N", "right")))),
     wires=(Wire("TAIL", 2.30 + DX, N_MID, 5.06 + DX, N_MID),
            Wire("Z", 1.61 + DX, N_MID, 1.61 + DX, P_MID),

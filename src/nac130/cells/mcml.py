@@ -5,11 +5,12 @@ line up with the pair's outer drains.
 Pin convention: inputs X / X_N, outputs Z / Z_N; the pairs are declared in
 `pairs` (the source of truth the Liberty's complementary_pin comes from).
 """
+from ..mcml_tree import L_LOAD, LOAD_PITCH, WP_LOAD
 from ..spec import CellSpec, Chain, Gate, Wire
 
 TAIL = Gate("RFN", l=1.0)          # 2 x W=0.42/L=1.0: ~10 uA near RFN = 0.9 V (tt)
-LOAD = Gate("RFP", l=1.0, pitch=1.84)  # pitch lines the load drains up with the pair's
-WN, WP = 0.42, 0.79
+LOAD = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)  # pitch lines the load drains up with the pair's
+WN, WP = 0.42, WP_LOAD
 N_MID = 1.00
 P_MID = 2.855
 
@@ -53,13 +54,14 @@ def _maj_tree(a, b, c, out, tag):
     drains both go to the decided output (Y1, Y0): every path is three
     devices long, so OUT and OUTB switch alike on a B arc (with B deciding
     straight onto an output the B-arc skew is 23 / 45 % rise / fall on the
-    schematic at tt; with the dummy pairs 1 / 2 %)."""
+    schematic at tt; with the dummy pairs 1 / 2 %).  The dummies are drawn
+    drains out, so the three C-level pairs share their output columns in
+    one chain (see FA)."""
     z, zn = out
     return Tree(out, f"{tag}TAIL", (
         Pair(a, f"{tag}TAIL", f"{tag}A1", f"{tag}A0"),
         Pair(b, f"{tag}A1", f"{tag}Y1", f"{tag}X"), Pair(b, f"{tag}A0", f"{tag}X", f"{tag}Y0"),
-        Pair(c, f"{tag}X", zn, z), Pair(c, f"{tag}Y1", zn, zn, shared_drain=True),
-        Pair(c, f"{tag}Y0", z, z, shared_drain=True)))
+        Pair(c, f"{tag}X", zn, z), Pair(c, f"{tag}Y1", zn, zn), Pair(c, f"{tag}Y0", z, z)))
 
 
 TREE_ARGS: dict = {}
@@ -151,7 +153,6 @@ MUX4 = _tree_cell(
 # XOR3 fell short of the swing ratio (0.974 / 0.973 at tt / ss) while the
 # RFP replica modelled a one-level buffer; since it models a three-level path
 # (bias.py, thesis 5.3e) it meets every limit.
-CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4, XOR3)
 
 # Full adder (thesis 6.1): an XOR3 sum and a majority carry, each with its
 # own tail and loads.  Every input gates pairs in both trees, so A, B and CI
@@ -159,24 +160,29 @@ CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4, XOR3)
 # band holds (metal 1 at 2.25 and the P tracks, one met2 run; its output
 # jumpers cross every met2 track).  `climb` lifts the outputs in li1 beside
 # chain ends instead, which frees met2 for trunks over the upper band and the
-# nmos row (`nac130.mcml_climb`).  Placement: the sum tree mirrored on the
-# left, both tails in the middle, the carry tree on the right (B, A and B
-# pairs, then its CI pairs with X's between the two dummies), so A's contacts
-# meet across the tails.  Mirrorings and the carry's order were
-# chosen by design-time search: OUT/OUTB wiring alike layer by layer, then
-# extracted skew (worst 7.8 % tt, 7.3 % ss).  The carry tree has dummy CI
-# pairs (`_maj_tree`): all its paths are three devices, like the sum's.
-# Both trees are three levels deep: they missed the swing ratio like XOR3
-# (0.974 / 0.973 at tt / ss) until the RFP replica modelled a three-level path.
+# nmos row (`nac130.mcml_climb`).
+# It must fit between the block's tap cells (<= 28 um apart: 58 sites), so
+# pairs that share an end net share its contact column in one chain (each
+# join saves a 0.69 um chain gap): the sum's two B pairs (P0/P1), the two
+# tails (VGND), the carry's B pairs (X) and its three C-level pairs (the
+# outputs; both outputs keep a chain end to climb beside).  65 sites -> 58.
+# Placement, chosen by design-time search over orders, mirrorings and load
+# pitches: the sum tree on the left (B pairs outermost, then C pairs and A
+# pair), both tails in the middle, then the carry's A pair, B pairs and C
+# pairs.  Criteria in turn: OUT/OUTB drawn area alike layer by layer (naclint),
+# extracted OUT/OUTB capacitance within 10 % (S/S_N 1.113 / 1.093 fF, CO/CO_N
+# 0.790 / 0.864 fF: CO_N is the heavier output in every placement that
+# routes, by 8.7-13 %), then extracted skew (worst 6.7 % tt, 6.3 % ss).  Each
+# tree's load pitch puts its tabs on its risers (sum 1.84, carry 2.3 um).
 FA = _tree_cell(
     "nac130_mcml_fa_1",
     (_xor3_tree("A", "B", "CI", ("S", "S_N"), "S"), _maj_tree("A", "B", "CI", ("CO", "CO_N"), "C")),
     inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"), outputs=("S", "S_N", "CO", "CO_N"), climb=True,
-    order=((0, 4, 1), (0, 3, 0), (0, 2, 0), (0, 1, 0), (0, 0, 0), ("T", 0),
-           ("T", 1), (1, 2, 1), (1, 0, 1), (1, 1, 1), (1, 5, 1), (1, 3, 0), (1, 4, 0)),
+    order=(((0, 2, 0), (0, 1, 0)), (0, 3, 0), (0, 4, 1), (0, 0, 0), (("T", 0), ("T", 1)),
+           (1, 0, 0), ((1, 2, 1), (1, 1, 1)), ((1, 4, 0), (1, 3, 0), (1, 5, 0))),
+    load_pitch=(1.84, 2.3),
     verilog="assign S = A ^ B ^ CI; assign S_N = ~S; "
             "assign CO = (A & B) | (CI & (A ^ B)); assign CO_N = ~CO;")
 
-# Draft until narrower: 29.90 um (65 sites) does not fit between the block's
-# tap cells (checkerboard, <= 28 um apart: 58 sites at most); placement fails.
-DRAFTS = (FA,)
+CELLS = (BUF, MUX2, XOR2, NAND2, NOR2, MUX4, XOR3, FA)
+DRAFTS = ()

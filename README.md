@@ -19,27 +19,29 @@ repository generates every cell from data, signs each one off, writes its views 
 |---|---|
 | physical | `nac130_tap_1`, `nac130_fill_1`, `nac130_fill_2` |
 | CMOS | `nac130_inv_1`, `nac130_buf_1`, `nac130_tiehi_1`, `nac130_tielo_1` |
-| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_xor3_1`, `nac130_mcml_latch_1`, `nac130_mcml_dff_1` (master-slave, rising edge) |
+| MCML | `nac130_mcml_buf_1`, `nac130_mcml_mux2_1`, `nac130_mcml_xor2_1`, `nac130_mcml_nand2_1`, `nac130_mcml_nor2_1`, `nac130_mcml_mux4_1` (select pairs folded), `nac130_mcml_xor3_1`, `nac130_mcml_fa_1` (full adder: XOR3 sum + majority carry, each its own tail), `nac130_mcml_latch_1`, `nac130_mcml_dff_1` (master-slave, rising edge) |
 | converters | `nac130_mcml_c2m_1` (CMOS -> MCML), `nac130_mcml_m2c_1` (MCML -> CMOS) |
 
 **Drafts** (`make drafts` -> `reports/drafts.md`; drawn, DRC and LVS clean, but short of a
 limit, so not shipped):
-- `nac130_mcml_fa_1` (full adder: XOR3 sum + majority carry; outputs climb in li1,
-  `src/nac130/mcml_climb.py`): passes every cell stage (`reports/drafts.md`), but at 29.90 um
-  (65 sites) it does not fit between the block's tap cells (<= 28 um apart, 58 sites at most):
-  OpenROAD detailed placement fails (DPL-0036).
 - `nac130_mcml_rfn_1` (RFN current mirror) and `nac130_mcml_rfp_1` (RFP replica bias): pass
   at 5 and 10 uA at tt, ss and ff, fail at 20 uA: the gates' 0.79/1.0 pfet loads carry ~13 uA
   at 0.40 V with RFP at 0 V, and RFP cannot go below ground on one supply (the thesis' answer,
-  5.3, is a negative RFP). Loads strong enough for 20 uA sit near saturation at 10 uA: in a
-  trial sign-off (not kept) with L 0.5 / 0.35 loads the shipped gates reached slope ratios of
-  5.2-6.1 (limit 5) and swing ratios down to 0.93 / 0.90 (limit 0.98). The limits at 10 uA
-  and the 5-20 uA range cannot both be met with `pfet_01v8` loads on one supply, so the
-  bias cells stay drafts (`reports/mcml_bias.md`). No Liberty view for bias cells yet.
+  5.3, is a negative RFP). Loads strong enough for 20 uA sit near saturation at 10 uA and
+  5 uA. Trials (not kept) over load sizes 0.79 x L 0.8, 0.7, 0.65, 0.6, 0.5, 0.35 and W 0.96
+  found none that passes both: at L >= 0.65 the RFP cell still misses the band at 20 uA (buffer
+  swing 0.45-0.55 V) and at 5 uA; at L <= 0.6 the gates exceed the slope ratio (5.26 at L 0.6,
+  limit 5); W 0.96 breaks poly spacing to the gate-contact row; the RFN test at 1.62 V / 20 uA
+  fails down to L 0.65. The limits at 10 uA and the 5-20 uA range cannot both be met with
+  `pfet_01v8` loads on one supply, so the bias cells stay drafts (`reports/mcml_bias.md`).
+  No Liberty view for bias cells yet.
 
-The flip-flop routes with three router features (pairs grouped into one diffusion chain
-sharing an output drain, hold gates dropped onto their outputs' low trunks, each tree's
-loads slid on their own; placement reasons in `src/nac130/cells/mcml_seq.py`).
+Router features the larger cells need (`src/nac130/mcml_tree.py`, `mcml_climb.py`; placement
+reasons in the cell data): pairs, or tails, grouped into one diffusion chain sharing the
+column of a common end net; hold gates dropped onto their outputs' low trunks; each tree's
+loads slid on their own, with a load pitch of its own in climb mode; outputs climbing in
+li1 beside chain ends (full adder). With these the full adder is 58 sites (26.68 um), the
+widest that fits between the block's tap cells (<= 28 um apart).
 
 MCML pin convention: inputs `X`/`X_N`, outputs `Z`/`Z_N`; the pairs are declared once in the
 cell data (`pairs`) and written into the Liberty as `complementary_pin`. Every row cell carries

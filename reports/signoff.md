@@ -2,7 +2,7 @@
 
 Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
 
-Run: 19 layouts, 6 parallel jobs on 8 CPUs (x86_64), wall time **406.1 s**.
+Run: 20 layouts, 4 parallel jobs on 8 CPUs (x86_64), wall time **333.6 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
@@ -10,25 +10,26 @@ Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted la
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_tap_1 | pass 1.8s | pass 3.6s | pass 0.7s | n/a | n/a |
-| nac130_fill_1 | pass 1.9s | pass 3.8s | pass 0.5s | n/a | n/a |
-| nac130_fill_2 | pass 1.9s | pass 4.0s | pass 0.5s | n/a | n/a |
-| nac130_inv_1 | pass 1.9s | pass 3.7s | pass 0.6s | pass 4.5s | pass 5.6s |
-| nac130_buf_1 | pass 2.0s | pass 3.8s | pass 0.5s | pass 5.2s | pass 6.6s |
-| nac130_tiehi_1 | pass 1.9s | pass 3.7s | pass 0.6s | pass 4.9s | pass 5.8s |
-| nac130_tielo_1 | pass 2.4s | pass 3.8s | pass 0.7s | pass 4.4s | pass 6.7s |
-| nac130_mcml_buf_1 | pass 2.2s | pass 3.9s | pass 0.7s | pass 5.2s | pass 6.0s |
-| nac130_mcml_mux2_1 | pass 2.6s | pass 3.8s | pass 0.6s | pass 6.4s | pass 6.7s |
-| nac130_mcml_xor2_1 | pass 2.2s | pass 4.9s | pass 0.6s | pass 6.3s | pass 6.8s |
-| nac130_mcml_nand2_1 | pass 2.5s | pass 4.8s | pass 0.6s | pass 7.1s | pass 9.7s |
-| nac130_mcml_nor2_1 | pass 2.1s | pass 4.7s | pass 0.8s | pass 6.3s | pass 7.7s |
-| nac130_mcml_mux4_1 | pass 2.2s | pass 4.5s | pass 0.6s | pass 38.2s | pass 39.8s |
-| nac130_mcml_xor3_1 | pass 2.1s | pass 5.1s | pass 0.9s | pass 8.6s | pass 9.9s |
-| nac130_mcml_latch_1 | pass 2.4s | pass 5.1s | pass 0.7s | pass 80.9s | pass 82.5s |
-| nac130_mcml_dff_1 | pass 2.3s | pass 4.9s | pass 0.9s | pass 190.9s | pass 157.4s |
-| nac130_mcml_c2m_1 | pass 2.5s | pass 5.2s | pass 0.8s | pass 8.1s | pass 6.2s |
-| nac130_mcml_m2c_1 | pass 2.7s | pass 5.0s | pass 0.7s | pass 6.7s | pass 6.3s |
-| nac130__array | pass 2.6s | pass 5.9s | - | - | - |
+| nac130_tap_1 | pass 2.9s | pass 4.7s | pass 0.6s | n/a | n/a |
+| nac130_fill_1 | pass 2.6s | pass 4.8s | pass 0.6s | n/a | n/a |
+| nac130_fill_2 | pass 2.9s | pass 4.6s | pass 0.6s | n/a | n/a |
+| nac130_inv_1 | pass 2.9s | pass 4.6s | pass 0.6s | pass 5.6s | pass 5.8s |
+| nac130_buf_1 | pass 2.7s | pass 4.5s | pass 0.7s | pass 5.3s | pass 6.0s |
+| nac130_tiehi_1 | pass 2.6s | pass 4.3s | pass 0.7s | pass 5.6s | pass 5.9s |
+| nac130_tielo_1 | pass 2.6s | pass 4.6s | pass 0.8s | pass 5.4s | pass 5.8s |
+| nac130_mcml_buf_1 | pass 2.7s | pass 4.6s | pass 0.6s | pass 5.0s | pass 5.6s |
+| nac130_mcml_mux2_1 | pass 2.7s | pass 4.7s | pass 0.7s | pass 6.2s | pass 6.8s |
+| nac130_mcml_xor2_1 | pass 2.7s | pass 4.5s | pass 0.7s | pass 5.2s | pass 6.1s |
+| nac130_mcml_nand2_1 | pass 2.9s | pass 4.3s | pass 0.7s | pass 5.8s | pass 6.7s |
+| nac130_mcml_nor2_1 | pass 2.5s | pass 4.5s | pass 0.7s | pass 6.7s | pass 6.7s |
+| nac130_mcml_mux4_1 | pass 2.6s | pass 4.6s | pass 0.7s | pass 35.9s | pass 36.9s |
+| nac130_mcml_xor3_1 | pass 2.8s | pass 4.6s | pass 0.7s | pass 8.3s | pass 8.0s |
+| nac130_mcml_fa_1 | pass 2.6s | pass 4.5s | pass 0.7s | pass 15.2s | pass 14.7s |
+| nac130_mcml_latch_1 | pass 2.5s | pass 4.4s | pass 0.7s | pass 59.6s | pass 60.6s |
+| nac130_mcml_dff_1 | pass 2.7s | pass 4.4s | pass 0.6s | pass 132.4s | pass 113.5s |
+| nac130_mcml_c2m_1 | pass 2.5s | pass 4.3s | pass 0.6s | pass 5.9s | pass 6.7s |
+| nac130_mcml_m2c_1 | pass 2.7s | pass 4.3s | pass 0.7s | pass 6.0s | pass 5.8s |
+| nac130__array | pass 3.0s | pass 5.0s | - | - | - |
 
 ## MCML figures (extracted, every single-input arc)
 
@@ -50,6 +51,8 @@ tp: input pair crossing to each output's own 50 % level; skew: |tp(OUT) - tp(OUT
 | nac130_mcml_mux4_1 | ss | 0.416 | 359 / 858 | 9.1% | a3_z_fall |
 | nac130_mcml_xor3_1 | tt | 0.411 | 160 / 486 | 7.4% | a_z_rise |
 | nac130_mcml_xor3_1 | ss | 0.412 | 169 / 508 | 6.9% | a_z_rise |
+| nac130_mcml_fa_1 | tt | 0.410 | 158 / 517 | 6.7% | ci_co_rise |
+| nac130_mcml_fa_1 | ss | 0.412 | 167 / 540 | 6.3% | a_s_fall |
 | nac130_mcml_latch_1 | tt | - | - | - | - |
 | nac130_mcml_latch_1 | ss | - | - | - | - |
 | nac130_mcml_dff_1 | tt | - | - | - | - |
