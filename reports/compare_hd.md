@@ -34,4 +34,4 @@ How each number was obtained:
 | nac130_mcml_mux2_1 / sky130_fd_sc_hd__mux2_1 | A0 -> X (in phase) | A1=0, S=0 | 4.64e-09 / 1.8 / 4.64e-09 | 0.0001589 / 0.01406 | 8.82622e-06 / 0.000867993 / 5.24426e-06 |
 | nac130_mcml_xor2_1 | A -> Z (inverted) | B=1 | 1.8 / 1.37 / 1.8 | 177.7 / 160 | 9.87422 / 9.87433 / 9.87465 |
 | nac130_mcml_xor2_1 / sky130_fd_sc_hd__xor2_1 | A -> X (inverted) | B=1 | 1.8 / 1.09e-05 / 1.8 | 0.0001814 / 0.04336 | 1.00759e-05 / 0.00267624 / 0.00211275 |
-- Logic cells without an hd match (add to HD_MATCH): nac130_mcml_nand2_1, nac130_mcml_nor2_1, nac130_mcml_mux4_1, nac130_mcml_xor3_1, nac130_mcml_latch_1, nac130_mcml_dff_1, nac130_mcml_c2m_1, nac130_mcml_m2c_1.
+- Logic cells without an hd match (add to HD_MATCH): nac130_mcml_nand2_1, nac130_mcml_nor2_1, nac130_mcml_mux4_1, nac130_mcml_xor3_1, nac130_mcml_fa_1, nac130_mcml_latch_1, nac130_mcml_dff_1, nac130_mcml_c2m_1, nac130_mcml_m2c_1.

@@ -2,7 +2,7 @@
 
 Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
 
-Run: 4 layouts, 6 parallel jobs on 8 CPUs (x86_64), wall time **89.0 s**.
+Run: 3 layouts, 2 parallel jobs on 8 CPUs (x86_64), wall time **35.7 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
@@ -10,19 +10,9 @@ Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted la
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_mcml_fa_1 | pass 3.8s | pass 10.9s | pass 1.0s | pass 24.1s | pass 24.9s |
-| nac130_mcml_rfn_1 | pass 4.0s | pass 10.6s | pass 1.0s | **FAIL** (1) 11.8s | **FAIL** (1) 12.4s |
-| nac130_mcml_rfp_1 | pass 4.0s | pass 9.9s | pass 0.9s | **FAIL** (4) 12.8s | **FAIL** (4) 11.3s |
-| nac130__array | pass 4.9s | pass 11.5s | - | - | - |
-
-## MCML figures (extracted, every single-input arc)
-
-tp: input pair crossing to each output's own 50 % level; skew: |tp(OUT) - tp(OUTB)| / mean on the same input arc, worst over arcs and edges.
-
-| cell | corner | swing (V) | tp min / max (ps) | worst skew | at |
-|---|---|---|---|---|---|
-| nac130_mcml_fa_1 | tt | 0.411 | 156 / 511 | 7.6% | a_s_rise |
-| nac130_mcml_fa_1 | ss | 0.412 | 166 / 521 | 7.1% | a_s_rise |
+| nac130_mcml_rfn_1 | pass 2.3s | pass 4.5s | pass 0.6s | **FAIL** (1) 5.6s | **FAIL** (1) 5.8s |
+| nac130_mcml_rfp_1 | pass 2.3s | pass 4.8s | pass 0.7s | **FAIL** (4) 6.3s | **FAIL** (4) 6.2s |
+| nac130__array | pass 3.0s | pass 5.4s | - | - | - |
 
 ## Failures
 

@@ -2,7 +2,7 @@
 
 Regenerate: `make mcml-report` (runs `python -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md`).
 
-Run: 8 cells x 2 corners, 6 parallel jobs on 8 CPUs, wall time **60 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
+Run: 8 cells x 2 corners, 3 parallel jobs on 8 CPUs, wall time **96 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
 
 Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target): tt RFN 0.8989 V / RFP 0.205 V, ss RFN 0.9333 V / RFP 0.1702 V; VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.
 
@@ -39,8 +39,8 @@ tp / trf columns: worst (largest) over arcs, ps, for the true outputs (OUT) and 
 | nac130_mcml_mux4_1 | 91.96 | ss | 0.416 PASS | 1.040 PASS | 2.17 PASS | 562 / 858 | 560 / 839 | 1352 / 2161 | 1321 / 2099 | 3.87 PASS | 9.1% PASS | 9.77-9.78 | PASS | PASS |
 | nac130_mcml_xor3_1 | 58.18 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 316 / 472 | 341 / 486 | 710 / 1137 | 743 / 1125 | 4.19 PASS | 7.4% PASS | 9.82-9.82 | PASS | PASS |
 | nac130_mcml_xor3_1 | 58.18 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 335 / 493 | 359 / 508 | 748 / 1165 | 782 / 1153 | 4.11 PASS | 6.9% PASS | 9.71-9.71 | PASS | PASS |
-| nac130_mcml_fa_1 (draft) | 121.99 | tt | 0.411 PASS | 1.026 PASS | 2.03 PASS | 334 / 475 | 327 / 511 | 753 / 1185 | 766 / 1198 | 4.42 PASS | 7.6% PASS | 19.64-19.64 | PASS | PASS |
-| nac130_mcml_fa_1 (draft) | 121.99 | ss | 0.412 PASS | 1.031 PASS | 1.95 PASS | 353 / 497 | 347 / 521 | 793 / 1214 | 808 / 1226 | 4.30 PASS | 7.1% PASS | 19.42-19.42 | PASS | PASS |
+| nac130_mcml_fa_1 | 108.85 | tt | 0.410 PASS | 1.026 PASS | 2.03 PASS | 330 / 485 | 350 / 517 | 723 / 1131 | 760 / 1127 | 4.21 PASS | 6.7% PASS | 19.64-19.64 | PASS | PASS |
+| nac130_mcml_fa_1 | 108.85 | ss | 0.412 PASS | 1.030 PASS | 1.95 PASS | 349 / 507 | 370 / 540 | 762 / 1160 | 800 / 1156 | 4.11 PASS | 6.3% PASS | 19.42-19.42 | PASS | PASS |
 
 ## Failures (every problem the bench reported)
 
@@ -298,67 +298,67 @@ gain worst at input_output c_z; SSR worst at c_z_fall; skew worst at a_z_rise.
 | c_z_n_rise | 175 | 553 | 3.17 | 3.0% |
 | c_z_rise | 169 | 547 | 3.23 | 3.0% |
 
-### nac130_mcml_fa_1 (draft) at tt
+### nac130_mcml_fa_1 at tt
 
-gain worst at input_output ci_s; SSR worst at ci_co_n_fall; skew worst at a_s_rise.
-
-| arc (input_output_edge) | tp ps | trf ps | SSR | skew |
-|---|---|---|---|---|
-| a_co_fall | 475 | 1185 | 2.50 | 7.3% |
-| a_co_n_fall | 511 | 1177 | 2.31 | 7.3% |
-| a_co_n_rise | 327 | 766 | 2.35 | 2.1% |
-| a_co_rise | 334 | 753 | 2.26 | 2.1% |
-| a_s_fall | 451 | 1076 | 2.38 | 2.7% |
-| a_s_n_fall | 463 | 1058 | 2.28 | 2.7% |
-| a_s_n_rise | 326 | 713 | 2.18 | 7.6% |
-| a_s_rise | 303 | 675 | 2.23 | 7.6% |
-| b_co_fall | 420 | 1176 | 2.80 | 1.2% |
-| b_co_n_fall | 414 | 1198 | 2.89 | 1.2% |
-| b_co_n_rise | 260 | 723 | 2.78 | 5.7% |
-| b_co_rise | 276 | 681 | 2.47 | 5.7% |
-| b_s_fall | 381 | 1088 | 2.85 | 4.5% |
-| b_s_n_fall | 365 | 1045 | 2.87 | 4.5% |
-| b_s_n_rise | 229 | 621 | 2.71 | 4.3% |
-| b_s_rise | 219 | 604 | 2.76 | 4.3% |
-| ci_co_fall | 270 | 1087 | 4.02 | 5.3% |
-| ci_co_n_fall | 256 | 1132 | 4.42 | 5.3% |
-| ci_co_n_rise | 191 | 575 | 3.01 | 4.5% |
-| ci_co_rise | 183 | 619 | 3.39 | 4.5% |
-| ci_s_fall | 237 | 953 | 4.02 | 5.1% |
-| ci_s_n_fall | 225 | 971 | 4.31 | 5.1% |
-| ci_s_n_rise | 156 | 509 | 3.26 | 2.7% |
-| ci_s_rise | 161 | 516 | 3.21 | 2.7% |
-
-### nac130_mcml_fa_1 (draft) at ss
-
-gain worst at input_output ci_s; SSR worst at ci_co_n_fall; skew worst at a_s_rise.
+gain worst at input_output ci_s; SSR worst at ci_s_fall; skew worst at ci_co_rise.
 
 | arc (input_output_edge) | tp ps | trf ps | SSR | skew |
 |---|---|---|---|---|
-| a_co_fall | 497 | 1214 | 2.44 | 4.6% |
-| a_co_n_fall | 521 | 1211 | 2.33 | 4.6% |
-| a_co_n_rise | 347 | 808 | 2.33 | 1.8% |
-| a_co_rise | 353 | 793 | 2.25 | 1.8% |
-| a_s_fall | 473 | 1103 | 2.34 | 2.6% |
-| a_s_n_fall | 485 | 1085 | 2.24 | 2.6% |
-| a_s_n_rise | 345 | 752 | 2.18 | 7.1% |
-| a_s_rise | 321 | 713 | 2.22 | 7.1% |
-| b_co_fall | 439 | 1204 | 2.74 | 1.8% |
-| b_co_n_fall | 431 | 1226 | 2.84 | 1.8% |
-| b_co_n_rise | 276 | 770 | 2.78 | 5.3% |
-| b_co_rise | 291 | 718 | 2.46 | 5.3% |
-| b_s_fall | 397 | 1113 | 2.80 | 4.3% |
-| b_s_n_fall | 380 | 1070 | 2.81 | 4.3% |
-| b_s_n_rise | 242 | 657 | 2.71 | 4.1% |
-| b_s_rise | 232 | 640 | 2.76 | 4.1% |
-| ci_co_fall | 282 | 1111 | 3.94 | 4.4% |
-| ci_co_n_fall | 270 | 1160 | 4.30 | 4.4% |
-| ci_co_n_rise | 201 | 603 | 3.00 | 4.1% |
-| ci_co_rise | 193 | 650 | 3.37 | 4.1% |
-| ci_s_fall | 248 | 975 | 3.94 | 4.9% |
-| ci_s_n_fall | 236 | 995 | 4.21 | 4.9% |
-| ci_s_n_rise | 166 | 536 | 3.24 | 2.6% |
-| ci_s_rise | 170 | 545 | 3.21 | 2.6% |
+| a_co_fall | 440 | 1057 | 2.40 | 4.3% |
+| a_co_n_fall | 421 | 1029 | 2.44 | 4.3% |
+| a_co_n_rise | 303 | 677 | 2.23 | 2.6% |
+| a_co_rise | 295 | 670 | 2.27 | 2.6% |
+| a_s_fall | 485 | 1131 | 2.33 | 6.3% |
+| a_s_n_fall | 517 | 1127 | 2.18 | 6.3% |
+| a_s_n_rise | 350 | 760 | 2.17 | 5.9% |
+| a_s_rise | 330 | 723 | 2.19 | 5.9% |
+| b_co_fall | 360 | 1030 | 2.86 | 3.1% |
+| b_co_n_fall | 349 | 1048 | 3.00 | 3.1% |
+| b_co_n_rise | 228 | 609 | 2.68 | 5.3% |
+| b_co_rise | 240 | 606 | 2.52 | 5.3% |
+| b_s_fall | 380 | 1032 | 2.71 | 4.5% |
+| b_s_n_fall | 398 | 1085 | 2.73 | 4.5% |
+| b_s_n_rise | 212 | 571 | 2.70 | 3.6% |
+| b_s_rise | 220 | 591 | 2.69 | 3.6% |
+| ci_co_fall | 241 | 984 | 4.09 | 4.0% |
+| ci_co_n_fall | 231 | 970 | 4.19 | 4.0% |
+| ci_co_n_rise | 173 | 517 | 3.00 | 6.7% |
+| ci_co_rise | 161 | 528 | 3.27 | 6.7% |
+| ci_s_fall | 234 | 984 | 4.21 | 0.2% |
+| ci_s_n_fall | 233 | 966 | 4.14 | 0.2% |
+| ci_s_n_rise | 162 | 523 | 3.23 | 2.3% |
+| ci_s_rise | 158 | 517 | 3.27 | 2.3% |
+
+### nac130_mcml_fa_1 at ss
+
+gain worst at input_output ci_s; SSR worst at ci_s_fall; skew worst at a_s_fall.
+
+| arc (input_output_edge) | tp ps | trf ps | SSR | skew |
+|---|---|---|---|---|
+| a_co_fall | 461 | 1087 | 2.36 | 4.6% |
+| a_co_n_fall | 440 | 1061 | 2.41 | 4.6% |
+| a_co_n_rise | 322 | 717 | 2.22 | 2.6% |
+| a_co_rise | 314 | 709 | 2.26 | 2.6% |
+| a_s_fall | 507 | 1160 | 2.29 | 6.3% |
+| a_s_n_fall | 540 | 1156 | 2.14 | 6.3% |
+| a_s_n_rise | 370 | 800 | 2.16 | 5.8% |
+| a_s_rise | 349 | 762 | 2.18 | 5.8% |
+| b_co_fall | 378 | 1059 | 2.80 | 3.4% |
+| b_co_n_fall | 366 | 1080 | 2.95 | 3.4% |
+| b_co_n_rise | 242 | 649 | 2.68 | 4.9% |
+| b_co_rise | 255 | 640 | 2.51 | 4.9% |
+| b_s_fall | 396 | 1057 | 2.67 | 4.4% |
+| b_s_n_fall | 414 | 1111 | 2.68 | 4.4% |
+| b_s_n_rise | 224 | 599 | 2.68 | 3.4% |
+| b_s_rise | 232 | 619 | 2.67 | 3.4% |
+| ci_co_fall | 252 | 1007 | 3.99 | 3.0% |
+| ci_co_n_fall | 245 | 996 | 4.07 | 3.0% |
+| ci_co_n_rise | 182 | 542 | 2.98 | 6.1% |
+| ci_co_rise | 171 | 557 | 3.25 | 6.1% |
+| ci_s_fall | 245 | 1008 | 4.11 | 0.3% |
+| ci_s_n_fall | 244 | 989 | 4.05 | 0.3% |
+| ci_s_n_rise | 171 | 551 | 3.22 | 2.3% |
+| ci_s_rise | 167 | 545 | 3.26 | 2.3% |
 
 ## nac130 MCML sequential cells: setup, hold, clock-to-Q
 
