@@ -34,6 +34,11 @@ limit, so not shipped):
   limit 5); W 0.96 breaks poly spacing to the gate-contact row; the RFN test at 1.62 V / 20 uA
   fails down to L 0.65. The limits at 10 uA and the 5-20 uA range cannot both be met with
   `pfet_01v8` loads on one supply, so the bias cells stay drafts (`reports/mcml_bias.md`).
+  The thesis meets the same conflict (5.5): the high-current end wants short loads to keep
+  RFP in range, the low-current end long ones to hold Vdsat and the slope ratio. It reaches
+  5-20 uA only with a raised VDD, larger pairs and an RFP free to go below ground (5.3), puts
+  the largest workable variation near 75 %, and concludes that several current levels on the
+  same hardware are "not feasible with this technology".
   No Liberty view for bias cells yet.
 
 Router features the larger cells need (`src/nac130/mcml_tree.py`, `mcml_climb.py`; placement
