@@ -23,6 +23,13 @@ set_input_transition 0.1 [all_inputs]
 set_load 0.005 [all_outputs]
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -digits 3
+# the longest path into the flip-flops: the logic between registers, whichever
+# path (e.g. an input into a latch) holds the worst slack
+if {[llength [all_registers -edge_triggered]]} {
+  puts "STA_REGISTER_PATH"
+  report_checks -path_delay max -to [all_registers -edge_triggered -data_pins] \
+    -fields {slew cap input_pins} -digits 3
+}
 puts "STA_WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "STA_WHS [sta::format_time [sta::worst_slack_cmd min] 4]"
 report_parasitic_annotation -report_unannotated

@@ -102,6 +102,10 @@ def test_sta_ran_at_tt_and_ss(routed):
     res, out = routed
     for corner in ("tt", "ss"):
         s = res["sta"][corner]
-        assert s["ok"] and s["arrival_ns"] > 0 and len(s["path_cells"]) >= 3, s
+        # the worst-slack path is whatever it is (at tt an input into a latch,
+        # two cells); the logic between registers must be timed through cells
+        assert s["ok"] and s["arrival_ns"] > 0 and s["start"] and s["end"] and s["path_cells"], s
+        r = s["register_path"]
+        assert r and r["arrival_ns"] > 0 and len(r["path_cells"]) >= 3, s
         # SPEF covers every signal net; left out: supply ports, outputs with no load
         assert all(d in ("RFN", "RFP", "VGND", "VPWR") or "/" in d for d in s["unannotated"]), s

@@ -180,13 +180,17 @@ def sta_step(corner: str, out: Path, lib: Path) -> dict:
     whs = _grab(r"^STA_WHS (\S+)", text, float)
     if "STA_DONE" not in text or wns is None:
         return {"ok": False, "message": f"sta did not finish (log {log})"}
+    reg = text.split("STA_REGISTER_PATH", 1)[1] if "STA_REGISTER_PATH" in text else None
+    return {"ok": True, "wns_ns": wns, "whs_ns": whs, **_max_path(text),
+            "register_path": _max_path(reg) if reg else None, "unannotated": _unannotated(text)}
+
+
+def _max_path(text: str) -> dict:
+    """Start, end, arrival and cells of the first max path OpenSTA reports in `text`."""
     path = text.split("Path Type: max", 1)[1].split("slack", 1)[0] if "Path Type: max" in text else ""
-    start = _grab(r"^Startpoint: (\S+)", text)
-    end = _grab(r"^Endpoint: (\S+)", text)
-    arrival = _grab(r"^\s+(\S+)\s+data arrival time", path, float)
     stages = re.findall(r"^\s.*?(\S+)/\S+ \((\S+)\)\s*$", path, re.M)
-    return {"ok": True, "wns_ns": wns, "whs_ns": whs, "start": start, "end": end,
-            "arrival_ns": arrival, "unannotated": _unannotated(text),
+    return {"start": _grab(r"^Startpoint: (\S+)", text), "end": _grab(r"^Endpoint: (\S+)", text),
+            "arrival_ns": _grab(r"^\s+(\S+)\s+data arrival time", path, float),
             "path_cells": [c for i, (_, c) in enumerate(stages) if i % 2 == 1]}
 
 
@@ -227,14 +231,18 @@ def report(res: dict) -> str:
               f"(feol, beol, offgrid): {res['drc_klayout']['message']}.",
               f"- LVS (Magic extraction vs write_verilog -include_pwr_gnd over "
               f"cells/schematics, netgen): {res['lvs']['message']}.", ""]
-    lines += ["| corner | worst setup slack (ns) | worst hold slack (ns) | critical path |",
-              "|---|---|---|---|"]
+    lines += ["| corner | worst setup slack (ns) | worst hold slack (ns) | critical path | "
+              "longest path into a flip-flop |", "|---|---|---|---|---|"]
+
+    def path(p):
+        return f"{p['start']} -> {p['end']}, {p['arrival_ns']:.3f} ns through {len(p['path_cells'])} cells" \
+            if p else "(no flip-flops)"
     for corner, s in res["sta"].items():
         if not s["ok"]:
-            lines.append(f"| {corner} | FAIL: {s['message']} | | |")
+            lines.append(f"| {corner} | FAIL: {s['message']} | | | |")
             continue
-        lines.append(f"| {corner} | {s['wns_ns']:.3f} | {s['whs_ns']:.3f} | {s['start']} -> "
-                     f"{s['end']}, {s['arrival_ns']:.3f} ns through {len(s['path_cells'])} cells |")
+        lines.append(f"| {corner} | {s['wns_ns']:.3f} | {s['whs_ns']:.3f} | {path(s)} | "
+                     f"{path(s['register_path'])} |")
     lines += ["", f"OpenSTA with `lib/nac130_<corner>.lib` and the SPEF of OpenRCX (kit rules "
               f"`rules.openrcx.sky130A.nom.calibre`); inputs and outputs against a "
               f"{PERIOD_NS:g} ns clock (virtual when the block has no registers), 0.1 ns input "

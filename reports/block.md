@@ -4,17 +4,17 @@ Regenerate: `make block` (runs `python -m block.flow --report reports/block.md`)
 
 A 4-bit ALU (`nac130_block`, `src/block/netlist.py`): carry-select adder, XOR/AND/OR, result select by `op`, parity; placed and routed by plain OpenROAD (`block/flow.tcl`) on the library's own site, taps and fill; RFN/RFP met2 tracks joined by abutment in each row and strapped on met3 at the row ends.
 
-Result: **pass**; wall time **455.3 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 2 CPUs available (x86_64)); steps: netlist 0.1 s, library_gds 0.2 s, openroad 408.6 s, merge_gds 1.1 s, signoff 33.7 s.
+Result: **pass**; wall time **443.7 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 2 CPUs available (x86_64)); steps: netlist 0.1 s, library_gds 0.2 s, openroad 397.3 s, merge_gds 1.3 s, signoff 34.7 s.
 
 - Die 99.56 x 99.56 um = 9912 um^2; core 86.94 x 81.60 um; cell area 3465.0 um^2, utilisation 49% (OpenROAD `report_design_area`; floorplan target 40%, the first of [40, 39, 41, 38, 42] whose core keeps the met4 supply straps off the end-cap bias columns).
 - Detailed routing violations: 0.
 - Magic drc(full): clean; KLayout sky130A_mr.drc (feol, beol, offgrid): clean.
 - LVS (Magic extraction vs write_verilog -include_pwr_gnd over cells/schematics, netgen): Circuits match uniquely.
 
-| corner | worst setup slack (ns) | worst hold slack (ns) | critical path |
-|---|---|---|---|
-| tt | 0.989 | 0.322 | op[1] -> u15_mcml_latch, 0.178 ns through 2 cells |
-| ss | 0.889 | 0.351 | u12_mcml_latch -> u61_mcml_dff, 5.042 ns through 6 cells |
+| corner | worst setup slack (ns) | worst hold slack (ns) | critical path | longest path into a flip-flop |
+|---|---|---|---|---|
+| tt | 0.989 | 0.322 | op[1] -> u15_mcml_latch, 0.178 ns through 2 cells | u12_mcml_latch -> u61_mcml_dff, 4.864 ns through 6 cells |
+| ss | 0.889 | 0.351 | u12_mcml_latch -> u61_mcml_dff, 5.042 ns through 6 cells | u12_mcml_latch -> u61_mcml_dff, 5.042 ns through 6 cells |
 
 OpenSTA with `lib/nac130_<corner>.lib` and the SPEF of OpenRCX (kit rules `rules.openrcx.sky130A.nom.calibre`); inputs and outputs against a 5 ns clock (virtual when the block has no registers), 0.1 ns input slew, 5 fF output load.
 
