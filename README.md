@@ -150,7 +150,7 @@ each gate bench (it needs >= 100 fF on the track to settle, `reports/mcml_bias.m
 
 ## The routed block (issue 7)
 
-`make block` -> `reports/block.md`; `tests/test_block.py` runs the same flow (about three minutes on
+`make block` -> `reports/block.md`; `tests/test_block.py` runs the same flow (about seven minutes on
 2 CPUs; see `reports/ci_time.md`). `python -m block.netlist` writes a 4-bit ALU (carry-select adder, XOR/AND/OR, result
 select, parity) from whichever row cells `nac130.cells.ALL` holds: each cell's role (XOR2, MUX4,
 full adder, flip-flop, converter, ...) is read from its Liberty functions, a missing cell is
@@ -160,4 +160,6 @@ met1 rails with met4 straps, joins every row's RFN/RFP met2 tracks with met3 str
 left/right end taps, blocks met2 over the bias tracks for the routers, places, fills and routes
 signals on met1-met4. `block.gds` merges DEF and cell GDS; then Magic `drc(full)`, the kit's
 deck, Magic extraction + netgen LVS against OpenROAD's netlist with supply pins over
-`cells/schematics/`, and OpenSTA at tt and ss with OpenRCX SPEF. Nothing routed is committed.
+`cells/schematics/`, and OpenSTA at tt and ss with OpenRCX SPEF (the worst-slack path and the
+longest path into a flip-flop). With the full adder in the rows, detailed routing needs ~27
+iterations to clear its last met1 shorts (0 violations in the end). Nothing routed is committed.
