@@ -15,7 +15,7 @@ from ..spec import CellSpec, Chain, Gate, LiLink, LiRect, Met2Run, Wire
 
 TAIL = Gate("RFN", l=1.0)              # the MCML buffer's tail halves (2 x 0.42/1.0)
 LOAD = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)  # the MCML buffer's loads
-WN, WP = 0.42, 0.79                    # MCML pair / load widths (as nac130_mcml_buf_1)
+WN, WP = 0.42, 0.79                    # MCML pair width; the m2c amplifier's pfets (as wide as the loads)
 CWN, CWP = 0.65, 0.96                  # CMOS inverter (as nac130_inv_1)
 N_MID, P_MID = 1.00, 2.855
 C_NMID, C_PMID = 1.115, 2.77
