@@ -9,7 +9,14 @@ export TMPDIR   ?= /tmp
 export PYTHONPATH := $(CURDIR)/src
 JOBS    ?= $(shell nproc)
 
-.PHONY: all venv gds signoff kitxor drafts verilog test clean
+# The kit is read from PDK, not assumed: stop at once, in one line, when it is
+# not there (`make unmet` and `make brief` need no kit).
+ifeq ($(filter-out unmet brief,$(or $(MAKECMDGOALS),all)),)
+else ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/.),)
+$(error kit '$(PDK)' not found: $(PDK_ROOT)/$(PDK) does not exist (PDK_ROOT=$(PDK_ROOT), PDK=$(PDK)))
+endif
+
+.PHONY: all venv gds signoff kitxor drafts verilog test clean brief unmet release
 
 all: signoff kitxor lint
 
@@ -36,9 +43,24 @@ signoff: $(VPY)
 kitxor: gds
 	$(VPY) -m signoff.kit_xor build/gds/nac130.gds
 
-# Cells drawn but not yet within every limit (see src/nac130/cells/mcml.py).
+# Cells drawn but not yet within every limit (the bias cells; tech/unmet.toml
+# lists their failing points, and the test suite runs the same sign-off).
 drafts: $(VPY)
-	-$(VPY) -m signoff.flow --drafts --jobs $(JOBS) --report reports/drafts.md
+	$(VPY) -m signoff.flow --drafts --jobs $(JOBS) --report reports/drafts.md
+
+# The brief, copied by command from the shared folder (never retyped).
+BRIEF_SRC ?= ../shared/brief.toml
+brief:
+	cp $(BRIEF_SRC) tech/brief.toml
+
+# The one list of what is not built or not met (tech/unmet.toml); CI ends with it.
+# Standard library only: it prints whatever the tests did.
+unmet:
+	$(PY) -m signoff.unmet
+
+# Tag and package LEF, Liberty and Verilog; refused while the unmet list holds a row.
+release: $(VPY)
+	$(VPY) -m signoff.release
 
 test: $(VPY)
 	$(VPY) -m pytest -q

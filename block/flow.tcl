@@ -2,6 +2,8 @@
 # Plain OpenROAD (openroad -exit block/flow.tcl); inputs from the environment
 # (set by block.flow): TLEF CELL_LEF LIB_TT VERILOG TOP OUT RCX UTIL TAP_CELL
 # FILL_CELLS SITE BIAS_PINS (1: block pins RFN/RFP; 0: bias cells feed them).
+# No step draws random numbers: pins are placed by matching after the first
+# global placement, and detailed_route keeps its default order (no -or_seed).
 foreach v {TLEF CELL_LEF LIB_TT VERILOG TOP OUT RCX UTIL TAP_CELL FILL_CELLS SITE BIAS_PINS
            TAP_DISTANCE RFN_Y RFP_Y} {
   if {![info exists ::env($v)]} { puts "BLOCK_ERROR missing env $v"; exit 1 }
@@ -140,7 +142,8 @@ foreach r $rows {
 
 stage {placement}
 # -- placement
-place_pins -hor_layers met3 -ver_layers met4 -corner_avoidance 4 -min_distance 2 -random
+# (A random pin placement before this step was dropped: this OpenROAD calls
+# -random and -random_seed obsolete and skips the command, PPL-0113.)
 global_placement -skip_io -density [expr {$UTIL / 100.0 + 0.1}]
 place_pins -hor_layers met3 -ver_layers met4 -corner_avoidance 4 -min_distance 2
 global_placement -density [expr {$UTIL / 100.0 + 0.1}]

@@ -13,6 +13,21 @@ os.environ.setdefault("TMPDIR", "/tmp")
 from nac130 import arrays, cells, template  # noqa: E402
 from nac130.canvas import DBU, Canvas  # noqa: E402
 from nac130.generate import build  # noqa: E402
+from signoff.tools import ToolError, kit_dir  # noqa: E402
+
+# the kit every test reads: $PDK_ROOT/$PDK, checked once at import
+try:
+    KIT = kit_dir()
+    KIT_ERROR = ""
+except ToolError as _e:
+    KIT, KIT_ERROR = None, str(_e)
+
+
+def pytest_configure(config):
+    """A PDK_ROOT / PDK naming no sky130A kit stops the whole run at once, with
+    the one-line reason (no test would mean anything without the kit)."""
+    if KIT_ERROR:
+        pytest.exit(KIT_ERROR, returncode=2)
 
 
 @pytest.fixture(scope="session")

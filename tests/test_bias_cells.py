@@ -13,7 +13,7 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from naclint import library, runner  # noqa: E402
 from nac130 import build, cells, template  # noqa: E402
-from signoff import bias_bench, magic, ngspice  # noqa: E402
+from signoff import bias_bench, flow, magic, ngspice, tools, unmet  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 RFN, RFP, BUF = "nac130_mcml_rfn_1", "nac130_mcml_rfp_1", "nac130_mcml_buf_1"
@@ -114,3 +114,24 @@ def test_tied_pin_lef_shape_is_checked_on_its_bias_net(gds, tmp_path):
     lib, rules, _ = library.load(inp)
     f, _, _ = runner.run(lib, rules, ["views"], tmp_path / "work2", {"pex": False})
     assert any(x.cell == RFN and "IREF" in x.message for x in f)
+
+
+def test_bias_cells_at_every_point(tmp_path_factory):
+    """The drafts' whole sign-off, as `make drafts` runs it: DRC, the kit's deck
+    and LVS pass; the DC tests run every IREF and supply at tt, ss and ff, and
+    the points past their limits are exactly those of figure.bias_dc in the
+    unmet list (tech/unmet.toml): an unlisted miss or a listed point met now
+    fails."""
+    out = flow.signoff([RFN, RFP], tmp_path_factory.mktemp("drafts"), jobs=tools.cpus())
+    res = out["results"]
+    assert set(res) == {RFN, RFP, flow.ARRAY}
+    broken = {(n, k): s.message for n, st in res.items() for k, s in st.items()
+              if s.ok is False and not s.figures_only}
+    assert not broken, broken
+    dc = {k for k in res[RFN] if k.startswith(("sim_", "dc_"))}
+    assert dc == {"sim_tt", "sim_ss", "dc_ff"} and set(res[RFP]) >= dc
+    measured = {p: v for n in (RFN, RFP) for s in res[n].values()
+                for p, v in s.fails.get("figure.bias_dc", {}).items()}
+    assert not {f for n in (RFN, RFP) for s in res[n].values() for f in s.fails} - {"figure.bias_dc"}
+    problems = unmet.check_figure("figure.bias_dc", measured)
+    assert not problems, "\n".join(problems)

@@ -66,8 +66,9 @@ endmodule
     return subprocess.run(["vvp", str(exe)], capture_output=True, text=True, check=True).stdout
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 def test_netlist_is_the_alu(tmp_path):
+    missing = [t for t in ("iverilog", "vvp") if shutil.which(t) is None]
+    assert not missing, f"not on PATH (needed to simulate the block netlist): {', '.join(missing)}"
     b = netlist.build(LIB_TT)
     v = tmp_path / f"{TOP}.v"
     v.write_text(netlist.verilog(b))

@@ -1,14 +1,12 @@
 """No library cell reproduces a kit cell; the check catches a planted copy."""
-import os
-from pathlib import Path
-
 import klayout.db as kdb
 
 from nac130 import cells
 from nac130.build import write_gds
 from signoff import kit_xor
+from signoff.tools import kit_dir
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).joinpath(*kit_xor.KIT_GDS)
+KIT = kit_dir().joinpath(*kit_xor.KIT_GDS)
 
 
 def test_library_reproduces_no_kit_cell(tmp_path):

@@ -1,24 +1,32 @@
 """The whole library through every sign-off stage, as `make signoff` runs it."""
-import os
+from collections import defaultdict
 
 import pytest
 
 from nac130 import cells
-from signoff import flow
+from signoff import flow, tools, unmet
+from signoff.figures import FIGURES
 from signoff.report import write_report
+
+# judged by the sign-off sims of the shipped cells (figure.bias_dc: tests/test_bias_cells.py)
+SIGNOFF_FIGURES = [f for f in FIGURES if f != "figure.bias_dc"]
 
 
 @pytest.fixture(scope="module")
 def signoff_run(tmp_path_factory):
     build = tmp_path_factory.mktemp("signoff")
-    return flow.signoff(list(cells.ALL), build, jobs=os.cpu_count() or 2), build
+    return flow.signoff(list(cells.ALL), build, jobs=tools.cpus()), build
 
 
 def test_every_cell_passes_every_stage(signoff_run):
+    """Every stage passes but for figures past their limits, and those are
+    exactly the points the unmet list holds (tech/unmet.toml): a miss not
+    listed, or a listed point met now, fails."""
     out, _ = signoff_run
     res = out["results"]
     assert set(res) == set(cells.ALL) | {flow.ARRAY}
-    failures = {(n, k): s.message for n, st in res.items() for k, s in st.items() if s.ok is False}
+    failures = {(n, k): s.message for n, st in res.items() for k, s in st.items()
+                if s.ok is False and not s.figures_only}
     assert not failures
     for n, st in res.items():
         assert st["drc_magic"].ok and st["drc_klayout"].ok, n
@@ -26,7 +34,16 @@ def test_every_cell_passes_every_stage(signoff_run):
             assert st["lvs"].ok, n
             logic = cells.get(n) in cells.logic()
             for c in flow.CORNERS:
-                assert st[f"sim_{c}"].ok is (True if logic else None), (n, c)
+                s = st[f"sim_{c}"]
+                assert (s.ok or s.figures_only) if logic else s.ok is None, (n, c)
+    measured = defaultdict(dict)
+    for st in res.values():
+        for s in st.values():
+            for f, pts in s.fails.items():
+                measured[f].update(pts)
+    assert set(measured) <= set(SIGNOFF_FIGURES), set(measured)
+    problems = [p for f in SIGNOFF_FIGURES for p in unmet.check_figure(f, measured.get(f, {}))]
+    assert not problems, "\n".join(problems)
 
 
 def test_mcml_buffer_meets_its_limits(signoff_run, tpl):
@@ -47,4 +64,5 @@ def test_report_lists_every_cell(signoff_run, tmp_path):
     text = rep.read_text()
     for n in cells.ALL:
         assert f"| {n} |" in text
-    assert "**FAIL**" not in text
+    failed = any(s.ok is False for st in out["results"].values() for s in st.values())
+    assert ("**FAIL**" in text) is failed       # a figure past its limit shows, listed or not

@@ -11,6 +11,9 @@ import pytest
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from naclint import damage, library, runner  # noqa: E402
+from naclint.checks import ALL, abutment, wells  # noqa: E402
+from naclint.checks.differential import EXTRACTED_C  # noqa: E402
+from naclint.errors import CheckError, CheckFailure  # noqa: E402
 from naclint.readers import spice  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
@@ -31,12 +34,49 @@ def clean_gds(tmp_path_factory) -> Path:
     return out
 
 
-def lint(gds: Path, checks=None, cdl=(CDL,), pex=False, workdir=None, cells=None):
+def lint_run(gds: Path, checks=None, cdl=(CDL,), pex=False, workdir=None, cells=None):
+    """(findings, context) of naclint on `gds`; raises CheckError if a check failed on a cell."""
     inp = library.Inputs(gds=gds, cdl=list(cdl), template=TEMPLATE, rules=dict(RULES),
                          rules_source="tests", cells=cells)
     lib, rules, _ = library.load(inp)
     f, ctx, _ = runner.run(lib, rules, checks, workdir or gds.parent / "work", {"pex": pex})
-    return f
+    return f, ctx
+
+
+def lint(gds: Path, checks=None, cdl=(CDL,), pex=False, workdir=None, cells=None):
+    return lint_run(gds, checks, cdl, pex, workdir, cells)[0]
+
+
+def _output_paired(spec) -> bool:
+    return any(t in spec.outputs and f in spec.outputs for t, f in spec.pairs)
+
+
+def mcml_cells(names) -> set[str]:
+    """The registry's MCML cells: family mcml, and converters with an output pair."""
+    from nac130 import cells
+    return {n for n in names if cells.ALL[n].family == "mcml"
+            or (cells.ALL[n].family == "converter" and _output_paired(cells.ALL[n]))}
+
+
+def assert_every_check_ran(ctx, checks) -> None:
+    """Each check ran to completion on every cell it applies to, and says why for
+    every other cell, where that reason is true (from the registry)."""
+    from nac130 import cells
+    names = set(ctx.lib.cell_names)
+    for check in checks:
+        unaccounted = names - ctx.ran[check] - set(ctx.not_applicable.get(check, {}))
+        assert not unaccounted, f"{check} neither ran on these cells nor says why: {sorted(unaccounted)}"
+    paired = {n for n in names if cells.ALL[n].pairs}
+    with_output_pair = {n for n in paired if _output_paired(cells.ALL[n])}
+    # a reason only where it is true: no pairs, or pairs that are all inputs
+    want_na = {"differential": names - paired, EXTRACTED_C: paired - with_output_pair}
+    got_na = {k: set(v) for k, v in ctx.not_applicable.items() if v}
+    assert got_na == {k: v for k, v in want_na.items() if v and k.split(".")[0] in checks}, ctx.not_applicable
+    assert ctx.ran[EXTRACTED_C] == with_output_pair
+    mcml = mcml_cells(names)
+    assert mcml, "no MCML cell in the library"
+    for key in ("differential", EXTRACTED_C, "bias"):
+        assert mcml <= ctx.ran[key], f"{key} did not run on {sorted(mcml - ctx.ran[key])}"
 
 
 def damaged(clean: Path, tmp_path: Path, fn, *args) -> Path:
@@ -49,13 +89,64 @@ def damaged(clean: Path, tmp_path: Path, fn, *args) -> Path:
 
 
 def test_clean_library_is_clean(clean_gds):
-    f = lint(clean_gds, NO_PA, pex=True)
+    """Clean, and clean because every check ran: a broken extraction fails here."""
+    assert sorted(NO_PA + ["pin_access"]) == sorted(ALL)
+    f, ctx = lint_run(clean_gds, NO_PA, pex=True)
     assert f == [], "\n".join(x.text() for x in f)
+    assert ctx.errors == []
+    assert_every_check_ran(ctx, NO_PA)
 
 
 def test_clean_library_pin_access(clean_gds):
-    f = lint(clean_gds, ["pin_access"])
+    f, ctx = lint_run(clean_gds, ["pin_access"])
     assert f == [], "\n".join(x.text() for x in f)
+    assert ctx.ran["pin_access"] == set(ctx.lib.cell_names) and not ctx.not_applicable
+
+
+def test_no_pex_says_extraction_not_applicable(clean_gds):
+    f, ctx = lint_run(clean_gds, ["differential"], pex=False)
+    assert f == [] and not ctx.ran[EXTRACTED_C]
+    na = ctx.not_applicable[EXTRACTED_C]
+    assert mcml_cells(ctx.lib.cell_names) <= {c for c, why in na.items() if "--no-pex" in why}
+    assert mcml_cells(ctx.lib.cell_names) <= ctx.ran["differential"]
+
+
+def _break(monkeypatch, module, name: str, cell: str) -> None:
+    """`module.name(ctx, c, ...)` raises ValueError on `cell` (a planted naclint bug)."""
+    real = getattr(module, name)
+
+    def broken(ctx, c, *args):
+        if c.name == cell:
+            raise ValueError("planted failure")
+        return real(ctx, c, *args)
+    monkeypatch.setattr(module, name, broken)
+
+
+def test_check_failing_on_a_cell_is_an_error(clean_gds, tmp_path, monkeypatch):
+    """The failing cell is an error and not counted as checked; the same check still
+    reports the other cells' findings and the run raises only after every check."""
+    bad = damaged(clean_gds, tmp_path, damage.nwell_edge, "nac130_mcml_xor2_1", 0.3)
+    _break(monkeypatch, wells, "check_cell", MCML)
+    with pytest.raises(CheckError) as e:
+        lint_run(bad, ["wells", "bias"])
+    err = e.value
+    assert err.errors == [CheckFailure("wells", MCML, "ValueError: planted failure")]
+    assert MCML not in err.ctx.ran["wells"] and "nac130_mcml_xor2_1" in err.ctx.ran["wells"]
+    assert any(x.cell == "nac130_mcml_xor2_1" and x.check == "wells" for x in err.findings)
+    assert err.ctx.ran["bias"] == set(err.ctx.lib.cell_names)       # the next check ran too
+
+
+def test_check_failing_on_the_library_is_an_error(clean_gds, monkeypatch):
+    """A failure outside any one cell's work (abutment's side-by-side comparison):
+    an error on the library, and no cell counts as checked by that check."""
+    def broken(*args):
+        raise KeyError("planted")
+    monkeypatch.setattr(abutment, "_side_by_side", broken)
+    with pytest.raises(CheckError) as e:
+        lint_run(clean_gds, ["abutment", "wells"])
+    assert [(x.check, x.cell) for x in e.value.errors] == [("abutment", runner.LIBRARY)]
+    assert "KeyError" in e.value.errors[0].cause
+    assert not e.value.ctx.ran["abutment"] and e.value.ctx.ran["wells"] == set(e.value.ctx.lib.cell_names)
 
 
 def test_pin_access_finds_points_on_outputs(clean_gds):
@@ -147,7 +238,7 @@ def test_abutment_seam_spacing(clean_gds, tmp_path):
 
 def test_views_on_kit_library_and_small_cases(tmp_path):
     """LEF vs Liberty vs CDL on two kit cells (clean), then on small cases (pins, area)."""
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    kit = library.default_techlef().parents[1]     # the kit's sky130_fd_sc_hd, under signoff.tools.kit_dir()
     cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
     lib, rules, _ = library.load(library.Inputs(
         lef=kit / "lef" / "sky130_fd_sc_hd.lef", liberty=kit / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib",

@@ -22,6 +22,9 @@ TEMPLATE = REPO / "tech" / "nac130_template.toml"
 CDL = REPO / "cells" / "schematics"
 BASE = ["--template", str(TEMPLATE), "--rule", "naclint.min_pin_access=1", "--no-pex"]
 CLEAN_CHECKS = ["--checks", "abutment", "wells", "offgrid", "views", "differential", "bias"]
+MCML = "nac130_mcml_buf_1"
+# the flags a manifest stands for (tests/cases/naclint/nac130.toml), pex on, every check
+MANIFEST_FLAGS = ["--cdl", CDL, "--template", TEMPLATE, "--rule", "naclint.min_pin_access=1"]
 
 
 @pytest.fixture(scope="module")
@@ -29,6 +32,15 @@ def gds(tmp_path_factory) -> Path:
     from nac130 import build, cells
     out = tmp_path_factory.mktemp("cli") / "nac130.gds"
     build.write_gds([n for n in cells.ALL if (CDL / f"{n}.spice").exists()], out)
+    return out
+
+
+@pytest.fixture(scope="module")
+def mcml_gds(tmp_path_factory) -> Path:
+    """A library of one MCML cell."""
+    from nac130 import build
+    out = tmp_path_factory.mktemp("cli_mcml") / "mcml.gds"
+    build.write_gds([MCML], out)
     return out
 
 
@@ -132,3 +144,73 @@ def test_bad_manifest(capsys, tmp_path):
     m = tmp_path / "m.toml"
     m.write_text("gds = \n")
     assert "m.toml: malformed manifest" in _bad(capsys, m)
+
+
+def _errors(err: str) -> list[str]:
+    return [ln for ln in err.splitlines() if ln.startswith("naclint: error: ")]
+
+
+def _fake_magic(tmp_path: Path, monkeypatch) -> None:
+    """A `magic` first on PATH that prints nothing and exits 0 (a broken install)."""
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    (bin_ / "magic").write_text("#!/bin/sh\nexit 0\n")
+    (bin_ / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_broken_magic_is_an_error(capsys, mcml_gds, tmp_path, monkeypatch):
+    _fake_magic(tmp_path, monkeypatch)
+    rc, out, err = run(capsys, "--gds", mcml_gds, *MANIFEST_FLAGS, "--workdir", tmp_path / "w")
+    assert rc == 2, out + err
+    assert _errors(err) == [next(ln for ln in err.splitlines() if "Magic extraction" in ln)], err
+    line = _errors(err)[0]
+    assert line.startswith(f"naclint: error: check differential on {MCML}: Magic extraction of {MCML} failed: ")
+    assert "no sentinel" in line and "(log " in line and "Traceback" not in err
+    assert "0 finding(s) in 1 cell(s); 1 check error(s)" in err    # the other checks still ran
+
+
+def test_magic_missing_is_an_error(capsys, mcml_gds, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))       # no magic anywhere
+    rc, out, err = run(capsys, "--gds", mcml_gds, *MANIFEST_FLAGS, "--workdir", tmp_path / "w")
+    assert rc == 2, out + err
+    assert _errors(err) == [f"naclint: error: check differential on {MCML}: magic not found on PATH: "
+                            "the extracted-capacitance check needs it (--no-pex turns that part off)"], err
+
+
+def test_no_pex_says_why_extraction_did_not_run(capsys, mcml_gds, tmp_path, monkeypatch):
+    _fake_magic(tmp_path, monkeypatch)              # never called with --no-pex
+    rc, out, err = run(capsys, "--gds", mcml_gds, *MANIFEST_FLAGS, "--no-pex", "--workdir", tmp_path / "w")
+    assert rc == 0, out + err
+    assert not _errors(err)
+    assert (f"naclint: note: check differential.extracted_c not applicable to 1 cell(s) ({MCML}): --no-pex"
+            in err), err
+
+
+def test_unexpected_exception_is_an_error(capsys, gds, tmp_path, monkeypatch):
+    """A check raising ValueError on one cell: exit 2 naming check, cell and cause;
+    the same check's and the other checks' findings are still printed, and JSON
+    lists the error."""
+    from naclint import damage
+    from naclint.checks import offgrid
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    damage.nwell_edge(ly, "nac130_inv_1", 0.2)            # a wells finding on inv_1
+    damage.pin_offgrid(ly, MCML, "Z", 0.002)              # an offgrid finding after inv_1
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    real = offgrid.check_cell
+
+    def broken(ctx, c):
+        if c.name == "nac130_inv_1":
+            raise ValueError("planted failure")
+        return real(ctx, c)
+    monkeypatch.setattr(offgrid, "check_cell", broken)
+    rc, out, err = run(capsys, "--gds", bad, "--cdl", CDL, *BASE, *CLEAN_CHECKS, "--workdir", tmp_path)
+    assert rc == 2, out + err
+    assert _errors(err) == ["naclint: error: check offgrid on nac130_inv_1: ValueError: planted failure"], err
+    assert "nac130_inv_1: [wells]" in out and f"{MCML}: [offgrid]" in out
+    rc, out, _ = run(capsys, "--gds", bad, "--cdl", CDL, *BASE, *CLEAN_CHECKS, "--json", "--workdir", tmp_path)
+    data = json.loads(out)
+    assert rc == 2 and data["count"] > 0
+    assert data["errors"] == [{"check": "offgrid", "cell": "nac130_inv_1", "cause": "ValueError: planted failure"}]

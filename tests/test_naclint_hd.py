@@ -1,6 +1,6 @@
 """naclint on a handful of the kit's own sky130_fd_sc_hd cells, with that library's
-template (tests/cases/hd): it runs, reports its MCML checks skipped, lists cells it
-cannot check, and the general fixes found by reviewing its findings hold."""
+template (tests/cases/hd): it runs, reports its MCML checks not applicable, lists cells
+a check does not apply to, and the general fixes found by reviewing its findings hold."""
 from __future__ import annotations
 
 import json
@@ -15,15 +15,12 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 from naclint import library, runner  # noqa: E402
 from naclint.checks.wells import _not_enclosed  # noqa: E402
 from naclint.cli import main  # noqa: E402
+from naclint.errors import CheckError, CheckFailure  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 MANIFEST = REPO / "tests" / "cases" / "hd" / "sky130_fd_sc_hd.toml"
 P = "sky130_fd_sc_hd__"
 CELLS = [P + c for c in ("inv_1", "conb_1", "dfbbn_1", "tap_1", "lpflow_lsbuf_lh_isowell_4", "dlclkp_1")]
-
-pytestmark = pytest.mark.skipif(not Path(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd").is_dir(),
-                                reason="the kit's sky130_fd_sc_hd is not installed")
-
 
 @pytest.fixture(scope="module")
 def hd(tmp_path_factory):
@@ -34,18 +31,18 @@ def hd(tmp_path_factory):
     return lib, findings, ctx
 
 
-def test_mcml_checks_reported_skipped(hd):
+def test_mcml_checks_reported_not_applicable(hd):
     lib, _, ctx = hd
     for check in ("differential", "bias"):
-        assert set(ctx.skipped[check]) == set(CELLS)
-        assert all("MCML check" in r for r in ctx.skipped[check].values())
+        assert set(ctx.not_applicable[check]) == set(CELLS) and not ctx.ran[check]
+        assert all("MCML check" in r for r in ctx.not_applicable[check].values())
 
 
 def test_unchecked_cells_listed_not_fatal(hd):
     lib, findings, ctx = hd
     tap = P + "tap_1"
     assert lib.missing[tap] == ["liberty"]                       # physical-only cell: no Liberty
-    assert "no cell boundary" in ctx.skipped["abutment"][tap]    # no outline in the kit GDS
+    assert "no cell boundary" in ctx.not_applicable["abutment"][tap]    # no outline in the kit GDS
     assert any(f.cell == tap and "no boundary" in f.message for f in findings)
 
 
@@ -76,16 +73,18 @@ def test_euclidean_enclosure():
     assert not _not_enclosed(outer, kdb.Region(kdb.Box(-50, 125, 875, 875)), 0.125).is_empty()
 
 
-def test_cli_json_lists_skipped(capsys):
+def test_cli_json_lists_not_applicable(capsys):
     rc = main(["check", str(MANIFEST), "--no-pex", "--json", "--cells", P + "inv_1", P + "fill_1"])
     out = json.loads(capsys.readouterr().out)
     assert rc == 1   # the kit's inv_1 deviates from naclint's on-track pin rule; fill_1 has no outline
-    assert set(out["skipped"]["bias"]) == {P + "inv_1", P + "fill_1"}
+    assert set(out["not_applicable"]["bias"]) == {P + "inv_1", P + "fill_1"}
+    assert out["errors"] == []
     assert out["missing"] == {P + "fill_1": ["liberty"]}
 
 
-def test_a_cell_naclint_cannot_check_is_listed(monkeypatch, tmp_path):
-    """An internal error on one cell is listed with its reason; the others are still checked."""
+def test_a_cell_naclint_cannot_check_is_an_error(monkeypatch, tmp_path):
+    """An internal error on one cell is an error naming check, cell and cause, never a
+    not-applicable reason; the other cells are still checked."""
     from naclint.checks import offgrid
     real = offgrid.check_cell
 
@@ -98,6 +97,9 @@ def test_a_cell_naclint_cannot_check_is_listed(monkeypatch, tmp_path):
     inp = library.read_manifest(MANIFEST)
     inp.cells = [P + "inv_1", P + "conb_1"]
     lib, rules, _ = library.load(inp)
-    findings, ctx, _ = runner.run(lib, rules, ["offgrid"], tmp_path, {"pex": False})
-    assert "planted failure" in ctx.skipped["offgrid"][P + "conb_1"]
-    assert any(f.cell == P + "inv_1" for f in findings)
+    with pytest.raises(CheckError) as e:
+        runner.run(lib, rules, ["offgrid"], tmp_path, {"pex": False})
+    assert e.value.errors == [CheckFailure("offgrid", P + "conb_1", "ValueError: planted failure")]
+    assert not e.value.ctx.not_applicable["offgrid"]
+    assert e.value.ctx.ran["offgrid"] == {P + "inv_1"}
+    assert any(f.cell == P + "inv_1" for f in e.value.findings)

@@ -9,9 +9,10 @@ import pytest
 from naclint import rules as nrules
 from naclint.errors import InputError
 from naclint.readers import gds, layers, lef, liberty, spice, techlef
+from signoff.tools import kit_dir
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+KIT = kit_dir() / "libs.ref" / "sky130_fd_sc_hd"
 CASES = Path(__file__).parent / "cases" / "naclint"
 
 

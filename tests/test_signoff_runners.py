@@ -14,7 +14,7 @@ import klayout.db as kdb
 import pytest
 
 from signoff import klayout_deck, magic, netgen, ngspice
-from signoff.tools import ToolError, run_tool
+from signoff.tools import ToolError, kit_dir, run_tool
 
 PDK_ROOT = os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
@@ -23,7 +23,7 @@ PDK_ROOT = os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 def _tools_present():
     missing = [t for t in ("magic", "klayout", "netgen", "ngspice") if shutil.which(t) is None]
     assert not missing, f"sign-off tools missing from PATH: {missing}"
-    assert Path(PDK_ROOT, "sky130A").is_dir(), f"no SKY130 PDK under {PDK_ROOT}"
+    kit_dir()       # ToolError naming the kit and its folder when $PDK_ROOT/$PDK is not there
 
 
 # ---------------------------------------------------------------- GDS builders
@@ -319,8 +319,13 @@ def test_ngspice_parsers() -> None:
 
 def test_model_lib_line(monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    monkeypatch.delenv("PDK", raising=False)        # unset: the default kit
     assert ngspice.model_lib_line("tt") == \
-        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
+        f".lib {kit_dir()}/libs.tech/combined/sky130.lib.spice tt"
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(ToolError, match="kit 'nokit' not found"):
+        ngspice.model_lib_line("tt")
+    monkeypatch.delenv("PDK")
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(ToolError):
         ngspice.model_lib_line("tt")

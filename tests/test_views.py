@@ -225,8 +225,7 @@ def _sta(libs: list[Path], tmp_path: Path) -> str:
                                  "set_input_transition 0.1 [all_inputs]", "set_load 0.005 [all_outputs]",
                                  "report_checks -path_delay max -group_path_count 100 -digits 4",
                                  'puts "STA_DONE"', "exit"]) + "\n")
-    r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                       timeout=120)
+    r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     return r.stdout + r.stderr
 
 
@@ -269,11 +268,8 @@ def test_compare_hd_stimulus_sensitises_output():
     """The hd stimulus comes from the Liberty function: mux2 select low pulses A0,
     xor2 follows ours' side state; an insensitive function is an error."""
     from charlib import compare_hd
-    import os
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).joinpath(*compare_hd.HD_DIR, "lib",
-                                                                "sky130_fd_sc_hd__tt_025C_1v80.lib")
-    if not kit.is_file():
-        pytest.skip("no sky130_fd_sc_hd Liberty")
+    kit = compare_hd._kit("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")     # under signoff.tools.kit_dir()
+    assert kit.is_file(), f"the kit's sky130_fd_sc_hd tt Liberty is missing: {kit}"
     text = kit.read_text()
     mux = compare_hd._hd_cell(text, "sky130_fd_sc_hd__mux2_1")
     assert compare_hd.hd_stimulus(mux, "A0") == ("A0", "X", {"A1": 0, "S": 0}, True)

@@ -31,7 +31,7 @@ from nac130 import cells as _registry, template as _template
 from nac130.build import write_gds
 from nac130.generate import LayoutError
 from signoff import klayout_deck, magic, netgen
-from signoff.tools import ToolError, pdk_file
+from signoff.tools import ToolError, cpus, exit_unless_kit, kit_dir, pdk_file
 
 from . import gds as _gds, lvs as _lvs, netlist as _netlist
 from .cells import BlockError
@@ -64,14 +64,15 @@ def _env(out: Path, lib: Path, tpl, cells, threads: int) -> dict[str, str]:
     return env
 
 
-def _run(cmd: list[str], env: dict, log: Path, cwd: Path, timeout: float) -> str:
-    """Run a tool with `env`; its output (also in `log`).  Failures to start or
-    finish come back as text naming the tool: callers look for their sentinel."""
+def _run(cmd: list[str], env: dict, log: Path, cwd: Path) -> str:
+    """Run a tool with `env`; its output (also in `log`).  A failure to start
+    comes back as text naming the tool: callers look for their sentinel.  No
+    time limit: the scripts bound their own work."""
     try:
         p = subprocess.run(cmd, env=env, cwd=cwd, stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True, errors="replace", timeout=timeout)
+                           stderr=subprocess.STDOUT, text=True, errors="replace")
         text = p.stdout
-    except (OSError, subprocess.TimeoutExpired) as e:
+    except OSError as e:
         text = f"{cmd[0]}: {e}\n"
     log.write_text(text)
     return text
@@ -85,6 +86,7 @@ def _grab(pattern: str, text: str, cast=str):
 def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
     """Run every step; return the results (also written to out/result.json)."""
     t0 = time.monotonic()
+    kit_dir()       # a wrong PDK stops here, before any step
     tpl = _template.default()
     out.mkdir(parents=True, exist_ok=True)
     res: dict = {"ok": False, "steps": {}, "threads": threads}
@@ -113,7 +115,7 @@ def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
             env["UTIL"] = str(util)
             res["util_target"] = util
             text = _run(["openroad", "-exit", "-no_init", str(REPO / "block" / "flow.tcl")],
-                        env, out / "openroad.log", out, 1800)
+                        env, out / "openroad.log", out)
             if "over an end-cap bias column" not in text:
                 break
         return text
@@ -139,10 +141,11 @@ def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
     work = out / "signoff"
 
     def checks():
+        # one folder per concurrent step
         with ThreadPoolExecutor(max_workers=2) as ex:
-            fm = ex.submit(magic.drc, gds, TOP, work)
-            fk = ex.submit(klayout_deck.run_deck, gds, TOP, work, 1)
-            fe = ex.submit(lvs_step, gds, out, work)
+            fm = ex.submit(magic.drc, gds, TOP, work / "drc_magic")
+            fk = ex.submit(klayout_deck.run_deck, gds, TOP, work / "drc_klayout", 1)
+            fe = ex.submit(lvs_step, gds, out, work / "lvs")
             fs = {c: ex.submit(sta_step, c, out, lib) for c in CORNERS}
             return fm.result(), fk.result(), fe.result(), {c: f.result() for c, f in fs.items()}
 
@@ -175,7 +178,7 @@ def sta_step(corner: str, out: Path, lib: Path) -> dict:
                VERILOG=str(out / f"{TOP}_routed.v"), SPEF=str(out / f"{TOP}.spef"),
                TOP=TOP, PERIOD=f"{PERIOD_NS:g}")
     log = out / f"sta_{corner}.log"
-    text = _run(["sta", "-exit", str(REPO / "block" / "sta.tcl")], env, log, out, 600)
+    text = _run(["sta", "-exit", str(REPO / "block" / "sta.tcl")], env, log, out)
     wns = _grab(r"^STA_WNS (\S+)", text, float)
     whs = _grab(r"^STA_WHS (\S+)", text, float)
     if "STA_DONE" not in text or wns is None:
@@ -208,7 +211,7 @@ def _finish(res: dict, out: Path, t0: float) -> dict:
 
 
 def report(res: dict) -> str:
-    cpu = (f"OpenROAD {res['threads']} threads, at most 2 jobs, {len(os.sched_getaffinity(0))} "
+    cpu = (f"OpenROAD {res['threads']} threads, at most 2 jobs, {cpus()} "
            f"CPUs available ({platform.machine()})")
     lines = ["# nac130 block (issue 7)", "",
              "Regenerate: `make block` (runs `python -m block.flow --report reports/block.md`).", "",
@@ -258,6 +261,7 @@ def report(res: dict) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    exit_unless_kit("block.flow")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=REPO / "build" / "block")
     ap.add_argument("--threads", type=int, default=2)

@@ -8,3 +8,4 @@ parasitic-extracted netlists, and the Liberty writer/reader around it.
 
 class CharError(RuntimeError):
     """A characterisation step failed; the message is one line naming the cause."""
+

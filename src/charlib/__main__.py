@@ -15,19 +15,20 @@ from pathlib import Path
 from nac130 import template as _template
 from nac130.generate import LayoutError
 from nac130.template import TemplateError
-from signoff.tools import ToolError
+from signoff.tools import ToolError, cpus, exit_unless_kit
 
 from . import CharError
 from .run import characterise_library
 
 
 def main(argv: list[str] | None = None) -> int:
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    exit_unless_kit("charlib")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=_template.REPO / "lib")
     ap.add_argument("--build", type=Path, default=_template.REPO / "build" / "charlib")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus())
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     os.environ.setdefault("TMPDIR", "/tmp")
     t0 = time.monotonic()
     try:

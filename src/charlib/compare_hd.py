@@ -31,7 +31,7 @@ from pathlib import Path
 from nac130 import cells as _cells
 from nac130 import template as _template
 from signoff import bias_point, ngspice
-from signoff.tools import ToolError
+from signoff.tools import ToolError, exit_unless_kit, kit_dir
 
 from nac130.output import write_or_fail
 
@@ -50,7 +50,7 @@ HD_MATCH: dict[str, str] = {
     "nac130_mcml_mux2_1": "sky130_fd_sc_hd__mux2_1",
     "nac130_mcml_xor2_1": "sky130_fd_sc_hd__xor2_1",
 }
-HD_DIR = ("sky130A", "libs.ref", "sky130_fd_sc_hd")
+HD_DIR = ("libs.ref", "sky130_fd_sc_hd")       # below the kit's folder (signoff.tools.kit_dir)
 T_RISE, T_FALL, T_STOP = 1.0, 11.0, 20.0    # ns
 T_SETTLE = 0.1                                # ns before each edge / the end: output sampled
 MIN_TOGGLE = 0.5                              # output must move >= this x its swing on each edge
@@ -69,8 +69,8 @@ class Figures:
 
 
 def _kit(*parts: str) -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root).joinpath(*HD_DIR, *parts)
+    """A path in the kit's sky130_fd_sc_hd; ToolError when PDK_ROOT / PDK name no kit."""
+    return kit_dir().joinpath(*HD_DIR, *parts)
 
 
 def liberty_figures(cell: libparse.Group, slew: float, load: float) -> Figures:
@@ -439,6 +439,8 @@ def report(ours_lib: Path, hd_lib: Path, hd_spice: Path, slew: float, load: floa
 
 
 def main(argv: list[str] | None = None) -> int:
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    exit_unless_kit("compare_hd")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=_template.REPO / "reports" / "compare_hd.md")
     ap.add_argument("--ours", type=Path, default=_template.REPO / "lib" / "nac130_tt.lib")
@@ -448,10 +450,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--load", type=float, default=0.005, help="pF")
     ap.add_argument("--build", type=Path, default=_template.REPO / "build" / "compare_hd")
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-    hd_lib = a.hd_lib or _kit("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
-    hd_spice = a.hd_spice or _kit("spice", "sky130_fd_sc_hd.spice")
     try:
+        kit_dir()       # the models come from the kit even with both hd files given
+        hd_lib = a.hd_lib or _kit("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+        hd_spice = a.hd_spice or _kit("spice", "sky130_fd_sc_hd.spice")
         for f in (a.ours, hd_lib, hd_spice):
             if not f.is_file():
                 raise CharError(f"{f}: no such file")

@@ -79,7 +79,7 @@ def characterise(ci: CellInfo, netlist: Path, ports: list[str], corner: Corner,
                  tb: Tables, lv: Levels, work: Path) -> CellData:
     """Run the one deck of `ci` at `corner` and fill a CellData."""
     text = deck(ci, str(netlist), ports, corner, tb, lv)
-    r = ngspice.run(text, work, f"{ci.name}_{corner.name}", timeout=900)
+    r = ngspice.run(text, work, f"{ci.name}_{corner.name}")
     if not r.ok:
         raise CharError(f"{ci.name} {corner.name}: ngspice: {r.message} (log {r.log})")
     vals = parse(Path(r.log).read_text(errors="replace"))

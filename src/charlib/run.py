@@ -47,10 +47,12 @@ def _one(spec: CellSpec, pex: tuple[Path, list[str]], build_dir: Path, corner: C
     netlist, ports = pex
     tb = TABLES[ci.family]
     lv = levels(ci.family, corner, tpl, any(p in ci.complement for p in ci.inputs))
-    d = characterise(ci, netlist, ports, corner, tb, lv, build_dir / "sim" / spec.name)
+    # one folder per (corner, cell): the corners of a cell run at the same time,
+    # and every ngspice run writes its .spiceinit into its folder
+    work = build_dir / "sim" / corner.name / spec.name
+    d = characterise(ci, netlist, ports, corner, tb, lv, work)
     if ci.clocked:
-        arcs, d.constraints, secs = sequential.clocked(ci, netlist, ports, corner, lv, tb, tpl,
-                                                       build_dir / "sim" / spec.name)
+        arcs, d.constraints, secs = sequential.clocked(ci, netlist, ports, corner, lv, tb, tpl, work)
         d.arcs += arcs
         d.seconds += secs
     return d

@@ -101,6 +101,7 @@ class CellSpec:
     notes: str = ""
     drives: tuple[str, ...] = ()                   # bias nets this cell drives (bias cells)
     ties: tuple[tuple[str, str], ...] = ()         # (pin, bias net) that are one net by design
+    brief: str = ""                                # the row of tech/brief.toml this cell builds
 
     @property
     def bias(self) -> tuple[str, ...]:
@@ -124,6 +125,7 @@ class PhysicalSpec:
     verilog: str = ""
     notes: str = ""
     chains: tuple = field(default=())
+    brief: str = ""                 # the row of tech/brief.toml this cell builds
 
     @property
     def bias(self) -> tuple[str, ...]:

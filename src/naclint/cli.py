@@ -1,4 +1,5 @@
-"""`naclint check`: lint a cell library. Exit 0 clean, 1 findings, 2 bad input."""
+"""`naclint check`: lint a cell library. Exit 0 clean, 1 findings, 2 bad input or a
+check that failed on a cell (an error naming the check, the cell and the cause)."""
 from __future__ import annotations
 
 import argparse
@@ -7,7 +8,7 @@ from pathlib import Path
 
 from . import library, report, runner
 from .checks import ALL
-from .errors import InputError
+from .errors import CheckError, InputError
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -29,7 +30,7 @@ def _parser() -> argparse.ArgumentParser:
     c.add_argument("--rule", action="append", default=[], metavar="KEY=VALUE",
                    help="a number the project states, e.g. naclint.min_pin_access=2")
     c.add_argument("--checks", nargs="+", choices=sorted(ALL), help="default: every check")
-    c.add_argument("--no-pex", action="store_true", help="skip Magic capacitance extraction")
+    c.add_argument("--no-pex", action="store_true", help="no Magic capacitance extraction (reported as not applicable)")
     c.add_argument("--workdir", type=Path, default=Path("build/naclint"))
     c.add_argument("--json", action="store_true", help="findings as JSON on stdout")
     c.add_argument("--lyrdb", type=Path, help="also write a KLayout marker database")
@@ -64,19 +65,31 @@ def _inputs(a: argparse.Namespace) -> library.Inputs:
 
 def main(argv: list[str] | None = None) -> int:
     a = _parser().parse_args(argv)
+    errors = []
     try:
         lib, rules, notes = library.load(_inputs(a))
         findings, ctx, per_check = runner.run(lib, rules, a.checks, a.workdir, {"pex": not a.no_pex})
+    except CheckError as e:   # every check still ran: report it all, then the errors
+        findings, ctx, per_check, errors = e.findings, e.ctx, e.per_check, e.errors
     except InputError as e:
         print(f"naclint: error: {e}", file=sys.stderr)
         return 2
     except RuntimeError as e:
         print(f"naclint: error: {str(e).splitlines()[0]}", file=sys.stderr)
         return 2
-    for n in notes + report.unchecked(ctx.skipped, lib.missing):
+    _report(a, findings, notes, ctx, per_check, errors)
+    if errors:
+        return 2
+    return 1 if findings else 0
+
+
+def _report(a: argparse.Namespace, findings, notes: list[str], ctx, per_check: dict[str, float], errors) -> None:
+    """Notes, findings (text or JSON), markers, times, the summary, then one line per error."""
+    lib = ctx.lib
+    for n in notes + report.unchecked(ctx.not_applicable, lib.missing):
         print(f"naclint: note: {n}", file=sys.stderr)
     if a.json:
-        print(report.to_json(findings, notes, ctx.skipped, lib.missing))
+        print(report.to_json(findings, notes, ctx.not_applicable, lib.missing, errors))
     elif findings:
         print(report.text(findings))
     if a.lyrdb:
@@ -84,8 +97,10 @@ def main(argv: list[str] | None = None) -> int:
     if a.stats:
         print(report.stats(ctx.seconds, per_check), file=sys.stderr)
     if not a.json:
-        print(f"naclint: {len(findings)} finding(s) in {len(lib.cell_names)} cell(s)", file=sys.stderr)
-    return 1 if findings else 0
+        incomplete = f"; {len(errors)} check error(s), those cells not fully checked" if errors else ""
+        print(f"naclint: {len(findings)} finding(s) in {len(lib.cell_names)} cell(s){incomplete}", file=sys.stderr)
+    for e in errors:
+        print(f"naclint: error: {e}", file=sys.stderr)
 
 
 if __name__ == "__main__":

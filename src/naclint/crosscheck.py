@@ -98,7 +98,7 @@ foreach {{why boxes}} [drc listall why] {{
 puts "{magic.SENTINEL}"
 quit -noprompt
 """)
-    run = run_tool(magic._magic_cmd(script), workdir / "review_drc.log", cwd=workdir, timeout=1800)
+    run = run_tool(magic._magic_cmd(script), workdir / "review_drc.log", cwd=workdir)
     if magic.SENTINEL not in run.text:
         raise SystemExit(f"naclint.crosscheck: error: Magic did not finish (log {run.log})")
     out = []

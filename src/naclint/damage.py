@@ -97,7 +97,7 @@ def pin_offgrid(ly: kdb.Layout, cell: str, net: str, d: float) -> None:
     t = _layers.load()
     c = ly.cell(cell)
     dx = _u(ly, d)
-    for (name, purpose) in set(t.by_gds.values()):
+    for (name, purpose) in sorted(set(t.by_gds.values())):    # sorted: string-set order varies per process
         if purpose != "pin":
             continue
         try:

@@ -25,7 +25,7 @@ import tomllib
 from pathlib import Path
 
 from . import crosscheck, library, report, runner
-from .errors import InputError
+from .errors import CheckError, InputError
 
 CONTEXT_RULES = ("nwell.4", "LU.2", "LU.3")   # faults of any lone cell without tap cells
 RADIUS = 0.6                                   # um around a finding that counts as "the spot"
@@ -80,6 +80,8 @@ def main(argv: list[str] | None = None) -> int:
         findings, ctx, per_check = runner.run(lib, rules, None, a.workdir / "naclint", {"pex": False})
         seconds = time.perf_counter() - t0
         review = tomllib.loads(a.review.read_text())
+    except CheckError as e:
+        return _failed(a, e, notes)
     except InputError as e:
         print(f"naclint.hd_report: error: {e}", file=sys.stderr)
         return 2
@@ -87,7 +89,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"naclint.hd_report: error: {a.review}: {e}", file=sys.stderr)
         return 2
     a.json.parent.mkdir(parents=True, exist_ok=True)
-    a.json.write_text(report.to_json(findings, notes, ctx.skipped, lib.missing))
+    a.json.write_text(report.to_json(findings, notes, ctx.not_applicable, lib.missing))
     prefix = review.get("prefix", "")
     entries = review.get("finding", [])
     # locate each reviewed finding in this run
@@ -108,6 +110,17 @@ def main(argv: list[str] | None = None) -> int:
     return 0
 
 
+def _failed(a, e: CheckError, notes: list[str]) -> int:
+    """A check raised on a cell: the counts would be short, so no report; the JSON
+    keeps what did run, with the errors."""
+    a.json.parent.mkdir(parents=True, exist_ok=True)
+    a.json.write_text(report.to_json(e.findings, notes, e.ctx.not_applicable, e.ctx.lib.missing, e.errors))
+    for err in e.errors:
+        print(f"naclint.hd_report: error: {err}", file=sys.stderr)
+    print(f"naclint.hd_report: {len(e.errors)} check error(s); wrote {a.json}, not {a.out}", file=sys.stderr)
+    return 2
+
+
 def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
     by_check = collections.Counter(f.check for f in findings)
     cells_with = collections.defaultdict(set)
@@ -122,7 +135,8 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
          "",
          f"- cells: {len(lib.cell_names)} (every cell of the library LEF); "
          f"naclint wall time in this run: {seconds:.1f} s (one process, no Magic extraction)",
-         "- no cell crashed naclint; cells a check could not run on are listed below with the reason.",
+         "- no check failed on any cell (a failure stops this report); cells a check does not apply to "
+         "are listed below with the reason.",
          "",
          "## Findings per check",
          "",
@@ -139,7 +153,7 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
     for (cid, k), n in sorted(kinds.items(), key=lambda kv: (kv[0][0], -kv[1])):
         L.append(f"| {cid} | {k.replace('|', '/')} | {n} |")
     L += ["", "## Not checked (with the reason)", ""]
-    L += [f"- {u}" for u in report.unchecked(ctx.skipped, lib.missing)] or ["- nothing"]
+    L += [f"- {u}" for u in report.unchecked(ctx.not_applicable, lib.missing)] or ["- nothing"]
     L += ["", "## Reviewed sample", "",
           "Magic (full DRC, euclidean) and the kit's KLayout deck (sky130A_mr.drc, FEOL+BEOL+off-grid)",
           "were run now on each spot: the cell alone, or two cells abutted as the finding describes",
@@ -226,10 +240,10 @@ def _deck_items(lyrdb: Path, findings, ctx) -> list[str]:
         cell = cells.get(it.cell_id(), "?")
         vals = "; ".join(str(v) for v in it.each_value())[:90]
         mine = sum(1 for f in findings if f.cell == cell)
-        skipped = sorted(c for c, cs in ctx.skipped.items() if cell in cs)
+        not_run = sorted(c for c, cs in ctx.not_applicable.items() if cell in cs)
         out.append(f"- {cats.get(it.category_id(), '?')} in {cell}: {vals} -- naclint: {mine} finding(s) in this "
                    f"cell, none of this rule (naclint has no minimum-area check)"
-                   + (f"; checks not run on it: {', '.join(skipped)}" if skipped else ""))
+                   + (f"; checks not applicable to it: {', '.join(not_run)}" if not_run else ""))
     return out or ["- none"]
 
 

@@ -126,7 +126,7 @@ def load(inp: Inputs) -> tuple[Library, _rules.Rules, list[str]]:
         lib.files["cdl"] = list(inp.cdl)
     for v in ("gds", "lef", "liberty", "cdl"):
         if v not in lib.views:
-            notes.append(f"view {v} not given: checks needing it skip it")
+            notes.append(f"view {v} not given: checks needing it do not apply")
     if not lib.views:
         raise InputError(None, "no library view given (--gds, --lef, --liberty, --cdl or a manifest)")
     # the cell set: the given list, else the cells of the first layout-ish view

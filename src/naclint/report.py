@@ -1,4 +1,5 @@
-"""Findings out: text, JSON, KLayout marker database (.lyrdb), per-cell time."""
+"""Findings out: text, JSON, KLayout marker database (.lyrdb), per-cell time; what
+did not apply (with the reason) and checks that failed on a cell."""
 from __future__ import annotations
 
 import json
@@ -7,34 +8,38 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as rdb
 
+from .errors import CheckFailure
 from .model import Finding
+
+BRIEF = ("check.lyrdb",)
 
 
 def text(findings: list[Finding]) -> str:
     return "\n".join(f.text() for f in findings)
 
 
-def to_json(findings: list[Finding], notes: list[str], skipped: dict[str, dict[str, str]] | None = None,
-            missing: dict[str, list[str]] | None = None) -> str:
-    """Findings, plus what was not checked: `skipped` check -> {cell: reason},
-    `missing` cell -> views that lack it."""
+def to_json(findings: list[Finding], notes: list[str], not_applicable: dict[str, dict[str, str]] | None = None,
+            missing: dict[str, list[str]] | None = None, errors: list[CheckFailure] | None = None) -> str:
+    """Findings, plus what was not checked: `not_applicable` check -> {cell: reason},
+    `missing` cell -> views that lack it, `errors` checks that raised on a cell."""
     return json.dumps({"findings": [f.as_dict() for f in findings], "notes": notes,
-                       "count": len(findings), "skipped": skipped or {}, "missing": missing or {}},
+                       "count": len(findings), "not_applicable": not_applicable or {},
+                       "missing": missing or {}, "errors": [e.as_dict() for e in errors or ()]},
                       indent=2)
 
 
-def unchecked(skipped: dict[str, dict[str, str]], missing: dict[str, list[str]]) -> list[str]:
+def unchecked(not_applicable: dict[str, dict[str, str]], missing: dict[str, list[str]]) -> list[str]:
     """One line per (check, reason) with its cell count, and one per cell missing a view."""
     out = []
-    for check, cells in sorted(skipped.items()):
+    for check, cells in sorted(not_applicable.items()):
         by_reason: dict[str, list[str]] = {}
         for c, r in cells.items():
             by_reason.setdefault(r, []).append(c)
         for r, cs in sorted(by_reason.items()):
             few = ", ".join(sorted(cs)[:3]) + (", ..." if len(cs) > 3 else "")
-            out.append(f"check {check} skipped for {len(cs)} cell(s) ({few}): {r}")
+            out.append(f"check {check} not applicable to {len(cs)} cell(s) ({few}): {r}")
     for c, vs in sorted(missing.items()):
-        out.append(f"cell {c} is not in the {', '.join(vs)} view(s): checks needing them skip it")
+        out.append(f"cell {c} is not in the {', '.join(vs)} view(s): checks needing them do not apply to it")
     return out
 
 

@@ -6,20 +6,45 @@ from pathlib import Path
 
 from .checks import ALL
 from .checks.base import Context
+from .errors import CheckError, InputError
 from .model import Finding, Library
 from .rules import Rules
+
+LIBRARY = "the library"   # the "cell" of an error raised outside any one cell's work
 
 
 def run(lib: Library, rules: Rules, checks: list[str] | None = None, workdir: Path | None = None,
         options: dict | None = None) -> tuple[list[Finding], Context, dict[str, float]]:
-    """Run `checks` (default: all). Returns (findings, context, seconds per check)."""
+    """Run `checks` (default: all). Returns (findings, context, seconds per check).
+
+    Every check runs on every cell even when one raises on a cell; then, if any
+    did, raises CheckError carrying the errors, the findings, the context and
+    the seconds per check.  InputError (bad input) stops the run at once."""
     ctx = Context(lib, rules, Path(workdir or "build/naclint"), options or {})
     per_check: dict[str, float] = {}
     findings: list[Finding] = []
     for cid in checks or list(ALL):
         t = time.perf_counter()
         ctx.check = cid
-        findings += ALL[cid].run(ctx)
+        findings += _run_check(ctx, cid)
         per_check[cid] = time.perf_counter() - t
+    ctx.check = ""
     findings.sort(key=lambda f: (f.cell, f.check, f.layer, f.x, f.y, f.message))
+    if ctx.errors:
+        raise CheckError(ctx.errors, findings, ctx, per_check)
     return findings, ctx, per_check
+
+
+def _run_check(ctx: Context, cid: str) -> list[Finding]:
+    """One check's findings.  A check that raises outside any one cell's work
+    (library-wide comparisons) completed on no cell: an error on the library."""
+    try:
+        return ALL[cid].run(ctx)
+    except InputError:
+        raise
+    except Exception as err:  # noqa: BLE001 - reported as an error, never swallowed
+        ctx.fail(cid, LIBRARY, err)
+        for key in list(ctx.ran):
+            if key == cid or key.startswith(cid + "."):
+                ctx.ran[key].clear()
+        return []

@@ -7,14 +7,14 @@ netgen, the KLayout deck, ngspice) exit 0 on failure, so every runner
 decides pass/fail only from positive evidence in the tool output.
 """
 
-from signoff.tools import ToolError, pdk_root, run_tool, ToolRun
+from signoff.tools import ToolError, kit_dir, pdk_root, run_tool, ToolRun, cpus
 from signoff.magic import DrcResult, ExtractResult, drc, extract, subckt_ports
 from signoff.klayout_deck import run_deck
 from signoff.netgen import LvsResult, lvs
 from signoff.ngspice import SimResult, model_lib_line, run
 
 __all__ = [
-    "ToolError", "ToolRun", "pdk_root", "run_tool",
+    "ToolError", "ToolRun", "cpus", "kit_dir", "pdk_root", "run_tool",
     "DrcResult", "ExtractResult", "drc", "extract", "subckt_ports",
     "run_deck",
     "LvsResult", "lvs",

@@ -11,6 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from . import mcml_figures
+from .figures import Fails, note
 from .ngspice import model_lib_line
 
 CMOS_STEP = 2e-9
@@ -180,8 +181,10 @@ def _mcml_delays(b: BenchSpec, seq, step):
     return lines, names
 
 
-def judge(b: BenchSpec, measures: dict[str, float], swing_min: float) -> tuple[bool, list[str], dict]:
-    """Compare sampled levels with the model; return (ok, problems, figures)."""
+def judge(b: BenchSpec, measures: dict[str, float], swing_min: float, fails: Fails | None = None
+          ) -> tuple[bool, list[str], dict]:
+    """Compare sampled levels with the model; return (ok, problems, figures).
+    A swing under `swing_min` is also noted in `fails` (figure.swing)."""
     problems, figs = [], {}
     seq = sequence(b)
     lo, hi = _levels(b)
@@ -204,15 +207,16 @@ def judge(b: BenchSpec, measures: dict[str, float], swing_min: float) -> tuple[b
     if b.family == "mcml" and swings:
         figs["swing"] = min(swings)
         if figs["swing"] < swing_min:
-            problems.append(f"swing {figs['swing']:.3f} V < {swing_min} V")
+            problems.append(note(fails, "figure.swing", "swing", figs["swing"],
+                                 f"swing {figs['swing']:.3f} V < {swing_min} V"))
     for k, v in measures.items():
         if k.startswith("tp_"):
             figs[k] = v
     return not problems, problems, figs
 
 
-def skew(figs: dict, inputs: list[str], pairs: list[tuple[str, str]], tol: float
-         ) -> tuple[bool, list[str], dict]:
+def skew(figs: dict, inputs: list[str], pairs: list[tuple[str, str]], tol: float,
+         fails: Fails | None = None) -> tuple[bool, list[str], dict]:
     """OUT and OUTB must switch alike on every input arc:
     |tp(OUT) - tp(OUTB)| / mean <= tol, for rising and for falling outputs."""
     problems, out = [], {}
@@ -226,10 +230,12 @@ def skew(figs: dict, inputs: list[str], pairs: list[tuple[str, str]], tol: float
                     problems.append(f"{a} or {b_} not measured")
                     continue
                 s = abs(figs[a] - figs[b_]) / ((figs[a] + figs[b_]) / 2)
-                out[f"skew_{i}_{t.lower()}_{d}"] = s
+                key = f"skew_{i}_{t.lower()}_{d}"
+                out[key] = s
                 if s > tol:
-                    problems.append(f"{a} {figs[a] * 1e12:.1f} ps vs {b_} {figs[b_] * 1e12:.1f} ps: "
-                                    f"skew {s:.1%} > {tol:.0%}")
+                    problems.append(note(fails, "figure.skew", key, s,
+                                         f"{a} {figs[a] * 1e12:.1f} ps vs {b_} {figs[b_] * 1e12:.1f} ps: "
+                                         f"skew {s:.1%} > {tol:.0%}"))
     if not out:
         problems.append("no arc timed")
     return not problems, problems, out

@@ -19,6 +19,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from .figures import Fails, note
 from .ngspice import model_lib_line
 
 GATE = "nac130_mcml_buf_1"
@@ -35,6 +36,11 @@ class Point:
     @property
     def tag(self) -> str:
         return f"v{round(self.vdd * 100)}_i{round(self.iref * 1e7)}"
+
+    @property
+    def name(self) -> str:
+        """The point as the unmet list names it."""
+        return f"VDD {self.vdd} V IREF {self.iref * 1e6:.0f} uA"
 
 
 def _inst(name: str, cell: str, ports: list[str], nodes: dict[str, str]) -> str:
@@ -98,10 +104,18 @@ def points(tpl, supplies: bool) -> list[Point]:
     return [Point(v, i) for v in vs for i in b["iref"]]
 
 
-def judge_rfn(measures: dict, pts: list[Point], tol: float) -> tuple[list[str], dict]:
+def _note_worst(fails: Fails | None, point: str, bad: list[tuple[float, float, str]]) -> list[str]:
+    """Note `point` (figure.bias_dc) with the worst of its (deviation, value, text)
+    misses, noted last; return the texts."""
+    return [note(fails, "figure.bias_dc", point, v, text) for _, v, text in sorted(bad)]
+
+
+def judge_rfn(measures: dict, pts: list[Point], tol: float, fails: Fails | None = None
+              ) -> tuple[list[str], dict]:
     problems, figs = [], {}
     for p in pts:
         figs[f"rfn_{p.tag}"] = measures.get(f"rfn_{p.tag}")
+        bad = []
         for h in (1, 0):             # the buffer's supply current is its tail current
             i = measures.get(f"itail_0{h}_{p.tag}")
             if i is None:
@@ -110,13 +124,14 @@ def judge_rfn(measures: dict, pts: list[Point], tol: float) -> tuple[list[str], 
             r = i / p.iref
             figs[f"ratio{h}_{p.tag}"] = r
             if abs(r - 1) > tol:
-                problems.append(f"VDD {p.vdd} V, IREF {p.iref * 1e6:.0f} uA: tail {r:.3f} x IREF "
-                                f"(limit {tol:.0%})")
+                bad.append((abs(r - 1), r, f"VDD {p.vdd} V, IREF {p.iref * 1e6:.0f} uA: tail {r:.3f} x IREF "
+                                           f"(limit {tol:.0%})"))
+        problems += _note_worst(fails, p.name, bad)
     return problems, figs
 
 
 def judge_rfp(measures: dict, pts: list[Point], gates: list[str], target: float,
-              band: float) -> tuple[list[str], dict]:
+              band: float, fails: Fails | None = None) -> tuple[list[str], dict]:
     """Every gate in `gates`, both input states, within `band` of `target`."""
     problems, figs = [], {}
     for p in pts:
@@ -128,10 +143,10 @@ def judge_rfp(measures: dict, pts: list[Point], gates: list[str], target: float,
                 continue
             figs[f"swing_{g}_{p.tag}"] = min(sw)
             figs[f"swingmax_{g}_{p.tag}"] = max(sw)
-            for v in sw:
-                if abs(v / target - 1) > band:
-                    problems.append(f"{g} VDD {p.vdd} V, IREF {p.iref * 1e6:.0f} uA: swing "
-                                    f"{v:.3f} V, target {target} V +/- {band:.0%}")
+            bad = [(abs(v / target - 1), v, f"{g} VDD {p.vdd} V, IREF {p.iref * 1e6:.0f} uA: swing "
+                                            f"{v:.3f} V, target {target} V +/- {band:.0%}")
+                   for v in sw if abs(v / target - 1) > band]
+            problems += _note_worst(fails, f"{g} {p.name}", bad)
     return problems, figs
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from nac130 import cells as _cells, template as _template
 
 from . import bias_bench, flow, magic, ngspice
+from .tools import exit_unless_kit
 
 CONVERTERS = ("nac130_mcml_c2m_1", "nac130_mcml_m2c_1")
 BIAS = ("nac130_mcml_rfn_1", "nac130_mcml_rfp_1")
@@ -165,6 +166,7 @@ def write(res: dict, seconds: float, sweep: dict, stab: dict, path: Path, tpl) -
 
 
 def main(argv: list[str] | None = None) -> int:
+    exit_unless_kit("bias_report")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--build", type=Path, default=flow.REPO / "build" / "mcml_bias")

@@ -1,6 +1,7 @@
-"""Time the CI run as CI sees it: a clean clone of HEAD, `.ci/run`, pinned to
-two CPUs.  Writes reports/ci_time.md with the wall time and the time per
-stage (venv set-up, then each test module from pytest's JUnit XML).
+"""Time the CI run as CI sees it: a clean clone of HEAD, `.ci/run` with an empty HOME,
+pinned to two CPUs.  Writes reports/ci_time.md with the wall time, the unmet list's
+head line (printed last) and the time per stage (venv set-up, then each test module
+from pytest's JUnit XML).
 
     python -m signoff.ci_time --cpus 0,1 --out reports/ci_time.md
 """
@@ -11,6 +12,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import xml.etree.ElementTree as ET
 from collections import defaultdict
@@ -43,6 +45,8 @@ def per_module(junit: Path) -> dict[str, tuple[int, int, float]]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--home", type=Path, default=None,
+                    help="HOME for the run (default: a new empty folder, as on a fresh machine)")
     ap.add_argument("--cpus", default="0,1", help="CPU list for taskset (two CPUs)")
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "ci_clone")
     ap.add_argument("--out", type=Path, default=ROOT / "reports" / "ci_time.md")
@@ -50,7 +54,8 @@ def main(argv=None) -> int:
 
     rev = clone(a.work)
     junit = a.work / "build" / "junit.xml"
-    env = dict(os.environ, PYTEST_ADDOPTS=f"--junitxml={junit}")
+    home = a.home or Path(tempfile.mkdtemp(prefix="ci_home_"))
+    env = dict(os.environ, PYTEST_ADDOPTS=f"--junitxml={junit}", HOME=str(home))
     t0 = time.monotonic()
     proc = subprocess.run(["taskset", "-c", a.cpus, ".ci/run"], cwd=a.work, env=env,
                           capture_output=True, text=True)
@@ -63,18 +68,21 @@ def main(argv=None) -> int:
         return 1
     mods = per_module(junit)
     tests_s = sum(m[2] for m in mods.values())
-    ok = proc.returncode == 0 and wall < BUDGET_S
+    # .ci/run ends with the unmet list (`make unmet`): its head line, after every test line
+    unmet = [ln for ln in proc.stdout.splitlines() if ln.startswith("unmet:")]
+    ok = proc.returncode == 0 and wall < BUDGET_S and bool(unmet)
 
     lines = [
         "# CI time",
         "",
         f"`python -m signoff.ci_time --cpus {a.cpus}`: clean clone of {rev}, `.ci/run` "
-        f"pinned with `taskset -c {a.cpus}` (2 CPUs).",
+        f"pinned with `taskset -c {a.cpus}` (2 CPUs), HOME an empty folder.",
         "",
         f"- wall time: **{wall:.0f} s** (budget {BUDGET_S} s) — "
         f"{'within budget' if ok else 'FAILED' if proc.returncode else 'OVER BUDGET'}",
         f"- `.ci/run` exit code: {proc.returncode}",
         f"- venv set-up and collection (wall minus test time): {wall - tests_s:.0f} s",
+        f"- printed last: `{unmet[-1] if unmet else 'NO UNMET LIST'}`",
         "",
         "| stage (test module) | tests | failed | seconds |",
         "|---|---:|---:|---:|",

@@ -39,6 +39,7 @@ from naclint.damage import swap_labels
 
 from . import flow, klayout_deck, magic
 from .flow import Stage
+from .tools import cpus, exit_unless_kit
 
 REPO = _template.REPO
 MANIFEST = REPO / "tests" / "cases" / "naclint" / "nac130.toml"
@@ -370,7 +371,7 @@ def report(res: dict) -> str:
     L = ["# nac130 damaged copies (issue 8)", "",
          "Regenerate: `make damage` (runs `python -m signoff.damage --jobs 2 --report reports/damage.md`).", "",
          f"Run: {len(res['damaged'])} damaged copies + {len(res['clean'])} clean controls, "
-         f"{res['jobs']} jobs on {os.cpu_count()} CPUs, wall time **{res['seconds']} s**.", "",
+         f"{res['jobs']} jobs on {cpus()} CPUs, wall time **{res['seconds']} s**.", "",
          "Each copy is the whole generated library (GDS of every cell, `nac130.lef.library()`, "
          "`lib/nac130_tt.lib`) with one edit, in `build/damage/<id>/`. Stages run on a copy when they read "
          "the damaged view (`-`: the view they read is the clean one, covered by the clean control). "
@@ -400,12 +401,13 @@ def report(res: dict) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    exit_unless_kit("damage")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=REPO / "build" / "damage")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--report", type=Path, help="write the markdown report here")
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     os.environ.setdefault("TMPDIR", "/tmp")
     try:
         res = run(a.out, a.jobs)

@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +21,9 @@ from nac130.build import write_gds
 from nac130.spec import CellSpec
 
 from . import (benches, bias_bench, bias_point, conv_bench, klayout_deck, magic, mcml_figures, netgen,
-               ngspice, seq_bench)
+               ngspice, seq_bench, tools)
+from .tools import exit_unless_kit
+from .figures import Fails
 from .report import write_report
 
 REPO = _template.REPO
@@ -38,6 +39,16 @@ class Stage:
     seconds: float = 0.0
     message: str = ""
     figures: dict = field(default_factory=dict)
+    # figure id -> {point: value} past its limit (signoff.figures), and the
+    # problems that are not such a figure (a wrong level, a missing measure)
+    fails: dict = field(default_factory=dict)
+    others: list = field(default_factory=list)
+
+    @property
+    def figures_only(self) -> bool:
+        """Failed, and only because figures missed their limits: the unmet
+        list (tech/unmet.toml) decides whether that is known."""
+        return self.ok is False and bool(self.fails) and not self.others
 
 
 def _stage(res, figures=None) -> Stage:
@@ -105,10 +116,12 @@ def lvs_stage(name: str, gds: Path, work: Path, sch: Path | None = None) -> Stag
 def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl, extra: tuple[str, ...] = ()) -> Stage:
     """Extracted simulation at `corner`; `extra` netlist lines are added to
     the deck (tests plant faults with them)."""
+    fails = Fails()
     if seq_bench.kind(spec.name):       # clocked cells: their own bench
-        ok, problems, secs, figs = seq_bench.run_corner(spec, pex, corner, work, tpl)
+        ok, problems, secs, figs = seq_bench.run_corner(spec, pex, corner, work, tpl, fails)
         return Stage(ok, len(problems), round(secs, 2), "; ".join(problems) or
-                     "function, hold gain, setup/hold/clk-to-Q measured", figs)
+                     "function, hold gain, setup/hold/clk-to-Q measured", figs,
+                     fails.named(f"{spec.name} {corner}"), fails.others(problems))
     m = tpl["mcml"]
     rfn, rfp = bias_point.row_bias(corner)
     b = benches.BenchSpec(
@@ -121,16 +134,17 @@ def sim_stage(spec: CellSpec, pex: Path, corner: str, work: Path, tpl, extra: tu
     r = ngspice.run(text, work / f"sim_{corner}", spec.name, expect=expect)
     if not r.ok:
         return _stage(r)
-    ok, problems, figs = benches.judge(b, r.measures, m["swing_min"])
+    ok, problems, figs = benches.judge(b, r.measures, m["swing_min"], fails)
     if spec.family == "mcml":
         true_in = [p[0] for p in spec.pairs if p[0] in spec.inputs]
         ok2, p2, f2 = benches.skew(figs, true_in, [p for p in spec.pairs if p[0] in spec.outputs],
-                                   m["skew_tolerance"])
-        ok3, p3, f3 = mcml_figures.judge(b, r.measures, figs, m)
+                                   m["skew_tolerance"], fails)
+        ok3, p3, f3 = mcml_figures.judge(b, r.measures, figs, m, fails)
         ok, problems, figs = ok and ok2 and ok3, problems + p2 + p3, {**figs, **f2, **f3}
     done = "function, swing, skew, gain, swing ratio and slope ratio met" if spec.family == "mcml" \
         else "function met"
-    return Stage(ok, len(problems), round(r.seconds, 2), "; ".join(problems) or done, figs)
+    return Stage(ok, len(problems), round(r.seconds, 2), "; ".join(problems) or done, figs,
+                 fails.named(f"{spec.name} {corner}"), fails.others(problems))
 
 
 def run_cell(name: str, gds: Path, build: Path, tpl) -> dict[str, Stage]:
@@ -209,14 +223,16 @@ def bias_stages(spec: CellSpec, gds: Path, work: Path, tpl) -> dict[str, Stage]:
         if not r.ok:
             st[key] = _stage(r)
             continue
+        fails = Fails()
         if rfn:
-            problems, figs = bias_bench.judge_rfn(r.measures, pts, b["match_tol"])
+            problems, figs = bias_bench.judge_rfn(r.measures, pts, b["match_tol"], fails)
         else:
             problems, figs = bias_bench.judge_rfp(r.measures, pts, gates, m["swing_target"],
-                                                  b["swing_band"])
+                                                  b["swing_band"], fails)
         problems = list(dict.fromkeys(problems))    # both input states often fail alike
         st[key] = Stage(not problems, len(problems), round(r.seconds, 2),
-                        "; ".join(problems) or "DC limits met", figs)
+                        "; ".join(problems) or "DC limits met", figs,
+                        fails.named(f"{spec.name} {c}"), fails.others(problems))
     return st
 
 
@@ -259,9 +275,10 @@ def unknown_cell(names: list[str]) -> bool:
 
 
 def main(argv: list[str] | None = None) -> int:
+    exit_unless_kit("signoff.flow")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="default: every cell")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=tools.cpus())
     ap.add_argument("--build", type=Path, default=REPO / "build" / "signoff")
     ap.add_argument("--report", type=Path, default=None, help="write the markdown report here")
     ap.add_argument("--drafts", action="store_true", help="sign off the draft cells instead")

@@ -16,10 +16,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .tools import ToolError, pdk_root
+from .tools import ToolError, exit_unless_kit, kit_dir
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
-KIT_GDS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+KIT_GDS = ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")    # below kit_dir()
 # the eight orientations a copy could have been placed in
 ORIENTS = [kdb.Trans(r, m, 0, 0) for m in (False, True) for r in range(4)]
 
@@ -80,13 +80,14 @@ def copies(ours: Path, kit: Path) -> list[tuple[str, str]]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    exit_unless_kit("kit_xor")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("gds", type=Path)
-    ap.add_argument("--kit", type=Path, default=None, help="default: sky130_fd_sc_hd GDS under $PDK_ROOT")
+    ap.add_argument("--kit", type=Path, default=None, help="default: sky130_fd_sc_hd GDS under $PDK_ROOT/$PDK")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
     try:
-        kit = a.kit or pdk_root().joinpath(*KIT_GDS)
+        kit = a.kit or kit_dir().joinpath(*KIT_GDS)
         for p in (a.gds, kit):
             if not p.is_file():
                 raise ToolError(f"{p}: no such file")

@@ -41,7 +41,7 @@ def _klayout_binary() -> str | None:
 
 
 def run_deck(
-    gds: Path, top: str, workdir: Path, threads: int = 1, *, timeout: float = 1800.0
+    gds: Path, top: str, workdir: Path, threads: int = 1
 ) -> DrcResult:
     """Run sky130A_mr.drc with FEOL, BEOL and off-grid checks on ``top``.
 
@@ -72,7 +72,7 @@ def run_deck(
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
            "-rd", f"thr={int(threads)}"]
     (workdir / f"klayout_{top}.cmd").write_text(" ".join(cmd) + "\n")
-    run = run_tool(cmd, workdir / f"klayout_{top}.log", cwd=workdir, timeout=timeout)
+    run = run_tool(cmd, workdir / f"klayout_{top}.log", cwd=workdir)
     if run.problem:
         return DrcResult(False, 0, log=run.log, seconds=run.seconds, message=run.problem)
     errs = [ln.strip() for ln in run.text.splitlines() if re.match(r"\s*ERROR\b", ln)]

@@ -92,7 +92,7 @@ def _common_problem(text: str, top: str, gds: Path) -> str:
     return ""
 
 
-def drc(gds: Path, top: str, workdir: Path, *, timeout: float = 600.0) -> DrcResult:
+def drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     """Run Magic's full DRC (euclidean) on ``top`` in ``gds``.
 
     Errors are counted by summing the boxes per rule from
@@ -125,7 +125,7 @@ quit -noprompt
     except ToolError as exc:
         return DrcResult(False, 0, message=str(exc), seconds=time.monotonic() - start)
 
-    run = run_tool(cmd, workdir / f"drc_{top}.log", cwd=workdir, timeout=timeout)
+    run = run_tool(cmd, workdir / f"drc_{top}.log", cwd=workdir)
     if run.problem:
         return DrcResult(False, 0, log=run.log, seconds=run.seconds, message=run.problem)
     details: dict[str, int] = {}
@@ -140,7 +140,7 @@ quit -noprompt
 
 
 def extract(
-    gds: Path, top: str, workdir: Path, *, parasitic: bool, timeout: float = 600.0
+    gds: Path, top: str, workdir: Path, *, parasitic: bool
 ) -> ExtractResult:
     """Extract ``top`` to SPICE at ``workdir/<top>[_pex].spice``.
 
@@ -176,7 +176,7 @@ def extract(
     except ToolError as exc:
         return ExtractResult(False, None, 1, message=str(exc), seconds=time.monotonic() - start)
 
-    run = run_tool(cmd, workdir / f"extract_{top}_{tag}.log", cwd=workdir, timeout=timeout)
+    run = run_tool(cmd, workdir / f"extract_{top}_{tag}.log", cwd=workdir)
     if run.problem:
         return ExtractResult(False, None, 1, log=run.log, seconds=run.seconds, message=run.problem)
     # Magic reports extraction problems as "... error(s)" / feedback lines.

@@ -19,6 +19,8 @@ sw_X is 0 in the transient and is swept (or set) by the DC analysis.
 """
 from __future__ import annotations
 
+from .figures import Fails, note
+
 DC_POINTS = 40           # per sweep; 100 moved the worst mux4 gain by 0.3 % and cost 12 s more
 
 
@@ -120,22 +122,26 @@ def control_lines(b, seq, step: float, arcs: list) -> tuple[list[str], list[str]
     return lines, names
 
 
-def judge(b, measures: dict[str, float], figs: dict, limits: dict) -> tuple[bool, list[str], dict]:
+def judge(b, measures: dict[str, float], figs: dict, limits: dict, fails: Fails | None = None
+          ) -> tuple[bool, list[str], dict]:
     """Gain, swing ratio and slope ratio against the template [mcml] limits;
-    `figs` holds benches.judge's swing and tp figures."""
+    `figs` holds benches.judge's swing and tp figures.  Points past a limit are
+    also noted in `fails`."""
     problems, out = [], {}
     g = {k: abs(v) for k, v in measures.items() if k.startswith("g_")}
     if g:
         worst = min(g, key=g.get)
         out["gain"], out["gain_at"] = g[worst], worst[2:].rsplit("_", 1)[0]
         if g[worst] < limits["gain_min"]:
-            problems.append(f"DC gain {g[worst]:.2f} ({out['gain_at']}) < {limits['gain_min']}")
+            problems.append(note(fails, "figure.gain", "gain", g[worst],
+                                 f"DC gain {g[worst]:.2f} ({out['gain_at']}) < {limits['gain_min']}"))
     else:
         problems.append("no DC gain measured")
     if "swing" in figs:
         out["swing_ratio"] = figs["swing"] / b.swing
         if out["swing_ratio"] < limits["swing_ratio_min"]:
-            problems.append(f"swing ratio {out['swing_ratio']:.3f} < {limits['swing_ratio_min']}")
+            problems.append(note(fails, "figure.swing_ratio", "swing_ratio", out["swing_ratio"],
+                                 f"swing ratio {out['swing_ratio']:.3f} < {limits['swing_ratio_min']}"))
     ssr = {}
     for k, v in measures.items():
         if k.startswith("trf_"):
@@ -146,7 +152,8 @@ def judge(b, measures: dict[str, float], figs: dict, limits: dict) -> tuple[bool
     for k, v in ssr.items():
         out[f"ssr_{k}"] = v
         if v > limits["slope_ratio_max"]:
-            problems.append(f"slope ratio trf/tp {v:.2f} on {k} > {limits['slope_ratio_max']}")
+            problems.append(note(fails, "figure.slope_ratio", f"ssr_{k}", v,
+                                 f"slope ratio trf/tp {v:.2f} on {k} > {limits['slope_ratio_max']}"))
     if not ssr:
         problems.append("no slope ratio measured")
     idd = [v for k, v in measures.items() if k.startswith("idd_")]

@@ -8,7 +8,6 @@ stage itself (signoff.flow.sim_stage: benches + mcml_figures).
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +18,7 @@ from nac130.build import write_gds
 from nac130.spec import CellSpec
 
 from . import bias_point, magic, seq_bench
+from .tools import cpus, exit_unless_kit
 from .flow import CORNERS, REPO, Stage, sim_stage
 
 
@@ -73,7 +73,7 @@ def write(res: dict, areas: dict, seconds: float, jobs: int, path: Path, tpl) ->
     L = ["# nac130 MCML cells: measured figures", "",
          "Regenerate: `make mcml-report` (runs `python -m signoff.mcml_report --jobs 2 "
          "--out reports/mcml_cells.md`).", "",
-         f"Run: {len(res)} cells x {len(CORNERS)} corners, {jobs} parallel jobs on {os.cpu_count()} CPUs, "
+         f"Run: {len(res)} cells x {len(CORNERS)} corners, {jobs} parallel jobs on {cpus()} CPUs, "
          f"wall time **{seconds:.0f} s**.  Every MCML cell of the registry (`cells.ALL` and "
          "`cells.DRAFTS`; drafts are marked).", "",
          "Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the "
@@ -166,6 +166,7 @@ def fold(out: Path, parts: list[Path]) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
+    exit_unless_kit("mcml_report")       # a PDK naming no sky130A kit stops here, in one line
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="default: every MCML cell, shipped and draft")
     ap.add_argument("--jobs", type=int, default=2)

@@ -62,8 +62,6 @@ def lvs(
     schematic_spice: Path,
     schematic_cell: str,
     workdir: Path,
-    *,
-    timeout: float = 600.0,
 ) -> LvsResult:
     """Compare ``layout_cell`` against ``schematic_cell`` with netgen.
 
@@ -91,7 +89,7 @@ def lvs(
         report.unlink()
     cmd = ["netgen", "-batch", "lvs", left, right, str(setup), str(report)]
     (workdir / f"lvs_{layout_cell}.cmd").write_text(" ".join(repr(c) for c in cmd) + "\n")
-    run = run_tool(cmd, workdir / f"lvs_{layout_cell}.log", cwd=workdir, timeout=timeout)
+    run = run_tool(cmd, workdir / f"lvs_{layout_cell}.log", cwd=workdir)
     if run.problem:
         return LvsResult(False, 1, [run.problem], run.log, None, run.seconds, run.problem)
     if not report.is_file():

@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from signoff.tools import ToolError, pdk_file, pdk_root, run_tool
+from signoff.tools import ToolError, kit_dir, pdk_file, run_tool
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -46,11 +46,12 @@ class SimResult:
 def model_lib_line(corner: str = "tt") -> str:
     """The ``.lib`` line for the SKY130 combined models at ``corner``.
 
-    Reads PDK_ROOT from the environment; raises ToolError if unset.
+    The kit's folder comes from `kit_dir` ($PDK_ROOT/$PDK); raises ToolError
+    if that is unset or not the kit.
     """
     if corner.lower() not in CORNERS:
         raise ToolError(f"unknown corner {corner!r}; expected one of {CORNERS}")
-    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib = kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
     return f".lib {lib} {corner.lower()}"
 
 
@@ -75,15 +76,15 @@ def run(
     workdir: Path,
     name: str,
     expect: list[str] | None = None,
-    *,
-    timeout: float = 600.0,
 ) -> SimResult:
     """Write ``deck_text`` to ``workdir/<name>.spice`` and run ``ngspice -b``.
 
     The kit's spinit is copied to ``workdir/.spiceinit``.  ok only if
     ngspice finished (its "done"/"Total elapsed time" line), exited 0,
     printed no error or ``failed!`` line and every name in ``expect`` was
-    measured.
+    measured.  No time limit: a deck is bounded by its own step counts.
+    ``workdir`` belongs to this one run while it lasts: two concurrent runs
+    must not share it (each writes its own ``.spiceinit`` there).
     """
     start = time.monotonic()
     workdir = Path(workdir)
@@ -102,7 +103,7 @@ def run(
     deck = workdir / f"{name}.spice"
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
     r = run_tool(["ngspice", "-b", deck.name], workdir / f"{name}.log",
-                 cwd=workdir, timeout=timeout)
+                 cwd=workdir)
     if r.problem:
         return SimResult(False, 1, details=[r.problem], log=r.log, deck=deck,
                          seconds=r.seconds, message=r.problem)

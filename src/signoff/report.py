@@ -1,11 +1,11 @@
 """reports/signoff.md from a sign-off run."""
 from __future__ import annotations
 
-import os
 import platform
 from pathlib import Path
 
 from . import bias_point
+from .tools import cpus
 
 STAGES = ("drc_magic", "drc_klayout", "lvs", "sim_tt", "sim_ss")
 
@@ -29,7 +29,7 @@ def write_report(out: dict, path: Path) -> None:
     res = out["results"]
     L = ["# nac130 sign-off", "",
          "Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).", "",
-         f"Run: {len(res)} layouts, {out['jobs']} parallel jobs on {os.cpu_count()} CPUs "
+         f"Run: {len(res)} layouts, {out['jobs']} parallel jobs on {cpus()} CPUs "
          f"({platform.machine()}), wall time **{out['seconds']} s**.", "",
          "Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows "
          "of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and "

@@ -35,6 +35,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bias_point
+from .tools import exit_unless_kit
+from .figures import Fails, note
 from .ngspice import model_lib_line
 
 EDGE = 50e-12
@@ -408,8 +410,10 @@ def setup_hold(b: SeqSpec, corner: str, work: Path, run) -> tuple[list[str], dic
     return problems, figs, secs
 
 
-def run_corner(spec, pex: Path, corner: str, work: Path, tpl) -> tuple[bool, list[str], float, dict]:
-    """Every sequential check of one cell at one corner: (ok, problems, seconds, figures)."""
+def run_corner(spec, pex: Path, corner: str, work: Path, tpl, fails: Fails | None = None
+               ) -> tuple[bool, list[str], float, dict]:
+    """Every sequential check of one cell at one corner: (ok, problems, seconds, figures);
+    gain and swing past their limits are also noted in `fails`."""
     from nac130 import verilog
     from . import bias_point, magic, ngspice
     m = tpl["mcml"]
@@ -432,9 +436,11 @@ def run_corner(spec, pex: Path, corner: str, work: Path, tpl) -> tuple[bool, lis
     figs.update(gains)
     figs["gain"] = min(gains.values())      # a flip-flop: the weaker of its two latches
     if figs["gain"] < b.gain_min:
-        problems.append(f"hold-loop gain {figs['gain']:.2f} < {b.gain_min}")
+        problems.append(note(fails, "figure.gain", "gain", figs["gain"],
+                             f"hold-loop gain {figs['gain']:.2f} < {b.gain_min}"))
     if figs.get("swing", 0) < b.swing_min:
-        problems.append(f"swing {figs.get('swing', 0):.3f} V < {b.swing_min} V")
+        problems.append(note(fails, "figure.swing", "swing", figs.get("swing", 0),
+                             f"swing {figs.get('swing', 0):.3f} V < {b.swing_min} V"))
     p2, f2, secs = setup_hold(b, corner, work, lambda t, w, n, e: ngspice.run(t, w, n, expect=e))
     return not (problems or p2), problems + p2, r.seconds + secs, {**figs, **f2}
 
@@ -483,6 +489,7 @@ def write_report(out: dict, path: Path, tpl) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     """Sign off the clocked cells and write their timing report."""
+    exit_unless_kit("seq_bench")       # a PDK naming no sky130A kit stops here, in one line
     import argparse
     import sys
     from nac130 import template as _template

@@ -18,6 +18,7 @@ TAIL = Gate("RFN", l=1.0)         # an MCML gate's tail half (2 x 0.42/1.0 ~ 10 
 
 RFN = CellSpec(
     "nac130_mcml_rfn_1", "bias",
+    brief="cell.rfn",
     chains=(Chain("n", 0.42, ("IREF", DIODE, "VGND", DIODE, "IREF")),),
     wires=(Wire("IREF", 0.46, N_MID, 3.22, N_MID),),
     links=(LiLink("IREF", 2.53),),
@@ -62,6 +63,7 @@ LOAD_G = Gate("RFP", l=L_LOAD, pitch=LOAD_PITCH)
 RFP = CellSpec(
     "nac130_mcml_rfp_1", "bias",
     # leftmost: the leak nfet, its VREF pad next to stage 1's VREF pad
+    brief="cell.rfp",
     chains=(Chain("n", WN_PAIR, ("VPWR", Gate("VREF", pitch=0.92), "RT")),
             Chain("n", 0.42, ("D1", Gate("VREF"), "TA", TAIL, "VGND",
                               TAIL, "TA", Gate("RL"), "S1"), x0=2.07,

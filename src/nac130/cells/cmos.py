@@ -11,6 +11,7 @@ WN, WP = 0.65, 0.96
 
 INV = CellSpec(
     "nac130_inv_1", "cmos",
+    brief="cell.inv",
     chains=(Chain("n", WN, ("VGND", Gate("A"), "Y"), tabs=(("Y", "right"),)),
             Chain("p", WP, ("VPWR", Gate("A"), "Y"), tabs=(("Y", "right"),))),
     wires=(Wire("Y", 1.15, N_MID, 1.15, P_MID),),
@@ -20,6 +21,7 @@ INV = CellSpec(
 
 BUF = CellSpec(
     "nac130_buf_1", "cmos",
+    brief="cell.buf",
     chains=(Chain("n", WN, ("VGND", Gate("A"), "Y1"), tabs=(("Y1", "right"),)),
             Chain("n", WN, ("VGND", Gate("Y1"), "X"), x0=1.61, tabs=(("X", "right"),)),
             Chain("p", WP, ("VPWR", Gate("A"), "Y1"), tabs=(("Y1", "right"),)),
@@ -34,6 +36,7 @@ BUF = CellSpec(
 # gate of a block ever connects straight to a rail.
 TIEHI = CellSpec(
     "nac130_tiehi_1", "cmos",
+    brief="cell.tie",
     chains=(Chain("n", 0.42, ("VGND", Gate("HI"), "N"), tabs=(("N", "right"),)),
             Chain("p", 0.42, ("VPWR", Gate("N"), "HI"), x0=1.38, tabs=(("HI", "right"),))),
     wires=(Wire("N", 1.15, 1.0, 1.15, PAD),
@@ -46,6 +49,7 @@ TIEHI = CellSpec(
 
 TIELO = CellSpec(
     "nac130_tielo_1", "cmos",
+    brief="cell.tie",
     chains=(Chain("n", 0.42, ("VGND", Gate("N"), "LO"), x0=1.38, tabs=(("LO", "right"),)),
             Chain("p", 0.42, ("VPWR", Gate("LO"), "N"), tabs=(("N", "right"),))),
     wires=(Wire("N", 1.15, 3.04, 1.15, PAD),

@@ -27,6 +27,7 @@ TRACK = 1.87                           # met1/met2 track over the signal gate pa
 DX = 0.46                              # pair offset from the inverter
 C2M = CellSpec(
     "nac130_mcml_c2m_1", "converter",
+    brief="cell.c2m",
     chains=(Chain("n", CWN, ("VGND", Gate("A"), "AB"), tabs=(("AB", "right"),)),
             Chain("p", CWP, ("VPWR", Gate("A"), "AB"), tabs=(("AB", "right"),)),
             Chain("n", WN, ("Z", Gate("AB"), "TAIL", TAIL, "VGND", TAIL, "TAIL", Gate("A"), "Z_N"),
@@ -53,6 +54,7 @@ SINK = Gate("RFN", l=1.0)                  # common-source load: 2 x 0.42/1.0, ~
 
 M2C = CellSpec(
     "nac130_mcml_m2c_1", "converter",
+    brief="cell.m2c",
     chains=(Chain("n", WN, ("D1", Gate("A"), "TAIL", TAIL, "VGND", TAIL, "TAIL", Gate("A_N"), "O1"),
                   tabs=(("D1", "left"), ("O1", "right"))),
             Chain("p", WP, ("D1", MIRROR, "VPWR", MIRROR, "O1"), tabs=(("D1", "left"), ("O1", "right"))),

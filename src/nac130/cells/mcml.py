@@ -5,6 +5,8 @@ line up with the pair's outer drains.
 Pin convention: inputs X / X_N, outputs Z / Z_N; the pairs are declared in
 `pairs` (the source of truth the Liberty's complementary_pin comes from).
 """
+from dataclasses import replace
+
 from ..mcml_tree import L_LOAD, LOAD_PITCH, WP_LOAD
 from ..spec import CellSpec, Chain, Gate, Wire
 
@@ -16,6 +18,7 @@ P_MID = 2.855
 
 BUF = CellSpec(
     "nac130_mcml_buf_1", "mcml",
+    brief="cell.mcml_buf",
     chains=(Chain("n", WN, ("Z_N", Gate("A"), "TAIL", TAIL, "VGND", TAIL, "TAIL", Gate("A_N"), "Z"),
                   tabs=(("Z_N", "left"), ("Z", "right"))),
             Chain("p", WP, ("Z_N", LOAD, "VPWR", LOAD, "Z"),
@@ -67,9 +70,9 @@ def _maj_tree(a, b, c, out, tag):
 TREE_ARGS: dict = {}
 
 
-def _tree_cell(name, trees, **kw):
+def _tree_cell(name, trees, brief="", **kw):
     TREE_ARGS[name] = dict(trees=trees, **kw)
-    return mcml_cell(name, trees, **kw)
+    return replace(mcml_cell(name, trees, **kw), brief=brief)
 
 
 # AND/NAND and OR/NOR, balanced: both B branches pass an A-level pair (so OUT
@@ -89,6 +92,7 @@ NAND2 = _tree_cell(
     "nac130_mcml_nand2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z"),
                       Pair("A", "N0", "Z", "Z"), Pair("A", "ND", "Z_N", "Z_N"))),),
+    brief="cell.mcml_nand2",
     inputs=AB, outputs=Z, order=(("T", 0), (0, 0, 1), (0, 3, 1), (0, 1, 0), (0, 2, 0)),
     load_pitch=LOAD_PITCH_WIDE,
     verilog="assign Z = A & B; assign Z_N = ~(A & B);")
@@ -97,6 +101,7 @@ NOR2 = _tree_cell(
     "nac130_mcml_nor2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"), Pair("A", "N1", "Z_N", "Z_N"),
                       Pair("A", "N0", "Z_N", "Z"), Pair("A", "ND", "Z", "Z"))),),
+    brief="cell.mcml_nor2",
     inputs=AB, outputs=Z, order=((0, 1, 1), (0, 2, 0), (0, 3, 0), (0, 0, 1), ("T", 0)),
     load_pitch=LOAD_PITCH_WIDE,
     verilog="assign Z = A | B; assign Z_N = ~(A | B);")
@@ -105,6 +110,7 @@ MUX2 = _tree_cell(
     "nac130_mcml_mux2_1",
     (Tree(Z, "TAIL", (Pair("S", "TAIL", "N1", "N0"),
                       Pair("A1", "N1", "Z_N", "Z"), Pair("A0", "N0", "Z_N", "Z"))),),
+    brief="cell.mcml_mux2",
     inputs=("A0", "A0_N", "A1", "A1_N", "S", "S_N"), outputs=Z,
     verilog="assign Z = S ? A1 : A0; assign Z_N = ~Z;")
 
@@ -112,6 +118,7 @@ XOR2 = _tree_cell(
     "nac130_mcml_xor2_1",
     (Tree(Z, "TAIL", (Pair("B", "TAIL", "N1", "N0"),
                       Pair("A", "N1", "Z", "Z_N"), Pair("A", "N0", "Z_N", "Z"))),),
+    brief="cell.mcml_xor2",
     inputs=AB, outputs=Z, verilog="assign Z = A ^ B; assign Z_N = ~(A ^ B);")
 
 # XOR3: an input and its complement must couple alike to the output pair.
@@ -124,6 +131,7 @@ XOR2 = _tree_cell(
 # the P1 trunk (OUT/OUTB C 1.12 / 1.10 fF here); worst skew 7.5 % tt, 7.8 % ss.
 XOR3 = _tree_cell(
     "nac130_mcml_xor3_1", (_xor3_tree("A", "B", "C", Z, ""),),
+    brief="cell.mcml_xor3",
     inputs=(*AB, "C", "C_N"), outputs=Z, low_outputs=True,
     order=(("T", 0), (0, 0, 1), (0, 1, 1), (0, 2, 0), (0, 3, 0), (0, 4, 1)),
     verilog="assign Z = A ^ B ^ C; assign Z_N = ~(A ^ B ^ C);")
@@ -134,6 +142,7 @@ MUX4 = _tree_cell(
                       Pair("S0", "H", "N3", "N2", fingers=2), Pair("S0", "L", "N1", "N0", fingers=2),
                       Pair("A3", "N3", "Z_N", "Z"), Pair("A2", "N2", "Z_N", "Z"),
                       Pair("A1", "N1", "Z_N", "Z"), Pair("A0", "N0", "Z_N", "Z"))),),
+    brief="cell.mcml_mux4",
     inputs=("A0", "A0_N", "A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "S0", "S0_N", "S1", "S1_N"),
     outputs=Z,
     # select pairs folded (W 1.3) for the swing ratio, see CELLS below;
@@ -177,6 +186,7 @@ MUX4 = _tree_cell(
 FA = _tree_cell(
     "nac130_mcml_fa_1",
     (_xor3_tree("A", "B", "CI", ("S", "S_N"), "S"), _maj_tree("A", "B", "CI", ("CO", "CO_N"), "C")),
+    brief="cell.mcml_fa",
     inputs=("A", "A_N", "B", "B_N", "CI", "CI_N"), outputs=("S", "S_N", "CO", "CO_N"), climb=True,
     order=(((0, 2, 0), (0, 1, 0)), (0, 3, 0), (0, 4, 1), (0, 0, 0), (("T", 0), ("T", 1)),
            (1, 0, 0), ((1, 2, 1), (1, 1, 1)), ((1, 4, 0), (1, 3, 0), (1, 5, 0))),

@@ -36,6 +36,7 @@ def latch_tree(d: str, clk: str, out: tuple[str, str], tag: str) -> Tree:
 
 LATCH = _tree_cell(
     "nac130_mcml_latch_1", (latch_tree("D", "CLK", Q, ""),),
+    brief="cell.mcml_latch",
     inputs=DCLK, outputs=Q,
     # tail | clock pair | hold pair | sense pair, the loads over the last two:
     # every output drain lies between the two output tabs, so neither output
@@ -64,6 +65,7 @@ LATCH = _tree_cell(
 DFF = _tree_cell(
     "nac130_mcml_dff_1",
     (latch_tree("D", "CLK_N", ("M", "M_N"), "M"), latch_tree("M", "CLK", Q, "S")),
+    brief="cell.mcml_dff",
     inputs=DCLK, outputs=Q, low_outputs=True, overhang=2.0,
     order=(((0, 2, 0), (0, 1, 1)), (0, 0, 0), ("T", 0), ("T", 1), (1, 0, 0), (1, 1, 0), ("G", 0.69), (1, 2, 0)),
     verilog="reg q; always @(posedge CLK) q <= D; assign Q = q; assign Q_N = ~q;")

@@ -20,8 +20,9 @@ import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
 from ..rules import Rule
-from .base import Context, at, bias_nets, rail_nets, u
+from .base import Context, at, bias_nets, layout_cells, rail_nets, u
 
+BRIEF = ("check.abutment",)
 ID = "abutment"
 SEAM_LAYERS = ("li1", "met1", "met2", "nwell", "nsdm", "psdm", "diff", "poly")
 WINDOW = 3.0   # um each side of a seam: larger than every width/space rule used
@@ -171,7 +172,7 @@ def _pair(ctx: Context, name: str, a: _Placed, b: _Placed, window: kdb.Box, seam
 
 
 def run(ctx: Context) -> list[Finding]:
-    cells = ctx.gds()
+    cells = layout_cells(ctx, ID)
     if not cells:
         return []
     r = ctx.rules
@@ -188,8 +189,8 @@ def run(ctx: Context) -> list[Finding]:
     for net, (yr, wr) in bias_nets(r).items():
         bands_y.append((r.tpl_str("bias", "layer"), net, u(yr.value - wr.value / 2), u(yr.value + wr.value / 2), yr))
     ok = {n: _footprint(ctx, c) for n, c in cells.items() if c.boundary is not None}
-    for n in set(cells) - set(ok):
-        ctx.skip(ID, n, "no cell boundary in the layout: not placed beside other cells")
+    for n in sorted(set(cells) - set(ok)):
+        ctx.does_not_apply(ID, n, "no cell boundary in the layout: not placed beside other cells")
     placed: dict[tuple[str, bool], kdb.Trans] = {}
     for n, c in ok.items():
         W = c.boundary.width()

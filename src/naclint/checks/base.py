@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import connect
-from ..errors import InputError
+from ..errors import CheckFailure, InputError, cause_of
 from ..model import DBU, Cell, Finding, Library
 from ..rules import Rule, Rules
 
@@ -22,9 +22,14 @@ class Context:
     options: dict = field(default_factory=dict)
     seconds: dict[str, float] = field(default_factory=lambda: defaultdict(float))
     _nets: dict[str, connect.Nets] = field(default_factory=dict)
-    # check -> {cell: reason} for cells a check did not run on (not findings)
-    skipped: dict[str, dict[str, str]] = field(default_factory=lambda: defaultdict(dict))
+    # check -> {cell: why the check does not apply to it}: a property of the cell, never a crash
+    not_applicable: dict[str, dict[str, str]] = field(default_factory=lambda: defaultdict(dict))
+    # check (or "check.part", e.g. "differential.extracted_c") -> cells it ran on to completion
+    ran: dict[str, set[str]] = field(default_factory=lambda: defaultdict(set))
+    # every check that raised on a cell: the run is incomplete there
+    errors: list[CheckFailure] = field(default_factory=list)
     check: str = ""          # the check running now (set by the runner)
+    _failed: set[tuple[str, str]] = field(default_factory=set)
 
     def gds(self) -> dict[str, Cell]:
         return self.lib.views.get("gds", {})
@@ -43,11 +48,30 @@ class Context:
         taps = self.rules.template.raw.get("taps", {})
         return cell == taps.get("cell") or cell in taps.get("cells", ())
 
-    def skip(self, check: str, cell: str, reason: str) -> None:
-        self.skipped[check][cell] = reason
+    def does_not_apply(self, check: str, cell: str, reason: str) -> None:
+        """`check` (or a part of it) has nothing to check on `cell`, for `reason`."""
+        self.not_applicable[check][cell] = reason
+
+    def record(self, key: str, cell: str) -> None:
+        """`key` (a check or a part of one) ran on `cell` to completion."""
+        if (key.split(".")[0], cell) not in self._failed:
+            self.ran[key].add(cell)
+
+    def fail(self, check: str, cell: str, err: BaseException) -> None:
+        """`check` raised on `cell`: an error, and the cell no longer counts as checked."""
+        failure = CheckFailure(check, cell, cause_of(err))
+        if failure not in self.errors:
+            self.errors.append(failure)
+        self._failed.add((check, cell))
+        for key in self.ran:
+            if key == check or key.startswith(check + "."):
+                self.ran[key].discard(cell)
 
 
 class _Timer:
+    """Times one cell's work in the running check; records the cell as checked on a
+    normal exit, or the exception as an error of that check on that cell."""
+
     def __init__(self, ctx: Context, cell: str) -> None:
         self.ctx, self.cell = ctx, cell
 
@@ -56,12 +80,16 @@ class _Timer:
 
     def __exit__(self, kind, err, tb):
         self.ctx.seconds[self.cell] += time.perf_counter() - self.t
-        if err is not None and not isinstance(err, InputError) and self.ctx.check:
-            # one cell naclint cannot check must not stop the library: list it with the reason
-            msg = str(err).splitlines()[0] if str(err) else ""
-            self.ctx.skip(self.ctx.check, self.cell, f"naclint could not check it: {kind.__name__}: {msg[:160]}")
-            return True
-        return False
+        if not self.ctx.check:
+            return False     # outside the runner: nobody would report it, so let it raise
+        if err is None:
+            self.ctx.record(self.ctx.check, self.cell)
+            return False
+        if isinstance(err, InputError) or not isinstance(err, Exception):
+            return False     # bad input stops the run (exit 2); so does Ctrl-C
+        # one broken cell must not hide the other cells' findings: an error, and go on
+        self.ctx.fail(self.ctx.check, self.cell, err)
+        return True
 
 
 def at(cell: str, check: str, layer: str, where: kdb.Box | kdb.Point | tuple[float, float] | None,
@@ -77,6 +105,17 @@ def at(cell: str, check: str, layer: str, where: kdb.Box | kdb.Point | tuple[flo
         c = where.center()
         x, y = c.x * DBU, c.y * DBU
     return Finding(cell, check, layer, round(x, 4), round(y, 4), rule.name, rule.source, message)
+
+
+def layout_cells(ctx: Context, check: str) -> dict[str, Cell]:
+    """The cells with a layout (gds view); every other cell is marked not applicable
+    to `check`, saying why."""
+    gds = ctx.gds()
+    why = "not in the gds view" if "gds" in ctx.lib.views else "no layout (gds view) given"
+    for name in ctx.lib.cell_names:
+        if name not in gds:
+            ctx.does_not_apply(check, name, why)
+    return gds
 
 
 def cell_box(cell: Cell) -> kdb.Box | None:

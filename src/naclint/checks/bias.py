@@ -9,8 +9,9 @@ import klayout.db as kdb
 import networkx as nx
 
 from ..model import DBU, Finding
-from .base import Context, at, bias_nets, rail_nets, u
+from .base import Context, at, bias_nets, layout_cells, rail_nets, u
 
+BRIEF = ("check.bias_tracks",)
 ID = "bias"
 
 
@@ -18,15 +19,16 @@ def run(ctx: Context) -> list[Finding]:
     out: list[Finding] = []
     r = ctx.rules
     tracks = bias_nets(r)
+    cells = layout_cells(ctx, ID)
     if not tracks:   # MCML-only: a template without bias tracks (a CMOS library)
-        for name in ctx.gds():
-            ctx.skip(ID, name, f"MCML check: the template ({r.template.path.name}) declares no bias tracks")
+        for name in cells:
+            ctx.does_not_apply(ID, name, f"MCML check: the template ({r.template.path.name}) declares no bias tracks")
         return out
     layer = r.tpl_str("bias", "layer")
     rails = rail_nets(r)
-    for name, c in ctx.gds().items():
+    for name, c in cells.items():
         if c.boundary is None:
-            ctx.skip(ID, name, "no cell boundary in the layout")
+            ctx.does_not_apply(ID, name, "no cell boundary in the layout")
             continue
         with ctx.timed(name):
             b = c.boundary

@@ -8,6 +8,7 @@ import klayout.db as kdb
 from ..model import DBU, Cell, Finding
 from .base import Context, at, pin_shape, u
 
+BRIEF = ("check.offgrid",)
 ID = "offgrid"
 SIGNAL_SKIP = {"power", "ground"}
 
@@ -95,4 +96,7 @@ def run(ctx: Context) -> list[Finding]:
         for c in ctx.lib.views.get(view, {}).values():
             with ctx.timed(c.name):
                 out += check_cell(ctx, c)
+    shaped = set(ctx.lib.views.get("gds", {})) | set(ctx.lib.views.get("lef", {}))
+    for name in sorted(set(ctx.lib.cell_names) - shaped):
+        ctx.does_not_apply(ID, name, "no shapes to check: in neither the gds nor the lef view")
     return out

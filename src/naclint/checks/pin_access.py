@@ -14,9 +14,10 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
-from .base import Context, at, pin_shape, u
+from .base import Context, at, layout_cells, pin_shape, u
 from .offgrid import signal_pins
 
+BRIEF = ("check.pin_access",)
 ID = "pin_access"
 
 
@@ -96,11 +97,12 @@ def check_cell(ctx: Context, c: Cell, minimum) -> list[Finding]:
 
 
 def run(ctx: Context) -> list[Finding]:
-    if not ctx.gds():
+    cells = layout_cells(ctx, ID)
+    if not cells:
         return []
     minimum = ctx.rules.tpl("naclint", "min_pin_access")
     out: list[Finding] = []
-    for c in ctx.gds().values():
+    for c in cells.values():
         with ctx.timed(c.name):
             out += check_cell(ctx, c, minimum)
     return out

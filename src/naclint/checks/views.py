@@ -18,6 +18,7 @@ from ..model import DBU, Finding
 from ..rules import Rule
 from .base import Context, at
 
+BRIEF = ("check.lef_vs_gds",)
 ID = "views"
 
 

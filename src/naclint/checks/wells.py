@@ -8,8 +8,9 @@ import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
 from .abutment import _footprint, _rows_profile, expected_profiles
-from .base import Context, at, u
+from .base import Context, at, layout_cells, u
 
+BRIEF = ("check.wells",)
 ID = "wells"
 LAYERS = ("nwell", "nsdm", "psdm")
 
@@ -31,10 +32,8 @@ def _not_enclosed(outer: kdb.Region, inner: kdb.Region, d: float) -> kdb.Region:
 
 def check_cell(ctx: Context, c: Cell) -> list[Finding]:
     out: list[Finding] = []
-    b = c.boundary
-    if b is None:
-        ctx.skip(ID, c.name, "no cell boundary in the layout: edges and abutted context unknown")
-        return out
+    if c.boundary is None:
+        return out      # `run` says why it does not apply
     c = _footprint(ctx, c)
     b = c.boundary
     H = u(ctx.rules.tpl("site", "height").value)
@@ -80,7 +79,10 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
 
 def run(ctx: Context) -> list[Finding]:
     out: list[Finding] = []
-    for c in ctx.gds().values():
+    for c in layout_cells(ctx, ID).values():
+        if c.boundary is None:
+            ctx.does_not_apply(ID, c.name, "no cell boundary in the layout: edges and abutted context unknown")
+            continue
         with ctx.timed(c.name):
             out += check_cell(ctx, c)
     return out

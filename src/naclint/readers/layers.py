@@ -7,11 +7,12 @@ outline the kit's own cells carry instead of a prBoundary) get purpose "".
 """
 from __future__ import annotations
 
-import os
 import re
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+
+from signoff.tools import ToolError, kit_dir
 
 from ..errors import InputError
 
@@ -20,11 +21,13 @@ ALIASES = {"licon1": "licon"}   # .lyp spelling -> tech LEF spelling
 
 
 def pdk_file(*parts: str) -> Path:
-    """A file under $PDK_ROOT/sky130A (InputError when PDK_ROOT or the file is missing)."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError(None, "PDK_ROOT is not set: cannot find the kit's files")
-    p = Path(root, "sky130A", *parts)
+    """A file in the kit's folder, `signoff.tools.kit_dir()` ($PDK_ROOT/$PDK): InputError
+    (one line) when PDK_ROOT is unset, PDK names no sky130A kit or the file is missing."""
+    try:
+        kit = kit_dir()
+    except ToolError as e:
+        raise InputError(None, str(e)) from None
+    p = kit.joinpath(*parts)
     if not p.is_file():
         raise InputError(p, "kit file not found")
     return p
@@ -53,7 +56,7 @@ class LayerTable:
 
 @lru_cache(maxsize=4)
 def load(path: Path | None = None) -> LayerTable:
-    """Parse the kit's .lyp (default: $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp)."""
+    """Parse the kit's .lyp (default: <kit>/libs.tech/klayout/tech/sky130A.lyp)."""
     path = Path(path) if path else default_lyp()
     try:
         text = path.read_text(errors="replace")

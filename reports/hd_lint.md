@@ -5,18 +5,18 @@ Kit views are read in place from `$PDK_ROOT` as the manifest `tests/cases/hd/sky
 library's own row template is `tests/cases/hd/sky130_fd_sc_hd_template.toml`.
 The full list (1992 findings) is in `build/hd/hd_lint.json` (not committed).
 
-- cells: 437 (every cell of the library LEF); naclint wall time in this run: 26.2 s (one process, no Magic extraction)
-- no cell crashed naclint; cells a check could not run on are listed below with the reason.
+- cells: 437 (every cell of the library LEF); naclint wall time in this run: 35.9 s (one process, no Magic extraction)
+- no check failed on any cell (a failure stops this report); cells a check does not apply to are listed below with the reason.
 
 ## Findings per check
 
 | check | findings | cells | seconds |
 |---|---:|---:|---:|
-| abutment | 137 | 98 | 16.4 |
-| wells | 1317 | 143 | 0.2 |
-| offgrid | 314 | 99 | 0.5 |
-| pin_access | 187 | 111 | 3.1 |
-| views | 37 | 19 | 3.8 |
+| abutment | 137 | 98 | 23.5 |
+| wells | 1317 | 143 | 0.3 |
+| offgrid | 314 | 99 | 0.6 |
+| pin_access | 187 | 111 | 4.5 |
+| views | 37 | 19 | 4.1 |
 | differential | 0 | 0 | 0.0 |
 | bias | 0 | 0 | 0.0 |
 
@@ -62,19 +62,19 @@ Findings by kind (numbers, pin and cell names blanked):
 
 ## Not checked (with the reason)
 
-- check abutment skipped for 10 cell(s) (sky130_fd_sc_hd__fill_1, sky130_fd_sc_hd__fill_2, sky130_fd_sc_hd__fill_4, ...): no cell boundary in the layout: not placed beside other cells
-- check bias skipped for 437 cell(s) (sky130_fd_sc_hd__a2111o_1, sky130_fd_sc_hd__a2111o_2, sky130_fd_sc_hd__a2111o_4, ...): MCML check: the template (sky130_fd_sc_hd_template.toml) declares no bias tracks
-- check differential skipped for 437 cell(s) (sky130_fd_sc_hd__a2111o_1, sky130_fd_sc_hd__a2111o_2, sky130_fd_sc_hd__a2111o_4, ...): MCML check: no declared true/complement pairs (no registry, Liberty complementary_pin)
-- check wells skipped for 10 cell(s) (sky130_fd_sc_hd__fill_1, sky130_fd_sc_hd__fill_2, sky130_fd_sc_hd__fill_4, ...): no cell boundary in the layout: edges and abutted context unknown
-- cell sky130_fd_sc_hd__fill_1 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__fill_2 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__fill_4 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__fill_8 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__tap_1 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__tap_2 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__tapvgnd2_1 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__tapvgnd_1 is not in the liberty view(s): checks needing them skip it
-- cell sky130_fd_sc_hd__tapvpwrvgnd_1 is not in the liberty view(s): checks needing them skip it
+- check abutment not applicable to 10 cell(s) (sky130_fd_sc_hd__fill_1, sky130_fd_sc_hd__fill_2, sky130_fd_sc_hd__fill_4, ...): no cell boundary in the layout: not placed beside other cells
+- check bias not applicable to 437 cell(s) (sky130_fd_sc_hd__a2111o_1, sky130_fd_sc_hd__a2111o_2, sky130_fd_sc_hd__a2111o_4, ...): MCML check: the template (sky130_fd_sc_hd_template.toml) declares no bias tracks
+- check differential not applicable to 437 cell(s) (sky130_fd_sc_hd__a2111o_1, sky130_fd_sc_hd__a2111o_2, sky130_fd_sc_hd__a2111o_4, ...): MCML check: no declared true/complement pairs (no registry, Liberty complementary_pin)
+- check wells not applicable to 10 cell(s) (sky130_fd_sc_hd__fill_1, sky130_fd_sc_hd__fill_2, sky130_fd_sc_hd__fill_4, ...): no cell boundary in the layout: edges and abutted context unknown
+- cell sky130_fd_sc_hd__fill_1 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__fill_2 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__fill_4 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__fill_8 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__tap_1 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__tap_2 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__tapvgnd2_1 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__tapvgnd_1 is not in the liberty view(s): checks needing them do not apply to it
+- cell sky130_fd_sc_hd__tapvpwrvgnd_1 is not in the liberty view(s): checks needing them do not apply to it
 
 ## Reviewed sample
 
@@ -138,15 +138,15 @@ naclint: one process, every check, no Magic extraction, whole kit views read eac
 
 | cells | naclint s | deck s | naclint / deck | naclint cells/s | deck cells/s | naclint peak MiB | deck peak MiB | naclint findings | deck markers |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 219 (half) | 13.4 | 4.9 | 2.73 | 16.3 | 44.5 | 253 | 409 | 1071 | 1 |
-| 437 (all) | 25.1 | 9.2 | 2.74 | 17.4 | 47.7 | 253 | 415 | 1992 | 2 |
+| 219 (half) | 15.6 | 6.1 | 2.56 | 14.0 | 36.0 | 245 | 410 | 1071 | 1 |
+| 437 (all) | 30.0 | 8.7 | 3.44 | 14.6 | 50.2 | 245 | 417 | 1992 | 2 |
 
-Doubling the cells multiplies naclint's time by 1.87 and the deck's by 1.86.
+Doubling the cells multiplies naclint's time by 1.92 and the deck's by 1.43.
 
 The deck's own markers over all cells in that run, and what naclint says about those cells:
 
-- m1.6 in sky130_fd_sc_hd__tapvgnd2_1: polygon: (0.085,1.755;0.085,1.985;0.375,1.985;0.375,1.755) -- naclint: 2 finding(s) in this cell, none of this rule (naclint has no minimum-area check); checks not run on it: abutment, bias, differential, wells
-- m1.6 in sky130_fd_sc_hd__tapvgnd_1: polygon: (0.085,2.095;0.085,2.325;0.375,2.325;0.375,2.095) -- naclint: 2 finding(s) in this cell, none of this rule (naclint has no minimum-area check); checks not run on it: abutment, bias, differential, wells
+- m1.6 in sky130_fd_sc_hd__tapvgnd2_1: polygon: (0.085,1.755;0.085,1.985;0.375,1.985;0.375,1.755) -- naclint: 2 finding(s) in this cell, none of this rule (naclint has no minimum-area check); checks not applicable to it: abutment, bias, differential, wells
+- m1.6 in sky130_fd_sc_hd__tapvgnd_1: polygon: (0.085,2.095;0.085,2.325;0.375,2.325;0.375,2.095) -- naclint: 2 finding(s) in this cell, none of this rule (naclint has no minimum-area check); checks not applicable to it: abutment, bias, differential, wells
 
 naclint's time includes reading every kit view whole (GDS, LEF, Liberty, SPICE: a few seconds at either size), which is also why its peak memory is the same at both sizes. The deck checks each distinct cell once (hierarchical), so its time grows less than the cell count.
 
