@@ -451,7 +451,6 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", type=Path, default=_template.REPO / "build" / "compare_hd")
     a = ap.parse_args(argv)
     try:
-        kit_dir()       # the models come from the kit even with both hd files given
         hd_lib = a.hd_lib or _kit("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
         hd_spice = a.hd_spice or _kit("spice", "sky130_fd_sc_hd.spice")
         for f in (a.ours, hd_lib, hd_spice):
