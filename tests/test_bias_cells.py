@@ -29,8 +29,7 @@ def gds(tmp_path_factory) -> Path:
 
 def lint(gds: Path, registry: str, checks=("bias", "views")):
     inp = library.Inputs(gds=gds, cdl=[REPO / "cells" / "schematics"],
-                         template=REPO / "tech" / "nac130_template.toml",
-                         rules={"naclint.min_pin_access": 1.0}, rules_source="tests", pairs=registry)
+                         template=REPO / "tech" / "nac130_template.toml", pairs=registry)
     lib, rules, _ = library.load(inp)
     f, _, _ = runner.run(lib, rules, list(checks), gds.parent / "work", {"pex": False})
     return f
@@ -98,7 +97,6 @@ def test_tied_pin_lef_shape_is_checked_on_its_bias_net(gds, tmp_path):
     good.write_text(lef.library(tpl).replace("END LIBRARY", macros + "END LIBRARY"))
     inp = library.Inputs(gds=gds, cdl=[REPO / "cells" / "schematics"], lef=good,
                          template=REPO / "tech" / "nac130_template.toml",
-                         rules={"naclint.min_pin_access": 1.0}, rules_source="tests",
                          pairs="nac130.cells:DRAFTS", cells=[RFN, RFP])
     lib, rules, _ = library.load(inp)
     f, _, _ = runner.run(lib, rules, ["views"], tmp_path / "work", {"pex": False})

@@ -20,7 +20,6 @@ REPO = Path(__file__).resolve().parents[1]
 TEMPLATE = REPO / "tech" / "nac130_template.toml"
 CDL = REPO / "cells" / "schematics"
 MCML = "nac130_mcml_buf_1"          # point at XOR2/MUX2 too once they exist
-RULES = {"naclint.min_pin_access": 1.0}
 NO_PA = ["abutment", "wells", "offgrid", "views", "differential", "bias"]
 
 
@@ -36,8 +35,7 @@ def clean_gds(tmp_path_factory) -> Path:
 
 def lint_run(gds: Path, checks=None, cdl=(CDL,), pex=False, workdir=None, cells=None):
     """(findings, context) of naclint on `gds`; raises CheckError if a check failed on a cell."""
-    inp = library.Inputs(gds=gds, cdl=list(cdl), template=TEMPLATE, rules=dict(RULES),
-                         rules_source="tests", cells=cells)
+    inp = library.Inputs(gds=gds, cdl=list(cdl), template=TEMPLATE, cells=cells)
     lib, rules, _ = library.load(inp)
     f, ctx, _ = runner.run(lib, rules, checks, workdir or gds.parent / "work", {"pex": pex})
     return f, ctx
@@ -125,7 +123,7 @@ def _break(monkeypatch, module, name: str, cell: str) -> None:
 def test_check_failing_on_a_cell_is_an_error(clean_gds, tmp_path, monkeypatch):
     """The failing cell is an error and not counted as checked; the same check still
     reports the other cells' findings and the run raises only after every check."""
-    bad = damaged(clean_gds, tmp_path, damage.nwell_edge, "nac130_mcml_xor2_1", 0.3)
+    bad = damaged(clean_gds, tmp_path, damage.nwell_hole, "nac130_mcml_xor2_1", 3.8, 0.2)
     _break(monkeypatch, wells, "check_cell", MCML)
     with pytest.raises(CheckError) as e:
         lint_run(bad, ["wells", "bias"])
@@ -162,20 +160,51 @@ def test_pin_access_fails_when_minimum_raised(clean_gds):
     assert any(x.cell == MCML and "pin Z " in x.message and x.rule == "naclint.min_pin_access" for x in f)
 
 
-def test_bias_shift_flagged_by_bias(clean_gds, tmp_path):
+def test_bias_shift_is_one_edge_finding(clean_gds, tmp_path):
+    """A bias track moved up: the layer crosses both x-edges off the template, one
+    finding under the cell (not one per edge, per check or per neighbour)."""
     bad = damaged(clean_gds, tmp_path, damage.bias_shift, MCML, "RFN", 0.51, 0.26, 0.1, "met2")
     f = lint(bad, ["bias", "abutment"])
-    bias = [x for x in f if x.check == "bias"]
-    assert bias and all(x.cell == MCML and x.layer == "met2" for x in bias)
-    assert any("nac130_template.toml" in x.source for x in bias)
-    assert any(x.check == "abutment" and x.cell == MCML for x in f)
+    assert len(f) == 1, [x.text() for x in f]
+    assert (f[0].cell, f[0].check, f[0].layer) == (MCML, "abutment", "met2")
+    assert "crosses both x-edges at y 0.480-0.740" in f[0].message and "nac130_template.toml" in f[0].source
 
 
-def test_nwell_edge_flagged_by_wells(clean_gds, tmp_path):
-    bad = damaged(clean_gds, tmp_path, damage.nwell_edge, "nac130_inv_1", 0.3)
-    f = [x for x in lint(bad, ["wells"]) if x.check == "wells"]
-    assert any("pulled inside" in x.message and x.x == pytest.approx(1.08) for x in f)
-    assert all(x.cell == "nac130_inv_1" for x in f)
+def test_bias_track_gap_flagged_by_bias(clean_gds, tmp_path):
+    """A gap inside the cell in the RFN track: the bias check's (the edges are right)."""
+    def cut(ly, cell):
+        from naclint.readers import layers
+        li = ly.layer(*layers.load().gds("met2"))
+        c = ly.cell(cell)
+        reg = kdb.Region(c.shapes(li))
+        c.shapes(li).clear()
+        c.shapes(li).insert(reg - kdb.Region(kdb.Box(2000, 300, 2100, 700)))
+    bad = damaged(clean_gds, tmp_path, cut, MCML)
+    f = lint(bad, ["bias", "abutment"])
+    assert [(x.cell, x.check) for x in f] == [(MCML, "bias")], [x.text() for x in f]
+    assert "RFN track does not cover" in f[0].message and f[0].x is not None
+
+
+def test_nwell_pulled_in_is_one_finding(clean_gds, tmp_path):
+    """The nwell's right edge 0.1 um inside the cell: one finding, under that cell,
+    marked by the gap, naming a neighbour it breaks nwell spacing against (before:
+    about 45 findings under 17 cells)."""
+    bad = damaged(clean_gds, tmp_path, damage.nwell_edge, "nac130_inv_1", 0.1)
+    f = lint(bad)
+    assert len(f) == 1, [x.text() for x in f]
+    x = f[0]
+    assert (x.cell, x.check, x.layer) == ("nac130_inv_1", "abutment", "nwell")
+    assert "stops 0.100 um short of the right edge" in x.message and "nothing" not in x.message
+    assert "beside nac130_" in x.message and "breaks spacing 1.27 um" in x.message
+    assert [m.bbox() for m in x.marker] == [kdb.DBox(1.28, 2.04, 1.38, 4.08)]
+
+
+def test_nwell_hole_flagged_by_wells(clean_gds, tmp_path):
+    bad = damaged(clean_gds, tmp_path, damage.nwell_hole, "nac130_inv_1", 3.8, 0.2)
+    f = lint(bad)
+    assert [(x.cell, x.check) for x in f] == [("nac130_inv_1", "wells")], [x.text() for x in f]
+    assert "nwell missing inside the cell" in f[0].message
+    assert [m.bbox() for m in f[0].marker] == [kdb.DBox(0.59, 3.7, 0.79, 3.9)]
 
 
 def test_pin_off_grid_flagged_by_offgrid(clean_gds, tmp_path):
@@ -198,7 +227,8 @@ def test_pin_off_track_flagged_by_offgrid():
 def test_swap_pair_in_layout_flagged_by_views(clean_gds, tmp_path):
     bad = damaged(clean_gds, tmp_path, damage.swap_labels, MCML, "A", "A_N")
     f = lint(bad, ["views"])
-    assert len(f) == 4 and all(x.cell == MCML and x.check == "views" for x in f)
+    assert len(f) == 1 and f[0].cell == MCML and f[0].check == "views", [x.text() for x in f]
+    assert "A/A_N" in f[0].message and len(f[0].marker) == 2     # the two input gates
 
 
 def test_swap_pair_in_netlist_flagged_by_views(clean_gds, tmp_path):
@@ -229,10 +259,12 @@ def test_missing_pair_pin_flagged_by_differential(clean_gds, tmp_path):
 
 
 def test_abutment_seam_spacing(clean_gds, tmp_path):
-    """met1 grown to the cell edge violates spacing only against a neighbour."""
+    """met1 grown to 0.045 um of the edge violates spacing only against a neighbour:
+    one finding, under the cell that broke the template, naming a neighbour."""
     bad = damaged(clean_gds, tmp_path, damage.extra_metal, MCML, "Z", 0.07)
     f = lint(bad, ["abutment"])
-    assert any(x.layer == "met1" and "across the seam" in x.message for x in f)
+    assert [(x.cell, x.layer) for x in f] == [(MCML, "met1")], [x.text() for x in f]
+    assert "0.045 um from the right edge" in f[0].message and "breaks spacing 0.14 um across the seam" in f[0].message
     assert not lint(clean_gds, ["abutment"])
 
 
@@ -278,14 +310,15 @@ def test_mux2_select_pair_swapped_flagged_by_views(clean_gds, tmp_path):
     assert not [x for x in lint(clean_gds, ["views"]) if x.cell == mux2]
     bad = damaged(clean_gds, tmp_path, damage.swap_labels, mux2, "S", "S_N")
     f = lint(bad, ["views"])
-    assert any(x.cell == mux2 and "not isomorphic" in x.message for x in f)
+    assert [x.cell for x in f] == [mux2]
+    assert "nets S, S_N differ" in f[0].message and "layout nmos gate S shares s/d with gates" in f[0].message
+    assert len(f[0].marker) == 2                                      # the two select gates
 
 
 def _lint_with_lef(gds: Path, lef_text: str, tmp_path: Path):
     lef = tmp_path / "lib.lef"
     lef.write_text(lef_text)
-    inp = library.Inputs(gds=gds, lef=lef, cdl=[CDL], template=TEMPLATE, rules=dict(RULES),
-                         rules_source="tests")
+    inp = library.Inputs(gds=gds, lef=lef, cdl=[CDL], template=TEMPLATE)
     lib, rules, _ = library.load(inp)
     return runner.run(lib, rules, ["views"], tmp_path / "work", {"pex": False})[0]
 

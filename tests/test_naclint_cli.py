@@ -20,11 +20,11 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "naclint"
 TEMPLATE = REPO / "tech" / "nac130_template.toml"
 CDL = REPO / "cells" / "schematics"
-BASE = ["--template", str(TEMPLATE), "--rule", "naclint.min_pin_access=1", "--no-pex"]
+BASE = ["--template", str(TEMPLATE), "--no-pex"]
 CLEAN_CHECKS = ["--checks", "abutment", "wells", "offgrid", "views", "differential", "bias"]
 MCML = "nac130_mcml_buf_1"
 # the flags a manifest stands for (tests/cases/naclint/nac130.toml), pex on, every check
-MANIFEST_FLAGS = ["--cdl", CDL, "--template", TEMPLATE, "--rule", "naclint.min_pin_access=1"]
+MANIFEST_FLAGS = ["--cdl", CDL, "--template", TEMPLATE]
 
 
 @pytest.fixture(scope="module")
@@ -71,7 +71,7 @@ def test_findings_exit_1_with_json_lyrdb_stats(capsys, gds, tmp_path):
     data = json.loads(out)
     assert data["count"] == len(data["findings"]) > 0
     f0 = data["findings"][0]
-    assert set(f0) == {"cell", "check", "layer", "x", "y", "rule", "source", "message"}
+    assert set(f0) == {"cell", "check", "layer", "x", "y", "rule", "source", "message", "cell_level", "marker"}
     assert "time per cell" in err and "nac130_mcml_buf_1" in err
     r = rdb.ReportDatabase("")
     r.load(str(db))
@@ -80,8 +80,7 @@ def test_findings_exit_1_with_json_lyrdb_stats(capsys, gds, tmp_path):
 
 def test_manifest(capsys, gds, tmp_path):
     m = tmp_path / "m.toml"
-    m.write_text(f'gds = "{gds}"\ncdl = ["{CDL}"]\ntemplate = "{TEMPLATE}"\n'
-                 '[rules]\n"naclint.min_pin_access" = 1\n')
+    m.write_text(f'gds = "{gds}"\ncdl = ["{CDL}"]\ntemplate = "{TEMPLATE}"\n')
     rc, out, err = run(capsys, m, *CLEAN_CHECKS, "--no-pex", "--workdir", tmp_path)
     assert rc == 0, out + err
 
@@ -195,7 +194,7 @@ def test_unexpected_exception_is_an_error(capsys, gds, tmp_path, monkeypatch):
     from naclint.checks import offgrid
     ly = kdb.Layout()
     ly.read(str(gds))
-    damage.nwell_edge(ly, "nac130_inv_1", 0.2)            # a wells finding on inv_1
+    damage.nwell_hole(ly, "nac130_inv_1", 3.8, 0.2)       # a wells finding on inv_1
     damage.pin_offgrid(ly, MCML, "Z", 0.002)              # an offgrid finding after inv_1
     bad = tmp_path / "bad.gds"
     ly.write(str(bad))

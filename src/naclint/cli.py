@@ -1,12 +1,13 @@
 """`naclint check`: lint a cell library. Exit 0 clean, 1 findings, 2 bad input or a
-check that failed on a cell (an error naming the check, the cell and the cause)."""
+check that failed on a cell (an error naming the check, the cell and the cause).
+`naclint template-draft`: a starting template from a library's LEF and GDS."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import library, report, runner
+from . import library, report, runner, template_draft
 from .checks import ALL
 from .errors import CheckError, InputError
 
@@ -28,13 +29,15 @@ def _parser() -> argparse.ArgumentParser:
                                                  "(default nac130.cells:ALL; 'none' to use Liberty only)")
     c.add_argument("--cells", nargs="+", help="only these cells")
     c.add_argument("--rule", action="append", default=[], metavar="KEY=VALUE",
-                   help="a number the project states, e.g. naclint.min_pin_access=2")
+                   help="a template number stated here instead, overriding the template "
+                        "(TABLE.KEY, e.g. naclint.min_pin_access=2)")
     c.add_argument("--checks", nargs="+", choices=sorted(ALL), help="default: every check")
     c.add_argument("--no-pex", action="store_true", help="no Magic capacitance extraction (reported as not applicable)")
     c.add_argument("--workdir", type=Path, default=Path("build/naclint"))
     c.add_argument("--json", action="store_true", help="findings as JSON on stdout")
     c.add_argument("--lyrdb", type=Path, help="also write a KLayout marker database")
     c.add_argument("--stats", action="store_true", help="time per cell and per check (stderr)")
+    template_draft.add_parser(sub)
     return ap
 
 
@@ -65,9 +68,11 @@ def _inputs(a: argparse.Namespace) -> library.Inputs:
 
 def main(argv: list[str] | None = None) -> int:
     a = _parser().parse_args(argv)
+    if a.cmd == "template-draft":
+        return template_draft.main(a)
     errors = []
     try:
-        lib, rules, notes = library.load(_inputs(a))
+        lib, rules, notes = library.load(_inputs(a), a.checks or list(ALL))
         findings, ctx, per_check = runner.run(lib, rules, a.checks, a.workdir, {"pex": not a.no_pex})
     except CheckError as e:   # every check still ran: report it all, then the errors
         findings, ctx, per_check, errors = e.findings, e.ctx, e.per_check, e.errors
@@ -93,7 +98,7 @@ def _report(a: argparse.Namespace, findings, notes: list[str], ctx, per_check: d
     elif findings:
         print(report.text(findings))
     if a.lyrdb:
-        report.lyrdb(findings, a.lyrdb)
+        report.lyrdb(findings, a.lyrdb, lib)
     if a.stats:
         print(report.stats(ctx.seconds, per_check), file=sys.stderr)
     if not a.json:

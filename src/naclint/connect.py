@@ -178,6 +178,20 @@ def device_graph(cell: Cell, nets: Nets) -> nx.Graph:
     return g
 
 
+def netlist_graph(cdl: Cell, ties=()) -> nx.Graph:
+    """The device/net graph of a netlist cell, shaped as `device_graph`'s: ports by
+    name (a tied pin by its bias net), internal nets unnamed ('#name')."""
+    ports, tied = set(cdl.ports), dict(ties)
+    g = nx.Graph()
+    for i, d in enumerate(cdl.devices):
+        dev = ("dev", i)
+        g.add_node(dev, label=d.kind)
+        add_terminal(g, dev, tied.get(d.g, d.g) if d.g in ports else f"#{d.g}", "g")
+        for x in (d.d, d.s):
+            add_terminal(g, dev, tied.get(x, x) if x in ports else f"#{x}", "sd")
+    return g
+
+
 def add_terminal(g: nx.Graph, dev, net: str, role: str) -> None:
     """Join device node `dev` to net `net` (label: its name, or '*' if unnamed)."""
     node = ("net", net)

@@ -30,7 +30,7 @@ TOP = "naclint_review"
 _BOX = "NACLINT_BOX"
 
 
-def _spot(layout: kdb.Layout, spec: str) -> list[tuple[str, bool, float]]:
+def spot_cells(layout: kdb.Layout, spec: str) -> list[tuple[str, bool, float]]:
     """[(cell, mirrored, x um)] of a spot spec."""
     out, x = [], 0.0
     for part in spec.split("|"):
@@ -40,11 +40,11 @@ def _spot(layout: kdb.Layout, spec: str) -> list[tuple[str, bool, float]]:
             raise SystemExit(f"naclint.crosscheck: error: no cell {name} in the GDS")
         out.append((name, mir, x))
         bb = c.dbbox()
-        x += round(bb.right if _outline(layout, c) is None else _outline(layout, c).right, 3)
+        x += round(bb.right if outline(layout, c) is None else outline(layout, c).right, 3)
     return out
 
 
-def _outline(layout: kdb.Layout, c: kdb.Cell) -> kdb.DBox | None:
+def outline(layout: kdb.Layout, c: kdb.Cell) -> kdb.DBox | None:
     for li in layout.layer_indexes():
         info = layout.get_info(li)
         if (info.layer, info.datatype) in ((235, 4), (236, 0)) and not c.shapes(li).is_empty():
@@ -61,9 +61,9 @@ def build(gds: Path, spots: list[str], out: Path) -> dict[str, tuple[float, floa
     for k, spec in enumerate(spots):
         ox, oy = (k % 6) * PITCH, (k // 6) * PITCH
         origins[spec] = (ox, oy)
-        for name, mir, x in _spot(ly, spec):
+        for name, mir, x in spot_cells(ly, spec):
             c = ly.cell(name)
-            w = (_outline(ly, c) or c.dbbox()).width()
+            w = (outline(ly, c) or c.dbbox()).width()
             t = kdb.DCplxTrans(1, 180, True, ox + x + w, oy) if mir else kdb.DCplxTrans(ox + x, oy)
             top.insert(kdb.DCellInstArray(c.cell_index(), t))
     # flat: Magic reports a subcell's own errors once per cell, not per placement
@@ -114,7 +114,7 @@ def deck_markers(gds: Path, workdir: Path) -> list[tuple[str, float, float, floa
         raise SystemExit(f"naclint.crosscheck: error: deck wrote no report ({res.message}, log {res.log})")
     db = rdb.ReportDatabase("")
     db.load(str(report))
-    cats = {c.rdb_id(): c.name() for c in _categories(db)}
+    cats = {c.rdb_id(): c.name() for c in categories(db)}
     out = []
     for it in db.each_item():
         for v in it.each_value():
@@ -125,7 +125,7 @@ def deck_markers(gds: Path, workdir: Path) -> list[tuple[str, float, float, floa
     return out
 
 
-def _categories(db: rdb.ReportDatabase):
+def categories(db: rdb.ReportDatabase):
     stack = list(db.each_category())
     while stack:
         c = stack.pop()

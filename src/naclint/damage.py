@@ -5,6 +5,7 @@
 KIND (generic; apply to any cell that has what it needs):
   bias-shift   move a bias track (--net, default the first template bias net) by --d um in y
   nwell-edge   pull the nwell's right edge --d um inside the cell
+  nwell-hole   cut a --d um square hole in the nwell at the cell's middle, --y um up
   pin-offgrid  push a pin's shape (--net) by --d um in x (default 0.002: off the 0.005 grid)
   swap-pair    swap true and complement of a declared pair (--net A --net2 A_N) in one view
                (--view gds swaps the labels; --view cdl swaps the nets in the netlist copy)
@@ -90,6 +91,23 @@ def nwell_edge(ly: kdb.Layout, cell: str, d: float) -> None:
     cut = kdb.Box(bnd.right - _u(ly, d), -10**7, 10**7, 10**7)
     c.shapes(li).clear()
     c.shapes(li).insert(reg - kdb.Region(cut))
+
+
+def nwell_hole(ly: kdb.Layout, cell: str, y: float, d: float) -> kdb.Box:
+    """Cut a `d` um square hole in the nwell, centred on the cell's middle at height
+    `y` um (inside the cell, touching no edge); returns the hole (layout dbu)."""
+    t = _layers.load()
+    c = ly.cell(cell)
+    bnd = c.bbox_per_layer(_li(ly, t, "prBoundary", "boundary"))
+    li = _li(ly, t, "nwell")
+    reg = kdb.Region(c.shapes(li))
+    x = bnd.center().x
+    hole = kdb.Box(x - _u(ly, d / 2), _u(ly, y - d / 2), x + _u(ly, d / 2), _u(ly, y + d / 2))
+    if not (kdb.Region(hole) - reg).is_empty():
+        raise InputError(None, f"{cell}: nwell does not cover the hole at y={y}")
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg - kdb.Region(hole))
+    return hole
 
 
 def pin_offgrid(ly: kdb.Layout, cell: str, net: str, d: float) -> None:
@@ -194,13 +212,15 @@ def _tmp_gds(ly: kdb.Layout) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m naclint.damage", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("kind", choices=["bias-shift", "nwell-edge", "pin-offgrid", "swap-pair", "extra-metal"])
+    ap.add_argument("kind", choices=["bias-shift", "nwell-edge", "nwell-hole", "pin-offgrid", "swap-pair",
+                                     "extra-metal"])
     ap.add_argument("--gds", type=Path, required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", type=Path, required=True, help="damaged GDS (or netlist for --view cdl)")
     ap.add_argument("--net")
     ap.add_argument("--net2")
     ap.add_argument("--d", type=float)
+    ap.add_argument("--y", type=float, help="nwell-hole: height of the hole's centre (um)")
     ap.add_argument("--view", choices=["gds", "cdl"], default="gds")
     ap.add_argument("--cdl", type=Path, help="clean netlist file/folder (for --view cdl)")
     ap.add_argument("--template", type=Path)
@@ -217,6 +237,8 @@ def main(argv: list[str] | None = None) -> int:
                        a.d if a.d is not None else 0.1, tpl["bias"]["layer"])
         elif a.kind == "nwell-edge":
             nwell_edge(ly, a.cell, a.d if a.d is not None else 0.3)
+        elif a.kind == "nwell-hole":
+            nwell_hole(ly, a.cell, a.y if a.y is not None else 3.8, a.d if a.d is not None else 0.2)
         elif a.kind == "pin-offgrid":
             pin_offgrid(ly, a.cell, a.net, a.d if a.d is not None else 0.002)
         elif a.kind == "swap-pair":

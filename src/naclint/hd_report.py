@@ -8,10 +8,16 @@ writes the full finding list as JSON (--json, under build/), counts findings per
 check, and renders the reviewed sample: each entry of the review file names a
 finding (cell, check, a piece of its message) and the placement to look at (a
 crosscheck spot); Magic's full DRC and the kit's KLayout deck are run on those
-spots now (naclint.crosscheck) and their markers near the finding are printed
-beside the verdict.  Entries marked `fixed = true` are former false alarms: the
-report shows that naclint no longer reports them.  Benchmark figures come from
-`python -m naclint.bench` (--bench JSON) when present.
+spots now (naclint.crosscheck) and their markers near the finding (its marker
+shapes, placed as the cell sits in the spot; anywhere on the cell for a
+cell-level finding) are printed beside the verdict.  Entries marked
+`fixed = true` are former false alarms: the report shows that naclint no longer
+reports them.  Benchmark figures come from `python -m naclint.bench` (--bench
+JSON) when present.
+
+Exit status 1 (after writing the report) when the review is stale: a reviewed
+finding naclint no longer reports, one whose `match` names more than one
+finding, or a fixed false alarm reported again.
 """
 from __future__ import annotations
 
@@ -24,32 +30,92 @@ import time
 import tomllib
 from pathlib import Path
 
+import klayout.db as kdb
+
 from . import crosscheck, library, report, runner
 from .errors import CheckError, InputError
 
 CONTEXT_RULES = ("nwell.4", "LU.2", "LU.3")   # faults of any lone cell without tap cells
 RADIUS = 0.6                                   # um around a finding that counts as "the spot"
+DBU = 0.001
 
 
 def _kind(msg: str) -> str:
-    """A finding's message with cell names and numbers blanked: its kind."""
-    m = re.sub(r"sky130_\w+", "<cell>", msg)
+    """A finding's message with cell, pin, gate and neighbour names and numbers blanked: its kind."""
+    m = re.sub(r"\bbeside \S+( \(mirrored\))?", "beside <cell>", msg)
+    m = re.sub(r"sky130_\w+", "<cell>", m)
     m = re.sub(r"\bpin \w+", "pin <pin>", m)
-    m = re.sub(r"\([^()]*neighbour placement[^()]*\)", "", m)
-    return re.sub(r"-?\d+(\.\d+)?", "#", m)[:90]
+    m = re.sub(r"\bgate [^\s:]+", "gate <net>", m)
+    return re.sub(r"-?\d+(\.\d+)?", "#", m)[:140]
 
 
-def _near(marks: list, x: float, y: float) -> tuple[list[str], int]:
-    """(rules of markers within RADIUS of x, y other than tap-context ones, context count)."""
+def _seam(msg: str) -> str | None:
+    """'side' / 'flipped' for a seam finding (a rule the cell breaks only beside a
+    neighbour, or with its row-flipped copy), else None."""
+    if "across the seam" in msg:
+        return "side"
+    if "with its row-flipped copy" in msg:
+        return "flipped"
+    return None
+
+
+def _placements(ly: kdb.Layout, spot: str) -> list[tuple[str, kdb.DCplxTrans, kdb.DBox]]:
+    """[(cell, its transformation into the spot's slot, its box)]: as naclint.crosscheck
+    places them (`A|B~`: B mirrored about its own y axis, right of A), slot origin 0."""
+    out = []
+    for name, mir, x in crosscheck.spot_cells(ly, spot):
+        c = ly.cell(name)
+        box = crosscheck.outline(ly, c) or c.dbbox()
+        w = box.width()
+        out.append((name, kdb.DCplxTrans(1, 180, True, x + w, 0) if mir else kdb.DCplxTrans(x, 0),
+                    box + c.dbbox()))
+    return out
+
+
+def _region(shapes) -> kdb.Region:
+    """Marker shapes (DPolygon / DEdge / DBox, um) as a Region (dbu)."""
+    reg = kdb.Region()
+    for s in shapes:
+        reg.insert(s.bbox().to_itype(DBU).enlarged(1, 1) if isinstance(s, kdb.DEdge) else s.to_itype(DBU))
+    return reg
+
+
+def _place(cell: str, hit, x: float | None, y: float | None, places, fixed: bool = False) -> tuple[str, kdb.Region]:
+    """(the 'at' text, the finding's place in the spot's slot coordinates as a Region):
+    the finding's marker shapes, or the point x, y (a fixed row), mapped onto every
+    placement of `cell` in the spot; a cell-level finding (no marker), or a fixed
+    row without x, y (a former cell-level false alarm), covers the whole cell, as
+    does a reviewed finding not reported ("-")."""
+    mine = [(t, box) for name, t, box in places if name == cell]
+    reg = kdb.Region()
+    if hit is not None and not hit.cell_level:
+        for t, _ in mine:
+            reg += _region([m.transformed(t) for m in hit.marker])
+        return f"({hit.x:.3f}, {hit.y:.3f})", reg
+    if hit is None and x is not None and y is not None:
+        for t, _ in mine:
+            p = t * kdb.DPoint(x, y)
+            reg.insert(kdb.DBox(p, p).to_itype(DBU).enlarged(1, 1))
+        return f"({x:.3f}, {y:.3f})", reg
+    for t, box in mine:
+        reg += _region([box.transformed(t)])
+    return ("cell-level" if hit is not None or fixed else "-"), reg
+
+
+def _near(marks: list, place: kdb.Region) -> tuple[list[str], int]:
+    """(rules of tool markers within RADIUS of `place` other than tap-context ones, context count)."""
     hits, ctx = [], 0
+    grown = place.sized(int(round(RADIUS / DBU)))
     for rule, x0, y0, x1, y1 in marks:
-        if x0 - RADIUS <= x <= x1 + RADIUS and y0 - RADIUS <= y <= y1 + RADIUS:
-            m = re.search(r"\(([^()]+)\)\s*$", rule)
-            rid = m.group(1) if m else rule
-            if rid in CONTEXT_RULES:
-                ctx += 1
-            else:
-                hits.append(f"{rid} at ({x0:.3f},{y0:.3f})-({x1:.3f},{y1:.3f})")
+        box = kdb.DBox(x0, y0, x1, y1).to_itype(DBU).enlarged(1, 1)
+        if grown.interacting(kdb.Region(box)).is_empty():
+            continue
+        m = re.search(r"\(([^()]+)\)\s*$", rule)
+        rid = m.group(1) if m else rule
+        if rid in CONTEXT_RULES:
+            ctx += 1
+        else:
+            hits.append(f"{rid} at ({x0:.3f},{y0:.3f})-({x1:.3f},{y1:.3f})")
     return hits, ctx
 
 
@@ -93,21 +159,34 @@ def main(argv: list[str] | None = None) -> int:
     prefix = review.get("prefix", "")
     entries = review.get("finding", [])
     # locate each reviewed finding in this run
-    rows = []
+    rows, stale = [], []
     for e in entries:
         cell = prefix + e["cell"]
-        hit = next((f for f in findings if f.cell == cell and f.check == e["check"] and e["match"] in f.message),
-                   None)
-        x, y = (hit.x, hit.y) if hit else (e.get("x", 0.0), e.get("y", 0.0))
-        rows.append((e, cell, hit, x, y, _spec(prefix, e.get("spot", e["cell"]))))
+        hits = [f for f in findings if f.cell == cell and f.check == e["check"] and e["match"] in f.message
+                and e.get("layer", f.layer) == f.layer]
+        hit = hits[0] if hits else None
+        what = f"{e['cell']} [{e['check']}] {e['match']!r}"
+        if e.get("fixed"):
+            if hits:
+                stale.append(f"fixed false alarm reported again: {what}")
+        elif not hits:
+            stale.append(f"reviewed finding not reported: {what}")
+        elif len(hits) > 1:
+            stale.append(f"review match names {len(hits)} findings, not one: {what}")
+        rows.append((e, cell, hit, e.get("x"), e.get("y"), _spec(prefix, e.get("spot", e["cell"]))))
     spots = sorted({r[5] for r in rows})
     xc = crosscheck.run(Path(inp.gds), spots, a.workdir / "crosscheck")
-    lines = _render(a, lib, findings, ctx, per_check, seconds, rows, xc)
+    ly = kdb.Layout()
+    ly.read(str(inp.gds))
+    places = {s: _placements(ly, s) for s in spots}
+    lines = _render(a, lib, findings, ctx, per_check, seconds, rows, xc, places)
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text("\n".join(lines) + "\n")
     print(f"naclint.hd_report: {len(findings)} finding(s) in {len(lib.cell_names)} cell(s); "
           f"{len(rows)} reviewed; wrote {a.out} and {a.json}")
-    return 0
+    for s in stale:
+        print(f"naclint.hd_report: review out of date: {s}", file=sys.stderr)
+    return 1 if stale else 0
 
 
 def _failed(a, e: CheckError, notes: list[str]) -> int:
@@ -121,7 +200,7 @@ def _failed(a, e: CheckError, notes: list[str]) -> int:
     return 2
 
 
-def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
+def _render(a, lib, findings, ctx, per_check, seconds, rows, xc, places) -> list[str]:
     by_check = collections.Counter(f.check for f in findings)
     cells_with = collections.defaultdict(set)
     for f in findings:
@@ -144,9 +223,11 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
          "|---|---:|---:|---:|"]
     for cid, s in per_check.items():
         L.append(f"| {cid} | {by_check.get(cid, 0)} | {len(cells_with.get(cid, ()))} | {s:.1f} |")
-    seams = sum(1 for f in findings if f.check == "abutment" and "across the seam" in f.message)
-    L += ["", f"Seam findings (two cells side by side, or a cell with its row-flipped copy): {seams}; the "
-          "other abutment findings are about one cell's own frame.",
+    seams = collections.Counter(_seam(f.message) for f in findings if f.check == "abutment")
+    L += ["", f"Seam findings (a rule a cell breaks only beside another cell, or with its row-flipped copy): "
+          f"{seams['side'] + seams['flipped']} ({seams['side']} side by side, {seams['flipped']} with a "
+          "row-flipped copy; a frame finding that also breaks a seam rule counts here). The other abutment "
+          "findings are about one cell's own frame.",
           "", "Findings by kind (numbers, pin and cell names blanked):", "",
           "| check | kind | count |", "|---|---|---:|"]
     kinds = collections.Counter((f.check, _kind(f.message)) for f in findings)
@@ -158,8 +239,10 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
           "Magic (full DRC, euclidean) and the kit's KLayout deck (sky130A_mr.drc, FEOL+BEOL+off-grid)",
           "were run now on each spot: the cell alone, or two cells abutted as the finding describes",
           "(`A|B~`: B mirrored), all in one flat review layout. Markers within "
-          f"{RADIUS} um of the finding are listed; nwell.4/LU.2/LU.3 (no tap cell beside a lone",
-          "cell) are context faults every lone kit cell shows and are only counted.",
+          f"{RADIUS} um of the finding's marker shapes (mapped onto each placement of the cell in the spot;",
+          "the whole cell for a cell-level finding, one with no place in the layout) are listed;",
+          "nwell.4/LU.2/LU.3 (no tap cell beside a lone cell) are context faults every lone kit cell",
+          "shows and are only counted. \"at\" is the centre of the marker's bounding box.",
           "",
           "Verdicts: **kit defect** (the kit's views or layout are wrong or inconsistent), "
           "**deviation** (true against the template's frame or naclint's on-track pin rule, "
@@ -174,12 +257,13 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
         if e.get("fixed"):
             continue
         k += 1
-        m, mc = _near(xc[spot]["magic"], x, y)
-        d, dc = _near(xc[spot]["deck"], x, y)
+        where, place = _place(cell, hit, x, y, places[spot])
+        m, mc = _near(xc[spot]["magic"], place)
+        d, dc = _near(xc[spot]["deck"], place)
         said = hit.message if hit else f"NOT REPORTED in this run ({e['match']})"
         verdicts[e["verdict"]] += 1
-        L.append(f"| {k} | {cell.removeprefix('sky130_fd_sc_hd__')} | {e['check']} | ({x:.3f}, {y:.3f}) | "
-                 f"{said.replace('|', '/')[:160]} | {spot.replace('sky130_fd_sc_hd__', '').replace('|', ' / ')} | "
+        L.append(f"| {k} | {cell.removeprefix('sky130_fd_sc_hd__')} | {e['check']} | {where} | "
+                 f"{said.replace('|', '/')[:220]} | {spot.replace('sky130_fd_sc_hd__', '').replace('|', ' / ')} | "
                  f"{_tool_text(m, mc)} | {_tool_text(d, dc)} | {e['verdict']} | {e['why']} |")
     L += ["", "Verdicts: " + ", ".join(f"{v} {n}" for v, n in verdicts.most_common()) + ".", "",
           "## False alarms found and fixed in naclint", "",
@@ -193,10 +277,11 @@ def _render(a, lib, findings, ctx, per_check, seconds, rows, xc) -> list[str]:
         if not e.get("fixed"):
             continue
         k += 1
-        m, mc = _near(xc[spot]["magic"], x, y)
-        d, dc = _near(xc[spot]["deck"], x, y)
-        now = f"STILL REPORTED: {hit.message[:80]}" if hit else "not reported"
-        L.append(f"| {k} | {cell.removeprefix('sky130_fd_sc_hd__')} | {e['check']} | ({x:.3f}, {y:.3f}) | "
+        where, place = _place(cell, None, x, y, places[spot], fixed=True)
+        m, mc = _near(xc[spot]["magic"], place)
+        d, dc = _near(xc[spot]["deck"], place)
+        now = f"STILL REPORTED: {hit.message[:120]} {hit.where()}" if hit else "not reported"
+        L.append(f"| {k} | {cell.removeprefix('sky130_fd_sc_hd__')} | {e['check']} | {where} | "
                  f"{e['was']} | {spot.replace('sky130_fd_sc_hd__', '').replace('|', ' / ')} | "
                  f"{_tool_text(m, mc)} | {_tool_text(d, dc)} | {now} | {e['why']} |")
     L += ["", "## Benchmark (`make hd-bench`)", ""]
@@ -233,7 +318,7 @@ def _deck_items(lyrdb: Path, findings, ctx) -> list[str]:
     import klayout.rdb as rdb
     db = rdb.ReportDatabase("")
     db.load(str(lyrdb))
-    cats = {c.rdb_id(): c.name() for c in crosscheck._categories(db)}
+    cats = {c.rdb_id(): c.name() for c in crosscheck.categories(db)}
     cells = {c.rdb_id(): c.name() for c in db.each_cell()}
     out = []
     for it in db.each_item():

@@ -112,24 +112,49 @@ class Library:
 
 @dataclass
 class Finding:
-    """One problem: where (cell, layer, x/y um), what (check, rule) and why.
+    """One problem: where (cell, layer, marker), what (check, rule) and why.
 
-    `source` is the file the violated rule came from (kit or template file).
+    `marker` holds the offending shapes in um, in the cell's own coordinates:
+    ``kdb.DPolygon`` (a shape or region) and ``kdb.DEdge`` (an edge).  An empty
+    marker is a cell-level finding (nothing in the layout to point at, e.g. a pin
+    missing from a view); its x and y are then None.  x, y otherwise are the
+    centre of the marker's bounding box.  `source` is the file the violated rule
+    came from (kit or template file).
     """
 
     cell: str
     check: str
     layer: str
-    x: float
-    y: float
+    x: float | None
+    y: float | None
     rule: str
     source: str
     message: str
+    marker: tuple = ()
+
+    @property
+    def cell_level(self) -> bool:
+        return not self.marker
+
+    def where(self) -> str:
+        return "(cell-level)" if self.cell_level else f"at ({self.x:.3f}, {self.y:.3f}) um"
 
     def text(self) -> str:
-        return (f"{self.cell}: [{self.check}] {self.layer} at ({self.x:.3f}, {self.y:.3f}) um: "
+        layer = f"{self.layer} " if self.layer != "-" else ""    # "-": a finding about no one layer
+        return (f"{self.cell}: [{self.check}] {layer}{self.where()}: "
                 f"{self.message} (rule {self.rule}, from {self.source})")
+
+    def sort_key(self) -> tuple:
+        return (self.cell, self.check, self.layer, self.cell_level, self.x or 0.0, self.y or 0.0, self.message)
 
     def as_dict(self) -> dict:
         return dict(cell=self.cell, check=self.check, layer=self.layer, x=self.x, y=self.y,
-                    rule=self.rule, source=self.source, message=self.message)
+                    rule=self.rule, source=self.source, message=self.message,
+                    cell_level=self.cell_level, marker=[marker_dict(m) for m in self.marker])
+
+
+def marker_dict(shape) -> dict:
+    """A marker shape as JSON: {"edge": [[x1, y1], [x2, y2]]} or {"polygon": [[x, y], ...]} (um)."""
+    if isinstance(shape, kdb.DEdge):
+        return {"edge": [[round(shape.p1.x, 4), round(shape.p1.y, 4)], [round(shape.p2.x, 4), round(shape.p2.y, 4)]]}
+    return {"polygon": [[round(p.x, 4), round(p.y, 4)] for p in shape.each_point_hull()]}

@@ -9,7 +9,7 @@ import klayout.db as kdb
 import klayout.rdb as rdb
 
 from .errors import CheckFailure
-from .model import Finding
+from .model import DBU, Finding, Library
 
 BRIEF = ("check.lyrdb",)
 
@@ -43,10 +43,21 @@ def unchecked(not_applicable: dict[str, dict[str, str]], missing: dict[str, list
     return out
 
 
-def lyrdb(findings: list[Finding], path: Path, top: str = "library") -> None:
-    """Write a KLayout marker DB: one category per check, one item per finding (point marker)."""
+def lyrdb(findings: list[Finding], path: Path, lib: Library | None = None) -> None:
+    """Write a KLayout marker DB: one category per check, one item per finding,
+    filed under its own cell with its marker shapes (polygons, edges) in that
+    cell's coordinates.  `original-file` is the layout the findings are about
+    (the GDS, else the LEF); the top cell is that layout's only top cell, or, in
+    a library of many top cells, the first cell with a finding.  A cell-level
+    finding (no place in the layout) is tagged `cell-level` and marked by the
+    cell's boundary when it has one."""
     db = rdb.ReportDatabase("naclint")
-    db.top_cell_name = top
+    db.generator = "naclint check"
+    layout_file, tops = _layout_of(lib)
+    db.original_file = str(Path(layout_file).resolve()) if layout_file else ""
+    db.top_cell_name = tops[0] if len(tops) == 1 else (findings[0].cell if findings else (tops or [""])[0])
+    cell_level = db.tag_id("cell-level")
+    db.set_tag_description(cell_level, "no place in the layout to point at; marked by the cell boundary")
     cats: dict[str, rdb.RdbCategory] = {}
     cells: dict[str, rdb.RdbCell] = {}
     for f in findings:
@@ -55,9 +66,45 @@ def lyrdb(findings: list[Finding], path: Path, top: str = "library") -> None:
         cell = cells.get(f.cell) or db.create_cell(f.cell)
         cells[f.cell] = cell
         item = db.create_item(cell.rdb_id(), cat.rdb_id())
-        item.add_value(kdb.DBox(f.x - 0.01, f.y - 0.01, f.x + 0.01, f.y + 0.01))
+        for shape in f.marker:
+            item.add_value(shape)
+        if f.cell_level:
+            item.add_tag(cell_level)
+            box = _boundary(lib, f.cell)
+            if box is not None:
+                item.add_value(box)
         item.add_value(f"{f.layer}: {f.message} (rule {f.rule}, from {f.source})")
     db.save(str(path))
+
+
+def _layout_of(lib: Library | None) -> tuple[Path | None, list[str]]:
+    """(the layout file the findings are about, its top cells)."""
+    if lib is None:
+        return None, []
+    for view in ("gds", "lef"):
+        files = lib.files.get(view)
+        if files:
+            tops = sorted(lib.views[view]) if view == "lef" else _top_cells(files[0])
+            return files[0], tops
+    return None, []
+
+
+def _top_cells(gds: Path) -> list[str]:
+    ly = kdb.Layout()
+    opt = kdb.LoadLayoutOptions()
+    opt.set_layer_map(kdb.LayerMap(), False)     # cells and instances only, no shapes
+    ly.read(str(gds), opt)
+    return [c.name for c in ly.top_cells()]
+
+
+def _boundary(lib: Library | None, cell: str) -> kdb.DBox | None:
+    for view in ("gds", "lef"):
+        c = (lib.views.get(view, {}) if lib else {}).get(cell)
+        if c is not None and c.boundary is not None:
+            return kdb.CplxTrans(DBU) * c.boundary
+        if c is not None and c.size is not None:
+            return kdb.DBox(0, 0, *c.size)
+    return None
 
 
 def stats(seconds: dict[str, float], per_check: dict[str, float]) -> str:

@@ -5,8 +5,10 @@ Sources, read at run time, never typed in here:
 - the kit's KLayout deck (sky130A_mr.drc): width/space of FEOL layers (``X.width(v).output("id")``);
 - the kit's Magic tech file: nwell overlap of p-diffusion (``surround ... allnwell N``, DRC
   section) and implant enclosure of diffusion (``bloat-or ... * N`` of the gdsii cifoutput);
-- the library template: site, rails, bias tracks, wells, tap cell, MCML tolerances.
-A rule that cannot be found raises InputError naming the file; there are no defaults.
+- the library template: site, rails, bias tracks, wells, tap cell, MCML tolerances,
+  naclint's own limits ([naclint] min_pin_access); `naclint.config.SCHEMA` lists them.
+A rule that cannot be found raises InputError naming the file; the only defaults are
+the kit's ([site] width/height from the tech LEF SITE of the same name).
 """
 from __future__ import annotations
 
@@ -120,7 +122,8 @@ class Rules:
     deck_path: Path
     magic: dict[str, Rule]
     magic_path: Path
-    extra: dict[str, Rule] = field(default_factory=dict)   # manifest-stated numbers
+    extra: dict[str, Rule] = field(default_factory=dict)   # "table.key": --rule / manifest [rules]
+    kit_defaults: dict[str, Rule] = field(default_factory=dict)   # "table.key": the kit's, absent from the template
 
     # ---- tech LEF
     @property
@@ -160,13 +163,19 @@ class Rules:
 
     # ---- template
     def tpl(self, table: str, key: str) -> Rule:
-        """A number of the library template (um unless the template says otherwise)."""
+        """A number of the library template (um unless the template says otherwise).
+        A number stated on the command line or in the manifest ("table.key") overrides
+        the template; a kit default (`naclint.config.site_defaults`) names its kit file."""
         t = self.template
         raw = getattr(t, "raw", {})
+        for stated in (self.extra, self.kit_defaults):
+            if f"{table}.{key}" in stated:
+                return stated[f"{table}.{key}"]
         if table in raw and key in raw[table]:
-            return Rule(f"[{table}] {key}", float(raw[table][key]), str(t.path))
-        if f"{table}.{key}" in self.extra:
-            return self.extra[f"{table}.{key}"]
+            try:
+                return Rule(f"[{table}] {key}", float(raw[table][key]), str(t.path))
+            except (TypeError, ValueError):
+                raise InputError(t.path, f"[{table}] {key} = {raw[table][key]!r} is not a number") from None
         raise InputError(t.path, f"[{table}] has no '{key}'")
 
     def tpl_str(self, table: str, key: str) -> str:
@@ -178,7 +187,8 @@ class Rules:
 
 
 def load(tech: Tech, template, deck: Path | None = None, magic: Path | None = None,
-         extra: dict[str, Rule] | None = None) -> Rules:
+         extra: dict[str, Rule] | None = None, kit_defaults: dict[str, Rule] | None = None) -> Rules:
     deck = Path(deck) if deck else default_deck()
     magic = Path(magic) if magic else default_magic()
-    return Rules(tech, template, parse_deck(deck), deck, parse_magic(magic), magic, extra or {})
+    return Rules(tech, template, parse_deck(deck), deck, parse_magic(magic), magic, extra or {},
+                 kit_defaults or {})

@@ -29,7 +29,7 @@ def run(lib: Library, rules: Rules, checks: list[str] | None = None, workdir: Pa
         findings += _run_check(ctx, cid)
         per_check[cid] = time.perf_counter() - t
     ctx.check = ""
-    findings.sort(key=lambda f: (f.cell, f.check, f.layer, f.x, f.y, f.message))
+    findings.sort(key=lambda f: f.sort_key())
     if ctx.errors:
         raise CheckError(ctx.errors, findings, ctx, per_check)
     return findings, ctx, per_check

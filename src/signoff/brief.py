@@ -45,12 +45,14 @@ RUNS: dict[str, tuple[str, str]] = {
                           "tests/test_views.py::test_liberty_regenerates_within_tolerance"),
     "stage.arc_resim": ("charlib.libparse:lookup", "tests/test_views.py::test_independent_bench_matches_table"),
     "stage.kit_xor": ("signoff.kit_xor:copies", "tests/test_kit_xor.py::test_planted_copy_is_caught"),
-    "fault.bias_shift": ("naclint.damage:bias_shift", "tests/test_naclint_checks.py::test_bias_shift_flagged_by_bias"),
+    "fault.bias_shift": ("naclint.damage:bias_shift",
+                         "tests/test_naclint_checks.py::test_bias_shift_is_one_edge_finding"),
     "fault.mux2_select_swap": ("naclint.damage:swap_labels",
                                "tests/test_naclint_checks.py::test_mux2_select_pair_swapped_flagged_by_views"),
     "fault.xor2_extra_metal": ("naclint.damage:extra_metal", "tests/test_naclint_checks.py::"
                                "test_xor2_extra_metal_on_one_output_flagged_by_differential"),
-    "fault.nwell_edge": ("naclint.damage:nwell_edge", "tests/test_naclint_checks.py::test_nwell_edge_flagged_by_wells"),
+    "fault.nwell_edge": ("naclint.damage:nwell_edge",
+                         "tests/test_naclint_checks.py::test_nwell_pulled_in_is_one_finding"),
     "fault.pin_offgrid": ("naclint.damage:pin_offgrid",
                           "tests/test_naclint_checks.py::test_pin_off_grid_flagged_by_offgrid"),
     "fault.spacing_cut": ("signoff.damage:spacing_cut", "tests/test_damage.py::"

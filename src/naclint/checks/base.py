@@ -92,19 +92,41 @@ class _Timer:
         return True
 
 
-def at(cell: str, check: str, layer: str, where: kdb.Box | kdb.Point | tuple[float, float] | None,
-       rule: Rule, message: str) -> Finding:
-    """A finding located at a box centre / point (dbu) or an (x, y) um pair."""
+Where = "kdb.Region | kdb.Polygon | kdb.Box | kdb.Edge | kdb.Edges | list | None"
+
+
+def marker(where) -> tuple:
+    """Marker shapes (um, `DPolygon` / `DEdge`) of a Region, Polygon, Box, Edge,
+    Edges (dbu) or a list of them; () for None (a cell-level finding)."""
     if where is None:
-        x = y = 0.0
-    elif isinstance(where, tuple):
-        x, y = where
-    elif isinstance(where, kdb.Point):
-        x, y = where.x * DBU, where.y * DBU
-    else:
-        c = where.center()
-        x, y = c.x * DBU, c.y * DBU
-    return Finding(cell, check, layer, round(x, 4), round(y, 4), rule.name, rule.source, message)
+        return ()
+    if isinstance(where, (list, tuple)):
+        return tuple(m for w in where for m in marker(w))
+    to_um = kdb.CplxTrans(DBU)
+    if isinstance(where, kdb.Edge):
+        return (to_um * where,)
+    if isinstance(where, kdb.Edges):
+        return tuple(to_um * e for e in where.merged().each())
+    if isinstance(where, kdb.Box):
+        return (kdb.DPolygon(to_um * where),)
+    if isinstance(where, kdb.Polygon):
+        return (to_um * where,)
+    if isinstance(where, kdb.Region):
+        return tuple(to_um * p for p in where.merged().each())
+    raise TypeError(f"no marker for {type(where).__name__}")
+
+
+def at(cell: str, check: str, layer: str, where, rule: Rule, message: str) -> Finding:
+    """A finding whose marker is `where` (see `marker`): the offending shape, edge
+    or region in the cell's own coordinates (dbu); None for a cell-level finding."""
+    shapes = marker(where)
+    x = y = None
+    if shapes:
+        box = kdb.DBox()
+        for m in shapes:
+            box += m.bbox()
+        x, y = round(box.center().x, 4), round(box.center().y, 4)
+    return Finding(cell, check, layer, x, y, rule.name, rule.source, message, shapes)
 
 
 def layout_cells(ctx: Context, check: str) -> dict[str, Cell]:

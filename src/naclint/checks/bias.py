@@ -1,6 +1,7 @@
 """Bias tracks: each template bias net (``[bias] <net>_y``) is one met2 track at its
-template y and width, spanning the cell edge to edge, never touching a rail or
-another bias net; connectivity is traced through every layer and via as a
+template y and width, spanning the cell edge to edge (where the layer itself
+crosses an x-edge wrongly, the abutment check's edge finding reports it), never
+touching a rail or another bias net; connectivity is traced through every layer and via as a
 networkx graph (`naclint.connect`).  A bias cell's pin declared as one net with
 a bias net (registry `ties`, e.g. a current mirror's IREF = RFN) is that net."""
 from __future__ import annotations
@@ -8,7 +9,8 @@ from __future__ import annotations
 import klayout.db as kdb
 import networkx as nx
 
-from ..model import DBU, Finding
+from ..model import Finding
+from .. import edges
 from .base import Context, at, bias_nets, layout_cells, rail_nets, u
 
 BRIEF = ("check.bias_tracks",)
@@ -34,6 +36,11 @@ def run(ctx: Context) -> list[Finding]:
             b = c.boundary
             nets = ctx.nets(name)
             met = c.region(layer)
+            # where the layer itself crosses an edge wrongly the abutment check reports it
+            frame = [f for f in edges.faults(ctx, edges.footprint(ctx, c), {}) if f.layer == layer]
+            framed = kdb.Region()
+            for f in frame:
+                framed += f.missing
             for net, (yr, wr) in tracks.items():
                 y0, y1 = u(yr.value - wr.value / 2), u(yr.value + wr.value / 2)
                 want = kdb.Box(b.left, y0, b.right, y1)
@@ -41,24 +48,17 @@ def run(ctx: Context) -> list[Finding]:
                 if mine.is_empty():
                     out.append(at(name, ID, layer, want, yr, f"no {layer} of net {net} (no pin label on it?)"))
                     continue
-                missing = kdb.Region(want) - mine
+                missing = (kdb.Region(want) - mine) - framed
                 if not missing.is_empty():
-                    out.append(at(name, ID, layer, missing.bbox(), yr,
+                    out.append(at(name, ID, layer, missing, yr,
                                   f"{net} track does not cover y {yr.value - wr.value / 2:.3f}-"
                                   f"{yr.value + wr.value / 2:.3f} um from edge to edge"))
-                for side, x0, x1 in (("left", b.left, b.left + 1), ("right", b.right - 1, b.right)):
-                    got = mine & kdb.Region(kdb.Box(x0, -10**7, x1, 10**7))
-                    gb = got.bbox()
-                    if got.is_empty() or gb.bottom != y0 or gb.top != y1:
-                        out.append(at(name, ID, layer, kdb.Point(x0, (y0 + y1) // 2), wr,
-                                      f"{net} at the {side} edge spans y "
-                                      f"{gb.bottom * DBU:.3f}-{gb.top * DBU:.3f} um, not the template's "
-                                      f"{y0 * DBU:.3f}-{y1 * DBU:.3f}" if not got.is_empty() else
-                                      f"{net} does not reach the {side} edge"))
                 # another net's met2 inside the track band
                 foreign = (met - mine) & kdb.Region(want.enlarged(0, u(r.lef(layer, "spacing").value) - 1))
+                # a piece wholly inside the band is the track itself, cut off (reported as not covering)
+                foreign = foreign.merged() - foreign.merged().inside(kdb.Region(want))
                 for pg in foreign.merged().each():
-                    out.append(at(name, ID, layer, pg.bbox(), yr, f"other {layer} within spacing of the {net} track"))
+                    out.append(at(name, ID, layer, pg, yr, f"other {layer} within spacing of the {net} track"))
             # connectivity: bias nets never share a component with a rail or each other
             g = nets.graph
             comp = {n: k for k, cc in enumerate(nx.connected_components(g)) for n in cc}
@@ -75,7 +75,7 @@ def run(ctx: Context) -> list[Finding]:
                     node = next(n for n, kk in comp.items() if kk == k)
                     bad = sorted(nm - bias_here) or sorted(bias_here)
                     touching = "rail " if set(bad) & set(rails) else ""
-                    out.append(at(name, ID, node[0], nets.poly[node].bbox(), tracks[sorted(bias_here)[0]][0],
+                    out.append(at(name, ID, node[0], nets.poly[node], tracks[sorted(bias_here)[0]][0],
                                   f"bias net {'/'.join(sorted(bias_here))} connects to {touching}"
                                   f"{', '.join(bad)} through the layer/via graph"))
     return out

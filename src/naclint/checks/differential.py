@@ -129,7 +129,7 @@ def _wiring(ctx: Context, cell: str, outs: list[tuple[str, str]], tol: Rule) -> 
             at_, af = rt.area() * DBU * DBU, rf.area() * DBU * DBU
             if _mismatch(at_, af) > tol.value:
                 big, reg = (t, rt) if at_ > af else (f, rf)
-                out.append(at(cell, ID, layer, reg.bbox(), tol,
+                out.append(at(cell, ID, layer, reg, tol,
                               f"output pair {t}/{f}: {layer} area {at_:.4f} vs {af:.4f} um^2 "
                               f"({_mismatch(at_, af):.1%} apart, more on {big})"))
     return out
@@ -149,8 +149,9 @@ def _extracted(ctx: Context, cell: str, outs: list[tuple[str, str]], tol: Rule) 
             continue
         mm = _mismatch(caps[t], caps[f])
         if mm > tol.value:
-            out.append(at(cell, ID, "-", None, tol,
+            heavy = t if caps[t] > caps[f] else f     # marked by its wiring: where the extra load is
+            out.append(at(cell, ID, "-", ctx.nets(cell).region(heavy), tol,
                           f"output pair {t}/{f}: extracted C {caps[t] * 1e15:.3f} vs "
-                          f"{caps[f] * 1e15:.3f} fF ({mm:.1%} apart)"))
+                          f"{caps[f] * 1e15:.3f} fF ({mm:.1%} apart, more on {heavy})"))
     ctx.record(EXTRACTED_C, cell)
     return out

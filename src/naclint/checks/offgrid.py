@@ -13,7 +13,8 @@ ID = "offgrid"
 SIGNAL_SKIP = {"power", "ground"}
 
 
-def _vertices(c: Cell) -> list[tuple[str, kdb.Point]]:
+def _vertices(c: Cell) -> list[tuple[str, kdb.Point, kdb.Polygon]]:
+    """(layer, vertex, its polygon) of every shape, the boundary included."""
     regs = list(c.layers.items()) + list(c.obs.items())
     for p in c.pins.values():
         regs += list(p.shapes.items())
@@ -21,9 +22,10 @@ def _vertices(c: Cell) -> list[tuple[str, kdb.Point]]:
     for layer, reg in regs:
         for pg in reg.each():
             for pt in pg.each_point_hull():
-                out.append((layer, pt))
+                out.append((layer, pt, pg))
     if c.boundary is not None:
-        out += [("boundary", c.boundary.p1), ("boundary", c.boundary.p2)]
+        bp = kdb.Polygon(c.boundary)
+        out += [("boundary", c.boundary.p1, bp), ("boundary", c.boundary.p2, bp)]
     return out
 
 
@@ -53,15 +55,19 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
     grid = ctx.rules.grid
     g = u(grid.value)
     out: list[Finding] = []
-    seen = set()
-    for layer, pt in _vertices(c):
+    # one finding per shape with vertices off the grid (a shape moved off grid is one fault)
+    off_grid: dict[tuple[str, str], tuple[kdb.Polygon, list[kdb.Point]]] = {}
+    for layer, pt, pg in _vertices(c):
         if pt.x % g or pt.y % g:
-            key = (layer, pt.x, pt.y)
-            if key in seen:
-                continue
-            seen.add(key)
-            out.append(at(c.name, ID, layer, pt, grid, f"vertex ({pt.x * DBU:.4f}, {pt.y * DBU:.4f}) um "
-                                                       f"is off the {grid.value} um grid ({c.view})"))
+            pts = off_grid.setdefault((layer, str(pg)), (pg, []))[1]
+            if pt not in pts:
+                pts.append(pt)
+    for (layer, _), (pg, pts) in off_grid.items():
+        edges = [e for e in pg.each_edge() if e.p1 in pts or e.p2 in pts]
+        first = min(pts, key=lambda p: (p.x, p.y))
+        out.append(at(c.name, ID, layer, edges, grid,
+                      f"{len(pts)} vertex(es) of a {layer} shape off the {grid.value} um grid ({c.view}), "
+                      f"e.g. ({first.x * DBU:.4f}, {first.y * DBU:.4f}) um"))
     for name in signal_pins(ctx, c):
         for layer in c.pins[name].shapes:
             reg = pin_shape(c, name, layer)
@@ -84,7 +90,7 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
                 k += 1
             if not ok:
                 rule = ctx.rules.lef(layer, "pitch")
-                out.append(at(c.name, ID, layer, reg.bbox(), rule,
+                out.append(at(c.name, ID, layer, reg, rule,
                               f"pin {name} ({c.view}) holds no {axis}-track of {layer} "
                               f"(pitch {pitch * DBU}, offset {off * DBU} um) for a {w * DBU} um wire"))
     return out
@@ -96,7 +102,24 @@ def run(ctx: Context) -> list[Finding]:
         for c in ctx.lib.views.get(view, {}).values():
             with ctx.timed(c.name):
                 out += check_cell(ctx, c)
+    out = _one_per_pin(out)
     shaped = set(ctx.lib.views.get("gds", {})) | set(ctx.lib.views.get("lef", {}))
     for name in sorted(set(ctx.lib.cell_names) - shaped):
         ctx.does_not_apply(ID, name, "no shapes to check: in neither the gds nor the lef view")
+    return out
+
+
+def _one_per_pin(findings: list[Finding]) -> list[Finding]:
+    """A pin off its track in the layout and in the LEF alike is one fault: one
+    finding naming both views (marked where the layout has it)."""
+    out: list[Finding] = []
+    seen: dict[tuple[str, str], Finding] = {}
+    for f in findings:
+        key = (f.cell, f.message.replace("(gds)", "(view)").replace("(lef)", "(view)"))
+        if " holds no " in f.message and key in seen:
+            first = seen[key]
+            first.message = first.message.replace("(gds)", "(gds and lef)").replace("(lef)", "(gds and lef)")
+            continue
+        seen[key] = f
+        out.append(f)
     return out

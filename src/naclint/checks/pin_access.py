@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from ..model import DBU, Cell, Finding
+from ..model import Cell, Finding
 from .base import Context, at, layout_cells, pin_shape, u
 from .offgrid import signal_pins
 
@@ -30,8 +30,10 @@ def _tracks(lo: int, hi: int, pitch: int, off: int) -> list[int]:
     return out
 
 
-def access_points(ctx: Context, c: Cell, pin: str, layer: str) -> tuple[list[kdb.Point], list[kdb.Point]]:
-    """(usable, rejected) on-grid points of `pin` on `layer` (dbu)."""
+def access_points(ctx: Context, c: Cell, pin: str, layer: str,
+                  blockers: kdb.Region | None = None) -> tuple[list[kdb.Point], list[kdb.Point]]:
+    """(usable, rejected) on-grid points of `pin` on `layer` (dbu).  The other nets'
+    cuts and upper-layer shapes that reject a point are added to `blockers`."""
     tech = ctx.rules.tech
     routing = tech.routing()
     if layer not in routing or routing.index(layer) + 1 >= len(routing):
@@ -74,10 +76,16 @@ def access_points(ctx: Context, c: Cell, pin: str, layer: str) -> tuple[list[kdb
             cutbox = kdb.Box(x - h, y - h, x + cw - h, y + cw - h)
             ok = (kdb.Region(cutbox.enlarged(eb, eb)) - shape).is_empty()
             if ok and not cuts_other.is_empty():
-                ok = (cuts_other & kdb.Region(cutbox.enlarged(cs - 1, cs - 1))).is_empty()
+                hit = cuts_other.interacting(kdb.Region(cutbox.enlarged(cs - 1, cs - 1)))
+                ok = hit.is_empty()
+                if blockers is not None:
+                    blockers += hit
             if ok:
                 pad = cutbox.enlarged(ea_long, ea_short) if along_x else cutbox.enlarged(ea_short, ea_long)
-                ok = (other_upper & kdb.Region(pad.enlarged(us - 1, us - 1))).is_empty()
+                hit = other_upper.interacting(kdb.Region(pad.enlarged(us - 1, us - 1)))
+                ok = hit.is_empty()
+                if blockers is not None:
+                    blockers += hit
             (good if ok else bad).append(kdb.Point(x, y))
     return good, bad
 
@@ -88,9 +96,10 @@ def check_cell(ctx: Context, c: Cell, minimum) -> list[Finding]:
         for layer, reg in c.pins[pin].shapes.items():
             if reg.is_empty() or layer not in ctx.rules.tech.routing():
                 continue
-            good, bad = access_points(ctx, c, pin, layer)
-            if len(good) < minimum.value:
-                out.append(at(c.name, ID, layer, reg.bbox(), minimum,
+            blockers = kdb.Region()
+            good, bad = access_points(ctx, c, pin, layer, blockers)
+            if len(good) < minimum.value:   # marked: the pin, and the other nets' shapes in the way
+                out.append(at(c.name, ID, layer, [pin_shape(c, pin, layer), blockers], minimum,
                               f"pin {pin} has {len(good)} on-grid access point(s) "
                               f"({len(bad)} on-grid point(s) rejected), needs {int(minimum.value)}"))
     return out

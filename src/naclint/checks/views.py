@@ -7,13 +7,11 @@ gate net, source/drain nets; nets not on a port compare as '*').
 """
 from __future__ import annotations
 
-import networkx as nx
-
 from collections import Counter
 
 import klayout.db as kdb
 
-from .. import connect
+from .. import connect, lvs_diff
 from ..model import DBU, Finding
 from ..rules import Rule
 from .base import Context, at
@@ -47,7 +45,7 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
     for v, c in cells.items():
         for p in sorted(allpins - set(c.pins)):
             have = [w for w in cells if p in cells[w].pins]
-            out.append(at(name, ID, "-", None, _rule(ctx, v, "pin set"),
+            out.append(at(name, ID, "-", _pin_marker(cells, p), _rule(ctx, v, "pin set"),
                           f"pin {p} missing from the {v} view (present in {', '.join(have)})"))
     # directions
     for p in sorted(allpins):
@@ -55,7 +53,7 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
                 if p in c.pins and c.pins[p].direction and v != "gds"}
         if len(set(dirs.values())) > 1:
             v0 = sorted(dirs)[0]
-            out.append(at(name, ID, "-", None, _rule(ctx, v0, "pin direction"),
+            out.append(at(name, ID, "-", _pin_marker(cells, p), _rule(ctx, v0, "pin direction"),
                           f"pin {p} direction differs: " + ", ".join(f"{v} {d}" for v, d in sorted(dirs.items()))))
     lef, gds = cells.get("lef"), cells.get("gds")
     if lef and gds:
@@ -63,7 +61,13 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
                 (round(gds.boundary.width() * DBU, 4), round(gds.boundary.height() * DBU, 4)) != \
                 (round(lef.size[0], 4), round(lef.size[1], 4)):
             gb = (gds.boundary.width() * DBU, gds.boundary.height() * DBU) if gds.boundary else None
-            out.append(at(name, ID, "prBoundary", None, Rule("SIZE", 0.0, str(lef.source), lef.line),
+            # where the two outlines differ (the LEF SIZE box placed at the layout's origin)
+            lbox = kdb.Box(0, 0, int(round(lef.size[0] / DBU)), int(round(lef.size[1] / DBU))) if lef.size else None
+            if lbox is not None and gds.boundary is not None:
+                lbox = lbox.moved(gds.boundary.left, gds.boundary.bottom)
+            diff = (kdb.Region(lbox) if lbox else kdb.Region()) ^ (kdb.Region(gds.boundary) if gds.boundary else kdb.Region())
+            out.append(at(name, ID, "prBoundary", diff if not diff.is_empty() else None,
+                          Rule("SIZE", 0.0, str(lef.source), lef.line),
                           f"LEF SIZE {lef.size} differs from the layout boundary {gb}"))
         nets = ctx.nets(name)
         tied_net = dict(lib.ties.get(name, ()))    # a tied pin's geometry is its bias net's
@@ -88,7 +92,7 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
                         cover = kdb.Region(extent) - others   # Box + Box: the joint bbox
                 bad = reg - cover
                 for pg in bad.merged().each():
-                    out.append(at(name, ID, layer, pg.bbox(), Rule("PIN shape", 0.0, str(lef.source), pin.line),
+                    out.append(at(name, ID, layer, pg, Rule("PIN shape", 0.0, str(lef.source), pin.line),
                                   f"LEF pin {p} shape not covered by layout geometry of net {p}"))
     lib_c = cells.get("liberty")
     if lib_c and lib_c.area is not None:
@@ -110,24 +114,47 @@ def _cell(ctx: Context, name: str) -> list[Finding]:
         got_l = connect.devices(gds, ctx.nets(name))
         got = Counter((k, g, sd) for k, g, sd, _ in got_l)
         rule = Rule("devices", 0.0, str(cdl.source), cdl.line)
-        for key, n in (got - want).items():
-            box = next(b for k, g, sd, b in got_l if (k, g, sd) == key)
-            out.append(at(name, ID, "poly", box, rule,
-                          f"layout has {n} {key[0]}mos gate {key[1]} s/d {'/'.join(key[2])} the netlist lacks"))
-        for key, n in (want - got).items():
-            out.append(at(name, ID, "poly", None, rule,
-                          f"netlist has {n} {key[0]}mos gate {key[1]} s/d {'/'.join(key[2])} the layout lacks"))
-        if got == want:
-            # same devices terminal by terminal: now the wiring between them
-            ng = nx.Graph()
-            for i, d in enumerate(cdl.devices):
-                dev = ("dev", i)
-                ng.add_node(dev, label=d.kind)
-                connect.add_terminal(ng, dev, tied.get(d.g, d.g) if d.g in ports else f"#{d.g}", "g")
-                for x in (d.d, d.s):
-                    connect.add_terminal(ng, dev, tied.get(x, x) if x in ports else f"#{x}", "sd")
-            if not connect.same_circuit(connect.device_graph(gds, ctx.nets(name)), ng):
-                out.append(at(name, ID, "poly", None, rule,
-                              "layout devices connect differently from the netlist "
-                              "(device/net graphs are not isomorphic)"))
+        diff = lvs_diff.compare(connect.device_graph(gds, ctx.nets(name)),
+                                connect.netlist_graph(cdl, lib.ties.get(name, ())))
+        boxes = [got_l[i][3] for i in diff.layout_devices]
+        if got != want and not diff.swaps:
+            out += _device_findings(name, got_l, got - want, want - got, rule)
+        elif not diff.same:
+            # one fault: the devices' own terminals agree, or two nets are crossed
+            out.append(at(name, ID, "poly", boxes or None, rule,
+                          "layout devices connect differently from the netlist: " + diff.describe()))
+    return out
+
+
+def _pin_marker(cells: dict, pin: str) -> kdb.Region | None:
+    """The pin's shapes in a view that has them (layout first), to mark a pin finding."""
+    for v in ("gds", "lef"):
+        c = cells.get(v)
+        if c is not None and pin in c.pins:
+            reg = kdb.Region()
+            for r in c.pins[pin].shapes.values():
+                reg += r
+            if not reg.is_empty():
+                return reg
+    return None
+
+
+def _device_findings(name: str, got_l: list, extra: Counter, lacking: Counter, rule: Rule) -> list[Finding]:
+    """Devices that differ terminal by terminal: one finding per gate (kind and gate
+    net) naming the layout's and the netlist's s/d nets, marked at the layout's
+    gates of that kind and net; gates only the netlist has are cell-level."""
+    out = []
+    sd = lambda ks: ", ".join(f"{n} x s/d {'/'.join(k[2])}" for k, n in sorted(ks.items()))  # noqa: E731
+    for gate in sorted({k[:2] for k in extra} | {k[:2] for k in lacking}):
+        mine = Counter({k: n for k, n in extra.items() if k[:2] == gate})
+        theirs = Counter({k: n for k, n in lacking.items() if k[:2] == gate})
+        what = f"{gate[0]}mos gate {gate[1]}"
+        boxes = [b for k, g, s, b in got_l if (k, g) == gate and (k, g, s) in mine]
+        if mine and theirs:
+            msg = f"{what}: layout has {sd(mine)}, netlist has {sd(theirs)}"
+        elif mine:
+            msg = f"layout has {what} with {sd(mine)} the netlist lacks"
+        else:
+            msg = f"netlist has {what} with {sd(theirs)} the layout lacks"
+        out.append(at(name, ID, "poly", boxes or None, rule, msg))
     return out

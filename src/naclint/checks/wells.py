@@ -1,14 +1,19 @@
-"""Well and implant edges: nwell/nsdm/psdm edges only at the template's y positions
-and at the cell's x-edges (no edge pulled inside the cell), and the kit's
+"""Well and implant edges inside a cell: nwell/nsdm/psdm exactly in the template's
+y bands from edge to edge (one finding per place a layer departs from its band:
+a notch, gap, island or an edge at another y), and the kit's
 enclosures (nwell over p-diffusion, implant over diffusion/tap) met in the
-abutted context (the same cell beside itself and row-flipped above/below)."""
+abutted context (the same cell beside itself and row-flipped above/below).
+
+A departure that reaches a cell's x-edge changes how the layer crosses that
+edge: the abutment check reports those (one finding per layer and cell, with the
+seam faults they cause), so they are not reported here again."""
 from __future__ import annotations
 
 import klayout.db as kdb
 
 from ..model import DBU, Cell, Finding
-from .abutment import _footprint, _rows_profile, expected_profiles
-from .base import Context, at, layout_cells, u
+from .. import edges as _edges
+from .base import Context, at, layout_cells
 
 BRIEF = ("check.wells",)
 ID = "wells"
@@ -34,29 +39,33 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
     out: list[Finding] = []
     if c.boundary is None:
         return out      # `run` says why it does not apply
-    c = _footprint(ctx, c)
+    c = _edges.footprint(ctx, c)
     b = c.boundary
-    H = u(ctx.rules.tpl("site", "height").value)
-    prof = _rows_profile(expected_profiles(ctx, c.name), max(1, b.height() // H), H)
+    prof = _edges.cell_profile(ctx, c)
+    span = kdb.Region(kdb.Box(b.left, -10**8, b.right, 10**8))          # the cell's x-range, any y
+    sides = kdb.Region([kdb.Box(b.left, -10**8, b.left + 1, 10**8), kdb.Box(b.right - 1, -10**8, b.right, 10**8)])
     for layer in LAYERS:
         exp = prof.get(layer, [])
-        ys = {a for a, _, _ in exp} | {z for _, z, _ in exp}
-        rule = exp[0][2] if exp else ctx.rules.tpl("wells", "nwell_y0")
-        for pg in c.region(layer).merged().each():
-            for e in pg.each_edge():
-                if e.dy() == 0:   # horizontal edge: must sit at a template y
-                    if e.p1.y not in ys:
-                        rr = min(exp, key=lambda t: min(abs(t[0] - e.p1.y), abs(t[1] - e.p1.y)))[2] if exp else rule
-                        out.append(at(c.name, ID, layer, kdb.Point((e.p1.x + e.p2.x) // 2, e.p1.y), rr,
-                                      f"{layer} edge at y={e.p1.y * DBU:.3f} um; template edges at "
-                                      f"{', '.join(f'{y * DBU:.3f}' for y in sorted(ys))} um"))
-                elif e.dx() == 0:  # vertical edge: only on or beyond the cell's x-edges
-                    if b.left < e.p1.x < b.right:   # an overhang past the edge merges with the neighbour
-                        out.append(at(c.name, ID, layer, kdb.Point(e.p1.x, (e.p1.y + e.p2.y) // 2), rule,
-                                      f"{layer} edge pulled inside the cell at x={e.p1.x * DBU:.3f} um "
-                                      f"(the layer must run from edge to edge)"))
-                else:
-                    out.append(at(c.name, ID, layer, e.bbox(), rule, f"{layer} has a diagonal edge"))
+        if not exp:
+            continue
+        ideal = kdb.Region([kdb.Box(b.left, t.y0, b.right, t.y1) for t in exp])
+        reg = c.region(layer).merged() & span
+        # one finding per place the layer departs from its template band inside the cell;
+        # a departure that reaches an x-edge changes the edge crossing: the abutment check's
+        for kind, dev in (("missing", ideal - reg), ("extra", reg - ideal)):
+            for pg in dev.merged().each():
+                piece = kdb.Region(pg)
+                if not piece.interacting(sides).is_empty():
+                    continue
+                bb = pg.bbox()
+                y = bb.center().y
+                rule = min(exp, key=lambda t: min(abs(t.y0 - y), abs(t.y1 - y))).rule_at(y)
+                band = ", ".join(f"{t.y0 * DBU:.3f}-{t.y1 * DBU:.3f}" for t in exp)
+                where = (f"x {bb.left * DBU:.3f}-{bb.right * DBU:.3f}, y {bb.bottom * DBU:.3f}-{bb.top * DBU:.3f} um")
+                msg = (f"{layer} missing inside the cell at {where} (the template's band y {band} um runs edge to edge)"
+                       if kind == "missing" else
+                       f"{layer} outside the template's band y {band} um inside the cell at {where}")
+                out.append(at(c.name, ID, layer, pg, rule, msg))
     # kit enclosures in the abutted context
     W, H = b.width(), b.height()
     enc_nw = ctx.rules.magic_rule("nwell_enc_pdiff")
@@ -65,14 +74,14 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
     pdiff = c.region("diff").interacting(c.region("psdm"))
     bad = _not_enclosed(nwell, pdiff, enc_nw.value)
     for p in bad.each():
-        out.append(at(c.name, ID, "nwell", p.bbox(), enc_nw,
+        out.append(at(c.name, ID, "nwell", p, enc_nw,
                       f"p-diffusion not enclosed by nwell by {enc_nw.value} um"))
     for imp in ("nsdm", "psdm"):
         reg = _context(c.region(imp), W, H)
         act = (c.region("diff") + c.region("tap")).interacting(c.region(imp))
         bad = _not_enclosed(reg, act, enc_imp.value)
         for p in bad.each():
-            out.append(at(c.name, ID, imp, p.bbox(), enc_imp,
+            out.append(at(c.name, ID, imp, p, enc_imp,
                           f"diffusion/tap not enclosed by {imp} by {enc_imp.value} um"))
     return out
 

@@ -8,6 +8,3 @@ liberty = "${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 template = "sky130_fd_sc_hd_template.toml"
 pairs = ""                    # no MCML pair registry: pairs come from Liberty complementary_pin only
 missing = "report"            # physical-only cells (fill, tap) have no Liberty: listed, not fatal
-
-[rules]
-"naclint.min_pin_access" = 1

@@ -40,3 +40,6 @@ psdm_y1 = 2.91
 [taps]                        # the library's tap cells (own implant split, no outline in the GDS)
 cells = ["sky130_fd_sc_hd__tap_1", "sky130_fd_sc_hd__tap_2", "sky130_fd_sc_hd__tapvgnd_1",
          "sky130_fd_sc_hd__tapvgnd2_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"]
+
+[naclint]                     # naclint's own limits for this library
+min_pin_access = 1            # usable on-grid access points per signal pin: one is what a router needs

@@ -4,7 +4,3 @@ gds = "../../../build/gds/nac130.gds"
 cdl = ["../../../cells/schematics"]
 template = "../../../tech/nac130_template.toml"
 pairs = "nac130.cells:ALL"
-
-[rules]
-# stated by the project until the template carries [naclint] min_pin_access
-"naclint.min_pin_access" = 1
