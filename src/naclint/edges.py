@@ -142,15 +142,12 @@ class EdgeFault:
             short = [p.bbox().width() for p in self.missing.each() if p.bbox().width() < width]
             return (f"stops {max(short) * DBU:.3f} um short of the {self.side} edge" if short
                     else f"does not reach the {self.side} edge")
-        return f"crosses the {self.side} edge at y {_span(self.got)} um"
+        return f"crosses the {self.side} edge at y {span_text(self.got)} um"
 
 
-def _span(ivs: list[tuple[int, int]]) -> str:
+def span_text(ivs: list[tuple[int, int]]) -> str:
+    """y intervals (dbu) as 'a-b, c-d' um."""
     return ", ".join(f"{a * DBU:.3f}-{z * DBU:.3f}" for a, z in ivs) or "nothing"
-
-
-def want_text(ivs: list[tuple[int, int]]) -> str:
-    return _span(ivs)
 
 
 def faults(ctx, c: Cell, depth: dict[str, int]) -> list[EdgeFault]:

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import config, library
+from . import config, edges, library
 from .errors import InputError
 from .model import DBU, Cell
 from .readers import layers as _layers, lef as _lef, lefparse, techlef as _tlef
@@ -26,7 +26,6 @@ from .readers import layers as _layers, lef as _lef, lefparse, techlef as _tlef
 GDS_LAYERS = ("li1", "nwell", "nsdm", "psdm", "diff", "tap", "poly")   # drawing purpose
 RAIL_LAYER, RAIL_LI = "met1", "li1"      # the layers [rails] met1_width / li1_width name
 WELLS = ("nwell", "nsdm", "psdm")
-FAR = 10**7                              # dbu: a probe's reach in y
 
 
 def add_parser(sub) -> None:
@@ -72,9 +71,8 @@ def _um(v: int) -> str:
 
 
 def _crossing(reg: kdb.Region, x0: int, x1: int) -> tuple[tuple[int, int], ...]:
-    """The y intervals (dbu) where `reg` crosses the strip x0..x1."""
-    got = (reg & kdb.Region(kdb.Box(x0, -FAR, x1, FAR))).merged()
-    return tuple(sorted((p.bbox().bottom, p.bbox().top) for p in got.each()))
+    """The y intervals (dbu) where `reg` crosses the strip x0..x1 (hashable)."""
+    return tuple(edges.crossings(reg, x0, x1))
 
 
 def _spanning(reg: kdb.Region, W: int) -> list[tuple[int, int]]:

@@ -43,7 +43,7 @@ class _SeamFault:
     """Seam faults gathered for one edge of one cell and one layer (own coordinates)."""
 
     region: kdb.Region = field(default_factory=kdb.Region)
-    hits: list = field(default_factory=list)   # (region, neighbour label, kind, rule)
+    hits: list = field(default_factory=list)   # (region, neighbour placements, kind, rule)
 
 
 def run(ctx: Context) -> list[Finding]:
@@ -117,10 +117,10 @@ def _edge_findings(name: str, c: Cell, faults: dict[tuple[str, str], edges.EdgeF
                                          c.boundary.bottom, c.boundary.left + 1 if f.side == "left"
                                          else c.boundary.right, c.boundary.top) for f in fs])
         if len(fs) == 2 and fs[0].got == fs[1].got and fs[0].got:
-            what = f"crosses both x-edges at y {edges.want_text(fs[0].got)} um"
+            what = f"crosses both x-edges at y {edges.span_text(fs[0].got)} um"
         else:
             what = "; ".join(f.describe(W) for f in fs)
-        msg = f"{layer} {what}; the template wants it across y {edges.want_text(fs[0].want)} um at both x-edges"
+        msg = f"{layer} {what}; the template wants it across y {edges.span_text(fs[0].want)} um at both x-edges"
         out.append(at(name, ID, layer, marker.merged(), fs[0].rule, msg + _beside(hits, layer, ws)))
     for (side, layer), sf in sorted(seams.items()):
         for piece in sf.region.merged().each():
