@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import networkx as nx
+import pytest
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
@@ -16,7 +17,6 @@ from naclint import connect, damage, library, lvs_diff  # noqa: E402
 from naclint.readers import gds, spice, techlef  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
-GDS = REPO / "build" / "gds" / "nac130.gds"
 CDL = REPO / "cells" / "schematics"
 MUX2, XOR2 = "nac130_mcml_mux2_1", "nac130_mcml_xor2_1"
 
@@ -96,10 +96,19 @@ def netlist_graph(cell: str) -> nx.Graph:
     return connect.netlist_graph(spice.read([CDL / f"{cell}.spice"])[cell])
 
 
-def layout(cell: str, tmp_path: Path, swap: tuple[str, str] | None = None):
-    """(device graph, devices) of `cell` from the built GDS, labels `swap` exchanged."""
+@pytest.fixture(scope="module")
+def built(tmp_path_factory) -> Path:
+    """The two cells' GDS, generated from the registry (a clean clone has no build/)."""
+    from nac130 import build
+    out = tmp_path_factory.mktemp("lvs_diff") / "cells.gds"
+    build.write_gds([MUX2, XOR2], out)
+    return out
+
+
+def layout(cell: str, tmp_path: Path, built: Path, swap: tuple[str, str] | None = None):
+    """(device graph, devices) of `cell` from the generated GDS, labels `swap` exchanged."""
     ly = kdb.Layout()
-    ly.read(str(GDS))
+    ly.read(str(built))
     if swap:
         damage.swap_labels(ly, cell, *swap)
     path = tmp_path / f"{cell}.gds"
@@ -120,10 +129,10 @@ def per_device_keys(cell: str, devices) -> tuple[Counter, Counter]:
     return Counter((k, g, sd) for k, g, sd, _ in devices), want
 
 
-def test_mux2_select_swap_named(tmp_path):
-    clean, _ = layout(MUX2, tmp_path)
+def test_mux2_select_swap_named(tmp_path, built):
+    clean, _ = layout(MUX2, tmp_path, built)
     assert lvs_diff.compare(clean, netlist_graph(MUX2)).same
-    g, devs = layout(MUX2, tmp_path, ("S", "S_N"))
+    g, devs = layout(MUX2, tmp_path, built, ("S", "S_N"))
     got, want = per_device_keys(MUX2, devs)
     assert got == want           # only the wiring differs: the case this module is for
     d = lvs_diff.compare(g, netlist_graph(MUX2))
@@ -137,12 +146,12 @@ def test_mux2_select_swap_named(tmp_path):
     assert "layout nmos gate S_N shares s/d with gates A1, A1_N, netlist with gates A0, A0_N" in msg
 
 
-def test_xor2_select_swap_named(tmp_path):
+def test_xor2_select_swap_named(tmp_path, built):
     """B/B_N crossed: XOR's symmetry makes A/A_N or Z/Z_N crossed the same circuit,
     so each is offered; per-device keys alone do not see it."""
-    clean, _ = layout(XOR2, tmp_path)
+    clean, _ = layout(XOR2, tmp_path, built)
     assert lvs_diff.compare(clean, netlist_graph(XOR2)).same
-    g, devs = layout(XOR2, tmp_path, ("B", "B_N"))
+    g, devs = layout(XOR2, tmp_path, built, ("B", "B_N"))
     got, want = per_device_keys(XOR2, devs)
     assert got == want
     d = lvs_diff.compare(g, netlist_graph(XOR2))
