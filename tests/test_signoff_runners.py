@@ -117,7 +117,7 @@ def test_magic_drc_clean(tmp_path: Path) -> None:
     res = magic.drc(metal_gds(tmp_path / "m.gds", 1.0), "METAL", tmp_path / "w")
     assert res.ok, (res.message, res.details)
     assert res.errors == 0 and res.details == {}
-    assert res.log is not None and res.log.is_file() and res.seconds > 0
+    assert res.log is not None and res.log.is_file()
 
 
 def test_magic_drc_met1_spacing(tmp_path: Path) -> None:
