@@ -12,7 +12,7 @@ import pytest
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
-from nac130 import template as nac_template  # noqa: E402
+from nac130 import cells, template as nac_template  # noqa: E402
 from naclint import config, library  # noqa: E402
 from naclint.checks import ALL  # noqa: E402
 from naclint.cli import main  # noqa: E402
@@ -48,7 +48,6 @@ def no_geometry(monkeypatch) -> None:
     def boom(*a, **k):
         raise AssertionError("geometry read before the configuration was checked")
     monkeypatch.setattr(gds_reader, "read", boom)
-    monkeypatch.setattr(library, "read_gds_layers", boom)
     monkeypatch.setattr(library._lef, "read", boom)
 
 
@@ -172,7 +171,13 @@ def test_site_size_from_the_kit(tmp_path):
 
 @pytest.mark.parametrize("views", ["lef", "gds"])
 def test_kit_cells_without_template_is_a_height_error(capsys, tmp_path, monkeypatch, views):
-    monkeypatch.setattr(gds_reader, "read", lambda *a, **k: pytest.fail("full GDS read"))
+    real = gds_reader.read
+
+    def boundary_only(*a, **k):     # only a read of named layers (the boundary) may happen
+        if k.get("layers") is None:
+            pytest.fail("full GDS read")
+        return real(*a, **k)
+    monkeypatch.setattr(gds_reader, "read", boundary_only)
     args = ["--gds", HD_GDS] + (["--lef", HD_LEF] if views == "lef" else [])
     line = one_error(*run(capsys, "check", *args, "--cells", *HD_CELLS, "--pairs", "none", "--workdir", tmp_path))
     src = HD_LEF if views == "lef" else HD_GDS
@@ -193,8 +198,8 @@ def test_height_error_for_a_given_template_and_frame_checks_only(capsys, tmp_pat
 
 def test_flags_only_on_the_project_library(capsys, nac_gds, tmp_path):
     rc, out, err = run(capsys, "check", "--gds", nac_gds, "--no-pex", "--workdir", tmp_path)
-    assert rc in (0, 1), out + err
-    assert "naclint: error" not in err
+    assert rc == 0 and out == "", out + err                        # the clean library: no finding
+    assert "naclint: error" not in err and f"0 finding(s) in {len(cells.ALL)} cell(s)" in err
     assert f"naclint: note: no template given: using nac130's {TEMPLATE}" in err
 
 

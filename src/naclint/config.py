@@ -215,14 +215,13 @@ def _probes(rules: Rules, selected: set[str]):
     """The kit rules the selected checks will ask for, as calls to the same accessors."""
     if "offgrid" in selected:
         yield lambda: rules.grid
-    if "pin_access" in selected:     # as checks.pin_access.access_points picks its layer pairs
-        tech = rules.tech
-        routing = tech.routing()
-        for lo, up in zip(routing, routing[1:]):
-            L, U, cut = tech.layers[lo], tech.layers[up], tech.cut_between(lo, up)
-            if cut is None or not (L.pitch and U.pitch and L.offset and U.offset and L.direction
-                                   and U.direction) or L.direction == U.direction:
+    if "pin_access" in selected:     # the layer pairs checks.pin_access reaches pins through
+        from .checks.pin_access import access_stack
+        for lo in rules.tech.routing():
+            stack = access_stack(rules.tech, lo)
+            if stack is None:
                 continue
+            up, cut = stack
             for layer, attr in ((cut, "width"), (cut, "spacing"), (cut, "enclosure_above"), (up, "spacing")):
                 yield lambda layer=layer, attr=attr: rules.lef(layer, attr)
     if "abutment" in selected:       # as Rules.width_space picks a layer's source

@@ -28,6 +28,7 @@ class Nets:
     net: dict[tuple[str, int], str] = field(default_factory=dict)
     comp: dict[tuple[str, int], int] = field(default_factory=dict)   # connected component of each node
     shorts: list[tuple[set[str], tuple[str, int]]] = field(default_factory=list)
+    gates: list | None = None     # the MOS devices, once found (`gates`)
 
     def region(self, net: str, layer: str | None = None) -> kdb.Region:
         r = kdb.Region()
@@ -126,25 +127,45 @@ def extract(cell: Cell, tech: Tech, ties=()) -> Nets:
     return nets
 
 
-def devices(cell: Cell, nets: Nets) -> list[tuple[str, str, tuple[str, ...], kdb.Box]]:
-    """MOS devices: (kind 'n'/'p', gate net, sorted s/d nets, gate box). Unnamed nets are '*'."""
+@dataclass(frozen=True)
+class Gate:
+    """A MOS device of a layout: its kind ('n'/'p'/'?'), gate box (diff & poly, dbu),
+    and the conductor nodes at its gate (poly) and source/drain (sd)."""
+
+    kind: str
+    box: kdb.Box
+    gate: tuple[tuple[str, int], ...]
+    sd: tuple[tuple[str, int], ...]
+
+
+def gates(cell: Cell, nets: Nets) -> list[Gate]:
+    """The layout's MOS devices, in the order of the merged diff & poly shapes
+    (found once per cell and kept on `nets`: the views check asks twice)."""
+    if nets.gates is not None:
+        return nets.gates
     out = []
-    gates = (cell.region("diff") & cell.region("poly")).merged()
     psdm, nsdm = cell.region("psdm"), cell.region("nsdm")
-    for gp in gates.each():
+    for gp in (cell.region("diff") & cell.region("poly")).merged().each():
         gr = kdb.Region(gp)
         kind = "p" if not (psdm & gr).is_empty() else "n" if not (nsdm & gr).is_empty() else "?"
         grown = gr.sized(1)
-        gnet, sds = "*", []
+        gate, sd = [], []
         for n, pg in nets.poly.items():
             if not pg.bbox().overlaps(gp.bbox().enlarged(1, 1)):
                 continue
             if n[0] == "poly" and not (kdb.Region(pg) & gr).is_empty():
-                gnet = nets.net.get(n, "*")
+                gate.append(n)
             elif n[0] == "sd" and not (kdb.Region(pg) & grown).is_empty():
-                sds.append(nets.net.get(n, "*"))
-        out.append((kind, gnet, tuple(sorted(sds)), gp.bbox()))
+                sd.append(n)
+        out.append(Gate(kind, gp.bbox(), tuple(gate), tuple(sd)))
+    nets.gates = out
     return out
+
+
+def devices(cell: Cell, nets: Nets) -> list[tuple[str, str, tuple[str, ...], kdb.Box]]:
+    """MOS devices: (kind 'n'/'p', gate net, sorted s/d nets, gate box). Unnamed nets are '*'."""
+    return [(g.kind, nets.net.get(g.gate[-1], "*") if g.gate else "*",
+             tuple(sorted(nets.net.get(n, "*") for n in g.sd)), g.box) for g in gates(cell, nets)]
 
 
 def _net_id(nets: Nets, node: tuple[str, int]) -> str:
@@ -160,21 +181,13 @@ def device_graph(cell: Cell, nets: Nets) -> nx.Graph:
     Comparing two such graphs for isomorphism compares connectivity, not just
     each device's own terminals."""
     g = nx.Graph()
-    gates = (cell.region("diff") & cell.region("poly")).merged()
-    psdm, nsdm = cell.region("psdm"), cell.region("nsdm")
-    for i, gp in enumerate(gates.each()):
-        gr = kdb.Region(gp)
-        kind = "p" if not (psdm & gr).is_empty() else "n" if not (nsdm & gr).is_empty() else "?"
+    for i, d in enumerate(gates(cell, nets)):
         dev = ("dev", i)
-        g.add_node(dev, label=kind)
-        grown = gr.sized(1)
-        for n, pg in nets.poly.items():
-            if not pg.bbox().overlaps(gp.bbox().enlarged(1, 1)):
-                continue
-            if n[0] == "poly" and not (kdb.Region(pg) & gr).is_empty():
-                add_terminal(g, dev, _net_id(nets, n), "g")
-            elif n[0] == "sd" and not (kdb.Region(pg) & grown).is_empty():
-                add_terminal(g, dev, _net_id(nets, n), "sd")
+        g.add_node(dev, label=d.kind)
+        for n in d.gate:
+            add_terminal(g, dev, _net_id(nets, n), "g")
+        for n in d.sd:
+            add_terminal(g, dev, _net_id(nets, n), "sd")
     return g
 
 

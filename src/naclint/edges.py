@@ -150,13 +150,15 @@ def span_text(ivs: list[tuple[int, int]]) -> str:
     return ", ".join(f"{a * DBU:.3f}-{z * DBU:.3f}" for a, z in ivs) or "nothing"
 
 
-def faults(ctx, c: Cell, depth: dict[str, int]) -> list[EdgeFault]:
-    """Every profile layer crossing an x-edge of framed cell `c` differently from
-    the template (`depth`: per layer, how far from the edge an extra crossing's
-    shapes are marked, dbu)."""
+def faults(ctx, c: Cell, depth: dict[str, int], layers=None) -> list[EdgeFault]:
+    """Every profile layer (or only `layers`) crossing an x-edge of framed cell `c`
+    differently from the template (`depth`: per layer, how far from the edge an
+    extra crossing's shapes are marked, dbu)."""
     b = c.boundary
     out = []
     for layer, exp in cell_profile(ctx, c).items():
+        if layers is not None and layer not in layers:
+            continue
         reg = c.region(layer).merged()
         want = [(b.y0, b.y1) for b in exp]
         for side, xe in (("left", b.left), ("right", b.right)):

@@ -34,10 +34,10 @@ import klayout.db as kdb
 
 from . import crosscheck, library, report, runner
 from .errors import CheckError, InputError
+from .model import DBU
 
 CONTEXT_RULES = ("nwell.4", "LU.2", "LU.3")   # faults of any lone cell without tap cells
 RADIUS = 0.6                                   # um around a finding that counts as "the spot"
-DBU = 0.001
 
 
 def _kind(msg: str) -> str:

@@ -13,8 +13,6 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as kdb
-
 from . import config, rules as _rules
 from .errors import InputError
 from .model import Library
@@ -111,44 +109,11 @@ def default_template() -> Path:
     return _t.TEMPLATE_FILE
 
 
-def read_gds_layers(path: Path, layers: list[tuple[int, int]]):
-    """A klayout Layout of `path` holding only the given GDS layer/datatypes (every
-    cell, so names are complete); InputError as the GDS reader words it."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, "GDS file not found")
-    lm = kdb.LayerMap()
-    for i, (layer, datatype) in enumerate(layers):
-        lm.map(kdb.LayerInfo(layer, datatype), i)
-    opt = kdb.LoadLayoutOptions()
-    opt.set_layer_map(lm, False)
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path), opt)
-    except RuntimeError as e:
-        raise InputError(path, f"cannot read GDS: {str(e).splitlines()[0]}") from None
-    if layout.cells() == 0:
-        raise InputError(path, "GDS holds no cells")
-    return layout
-
-
 def _gds_heights(path: Path, table) -> dict[str, float | None]:
     """Every cell of a GDS with its boundary height (um; None without one), reading
     only the boundary layers: prBoundary, else the kit's outline (as readers.gds)."""
-    wanted = {k: v for k, v in table.by_gds.items() if v in (_gds.BOUNDARY, _gds.OUTLINE)}
-    layout = read_gds_layers(path, list(wanted))
-    out: dict[str, float | None] = {}
-    for ci in layout.each_cell():
-        boxes = {}
-        for li in layout.layer_indexes():
-            info = layout.get_info(li)
-            reg = kdb.Region(ci.begin_shapes_rec(li))
-            if not reg.is_empty():
-                kind = wanted.get((info.layer, info.datatype))
-                boxes[kind] = boxes.get(kind, kdb.Box()) + reg.bbox()
-        box = boxes.get(_gds.BOUNDARY) or boxes.get(_gds.OUTLINE)
-        out[ci.name] = round(box.height() * layout.dbu, 6) if box else None
-    return out
+    cells = _gds.read(path, table, layers=(_gds.BOUNDARY, _gds.OUTLINE))
+    return {n: c.size[1] if c.size else None for n, c in cells.items()}
 
 
 def _lef_heights(path: Path) -> dict[str, float | None]:

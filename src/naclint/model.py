@@ -75,6 +75,7 @@ class Cell:
     ports: list[str] = field(default_factory=list)
     devices: list[Device] = field(default_factory=list)
     complements: dict[str, str] = field(default_factory=dict)   # Liberty complementary_pin
+    top: bool = False             # a top cell of its layout file (no other cell places it)
 
     def region(self, layer: str) -> kdb.Region:
         """Drawing shapes on `layer` (an empty Region when none)."""

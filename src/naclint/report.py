@@ -78,23 +78,14 @@ def lyrdb(findings: list[Finding], path: Path, lib: Library | None = None) -> No
 
 
 def _layout_of(lib: Library | None) -> tuple[Path | None, list[str]]:
-    """(the layout file the findings are about, its top cells)."""
+    """(the layout file the findings are about, the top cells of it that were read)."""
     if lib is None:
         return None, []
     for view in ("gds", "lef"):
         files = lib.files.get(view)
         if files:
-            tops = sorted(lib.views[view]) if view == "lef" else _top_cells(files[0])
-            return files[0], tops
+            return files[0], sorted(n for n, c in lib.views[view].items() if c.top or view == "lef")
     return None, []
-
-
-def _top_cells(gds: Path) -> list[str]:
-    ly = kdb.Layout()
-    opt = kdb.LoadLayoutOptions()
-    opt.set_layer_map(kdb.LayerMap(), False)     # cells and instances only, no shapes
-    ly.read(str(gds), opt)
-    return [c.name for c in ly.top_cells()]
 
 
 def _boundary(lib: Library | None, cell: str) -> kdb.DBox | None:

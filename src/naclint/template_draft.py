@@ -9,7 +9,6 @@ LEF SIZE (what a placer uses); one-row cells are those one site high.
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 import tomllib
 from collections import Counter
@@ -21,7 +20,8 @@ import klayout.db as kdb
 from . import config, edges, library
 from .errors import InputError
 from .model import DBU, Cell
-from .readers import layers as _layers, lef as _lef, lefparse, techlef as _tlef
+from .readers import gds as _gds_reader, layers as _layers, lef as _lef, lefparse, liberty as _liberty
+from .readers import techlef as _tlef
 
 GDS_LAYERS = ("li1", "nwell", "nsdm", "psdm", "diff", "tap", "poly")   # drawing purpose
 RAIL_LAYER, RAIL_LI = "met1", "li1"      # the layers [rails] met1_width / li1_width name
@@ -81,40 +81,21 @@ def _spanning(reg: kdb.Region, W: int) -> list[tuple[int, int]]:
                   if p.bbox().left <= 0 and p.bbox().right >= W)
 
 
-def _gds(path: Path, names: set[str]) -> dict[str, dict[str, kdb.Region]]:
-    """{cell: {layer: region (dbu)}} of the GDS's `names`, reading only GDS_LAYERS."""
-    table = _layers.load()
-    wanted = {k: v[0] for k, v in table.by_gds.items() if v[1] == "drawing" and v[0] in GDS_LAYERS}
-    layout = library.read_gds_layers(path, list(wanted))
-    scale = layout.dbu / DBU
-    out: dict[str, dict[str, kdb.Region]] = {}
-    for ci in layout.each_cell():
-        if ci.name not in names:
-            continue
-        regs = {n: kdb.Region() for n in GDS_LAYERS}
-        for li in layout.layer_indexes():
-            info = layout.get_info(li)
-            reg = kdb.Region(ci.begin_shapes_rec(li))
-            if scale != 1.0:
-                reg = reg.transformed(kdb.ICplxTrans(scale))
-            regs[wanted[(info.layer, info.datatype)]] += reg
-        out[ci.name] = {n: r.merged() for n, r in regs.items()}
-    return out
+def _gds(path: Path, names: set[str]) -> dict[str, Cell]:
+    """The GDS's cells among `names`, with only GDS_LAYERS read (drawing purpose)."""
+    return _gds_reader.read(path, _layers.load(), sorted(names), [(n, "drawing") for n in GDS_LAYERS])
 
 
-def _liberty_header(path: Path) -> tuple[float | None, int | None, bool]:
-    """(nom_voltage, its line, whether any pin declares complementary_pin)."""
+def _liberty_header(path: Path) -> tuple[float | None, bool]:
+    """(the library's nom_voltage, whether any pin declares complementary_pin)."""
+    if not path.is_file():
+        raise InputError(path, "Liberty file not found")
+    group = _liberty.parse(path)
     try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as e:
-        raise InputError(path, f"cannot read Liberty ({e.strerror})") from None
-    cell = re.search(r"^\s*cell\s*\(", text, re.M)
-    head = text[:cell.start()] if cell else text
-    m = re.search(r"\bnom_voltage\s*:\s*([-+0-9.eE]+)", head)
-    paired = re.search(r"\bcomplementary_pin\s*:", text) is not None
-    if not m:
-        return None, None, paired
-    return float(m.group(1)), head.count("\n", 0, m.start()) + 1, paired
+        vdd = float(group.attrs["nom_voltage"]) if "nom_voltage" in group.attrs else None
+    except ValueError:
+        raise InputError(path, f"nom_voltage '{group.attrs['nom_voltage']}' is not a number", group.line) from None
+    return vdd, any(c.complements for c in _liberty.cells_of(group, path).values())
 
 
 class _Lines:
@@ -153,7 +134,7 @@ class _Lib:
     lef: Path
     gds: Path
     cells: dict[str, Cell]                    # LEF view
-    layout: dict[str, dict[str, kdb.Region]]  # GDS layers of the LEF's cells found there
+    layout: dict[str, Cell]                   # GDS view (GDS_LAYERS only) of the LEF's cells found there
     H: int = 0                                # site height, dbu
     one_row: list[str] = field(default_factory=list)
 
@@ -202,11 +183,11 @@ def _library(L: _Lines, lib: _Lib, liberty: Path | None) -> bool:
     L.key("name", f'"{lib.lef.stem}"', "the LEF file's name" + other)
     if not liberty:
         return False
-    vdd, line, paired = _liberty_header(Path(liberty))
+    vdd, paired = _liberty_header(Path(liberty))
     if vdd is None:
         L.note(f"vdd: no nom_voltage in the header of {Path(liberty).name}")
     else:
-        L.key("vdd", _fmt(vdd), f"V, nom_voltage, {Path(liberty).name}:{line}")
+        L.key("vdd", _fmt(vdd), f"V, nom_voltage of {Path(liberty).name}")
     return paired
 
 
@@ -286,7 +267,7 @@ def _rails(L: _Lines, lib: _Lib) -> None:
                                     f"{len(lib.one_row) * len(rails)} rails of one-row MACROs ({lib.lef.name})")
     ys = [(y0 + y1) // 2 for (y0, y1), _ in rails.values()]
     li = Counter(z - a for n in lib.one_row for x0, x1 in lib.edges(n)
-                 for a, z in _crossing(lib.layout[n][RAIL_LI], x0, x1) if any(a <= y <= z for y in ys))
+                 for a, z in _crossing(lib.layout[n].region(RAIL_LI), x0, x1) if any(a <= y <= z for y in ys))
     if li:
         w, k = _most(li)
         L.key("li1_width", _um(w), f"{RAIL_LI} across a rail's y at the x-edges, {k} of {sum(li.values())} "
@@ -301,7 +282,7 @@ def _wells(L: _Lines, lib: _Lib) -> None:
     single interval (the kit's nwell and psdm run past the top edge: kept as drawn)."""
     L.table("wells", "each layer where it crosses the cells' x-edges")
     for layer in WELLS:
-        crossings = [_crossing(lib.layout[n][layer], x0, x1) for n in lib.one_row for x0, x1 in lib.edges(n)]
+        crossings = [_crossing(lib.layout[n].region(layer), x0, x1) for n in lib.one_row for x0, x1 in lib.edges(n)]
         cnt = Counter(got[0] for got in crossings if len(got) == 1)
         if not cnt:
             L.note(f"{layer}_y0, {layer}_y1: {layer} never crosses a one-row cell's x-edge in one piece "
@@ -317,7 +298,8 @@ def _taps(L: _Lines, lib: _Lib) -> None:
     """[taps]: cells with tap diffusion and no transistor (no poly over diff).  The
     LEF's CLASS CORE WELLTAP is not enough: the kit's isolated-well level shifters
     carry it too, transistors and all."""
-    taps = sorted(n for n, r in lib.layout.items() if not r["tap"].is_empty() and (r["poly"] & r["diff"]).is_empty())
+    taps = sorted(n for n, c in lib.layout.items()
+                  if not c.region("tap").is_empty() and (c.region("poly") & c.region("diff")).is_empty())
     if not taps:
         return
     others = sorted(n for n, c in lib.cells.items() if (c.cls or "").upper().endswith("WELLTAP") and n not in taps)

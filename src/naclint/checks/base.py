@@ -92,9 +92,6 @@ class _Timer:
         return True
 
 
-Where = "kdb.Region | kdb.Polygon | kdb.Box | kdb.Edge | kdb.Edges | list | None"
-
-
 def marker(where) -> tuple:
     """Marker shapes (um, `DPolygon` / `DEdge`) of a Region, Polygon, Box, Edge,
     Edges (dbu) or a list of them; () for None (a cell-level finding)."""

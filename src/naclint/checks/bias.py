@@ -37,9 +37,8 @@ def run(ctx: Context) -> list[Finding]:
             nets = ctx.nets(name)
             met = c.region(layer)
             # where the layer itself crosses an edge wrongly the abutment check reports it
-            frame = [f for f in edges.faults(ctx, edges.footprint(ctx, c), {}) if f.layer == layer]
             framed = kdb.Region()
-            for f in frame:
+            for f in edges.faults(ctx, edges.footprint(ctx, c), {}, layers=(layer,)):
                 framed += f.missing
             for net, (yr, wr) in tracks.items():
                 y0, y1 = u(yr.value - wr.value / 2), u(yr.value + wr.value / 2)
@@ -54,10 +53,10 @@ def run(ctx: Context) -> list[Finding]:
                                   f"{net} track does not cover y {yr.value - wr.value / 2:.3f}-"
                                   f"{yr.value + wr.value / 2:.3f} um from edge to edge"))
                 # another net's met2 inside the track band
-                foreign = (met - mine) & kdb.Region(want.enlarged(0, u(r.lef(layer, "spacing").value) - 1))
+                near = ((met - mine) & kdb.Region(want.enlarged(0, u(r.lef(layer, "spacing").value) - 1))).merged()
                 # a piece wholly inside the band is the track itself, cut off (reported as not covering)
-                foreign = foreign.merged() - foreign.merged().inside(kdb.Region(want))
-                for pg in foreign.merged().each():
+                foreign = near - near.inside(kdb.Region(want))
+                for pg in foreign.each():
                     out.append(at(name, ID, layer, pg, yr, f"other {layer} within spacing of the {net} track"))
             # connectivity: bias nets never share a component with a rail or each other
             g = nets.graph

@@ -51,7 +51,9 @@ def signal_pins(ctx: Context, c: Cell) -> list[str]:
     return out
 
 
-def check_cell(ctx: Context, c: Cell) -> list[Finding]:
+def check_cell(ctx: Context, c: Cell) -> tuple[list[Finding], dict]:
+    """(off-grid findings, off-track pins) of one view of a cell; the off-track pins,
+    {(pin, layer, axis): (shape, rule, what)}, become findings once over the views."""
     grid = ctx.rules.grid
     g = u(grid.value)
     out: list[Finding] = []
@@ -68,6 +70,7 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
         out.append(at(c.name, ID, layer, edges, grid,
                       f"{len(pts)} vertex(es) of a {layer} shape off the {grid.value} um grid ({c.view}), "
                       f"e.g. ({first.x * DBU:.4f}, {first.y * DBU:.4f}) um"))
+    off_track = {}
     for name in signal_pins(ctx, c):
         for layer in c.pins[name].shapes:
             reg = pin_shape(c, name, layer)
@@ -89,37 +92,31 @@ def check_cell(ctx: Context, c: Cell) -> list[Finding]:
                 ok = not (core & kdb.Region(probe)).is_empty()
                 k += 1
             if not ok:
-                rule = ctx.rules.lef(layer, "pitch")
-                out.append(at(c.name, ID, layer, reg, rule,
-                              f"pin {name} ({c.view}) holds no {axis}-track of {layer} "
-                              f"(pitch {pitch * DBU}, offset {off * DBU} um) for a {w * DBU} um wire"))
-    return out
+                off_track[(name, layer, axis)] = (reg, ctx.rules.lef(layer, "pitch"),
+                                                  f"{axis}-track of {layer} (pitch {pitch * DBU}, "
+                                                  f"offset {off * DBU} um) for a {w * DBU} um wire")
+    return out, off_track
 
 
 def run(ctx: Context) -> list[Finding]:
     out: list[Finding] = []
+    # a pin off its track in the layout and in the LEF alike is one fault: one finding
+    # naming the views, marked where the layout has it
+    off_track: dict[str, dict[tuple, list]] = {}
     for view in ("gds", "lef"):
         for c in ctx.lib.views.get(view, {}).values():
+            found, pins = [], {}      # a cell the check fails on is an error (ctx.timed), not findings
             with ctx.timed(c.name):
-                out += check_cell(ctx, c)
-    out = _one_per_pin(out)
+                found, pins = check_cell(ctx, c)
+            out += found
+            for key, fault in pins.items():
+                off_track.setdefault(c.name, {}).setdefault(key, []).append((view, fault))
+    for cell, pins in off_track.items():
+        for (name, layer, _), faults in pins.items():
+            reg, rule, what = faults[0][1]
+            views = " and ".join(v for v, _ in faults)
+            out.append(at(cell, ID, layer, reg, rule, f"pin {name} ({views}) holds no {what}"))
     shaped = set(ctx.lib.views.get("gds", {})) | set(ctx.lib.views.get("lef", {}))
     for name in sorted(set(ctx.lib.cell_names) - shaped):
         ctx.does_not_apply(ID, name, "no shapes to check: in neither the gds nor the lef view")
-    return out
-
-
-def _one_per_pin(findings: list[Finding]) -> list[Finding]:
-    """A pin off its track in the layout and in the LEF alike is one fault: one
-    finding naming both views (marked where the layout has it)."""
-    out: list[Finding] = []
-    seen: dict[tuple[str, str], Finding] = {}
-    for f in findings:
-        key = (f.cell, f.message.replace("(gds)", "(view)").replace("(lef)", "(view)"))
-        if " holds no " in f.message and key in seen:
-            first = seen[key]
-            first.message = first.message.replace("(gds)", "(gds and lef)").replace("(lef)", "(gds and lef)")
-            continue
-        seen[key] = f
-        out.append(f)
     return out

@@ -30,22 +30,31 @@ def _tracks(lo: int, hi: int, pitch: int, off: int) -> list[int]:
     return out
 
 
+def access_stack(tech, layer: str) -> tuple[str, str] | None:
+    """(upper layer, cut) through which a pin on routing `layer` is reached: the next
+    routing layer up, crossing `layer`'s direction, both with tracks (PITCH, OFFSET);
+    None when there is none (no access point is then on-grid)."""
+    routing = tech.routing()
+    if layer not in routing or routing.index(layer) + 1 >= len(routing):
+        return None
+    upper = routing[routing.index(layer) + 1]
+    cut = tech.cut_between(layer, upper)
+    L, U = tech.layers[layer], tech.layers[upper]
+    if cut is None or not (L.pitch and U.pitch and L.offset and U.offset and L.direction and U.direction):
+        return None
+    return None if L.direction == U.direction else (upper, cut)
+
+
 def access_points(ctx: Context, c: Cell, pin: str, layer: str,
                   blockers: kdb.Region | None = None) -> tuple[list[kdb.Point], list[kdb.Point]]:
     """(usable, rejected) on-grid points of `pin` on `layer` (dbu).  The other nets'
     cuts and upper-layer shapes that reject a point are added to `blockers`."""
     tech = ctx.rules.tech
-    routing = tech.routing()
-    if layer not in routing or routing.index(layer) + 1 >= len(routing):
+    stack = access_stack(tech, layer)
+    if stack is None:
         return [], []
-    upper = routing[routing.index(layer) + 1]
-    cut = tech.cut_between(layer, upper)
-    L, U = tech.layer(layer), tech.layer(upper)
-    C = tech.layer(cut) if cut else None
-    if C is None or not (L.pitch and U.pitch and L.offset and U.offset and L.direction and U.direction):
-        return [], []
-    if L.direction == U.direction:
-        return [], []
+    upper, cut = stack
+    L, U, C = tech.layer(layer), tech.layer(upper), tech.layer(cut)
     vert, horiz = (L, U) if L.direction == "VERTICAL" else (U, L)
     xp, xo = u(vert.pitch[0]), u(vert.offset[0])
     yp, yo = u(horiz.pitch[1]), u(horiz.offset[1])

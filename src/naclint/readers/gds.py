@@ -26,15 +26,25 @@ RESISTOR_PURPOSES = ("short", "res")
 
 
 def read(path: Path | str, table: _layers.LayerTable | None = None,
-         cells: list[str] | None = None) -> dict[str, Cell]:
-    """Read every top-level-or-not cell of `path` (or only `cells`)."""
+         cells: list[str] | None = None, layers=None) -> dict[str, Cell]:
+    """Read every top-level-or-not cell of `path` (or only `cells`); with `layers`
+    ((kit name, purpose) pairs), only those layers are loaded: a cheap read of,
+    say, the boundary layers alone."""
     path = Path(path)
     table = table or _layers.load()
     if not path.is_file():
         raise InputError(path, "GDS file not found")
     layout = kdb.Layout()
+    opt = kdb.LoadLayoutOptions()
+    if layers is not None:
+        lm = kdb.LayerMap()
+        wanted = set(layers)
+        for i, ((layer, datatype), nm) in enumerate(sorted(table.by_gds.items())):
+            if nm in wanted:
+                lm.map(kdb.LayerInfo(layer, datatype), i)
+        opt.set_layer_map(lm, False)
     try:
-        layout.read(str(path))
+        layout.read(str(path), opt)
     except RuntimeError as e:
         msg = str(e).split("\n")[0]
         raise InputError(path, f"cannot read GDS: {msg}") from None
@@ -59,7 +69,7 @@ def read(path: Path | str, table: _layers.LayerTable | None = None,
 
 def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTable,
           scale: float) -> Cell:
-    c = Cell(ci.name, "gds", path)
+    c = Cell(ci.name, "gds", path, top=ci.is_top())
     pinshapes: dict[str, kdb.Region] = {}
     outline = None
     for li in layout.layer_indexes():

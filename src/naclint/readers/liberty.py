@@ -121,7 +121,11 @@ def read(path: Path | str) -> dict[str, Cell]:
     path = Path(path)
     if not path.is_file():
         raise InputError(path, "Liberty file not found")
-    lib = parse(path)
+    return cells_of(parse(path), path)
+
+
+def cells_of(lib: Group, path: Path) -> dict[str, Cell]:
+    """The cells of a parsed library group."""
     cells: dict[str, Cell] = {}
     for g in lib.groups:
         if g.kind != "cell" or not g.args:
