@@ -37,16 +37,16 @@ verilog: $(VPY)
 # Every cell between taps and in the abutment array: Magic DRC, KLayout deck,
 # extraction, netgen LVS, extracted ngspice at tt and ss.
 signoff: $(VPY)
-	$(VPY) -m signoff.flow --jobs $(JOBS) --report reports/signoff.md
+	$(VPY) -m nac130.signoff.flow --jobs $(JOBS) --report reports/signoff.md
 
 # No library cell reproduces a kit cell (diff/poly/li1/met1 XOR against sky130_fd_sc_hd).
 kitxor: gds
-	$(VPY) -m signoff.kit_xor build/gds/nac130.gds
+	$(VPY) -m nac130.signoff.kit_xor build/gds/nac130.gds
 
 # Cells drawn but not yet within every limit (the bias cells; tech/unmet.toml
 # lists their failing points, and the test suite runs the same sign-off).
 drafts: $(VPY)
-	$(VPY) -m signoff.flow --drafts --jobs $(JOBS) --report reports/drafts.md
+	$(VPY) -m nac130.signoff.flow --drafts --jobs $(JOBS) --report reports/drafts.md
 
 # The brief, copied by command from the shared folder (never retyped).
 BRIEF_SRC ?= ../shared/brief.toml
@@ -56,11 +56,11 @@ brief:
 # The one list of what is not built or not met (tech/unmet.toml); CI ends with it.
 # Standard library only: it prints whatever the tests did.
 unmet:
-	$(PY) -m signoff.unmet
+	$(PY) -m nac130.signoff.unmet
 
 # Tag and package LEF, Liberty and Verilog; refused while the unmet list holds a row.
 release: $(VPY)
-	$(VPY) -m signoff.release
+	$(VPY) -m nac130.signoff.release
 
 test: $(VPY)
 	$(VPY) -m pytest -q
@@ -72,13 +72,13 @@ clean:
 .PHONY: views compare-hd test-views
 views: $(VPY)
 	$(VPY) -m nac130.lef --out lib/nac130.lef
-	$(VPY) -m charlib --jobs $(JOBS) --out lib
+	$(VPY) -m nac130.charlib --jobs $(JOBS) --out lib
 	$(VPY) -c "from nac130 import verilog; open('lib/nac130.v','w').write(verilog.library())"
-	$(VPY) -m charlib.stanet
+	$(VPY) -m nac130.charlib.stanet
 
 # Area, delay, static power and supply current against sky130_fd_sc_hd.
 compare-hd: $(VPY)
-	$(VPY) -m charlib.compare_hd --out reports/compare_hd.md
+	$(VPY) -m nac130.charlib.compare_hd --out reports/compare_hd.md
 
 test-views: $(VPY)
 	$(VPY) -m pytest -q tests/test_views.py
@@ -95,12 +95,12 @@ lint: gds
 # Damaged copies of the library (issue 8): each caught by the stage meant to catch it.
 .PHONY: damage
 damage: $(VPY)
-	$(VPY) -m signoff.damage --jobs 2 --report reports/damage.md
+	$(VPY) -m nac130.signoff.damage --jobs 2 --report reports/damage.md
 
 # CI time (issue 8): clean clone of HEAD, .ci/run pinned to two CPUs, time per stage.
 .PHONY: ci-time
 ci-time: $(VPY)
-	$(VPY) -m signoff.ci_time --cpus $(or $(CPUS),0,1) --out reports/ci_time.md
+	$(VPY) -m nac130.signoff.ci_time --cpus $(or $(CPUS),0,1) --out reports/ci_time.md
 
 # naclint over the kit's own sky130_fd_sc_hd (issue 9), read in place from $PDK_ROOT.
 # hd-lint: counts, full JSON (build/hd/hd_lint.json), reviewed sample with Magic and
@@ -120,23 +120,23 @@ hd-bench: $(VPY)
 # sign-off stage, converter delays and bias accuracy tables.
 .PHONY: mcml-bias
 mcml-bias: $(VPY)
-	$(VPY) -m signoff.bias_report --jobs $(JOBS) --out reports/mcml_bias.md
+	$(VPY) -m nac130.signoff.bias_report --jobs $(JOBS) --out reports/mcml_bias.md
 
 # Measured figures of every MCML cell (shipped and draft) at tt and ss after
 # extraction, judged against the template [mcml] limits (issue 3).
 .PHONY: mcml-report
 # Folds in reports/mcml_seq.md and reports/mcml_bias.md (run seq-report and mcml-bias first).
 mcml-report: $(VPY)
-	$(VPY) -m signoff.mcml_report --jobs $(JOBS) --out reports/mcml_cells.md \
+	$(VPY) -m nac130.signoff.mcml_report --jobs $(JOBS) --out reports/mcml_cells.md \
 		--append reports/mcml_seq.md reports/mcml_bias.md
 
 # MCML latch/flip-flop (issue 4): full sign-off plus setup, hold and clock-to-Q
 # on the extracted netlists at tt and ss.
 .PHONY: seq-report
 seq-report: $(VPY)
-	$(VPY) -m signoff.seq_bench --jobs $(JOBS) --report reports/mcml_seq.md
+	$(VPY) -m nac130.signoff.seq_bench --jobs $(JOBS) --report reports/mcml_seq.md
 
 # Issue 7: the routed block (every row cell), signed off; reports/block.md.
 .PHONY: block
 block: $(VPY)
-	$(VPY) -m block.flow --threads 2 --report reports/block.md
+	$(VPY) -m nac130.block.flow --threads 2 --report reports/block.md

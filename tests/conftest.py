@@ -13,7 +13,7 @@ os.environ.setdefault("TMPDIR", "/tmp")
 from nac130 import arrays, cells, template  # noqa: E402
 from nac130.canvas import DBU, Canvas  # noqa: E402
 from nac130.generate import build  # noqa: E402
-from signoff.tools import ToolError, kit_dir  # noqa: E402
+from nac130.signoff.tools import ToolError, kit_dir  # noqa: E402
 
 # the kit every test reads: $PDK_ROOT/$PDK, checked once at import
 try:

@@ -13,7 +13,7 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from naclint import library, runner  # noqa: E402
 from nac130 import build, cells, template  # noqa: E402
-from signoff import bias_bench, flow, magic, ngspice, tools, unmet  # noqa: E402
+from nac130.signoff import bias_bench, flow, magic, ngspice, tools, unmet  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 RFN, RFP, BUF = "nac130_mcml_rfn_1", "nac130_mcml_rfp_1", "nac130_mcml_buf_1"
@@ -29,7 +29,7 @@ def gds(tmp_path_factory) -> Path:
 
 def lint(gds: Path, registry: str, checks=("bias", "views")):
     inp = library.Inputs(gds=gds, cdl=[REPO / "cells" / "schematics"],
-                         template=REPO / "tech" / "nac130_template.toml", pairs=registry)
+                         template=REPO / "src" / "nac130" / "data" / "nac130_template.toml", pairs=registry)
     lib, rules, _ = library.load(inp)
     f, _, _ = runner.run(lib, rules, list(checks), gds.parent / "work", {"pex": False})
     return f
@@ -96,7 +96,7 @@ def test_tied_pin_lef_shape_is_checked_on_its_bias_net(gds, tmp_path):
     good = tmp_path / "good.lef"
     good.write_text(lef.library(tpl).replace("END LIBRARY", macros + "END LIBRARY"))
     inp = library.Inputs(gds=gds, cdl=[REPO / "cells" / "schematics"], lef=good,
-                         template=REPO / "tech" / "nac130_template.toml",
+                         template=REPO / "src" / "nac130" / "data" / "nac130_template.toml",
                          pairs="nac130.cells:DRAFTS", cells=[RFN, RFP])
     lib, rules, _ = library.load(inp)
     f, _, _ = runner.run(lib, rules, ["views"], tmp_path / "work", {"pex": False})

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from block import cells as bcells, netlist
-from block.flow import REPO, TOP, run
-from charlib import libparse
+from nac130.block import cells as bcells, netlist
+from nac130.block.flow import REPO, TOP, run
+from nac130.charlib import libparse
 
 CASES = Path(__file__).parent / "cases" / "block"
 LIB_TT = REPO / "lib" / "nac130_tt.lib"

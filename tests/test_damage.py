@@ -1,4 +1,4 @@
-"""Issue 8: damaged copies of the library (signoff.damage) are each caught by
+"""Issue 8: damaged copies of the library (nac130.signoff.damage) are each caught by
 the sign-off stage meant to catch them, and the same stages pass on the clean
 library.  One run of the real stages (about a minute with 2 jobs)."""
 from __future__ import annotations
@@ -9,7 +9,7 @@ import pytest
 
 from nac130 import cells, template
 from nac130.generate import build
-from signoff import damage
+from nac130.signoff import damage
 
 OUT = template.REPO / "build" / "damage_test"
 

@@ -1,4 +1,4 @@
-"""The kit comes from $PDK_ROOT/$PDK through one function (signoff.tools.kit_dir);
+"""The kit comes from $PDK_ROOT/$PDK through one function (nac130.signoff.tools.kit_dir);
 a PDK naming no sky130A kit stops every entry point, and the test run itself, at
 once with one line naming the kit."""
 from __future__ import annotations
@@ -12,8 +12,8 @@ import pytest
 
 from naclint.errors import InputError
 from naclint.readers import layers
-from signoff import ngspice
-from signoff.tools import DEFAULT_PDK, ToolError, cpus, kit_dir, pdk_file
+from nac130.signoff import ngspice
+from nac130.signoff.tools import DEFAULT_PDK, ToolError, cpus, kit_dir, pdk_file
 
 REPO = Path(__file__).resolve().parents[1]
 ROOT = os.environ["PDK_ROOT"]         # conftest: /opt/pdk unless set
@@ -78,15 +78,15 @@ def _entry_points(tmp: Path) -> dict[str, list[str]]:
     return {
         "naclint": ["-m", "naclint", "check", "--lef", str(REPO / "lib" / "nac130.lef"),
                     "--workdir", str(tmp / "naclint")],
-        "signoff.flow": ["-m", "signoff.flow", "--build", str(tmp / "signoff"), "nac130_inv_1"],
-        "charlib": ["-m", "charlib", "--out", str(tmp / "lib"), "--build", str(tmp / "charlib")],
-        "charlib.compare_hd": ["-m", "charlib.compare_hd", "--out", str(tmp / "compare_hd.md"),
+        "nac130.signoff.flow": ["-m", "nac130.signoff.flow", "--build", str(tmp / "signoff"), "nac130_inv_1"],
+        "nac130.charlib": ["-m", "nac130.charlib", "--out", str(tmp / "lib"), "--build", str(tmp / "charlib")],
+        "nac130.charlib.compare_hd": ["-m", "nac130.charlib.compare_hd", "--out", str(tmp / "compare_hd.md"),
                                "--build", str(tmp / "compare_hd")],
-        "signoff.kit_xor": ["-m", "signoff.kit_xor", str(tmp / "nac130.gds")],
+        "nac130.signoff.kit_xor": ["-m", "nac130.signoff.kit_xor", str(tmp / "nac130.gds")],
     }
 
 
-@pytest.mark.parametrize("name", ["naclint", "signoff.flow", "charlib", "charlib.compare_hd", "signoff.kit_xor"])
+@pytest.mark.parametrize("name", ["naclint", "nac130.signoff.flow", "nac130.charlib", "nac130.charlib.compare_hd", "nac130.signoff.kit_xor"])
 def test_entry_point_stops_at_once_on_a_missing_kit(name, tmp_path):
     r = _run(_entry_points(tmp_path)[name], {"PDK": "nokit"})
     lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
@@ -106,8 +106,8 @@ def test_test_run_stops_at_once_on_a_missing_kit():
 
 
 def test_a_program_needing_no_kit_is_not_stopped():
-    """Only the programs that read the kit stop early (charlib.stanet writes Verilog)."""
-    r = _run(["-m", "charlib.stanet", "--help"], {"PDK": "nokit"})
+    """Only the programs that read the kit stop early (nac130.charlib.stanet writes Verilog)."""
+    r = _run(["-m", "nac130.charlib.stanet", "--help"], {"PDK": "nokit"})
     assert r.returncode == 0 and "usage" in r.stdout, r.stderr
 
 

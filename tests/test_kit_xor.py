@@ -3,8 +3,8 @@ import klayout.db as kdb
 
 from nac130 import cells
 from nac130.build import write_gds
-from signoff import kit_xor
-from signoff.tools import kit_dir
+from nac130.signoff import kit_xor
+from nac130.signoff.tools import kit_dir
 
 KIT = kit_dir().joinpath(*kit_xor.KIT_GDS)
 

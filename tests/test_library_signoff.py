@@ -4,9 +4,9 @@ from collections import defaultdict
 import pytest
 
 from nac130 import cells
-from signoff import flow, tools, unmet
-from signoff.figures import FIGURES
-from signoff.report import write_report
+from nac130.signoff import flow, tools, unmet
+from nac130.signoff.figures import FIGURES
+from nac130.signoff.report import write_report
 
 # judged by the sign-off sims of the shipped cells (figure.bias_dc: tests/test_bias_cells.py)
 SIGNOFF_FIGURES = [f for f in FIGURES if f != "figure.bias_dc"]

@@ -6,8 +6,8 @@ import pytest
 
 from nac130 import cells
 from nac130.build import write_gds
-from signoff import magic
-from signoff.flow import sim_stage
+from nac130.signoff import magic
+from nac130.signoff.flow import sim_stage
 
 BUF = "nac130_mcml_buf_1"
 
@@ -62,7 +62,7 @@ def test_slow_tail_fails_slope_ratio(pex, tpl):
 
 def _bench(name):
     from nac130 import verilog
-    from signoff.benches import BenchSpec
+    from nac130.signoff.benches import BenchSpec
     s = cells.get(name)
     return BenchSpec(cell=name, family=s.family, ports=list(s.ports), inputs=list(s.inputs),
                      outputs=list(s.outputs), pairs=list(s.pairs), rows=verilog.truth_table(s),
@@ -73,7 +73,7 @@ def test_every_input_times_every_output_it_moves_both_ways():
     """Full adder: A moves S in one state and CO in another; each is timed
     alone, rising and falling, for OUT and OUTB.  A one-output cell keeps
     its sequence: Gray code, then one up-down per input, then back."""
-    from signoff.benches import _arcs, sequence
+    from nac130.signoff.benches import _arcs, sequence
     b = _bench("nac130_mcml_fa_1")
     arcs = {(i, o, up) for _, i, _, o, up in _arcs(b, sequence(b))}
     for i in ("A", "B", "CI"):

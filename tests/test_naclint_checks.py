@@ -17,7 +17,7 @@ from naclint.errors import CheckError, CheckFailure  # noqa: E402
 from naclint.readers import spice  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
-TEMPLATE = REPO / "tech" / "nac130_template.toml"
+TEMPLATE = REPO / "src" / "nac130" / "data" / "nac130_template.toml"
 CDL = REPO / "cells" / "schematics"
 MCML = "nac130_mcml_buf_1"          # point at XOR2/MUX2 too once they exist
 NO_PA = ["abutment", "wells", "offgrid", "views", "differential", "bias"]
@@ -270,7 +270,7 @@ def test_abutment_seam_spacing(clean_gds, tmp_path):
 
 def test_views_on_kit_library_and_small_cases(tmp_path):
     """LEF vs Liberty vs CDL on two kit cells (clean), then on small cases (pins, area)."""
-    kit = library.default_techlef().parents[1]     # the kit's sky130_fd_sc_hd, under signoff.tools.kit_dir()
+    kit = library.default_techlef().parents[1]     # the kit's sky130_fd_sc_hd, under nac130.signoff.tools.kit_dir()
     cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
     lib, rules, _ = library.load(library.Inputs(
         lef=kit / "lef" / "sky130_fd_sc_hd.lef", liberty=kit / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib",

@@ -18,7 +18,7 @@ from naclint.cli import main  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "naclint"
-TEMPLATE = REPO / "tech" / "nac130_template.toml"
+TEMPLATE = REPO / "src" / "nac130" / "data" / "nac130_template.toml"
 CDL = REPO / "cells" / "schematics"
 BASE = ["--template", str(TEMPLATE), "--no-pex"]
 CLEAN_CHECKS = ["--checks", "abutment", "wells", "offgrid", "views", "differential", "bias"]

@@ -19,7 +19,7 @@ from naclint.cli import main  # noqa: E402
 from naclint.readers import gds as gds_reader  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
-TEMPLATE = REPO / "tech" / "nac130_template.toml"
+TEMPLATE = REPO / "src" / "nac130" / "data" / "nac130_template.toml"
 HD_TEMPLATE = REPO / "tests" / "cases" / "hd" / "sky130_fd_sc_hd_template.toml"
 CASES = REPO / "tests" / "cases" / "naclint"
 KIT = library.default_techlef().parents[1]          # the kit's sky130_fd_sc_hd, read in place

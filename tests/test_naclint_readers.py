@@ -9,7 +9,7 @@ import pytest
 from naclint import rules as nrules
 from naclint.errors import InputError
 from naclint.readers import gds, layers, lef, liberty, spice, techlef
-from signoff.tools import kit_dir
+from nac130.signoff.tools import kit_dir
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 KIT = kit_dir() / "libs.ref" / "sky130_fd_sc_hd"

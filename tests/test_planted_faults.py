@@ -1,5 +1,5 @@
 """Sign-off stages fail on planted faults the damaged-library run
-(signoff.damage, tests/test_damage.py: spacing cut, removed contact, swapped
+(nac130.signoff.damage, tests/test_damage.py: spacing cut, removed contact, swapped
 pins, cut node, moved LEF pin, halved delay) does not make: a wrong schematic
 width, a wrong Verilog model, extra metal on one MCML output."""
 from __future__ import annotations
@@ -8,7 +8,7 @@ import dataclasses
 
 from nac130 import cells
 from nac130.generate import build
-from signoff import flow, magic
+from nac130.signoff import flow, magic
 
 from conftest import write_between_taps
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import pytest
 
 from nac130 import cells, verilog
-from signoff import seq_bench as sb
+from nac130.signoff import seq_bench as sb
 
 LATCH = "nac130_mcml_latch_1"
 

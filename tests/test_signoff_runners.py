@@ -13,8 +13,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from signoff import klayout_deck, magic, netgen, ngspice
-from signoff.tools import ToolError, kit_dir, run_tool
+from nac130.signoff import klayout_deck, magic, netgen, ngspice
+from nac130.signoff.tools import ToolError, kit_dir, run_tool
 
 PDK_ROOT = os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from nac130 import cells
-from signoff import brief, release, unmet
+from nac130.signoff import brief, release, unmet
 
 REPO = Path(__file__).resolve().parents[1]
 SHARED_BRIEF = REPO.parent / "shared" / "brief.toml"

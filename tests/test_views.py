@@ -10,13 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from charlib import CharError, libparse
-from charlib.cellinfo import info
-from charlib.config import CORNERS, DELAY_TH, REGEN_RTOL
-from charlib.run import characterise_library, levels
-from charlib import stanet
+from nac130.charlib import CharError, libparse
+from nac130.charlib.cellinfo import info
+from nac130.charlib.config import CORNERS, DELAY_TH, REGEN_RTOL
+from nac130.charlib.run import characterise_library, levels
+from nac130.charlib import stanet
 from nac130 import cells, lef, template, verilog
-from signoff import magic, ngspice
+from nac130.signoff import magic, ngspice
 
 REPO = template.REPO
 LIB = REPO / "lib"
@@ -93,7 +93,7 @@ def _independent_delay(name: str, related: str, output: str, sense: str, side: d
                        slew: float, load: float, work: Path) -> float:
     """One PWL edge on `related` (complement mirrored), every output loaded with
     `load` pF; delay (ns) from the input's 50 % to the output's 50 % of its own
-    settled swing.  Written here, independent of charlib.deck."""
+    settled swing.  Written here, independent of nac130.charlib.deck."""
     spec = cells.get(name)
     tpl = template.default()
     lv = levels(spec.family, CORNERS["tt"], tpl, any(t in spec.inputs for t, _ in spec.pairs))
@@ -138,7 +138,7 @@ def _independent_clock_to_q(name: str, slew: float, load: float, work: Path) -> 
     at 5 ns; clock pair crossing to Q - Q_N crossing (the Liberty's stated
     definition), both outputs loaded with `load` pF.  A latch is transparent
     from the same edges, a flip-flop captures on them.  Written here,
-    independent of charlib.sequential and signoff.seq_bench."""
+    independent of nac130.charlib.sequential and nac130.signoff.seq_bench."""
     spec = cells.get(name)
     ck = info(spec).clocked
     tpl = template.default()
@@ -256,7 +256,7 @@ def test_missing_liberty_is_one_line_error(tmp_path):
 
 
 def test_compare_hd_missing_kit_file_is_one_line(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "charlib.compare_hd", "--hd-lib", str(tmp_path / "x.lib"),
+    r = subprocess.run([sys.executable, "-m", "nac130.charlib.compare_hd", "--hd-lib", str(tmp_path / "x.lib"),
                         "--out", str(tmp_path / "r.md")], capture_output=True, text=True,
                        env={**__import__("os").environ, "PYTHONPATH": str(REPO / "src")})
     assert r.returncode != 0
@@ -267,8 +267,8 @@ def test_compare_hd_missing_kit_file_is_one_line(tmp_path):
 def test_compare_hd_stimulus_sensitises_output():
     """The hd stimulus comes from the Liberty function: mux2 select low pulses A0,
     xor2 follows ours' side state; an insensitive function is an error."""
-    from charlib import compare_hd
-    kit = compare_hd._kit("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")     # under signoff.tools.kit_dir()
+    from nac130.charlib import compare_hd
+    kit = compare_hd._kit("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")     # under nac130.signoff.tools.kit_dir()
     assert kit.is_file(), f"the kit's sky130_fd_sc_hd tt Liberty is missing: {kit}"
     text = kit.read_text()
     mux = compare_hd._hd_cell(text, "sky130_fd_sc_hd__mux2_1")
@@ -287,7 +287,7 @@ def test_compare_hd_stimulus_sensitises_output():
 def test_compare_hd_edge_energy_subtracts_static_and_fails_on_missing():
     """Dynamic energy = VDD x (charge in the window - settled current x window); a
     missing or non-finite measure is an error, never a zero."""
-    from charlib import compare_hd
+    from nac130.charlib import compare_hd
     lines, names = compare_hd.energy_measures(3)
     assert len(lines) == len(names) and all(any(n in ln for ln in lines) for n in names)
     assert any("integ i3" in ln for ln in lines)

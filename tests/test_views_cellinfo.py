@@ -1,12 +1,12 @@
-"""charlib.cellinfo on synthetic specs: functions and arcs come from the
+"""nac130.charlib.cellinfo on synthetic specs: functions and arcs come from the
 Verilog model's truth table for any cell, including non-unate ones."""
 from __future__ import annotations
 
 import itertools
 
-from charlib.cellinfo import info
+from nac130.charlib.cellinfo import info
 from nac130 import cells
-from charlib.libparse import compare, lookup, parse
+from nac130.charlib.libparse import compare, lookup, parse
 from nac130.spec import CellSpec
 
 
@@ -79,7 +79,7 @@ def test_latch_pins_come_from_the_spec_not_the_x_truth_table():
 
 
 def test_committed_liberty_has_the_latch_group_and_checks():
-    from charlib.libparse import floats, read, table
+    from nac130.charlib.libparse import floats, read, table
     from nac130.template import REPO
 
     def scalar(g):      # the one value of a `scalar` table
@@ -109,9 +109,9 @@ def test_flip_flop_has_no_combinational_arc_and_an_ff_group():
     """The flip-flop's Liberty: ff group (clocked_on CLK, next_state D), CLK ->
     Q / Q_N rising_edge arcs and setup_rising / hold_rising checks on D, from
     the sequential bench's numbers (here given)."""
-    from charlib import liberty
-    from charlib.config import CORNERS, TABLES
-    from charlib.measure import ArcTables, CellData, Constraint
+    from nac130.charlib import liberty
+    from nac130.charlib.config import CORNERS, TABLES
+    from nac130.charlib.measure import ArcTables, CellData, Constraint
     from nac130.generate import build
     spec = cells.get("nac130_mcml_dff_1")
     ci = info(spec)

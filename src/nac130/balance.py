@@ -38,7 +38,7 @@ def node_caps(spice: Path, nets: list[str]) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    from signoff import magic
+    from nac130.signoff import magic
 
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cell")

@@ -1,4 +1,5 @@
-"""The 12-track template, read from tech/nac130_template.toml (the one source of truth)."""
+"""The 12-track template, read from nac130/data/nac130_template.toml (the one source of truth,
+shipped as package data so an installed naclint finds it)."""
 from __future__ import annotations
 
 import re
@@ -7,8 +8,10 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+# The checkout the flows (sign-off, characterisation, block) read and write; an installed
+# package has none, and only naclint and the template are used from it.
 REPO = Path(__file__).resolve().parents[2]
-TEMPLATE_FILE = REPO / "tech" / "nac130_template.toml"
+TEMPLATE_FILE = Path(__file__).resolve().parent / "data" / "nac130_template.toml"
 
 
 class TemplateError(ValueError):

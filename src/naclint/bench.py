@@ -23,7 +23,7 @@ import klayout.db as kdb
 from . import library
 from .errors import InputError
 from .rules import default_deck
-from signoff.klayout_deck import read_lyrdb
+from nac130.signoff.klayout_deck import read_lyrdb
 
 SPACING = 5.0   # um between placed cells: no DRC interaction between neighbours
 

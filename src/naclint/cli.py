@@ -22,7 +22,7 @@ def _parser() -> argparse.ArgumentParser:
     c.add_argument("--techlef", type=Path, help="default: the kit's sky130_fd_sc_hd__nom.tlef")
     c.add_argument("--cdl", type=Path, nargs="+", default=[], help="netlist files or folders")
     c.add_argument("--liberty", type=Path)
-    c.add_argument("--template", type=Path, help="default: tech/nac130_template.toml")
+    c.add_argument("--template", type=Path, help="default: src/nac130/data/nac130_template.toml")
     c.add_argument("--deck", type=Path, help="default: the kit's sky130A_mr.drc")
     c.add_argument("--magic-tech", dest="magic", type=Path, help="default: the kit's sky130A.tech")
     c.add_argument("--pairs", default=None, help="registry module:attr with per-cell .pairs "

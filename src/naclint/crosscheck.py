@@ -22,8 +22,8 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as rdb
 
-from signoff import klayout_deck, magic
-from signoff.tools import run_tool
+from nac130.signoff import klayout_deck, magic
+from nac130.signoff.tools import run_tool
 
 PITCH = 60.0          # um between review slots: farther than any DRC interaction
 TOP = "naclint_review"

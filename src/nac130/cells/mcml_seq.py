@@ -5,7 +5,7 @@ tail sends the current either to the sense pair (gated by D: the output
 follows D) or to the hold pair, whose gates are the outputs themselves, so
 the cross-coupled pair keeps the last state while CLK is low.  It is
 bistable when the pair's small-signal gain exceeds one; the sequential bench
-measures it (`signoff.seq_bench`).
+measures it (`nac130.signoff.seq_bench`).
 
 The flip-flop is two latch trees in one row (master M/M_N transparent while
 CLK is low, slave while high).  Drawn the latch's way it did not route:
@@ -74,7 +74,7 @@ DFF = _tree_cell(
 KIND = {LATCH.name: "latch", DFF.name: "dff"}
 
 # Both pass every sign-off stage; charlib writes the latch's Liberty latch
-# group (D -> Q tables, CLK -> Q and setup/hold from signoff.seq_bench) and
+# group (D -> Q tables, CLK -> Q and setup/hold from nac130.signoff.seq_bench) and
 # the flip-flop's ff group (CLK -> Q, setup/hold on the rising edge).
 CELLS = (LATCH, DFF)
 DRAFTS = ()

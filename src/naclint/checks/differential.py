@@ -57,7 +57,7 @@ def extracted_caps(ctx: Context, cell: str) -> dict[str, float]:
     if shutil.which("magic") is None:
         raise ToolFailure("magic not found on PATH: the extracted-capacitance check needs it "
                           "(--no-pex turns that part off)")
-    from signoff import magic
+    from nac130.signoff import magic
     gds = Path(ctx.lib.files["gds"][0]).resolve()
     wd = (ctx.workdir / "pex" / cell).resolve()
     res = magic.extract(gds, cell, wd, parasitic=True)

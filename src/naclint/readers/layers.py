@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from signoff.tools import ToolError, kit_dir
+from nac130.signoff.tools import ToolError, kit_dir
 
 from ..errors import InputError
 
@@ -21,7 +21,7 @@ ALIASES = {"licon1": "licon"}   # .lyp spelling -> tech LEF spelling
 
 
 def pdk_file(*parts: str) -> Path:
-    """A file in the kit's folder, `signoff.tools.kit_dir()` ($PDK_ROOT/$PDK): InputError
+    """A file in the kit's folder, `nac130.signoff.tools.kit_dir()` ($PDK_ROOT/$PDK): InputError
     (one line) when PDK_ROOT is unset, PDK names no sky130A kit or the file is missing."""
     try:
         kit = kit_dir()

@@ -2,5 +2,5 @@
 # The LEF and Liberty views are added by `make lint` when lib/ holds them.
 gds = "../../../build/gds/nac130.gds"
 cdl = ["../../../cells/schematics"]
-template = "../../../tech/nac130_template.toml"
+template = "../../../src/nac130/data/nac130_template.toml"
 pairs = "nac130.cells:ALL"

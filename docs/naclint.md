@@ -105,7 +105,7 @@ an unset variable, is an error.
 | `lef` | `--lef` | the cell LEF; its SIZE is each cell's footprint |
 | `cdl` | `--cdl` | SPICE/CDL netlists: files or folders (a list) |
 | `liberty` | `--liberty` | one Liberty file |
-| `template` | `--template` | the row template (default: nac130's `tech/nac130_template.toml`) |
+| `template` | `--template` | the row template (default: nac130's `src/nac130/data/nac130_template.toml`) |
 | `techlef` | `--techlef` | default: the kit's `sky130_fd_sc_hd__nom.tlef` |
 | `deck` | `--deck` | the KLayout DRC deck rules are read from (default: the kit's `sky130A_mr.drc`) |
 | `magic` | `--magic-tech` | the Magic tech file (default: the kit's `sky130A.tech`) |
@@ -193,7 +193,7 @@ equal to the code):
 <!-- /schema -->
 
 Two templates are in this repository:
-- `tech/nac130_template.toml`: nac130, a 12-track MCML library with RFN/RFP bias tracks;
+- `src/nac130/data/nac130_template.toml`: nac130, a 12-track MCML library with RFN/RFP bias tracks;
 - `tests/cases/hd/sky130_fd_sc_hd_template.toml`: the kit's `sky130_fd_sc_hd`, as
   `template-draft` finds it.
 
@@ -329,5 +329,5 @@ Bad input never shows a traceback. Examples:
   its name); no [tracks] table (needs pitch, count); ...; no [naclint] table (needs
   min_pin_access) (every key: python -m naclint.config)`;
 - `.../sky130_fd_sc_hd.gds: cell height 2.720 um (3 of 3 cells) does not match the template's row
-  height 4.080 um (.../tech/nac130_template.toml, naclint's default: no template given): give the
+  height 4.080 um (.../src/nac130/data/nac130_template.toml, naclint's default: no template given): give the
   library's own template (--template; `naclint template-draft` writes a starting one)`.
