@@ -1,5 +1,7 @@
 # nac130 / naclint.  `make` = build the library and sign it off; `make test` = test suite.
-# Both create the project's venv (.venv) with the pinned packages first.
+# Both create the project's venv (.venv) with the pinned packages first.  The main job
+# (`make`, `make lint`, `make hd-lint`) writes only into build/; a committed report
+# changes only through its own report command (signoff-report, hd-report, ...).
 PY      ?= python3
 VENV    := .venv
 VPY     := $(VENV)/bin/python
@@ -16,7 +18,7 @@ else ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/.),)
 $(error kit '$(PDK)' not found: $(PDK_ROOT)/$(PDK) does not exist (PDK_ROOT=$(PDK_ROOT), PDK=$(PDK)))
 endif
 
-.PHONY: all venv gds signoff kitxor drafts verilog test clean brief unmet release
+.PHONY: all venv gds signoff signoff-report kitxor drafts verilog test clean brief unmet release
 
 all: signoff kitxor lint
 
@@ -28,20 +30,28 @@ $(VPY): pyproject.toml
 
 venv: $(VPY)
 
-gds: $(VPY)
-	$(VPY) -m nac130.build
+# The GDS is rebuilt only when the generator, the cell data or the template changed.
+GDS     := build/gds/nac130.gds
+GDS_SRC := $(wildcard src/nac130/*.py src/nac130/cells/*.py src/nac130/data/*.toml)
+gds: $(GDS)
+$(GDS): $(GDS_SRC) | $(VPY)
+	$(VPY) -m nac130.build --out $@
 
 verilog: $(VPY)
 	$(VPY) -c "from nac130 import verilog; open('lib/nac130.v','w').write(verilog.library())"
 
 # Every cell between taps and in the abutment array: Magic DRC, KLayout deck,
-# extraction, netgen LVS, extracted ngspice at tt and ss.
+# extraction, netgen LVS, extracted ngspice at tt and ss.  The table goes to
+# build/signoff/signoff.md; `make signoff-report` writes the committed reports/signoff.md.
 signoff: $(VPY)
+	$(VPY) -m nac130.signoff.flow --jobs $(JOBS) --report build/signoff/signoff.md
+
+signoff-report: $(VPY)
 	$(VPY) -m nac130.signoff.flow --jobs $(JOBS) --report reports/signoff.md
 
 # No library cell reproduces a kit cell (diff/poly/li1/met1 XOR against sky130_fd_sc_hd).
-kitxor: gds
-	$(VPY) -m nac130.signoff.kit_xor build/gds/nac130.gds
+kitxor: $(GDS)
+	$(VPY) -m nac130.signoff.kit_xor $(GDS)
 
 # Cells drawn but not yet within every limit (the bias cells; tech/unmet.toml
 # lists their failing points, and the test suite runs the same sign-off).
@@ -62,8 +72,9 @@ unmet:
 release: $(VPY)
 	$(VPY) -m nac130.signoff.release
 
+# One line per test as it finishes (-v) and the slowest twenty at the end.
 test: $(VPY)
-	$(VPY) -m pytest -q
+	$(VPY) -m pytest -v --durations=20
 
 clean:
 	rm -rf build
@@ -86,7 +97,7 @@ test-views: $(VPY)
 # naclint on the library: GDS + hand-written netlists, plus lib/nac130.lef and
 # lib/nac130_tt.lib when they exist. Exit 1 on findings, 2 on bad input.
 .PHONY: lint
-lint: gds
+lint: $(GDS)
 	$(VPY) -m naclint check tests/cases/naclint/nac130.toml \
 		$(if $(wildcard lib/nac130.lef),--lef lib/nac130.lef) \
 		$(if $(wildcard lib/nac130_tt.lib),--liberty lib/nac130_tt.lib) \
