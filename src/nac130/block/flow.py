@@ -1,13 +1,14 @@
 """The routed block, end to end, and its report.
 
-    python -m nac130.block.flow [--out build/block] [--threads 2] [--report reports/block.md]
+    python -m nac130.block.flow [--out build/block] [--threads 2] [--report reports/block.md] [--quiet]
 
 netlist (nac130.block.netlist) -> OpenROAD (src/nac130/block/flow.tcl: floorplan, taps, power,
 bias straps, placement, routing, SPEF) -> merged GDS (block.gds) -> Magic
 DRC and the KLayout deck (in parallel) -> Magic extraction + netgen LVS
 against the routed netlist over the cells' schematics -> OpenSTA at tt and ss
 with the SPEF.  Exit 0 only if every check passes; results in
-<out>/result.json, the report (optional) in Markdown.
+<out>/result.json, the report (optional) in Markdown.  A line per stage on
+stderr as it finishes, and a summary (--quiet: none).
 """
 from __future__ import annotations
 
@@ -30,6 +31,7 @@ from nac130.charlib import CharError
 from nac130 import cells as _registry, template as _template
 from nac130.build import write_gds
 from nac130.generate import LayoutError
+from nac130.progress import Progress
 from nac130.signoff import klayout_deck, magic, netgen
 from nac130.signoff.tools import ToolError, cpus, exit_unless_kit, kit_dir, pdk_file
 
@@ -43,6 +45,9 @@ CORNERS = ("tt", "ss")
 PERIOD_NS = 5.0
 UTIL = 40
 UTILS = (UTIL, UTIL - 1, UTIL + 1, UTIL - 2, UTIL + 2)   # tried in turn, see run()
+# the progress lines (the checks run in parallel within the "signoff" step)
+STAGES = ("netlist", "library_gds", "openroad", "merge_gds", "drc_magic", "drc_klayout", "lvs",
+          *(f"sta_{c}" for c in CORNERS))
 
 
 def _env(out: Path, lib: Path, tpl, cells, threads: int) -> dict[str, str]:
@@ -84,19 +89,34 @@ def _grab(pattern: str, text: str, cast=str):
     return cast(m.group(1)) if m else None
 
 
-def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
-    """Run every step; return the results (also written to out/result.json)."""
+def run(out: Path, threads: int, lib: Path = REPO / "lib", quiet: bool = False) -> dict:
+    """Run every step; return the results (also written to out/result.json).
+    A progress line per stage on stderr as it finishes (none with `quiet`)."""
     t0 = time.monotonic()
     kit_dir()       # a wrong PDK stops here, before any step
+    with Progress("block", len(STAGES), "stages", quiet) as prog:
+        return _steps(out, threads, lib, prog, t0)
+
+
+def _steps(out: Path, threads: int, lib: Path, prog: Progress, t0: float) -> dict:
     tpl = _template.default()
     out.mkdir(parents=True, exist_ok=True)
     res: dict = {"ok": False, "steps": {}, "threads": threads}
     steps = res["steps"]
 
-    def timed(name, fn):
+    def timed(name, fn, line=True):
         s = time.monotonic()
         v = fn()
         steps[name] = round(time.monotonic() - s, 1)
+        if line:
+            prog.done(name, steps[name])        # an exception stops the flow: it prints as an error
+        return v
+
+    def judged(name, fn, *args, ok=lambda v: v["ok"]):
+        """A check in a pool worker: its line as it finishes."""
+        s = time.monotonic()
+        v = fn(*args)
+        prog.done(name, time.monotonic() - s, ok=ok(v))
         return v
 
     liberty = lib / "nac130_tt.lib"
@@ -120,8 +140,10 @@ def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
             if "over an end-cap bias column" not in text:
                 break
         return text
-    text = timed("openroad", openroad)
-    if "BLOCK_DONE" not in text:
+    text = timed("openroad", openroad, line=False)
+    done = "BLOCK_DONE" in text
+    if not done:
+        prog.done("openroad", steps["openroad"], failed=["run"])
         err = _grab(r"^(\[ERROR.*|BLOCK_ERROR.*|Error:.*|openroad: .*)$", text) or "no BLOCK_DONE"
         res["error"] = f"OpenROAD failed: {err} (log {out / 'openroad.log'})"
         return _finish(res, out, t0)
@@ -136,6 +158,9 @@ def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
     counts = Counter(m for m, *_ in comps)
     res["cells"] = {n: counts.get(n, 0) for n in _registry.ALL}
     res["cells_missing"] = [n for n, c in res["cells"].items() if c < 1]
+    verdict = {"run": done, "routing": res["route_violations"] == 0, "cells": not res["cells_missing"]}
+    prog.done("openroad", steps["openroad"], [k for k, v in verdict.items() if v],
+              [k for k, v in verdict.items() if not v])
 
     gds = timed("merge_gds", lambda: _gds.merge(
         def_file, [Path(env["TLEF"]), Path(env["CELL_LEF"])], lib_gds, TOP, out / f"{TOP}.gds"))
@@ -144,13 +169,14 @@ def run(out: Path, threads: int, lib: Path = REPO / "lib") -> dict:
     def checks():
         # one folder per concurrent step
         with ThreadPoolExecutor(max_workers=2) as ex:
-            fm = ex.submit(magic.drc, gds, TOP, work / "drc_magic")
-            fk = ex.submit(klayout_deck.run_deck, gds, TOP, work / "drc_klayout", 1)
-            fe = ex.submit(lvs_step, gds, out, work / "lvs")
-            fs = {c: ex.submit(sta_step, c, out, lib) for c in CORNERS}
+            fm = ex.submit(judged, "drc_magic", magic.drc, gds, TOP, work / "drc_magic", ok=lambda r: r.ok)
+            fk = ex.submit(judged, "drc_klayout", klayout_deck.run_deck, gds, TOP, work / "drc_klayout", 1,
+                           ok=lambda r: r.ok)
+            fe = ex.submit(judged, "lvs", lvs_step, gds, out, work / "lvs")
+            fs = {c: ex.submit(judged, f"sta_{c}", sta_step, c, out, lib) for c in CORNERS}
             return fm.result(), fk.result(), fe.result(), {c: f.result() for c, f in fs.items()}
 
-    m, k, lv, sta = timed("signoff", checks)
+    m, k, lv, sta = timed("signoff", checks, line=False)
     res["drc_magic"] = {"ok": m.ok, "errors": m.errors, "message": m.message, "rules": m.details}
     res["drc_klayout"] = {"ok": k.ok, "errors": k.errors, "message": k.message, "rules": k.details}
     res["lvs"] = lv
@@ -269,9 +295,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--report", type=Path)
     ap.add_argument("--lib", type=Path, default=REPO / "lib",
                     help="folder with nac130.lef and nac130_{tt,ss}.lib")
+    ap.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     a = ap.parse_args(argv)
     try:
-        res = run(a.out.resolve(), a.threads, a.lib.resolve())
+        res = run(a.out.resolve(), a.threads, a.lib.resolve(), a.quiet)
     except (BlockError, CharError, LayoutError, ToolError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -1,8 +1,9 @@
 """Characterise every cell of nac130.cells.ALL at every corner; write the Liberty files.
 
-    python -m nac130.charlib [--out lib] [--build build/charlib] [--jobs N]
+    python -m nac130.charlib [--out lib] [--build build/charlib] [--jobs N] [--quiet]
 
 Writes <out>/nac130_<corner>.lib for each corner of nac130.charlib.config.CORNERS.
+A line per cell on stderr as its corners finish, and a summary (--quiet: none).
 """
 from __future__ import annotations
 
@@ -28,11 +29,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=_template.REPO / "lib")
     ap.add_argument("--build", type=Path, default=_template.REPO / "build" / "charlib")
     ap.add_argument("--jobs", type=int, default=cpus())
+    ap.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     a = ap.parse_args(argv)
     os.environ.setdefault("TMPDIR", "/tmp")
     t0 = time.monotonic()
     try:
-        files = characterise_library(a.out.resolve(), a.build.resolve(), a.jobs)
+        files = characterise_library(a.out.resolve(), a.build.resolve(), a.jobs, quiet=a.quiet)
     except (CharError, LayoutError, TemplateError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -2,13 +2,14 @@
 corner, in parallel; then one Liberty file per corner."""
 from __future__ import annotations
 
-import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nac130 import cells as _cells
 from nac130 import template as _template
 from nac130.generate import build
+from nac130.progress import Progress
 from nac130.spec import CellSpec
 
 from . import liberty, netlists, sequential
@@ -58,28 +59,45 @@ def _one(spec: CellSpec, pex: tuple[Path, list[str]], build_dir: Path, corner: C
     return d
 
 
-def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None) -> list[Path]:
-    """Characterise every registered cell at every corner; return the .lib paths."""
+def _reported(prog: Progress, name: str, stage: str, fn, *args):
+    """fn(*args) in a pool worker, reported as `stage` of cell `name` (an
+    exception is a failed stage, then raised as before)."""
+    t0 = time.monotonic()
+    try:
+        v = fn(*args)
+    except Exception:
+        # no corner runs after a failed extraction: its line prints now
+        prog.part(name, stage, False, time.monotonic() - t0, STAGES[:1] if stage == "pex" else STAGES)
+        raise
+    prog.part(name, stage, True, time.monotonic() - t0, STAGES)
+    return v
+
+
+STAGES = ("pex", *CORNERS)      # a cell's progress line: its extraction and each corner
+
+
+def characterise_library(out: Path, build_dir: Path, jobs: int, tpl=None, quiet: bool = False) -> list[Path]:
+    """Characterise every registered cell at every corner; return the .lib paths.
+    A progress line per cell on stderr once all its corners are done (none with `quiet`)."""
     tpl = tpl or _template.default()
     gds = netlists.library_gds(build_dir / "nac130.gds")
     specs = list(_cells.ALL.values())
     canvases = {s.name: build(s, tpl) for s in specs}
     logic = [s for s in specs if isinstance(s, CellSpec)]
     # extract once per cell before the corners share the netlist
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pex = dict(zip((s.name for s in logic),
-                       pool.map(lambda s: netlists.extracted(gds, s.name, build_dir / "pex" / s.name), logic)))
+    with Progress("charlib", len(logic), quiet=quiet) as prog, ThreadPoolExecutor(max_workers=jobs) as pool:
+        pex = dict(zip((s.name for s in logic), pool.map(
+            lambda s: _reported(prog, s.name, "pex", netlists.extracted, gds, s.name, build_dir / "pex" / s.name),
+            logic)))
         # longest runs first (transients x their length) so two workers finish together
         # (a clocked cell's sequential bench runs about as long as its two table groups)
         cost = {s.name: len(groups(info(s))) * (TABLES[info(s).family].t_settle + 1) * (2 if info(s).clocked else 1)
                 for s in logic}
         order = sorted(((s, c) for c in CORNERS for s in logic), key=lambda sc: -cost[sc[0].name])
-        futs = {(s.name, c): pool.submit(_one, s, pex[s.name], build_dir, CORNERS[c], tpl)
+        futs = {(s.name, c): pool.submit(_reported, prog, s.name, c, _one, s, pex[s.name], build_dir,
+                                         CORNERS[c], tpl)
                 for s, c in order}
-        data = {}
-        for k, f in futs.items():
-            data[k] = f.result()
-            print(f"  {k[0]:24s} {k[1]}: {data[k].seconds:5.1f} s", file=sys.stderr)
+        data = {k: f.result() for k, f in futs.items()}
         data = {(s.name, c): data[(s.name, c)] for c in CORNERS for s in logic}
     out.mkdir(parents=True, exist_ok=True)
     files = []

@@ -2,7 +2,9 @@
 taps and in an abutment array, extraction, LVS, extracted simulation at tt
 and ss.  Cells run in parallel; every stage's verdict comes from its runner.
 
-    python -m nac130.signoff.flow [--jobs N] [--report reports/signoff.md] [cells...]
+    python -m nac130.signoff.flow [--jobs N] [--report reports/signoff.md] [--quiet] [cells...]
+
+A line per layout on stderr as it finishes, and a summary (--quiet: none).
 """
 from __future__ import annotations
 
@@ -18,6 +20,7 @@ import klayout.db as kdb
 
 from nac130 import arrays, cells as _cells, template as _template, verilog
 from nac130.build import write_gds
+from nac130.progress import Progress
 from nac130.spec import CellSpec
 
 from . import (benches, bias_bench, bias_point, conv_bench, klayout_deck, magic, mcml_figures, netgen,
@@ -245,17 +248,29 @@ def run_array(gds: Path, build: Path) -> dict[str, Stage]:
             "drc_klayout": _stage(klayout_deck.run_deck(gds, ARRAY, work / "drc_klayout"))}
 
 
-def signoff(names: list[str], build: Path, jobs: int) -> dict:
+def _reported(prog: Progress, name: str, fn, *args) -> dict[str, Stage]:
+    """fn(*args) in a pool worker; its progress line as soon as it returns."""
+    t0 = time.monotonic()
+    st = fn(*args)
+    prog.done(name, time.monotonic() - t0, [k for k, s in st.items() if s.ok],
+              [k for k, s in st.items() if s.ok is False])
+    return st
+
+
+def signoff(names: list[str], build: Path, jobs: int, quiet: bool = False) -> dict:
+    """Sign off `names` and the abutment array; a progress line per layout on
+    stderr as it finishes (none with `quiet`)."""
     tpl = _template.default()
     t0 = time.monotonic()
-    gds = prepare(names, build, tpl)
     results: dict[str, dict[str, Stage]] = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {n: pool.submit(run_cell, n, gds, build, tpl) for n in names}
-        arr = pool.submit(run_array, gds, build)
-        for n, f in futs.items():
-            results[n] = f.result()
-        results[ARRAY] = arr.result()
+    with Progress("signoff", len(names) + 1, "layouts", quiet) as prog:
+        gds = prepare(names, build, tpl)
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futs = {n: pool.submit(_reported, prog, n, run_cell, n, gds, build, tpl) for n in names}
+            arr = pool.submit(_reported, prog, ARRAY, run_array, gds, build)
+            for n, f in futs.items():
+                results[n] = f.result()
+            results[ARRAY] = arr.result()
     return {"results": results, "seconds": round(time.monotonic() - t0, 1), "jobs": jobs}
 
 
@@ -282,11 +297,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", type=Path, default=REPO / "build" / "signoff")
     ap.add_argument("--report", type=Path, default=None, help="write the markdown report here")
     ap.add_argument("--drafts", action="store_true", help="sign off the draft cells instead")
+    ap.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     a = ap.parse_args(argv)
     names = a.cells or list(_cells.DRAFTS if a.drafts else _cells.ALL)
     if unknown_cell(names):
         return 2
-    out = signoff(names, a.build.resolve(), a.jobs)
+    out = signoff(names, a.build.resolve(), a.jobs, a.quiet)
     res = out["results"]
     (a.build / "results.json").write_text(json.dumps(
         {n: {k: vars(s) for k, s in st.items()} for n, st in res.items()}, indent=1))
