@@ -28,7 +28,7 @@ def write_report(out: dict, path: Path) -> None:
     m = tpl["mcml"]
     res = out["results"]
     L = ["# nac130 sign-off", "",
-         "Regenerate: `make signoff` (runs `python -m nac130.signoff.flow --report reports/signoff.md`).", "",
+         "Regenerate: `make signoff-report` (runs `python -m nac130.signoff.flow --report reports/signoff.md`).", "",
          f"Run: {len(res)} layouts, {out['jobs']} parallel jobs on {cpus()} CPUs "
          f"({platform.machine()}), wall time **{out['seconds']} s**.", "",
          "Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows "
