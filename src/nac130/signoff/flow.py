@@ -316,7 +316,7 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"    {k}: {s.message}")
     print(f"sign-off: {len(res) - len(set(bad))}/{len(res)} pass in {out['seconds']} s with {a.jobs} jobs")
     if a.report:
-        write_report(out, a.report)
+        write_report(out, a.report, drafts=a.drafts)
         print(f"wrote {a.report}")
     return 1 if bad else 0
 

@@ -22,13 +22,15 @@ def _ps(v) -> str:
     return f"{v * 1e12:.0f}" if v is not None else "-"
 
 
-def write_report(out: dict, path: Path) -> None:
+def write_report(out: dict, path: Path, drafts: bool = False) -> None:
     from nac130 import template as _template
     tpl = _template.default()
     m = tpl["mcml"]
     res = out["results"]
     L = ["# nac130 sign-off", "",
-         "Regenerate: `make signoff-report` (runs `python -m nac130.signoff.flow --report reports/signoff.md`).", "",
+         ("Regenerate: `make drafts` (runs `python -m nac130.signoff.flow --drafts --report reports/drafts.md`)."
+          if drafts else
+          "Regenerate: `make signoff-report` (runs `python -m nac130.signoff.flow --report reports/signoff.md`)."), "",
          f"Run: {len(res)} layouts, {out['jobs']} parallel jobs on {cpus()} CPUs "
          f"({platform.machine()}), wall time **{out['seconds']} s**.", "",
          "Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows "
