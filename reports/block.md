@@ -1,10 +1,10 @@
 # nac130 block (issue 7)
 
-Regenerate: `make block` (runs `python -m block.flow --report reports/block.md`).
+Regenerate: `make block` (runs `python -m nac130.block.flow --report reports/block.md`).
 
-A 4-bit ALU (`nac130_block`, `src/block/netlist.py`): carry-select adder, XOR/AND/OR, result select by `op`, parity; placed and routed by plain OpenROAD (`block/flow.tcl`) on the library's own site, taps and fill; RFN/RFP met2 tracks joined by abutment in each row and strapped on met3 at the row ends.
+A 4-bit ALU (`nac130_block`, `src/nac130/block/netlist.py`): carry-select adder, XOR/AND/OR, result select by `op`, parity; placed and routed by plain OpenROAD (`src/nac130/block/flow.tcl`) on the library's own site, taps and fill; RFN/RFP met2 tracks joined by abutment in each row and strapped on met3 at the row ends.
 
-Result: **pass**; wall time **443.7 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 2 CPUs available (x86_64)); steps: netlist 0.1 s, library_gds 0.2 s, openroad 397.3 s, merge_gds 1.3 s, signoff 34.7 s.
+Result: **pass**; wall time **253.4 s** with Python imports (OpenROAD 2 threads, at most 2 jobs, 2 CPUs available (x86_64)); steps: netlist 0.0 s, library_gds 0.1 s, openroad 225.0 s, merge_gds 0.7 s, signoff 21.4 s.
 
 - Die 99.56 x 99.56 um = 9912 um^2; core 86.94 x 81.60 um; cell area 3465.0 um^2, utilisation 49% (OpenROAD `report_design_area`; floorplan target 40%, the first of [40, 39, 41, 38, 42] whose core keeps the met4 supply straps off the end-cap bias columns).
 - Detailed routing violations: 0.

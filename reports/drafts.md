@@ -1,8 +1,8 @@
 # nac130 sign-off
 
-Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
+Regenerate: `make drafts` (runs `python -m nac130.signoff.flow --drafts --report reports/drafts.md`).
 
-Run: 3 layouts, 2 parallel jobs on 8 CPUs (x86_64), wall time **35.7 s**.
+Run: 3 layouts, 2 parallel jobs on 2 CPUs (x86_64), wall time **24.7 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
@@ -10,9 +10,9 @@ Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted la
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_mcml_rfn_1 | pass 2.3s | pass 4.5s | pass 0.6s | **FAIL** (1) 5.6s | **FAIL** (1) 5.8s |
-| nac130_mcml_rfp_1 | pass 2.3s | pass 4.8s | pass 0.7s | **FAIL** (4) 6.3s | **FAIL** (4) 6.2s |
-| nac130__array | pass 3.0s | pass 5.4s | - | - | - |
+| nac130_mcml_rfn_1 | pass 1.8s | pass 3.1s | pass 0.4s | **FAIL** (1) 4.5s | **FAIL** (1) 4.0s |
+| nac130_mcml_rfp_1 | pass 1.5s | pass 3.4s | pass 0.4s | **FAIL** (4) 4.3s | **FAIL** (4) 4.3s |
+| nac130__array | pass 1.7s | pass 3.8s | - | - | - |
 
 ## Failures
 

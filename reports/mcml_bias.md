@@ -1,6 +1,6 @@
 # nac130 MCML converters and bias cells (issue 4)
 
-Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 55.0 s.
+Regenerate: `make mcml-bias` (`python -m nac130.signoff.bias_report`). Sign-off of these four cells took 49.2 s.
 
 Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the full abutment array (`nac130__array`, every row cell incl. these), Magic extraction vs the hand-written `cells/schematics/` in netgen. Converters: extracted transient chain at tt and ss against their Verilog models; bias cells: extracted DC benches at tt, ss and ff (columns sim_tt / sim_ss / dc_ff).
 

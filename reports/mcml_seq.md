@@ -1,8 +1,8 @@
 # nac130 MCML sequential cells: setup, hold, clock-to-Q
 
-Regenerate: `make seq-report` (runs `python -m signoff.seq_bench --report reports/mcml_seq.md`).
+Regenerate: `make seq-report` (runs `python -m nac130.signoff.seq_bench --report reports/mcml_seq.md`).
 
-Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC between taps and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and the sequential bench (`signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy of the cell, bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target), clock and data differential 0.4 V with 50 ps edges, 25.0 C.
+Each cell goes through the whole sign-off (`nac130.signoff.flow`: Magic and KLayout DRC between taps and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and the sequential bench (`nac130.signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy of the cell, bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target), clock and data differential 0.4 V with 50 ps edges, 25.0 C.
 
 - function: a clocked stimulus (including 40 ns with the clock high and 40 ns low while D keeps switching) compared sample by sample with the Verilog model run through iverilog.
 - gain: peak d(Q - Q_N)/d(D - D_N) with the cell transparent; the hold pair is the sense pair's twin, so this is the cross-coupled loop gain (limit >= 1.4; > 1 makes the hold bistable). A flip-flop: the lower of its master's d(M - M_N)/d(D - D_N) with CLK low and its slave's d(Q - Q_N)/d(M - M_N) with CLK high (M, M_N driven), on a netlist copy with M, M_N as ports.

@@ -1,8 +1,8 @@
 # nac130 sign-off
 
-Regenerate: `make signoff` (runs `python -m signoff.flow --report reports/signoff.md`).
+Regenerate: `make signoff-report` (runs `python -m nac130.signoff.flow --report reports/signoff.md`).
 
-Run: 20 layouts, 4 parallel jobs on 8 CPUs (x86_64), wall time **333.6 s**.
+Run: 20 layouts, 2 parallel jobs on 2 CPUs (x86_64), wall time **330.6 s**.
 
 Each cell is checked placed between two `nac130_tap_1` cells; `nac130__array` is three rows of every row cell (normal, mirrored sharing VPWR, normal sharing VGND; forward, reversed and rotated order) with tap cells in aligned columns <= 28.0 um apart. Magic: `drc(full)`; KLayout: `sky130A_mr.drc` with feol, beol and offgrid. LVS: Magic extraction vs hand-written `cells/schematics/` in netgen (device-less cells: no devices and the same ports). Simulation: Magic parasitic extraction (`ext2spice cthresh 0`), the kit's combined models, every input combination in Gray-code order plus each input switched alone both ways, fan-out of one copy of the cell (or 2 fF), compared with the Verilog model run through iverilog.
 
@@ -10,26 +10,26 @@ Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted la
 
 | layout | drc_magic | drc_klayout | lvs | sim_tt | sim_ss |
 |---|---|---|---|---|---|
-| nac130_tap_1 | pass 2.9s | pass 4.7s | pass 0.6s | n/a | n/a |
-| nac130_fill_1 | pass 2.6s | pass 4.8s | pass 0.6s | n/a | n/a |
-| nac130_fill_2 | pass 2.9s | pass 4.6s | pass 0.6s | n/a | n/a |
-| nac130_inv_1 | pass 2.9s | pass 4.6s | pass 0.6s | pass 5.6s | pass 5.8s |
-| nac130_buf_1 | pass 2.7s | pass 4.5s | pass 0.7s | pass 5.3s | pass 6.0s |
-| nac130_tiehi_1 | pass 2.6s | pass 4.3s | pass 0.7s | pass 5.6s | pass 5.9s |
-| nac130_tielo_1 | pass 2.6s | pass 4.6s | pass 0.8s | pass 5.4s | pass 5.8s |
-| nac130_mcml_buf_1 | pass 2.7s | pass 4.6s | pass 0.6s | pass 5.0s | pass 5.6s |
-| nac130_mcml_mux2_1 | pass 2.7s | pass 4.7s | pass 0.7s | pass 6.2s | pass 6.8s |
-| nac130_mcml_xor2_1 | pass 2.7s | pass 4.5s | pass 0.7s | pass 5.2s | pass 6.1s |
-| nac130_mcml_nand2_1 | pass 2.9s | pass 4.3s | pass 0.7s | pass 5.8s | pass 6.7s |
-| nac130_mcml_nor2_1 | pass 2.5s | pass 4.5s | pass 0.7s | pass 6.7s | pass 6.7s |
-| nac130_mcml_mux4_1 | pass 2.6s | pass 4.6s | pass 0.7s | pass 35.9s | pass 36.9s |
-| nac130_mcml_xor3_1 | pass 2.8s | pass 4.6s | pass 0.7s | pass 8.3s | pass 8.0s |
-| nac130_mcml_fa_1 | pass 2.6s | pass 4.5s | pass 0.7s | pass 15.2s | pass 14.7s |
-| nac130_mcml_latch_1 | pass 2.5s | pass 4.4s | pass 0.7s | pass 59.6s | pass 60.6s |
-| nac130_mcml_dff_1 | pass 2.7s | pass 4.4s | pass 0.6s | pass 132.4s | pass 113.5s |
-| nac130_mcml_c2m_1 | pass 2.5s | pass 4.3s | pass 0.6s | pass 5.9s | pass 6.7s |
-| nac130_mcml_m2c_1 | pass 2.7s | pass 4.3s | pass 0.7s | pass 6.0s | pass 5.8s |
-| nac130__array | pass 3.0s | pass 5.0s | - | - | - |
+| nac130_tap_1 | pass 1.4s | pass 2.9s | pass 0.3s | n/a | n/a |
+| nac130_fill_1 | pass 1.4s | pass 2.8s | pass 0.3s | n/a | n/a |
+| nac130_fill_2 | pass 1.4s | pass 2.8s | pass 0.3s | n/a | n/a |
+| nac130_inv_1 | pass 1.4s | pass 2.9s | pass 0.4s | pass 4.3s | pass 3.9s |
+| nac130_buf_1 | pass 1.4s | pass 2.9s | pass 0.4s | pass 4.2s | pass 3.9s |
+| nac130_tiehi_1 | pass 1.4s | pass 3.0s | pass 0.4s | pass 3.6s | pass 3.7s |
+| nac130_tielo_1 | pass 1.4s | pass 3.0s | pass 0.4s | pass 3.9s | pass 3.9s |
+| nac130_mcml_buf_1 | pass 1.5s | pass 3.1s | pass 0.4s | pass 5.0s | pass 4.5s |
+| nac130_mcml_mux2_1 | pass 1.5s | pass 3.0s | pass 0.4s | pass 7.3s | pass 6.6s |
+| nac130_mcml_xor2_1 | pass 1.6s | pass 3.7s | pass 0.5s | pass 6.2s | pass 6.0s |
+| nac130_mcml_nand2_1 | pass 1.7s | pass 4.0s | pass 0.5s | pass 5.2s | pass 6.5s |
+| nac130_mcml_nor2_1 | pass 1.9s | pass 3.6s | pass 0.5s | pass 6.0s | pass 5.8s |
+| nac130_mcml_mux4_1 | pass 1.7s | pass 4.3s | pass 0.7s | pass 27.5s | pass 27.2s |
+| nac130_mcml_xor3_1 | pass 1.6s | pass 3.2s | pass 0.4s | pass 6.5s | pass 6.6s |
+| nac130_mcml_fa_1 | pass 1.6s | pass 3.1s | pass 0.4s | pass 11.1s | pass 10.6s |
+| nac130_mcml_latch_1 | pass 1.4s | pass 2.9s | pass 0.4s | pass 48.1s | pass 45.9s |
+| nac130_mcml_dff_1 | pass 1.5s | pass 3.2s | pass 0.4s | pass 100.3s | pass 85.2s |
+| nac130_mcml_c2m_1 | pass 1.5s | pass 3.1s | pass 0.4s | pass 4.6s | pass 4.9s |
+| nac130_mcml_m2c_1 | pass 1.5s | pass 3.0s | pass 0.4s | pass 4.9s | pass 5.2s |
+| nac130__array | pass 1.7s | pass 3.6s | - | - | - |
 
 ## MCML figures (extracted, every single-input arc)
 
