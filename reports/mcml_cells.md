@@ -1,12 +1,12 @@
 # nac130 MCML cells: measured figures
 
-Regenerate: `make mcml-report` (runs `python -m signoff.mcml_report --jobs 2 --out reports/mcml_cells.md`).
+Regenerate: `make mcml-report` (runs `python -m nac130.signoff.mcml_report --jobs 2 --out reports/mcml_cells.md`).
 
-Run: 8 cells x 2 corners, 3 parallel jobs on 8 CPUs, wall time **96 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
+Run: 8 cells x 2 corners, 2 parallel jobs on 2 CPUs, wall time **84 s**.  Every MCML cell of the registry (`cells.ALL` and `cells.DRAFTS`; drafts are marked).
 
-Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target): tt RFN 0.8989 V / RFP 0.205 V, ss RFN 0.9333 V / RFP 0.1702 V; VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.
+Each figure is measured on the Magic parasitic extraction (`ext2spice cthresh 0`) with the kit's combined models, in the sign-off bench (`nac130.signoff.flow.sim_stage`): one ngspice run per cell and corner, fan-out of one copy of the cell (or 2 fF per output).  Bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target): tt RFN 0.8989 V / RFP 0.205 V, ss RFN 0.9333 V / RFP 0.1702 V; VDD 1.8 V, 25.0 C.  Inputs swing 0.4 V below VDD with 50 ps edges.
 
-## Limits (tech/nac130_template.toml [mcml]; none loosened)
+## Limits (src/nac130/data/nac130_template.toml [mcml]; none loosened)
 
 | figure | definition | limit |
 |---|---|---|
@@ -362,9 +362,9 @@ gain worst at input_output ci_s; SSR worst at ci_s_fall; skew worst at a_s_fall.
 
 ## nac130 MCML sequential cells: setup, hold, clock-to-Q
 
-Regenerate: `make seq-report` (runs `python -m signoff.seq_bench --report reports/mcml_seq.md`).
+Regenerate: `make seq-report` (runs `python -m nac130.signoff.seq_bench --report reports/mcml_seq.md`).
 
-Each cell goes through the whole sign-off (`signoff.flow`: Magic and KLayout DRC between taps and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and the sequential bench (`signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy of the cell, bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target), clock and data differential 0.4 V with 50 ps edges, 25.0 C.
+Each cell goes through the whole sign-off (`nac130.signoff.flow`: Magic and KLayout DRC between taps and in the abutment array, netgen LVS against `cells/schematics/`, parasitic extraction) and the sequential bench (`nac130.signoff.seq_bench`) on the extracted netlist, with a fan-out of one copy of the cell, bias: RFN / RFP at each corner from the DC point of the bias cells' extracted layouts (RFN mirror with IREF = tail current, RFP replica with VREF = VDD - swing target), clock and data differential 0.4 V with 50 ps edges, 25.0 C.
 
 - function: a clocked stimulus (including 40 ns with the clock high and 40 ns low while D keeps switching) compared sample by sample with the Verilog model run through iverilog.
 - gain: peak d(Q - Q_N)/d(D - D_N) with the cell transparent; the hold pair is the sense pair's twin, so this is the cross-coupled loop gain (limit >= 1.4; > 1 makes the hold bistable). A flip-flop: the lower of its master's d(M - M_N)/d(D - D_N) with CLK low and its slave's d(Q - Q_N)/d(M - M_N) with CLK high (M, M_N driven), on a netlist copy with M, M_N as ports.
@@ -386,7 +386,7 @@ none
 
 ## nac130 MCML converters and bias cells (issue 4)
 
-Regenerate: `make mcml-bias` (`python -m signoff.bias_report`). Sign-off of these four cells took 55.0 s.
+Regenerate: `make mcml-bias` (`python -m nac130.signoff.bias_report`). Sign-off of these four cells took 49.2 s.
 
 Each cell: Magic `drc(full)` and the KLayout deck between tap cells and in the full abutment array (`nac130__array`, every row cell incl. these), Magic extraction vs the hand-written `cells/schematics/` in netgen. Converters: extracted transient chain at tt and ss against their Verilog models; bias cells: extracted DC benches at tt, ss and ff (columns sim_tt / sim_ss / dc_ff).
 
