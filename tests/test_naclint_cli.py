@@ -213,3 +213,39 @@ def test_unexpected_exception_is_an_error(capsys, gds, tmp_path, monkeypatch):
     data = json.loads(out)
     assert rc == 2 and data["count"] > 0
     assert data["errors"] == [{"check": "offgrid", "cell": "nac130_inv_1", "cause": "ValueError: planted failure"}]
+
+
+def test_version(capsys):
+    from importlib import metadata
+    with pytest.raises(SystemExit) as e:
+        main(["--version"])
+    assert e.value.code == 0
+    assert capsys.readouterr().out == f"naclint {metadata.version('naclint')}\n"
+
+
+def test_progress_lines_and_quiet(capsys, gds, tmp_path):
+    """A line on stderr per stage as it finishes (reading, then each check: cells,
+    findings, errors, seconds) and a summary; --quiet drops those and nothing else."""
+    args = ["--gds", gds, "--cdl", CDL, *BASE, *CLEAN_CHECKS, "--workdir", tmp_path]
+    rc, out, err = run(capsys, *args)
+    rc_q, out_q, err_q = run(capsys, *args, "--quiet")
+    assert rc == rc_q == 0 and out == out_q
+    lines = err.splitlines()
+    stages = [ln.split(":")[1].strip() for ln in lines
+              if ln.startswith("naclint: ") and not ln.startswith(("naclint: note:", "naclint: error:"))
+              and " in " not in ln.split(":")[1]]
+    assert stages == ["read"] + CLEAN_CHECKS[1:] + ["done"], err
+    n = len(gds_cells(gds))
+    assert any(ln.startswith(f"naclint: abutment: {n} of {n} cell(s), 0 finding(s), 0 error(s), ") and ln.endswith(" s")
+               for ln in lines), err
+    assert any(ln.startswith("naclint: differential: ") and " not applicable), " in ln for ln in lines), err
+    assert any(ln.startswith(f"naclint: done: {len(CLEAN_CHECKS) - 1} check(s), 0 finding(s), 0 error(s), ")
+               for ln in lines), err
+    assert err_q.splitlines() == [ln for ln in lines if ln.split(":")[1].strip() not in stages], err_q
+    assert lines[-1] == err_q.splitlines()[-1] == f"naclint: 0 finding(s) in {n} cell(s)"
+
+
+def gds_cells(path: Path) -> list[str]:
+    ly = kdb.Layout()
+    ly.read(str(path))
+    return [c.name for c in ly.each_cell()]

@@ -145,3 +145,20 @@ def test_a_cell_naclint_cannot_check_is_an_error(monkeypatch, tmp_path):
     assert not e.value.ctx.not_applicable["offgrid"]
     assert e.value.ctx.ran["offgrid"] == {P + "inv_1"}
     assert any(f.cell == P + "inv_1" for f in e.value.findings)
+
+
+def test_report_refuses_without_its_benchmark_figures(capsys, tmp_path):
+    """A report whose benchmark section cannot be filled is not written: exit 2 and one
+    line naming the missing file and the command that makes it, before anything runs."""
+    from naclint import hd_report
+    out = tmp_path / "hd_lint.md"
+    bench = tmp_path / "bench.json"
+    big = tmp_path / "bigcell_bench.json"
+    args = [str(MANIFEST), "--review", str(REPO / "tests" / "cases" / "hd" / "hd_review.toml"), "--out", str(out),
+            "--bench", str(bench), "--big-bench", str(big), "--workdir", str(tmp_path)]
+    for missing, cmd in ((bench, "python -m naclint.bench"), (big, "python -m naclint.bench --big")):
+        assert hd_report.main(args) == 2
+        err = capsys.readouterr().err
+        assert err.count("\n") == 1 and f"{missing} not found" in err and f"`{cmd} " in err, err
+        assert not out.exists()
+        missing.write_text("[]")

@@ -1,10 +1,13 @@
 """`naclint check`: lint a cell library. Exit 0 clean, 1 findings, 2 bad input or a
 check that failed on a cell (an error naming the check, the cell and the cause).
-`naclint template-draft`: a starting template from a library's LEF and GDS."""
+`naclint template-draft`: a starting template from a library's LEF and GDS.
+`naclint --version`: the installed version."""
 from __future__ import annotations
 
 import argparse
 import sys
+import time
+from importlib import metadata
 from pathlib import Path
 
 from . import library, report, runner, template_draft
@@ -14,6 +17,7 @@ from .errors import CheckError, InputError
 
 def _parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="naclint", description=__doc__)
+    ap.add_argument("--version", action="version", version=f"naclint {version()}")
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("check", help="run the library checks")
     c.add_argument("manifest", nargs="?", type=Path, help="TOML manifest of inputs (instead of the flags)")
@@ -37,6 +41,8 @@ def _parser() -> argparse.ArgumentParser:
     c.add_argument("--json", action="store_true", help="findings as JSON on stdout")
     c.add_argument("--lyrdb", type=Path, help="also write a KLayout marker database")
     c.add_argument("--stats", action="store_true", help="time per cell and per check (stderr)")
+    c.add_argument("--quiet", action="store_true",
+                   help="no progress lines on stderr (one per stage as it finishes, and a summary)")
     template_draft.add_parser(sub)
     return ap
 
@@ -66,14 +72,36 @@ def _inputs(a: argparse.Namespace) -> library.Inputs:
     return inp
 
 
+def version() -> str:
+    """The installed distribution's version (pyproject.toml), or why there is none."""
+    try:
+        return metadata.version("naclint")
+    except metadata.PackageNotFoundError:
+        return "(not installed: no version; pip install -e . from the repository)"
+
+
+def _progress(quiet: bool):
+    """A line on stderr as each stage finishes (none when quiet): a big library or cell
+    takes minutes, and the user sees where."""
+    def say(text: str) -> None:
+        if not quiet:
+            print(f"naclint: {text}", file=sys.stderr, flush=True)
+    return say
+
+
 def main(argv: list[str] | None = None) -> int:
     a = _parser().parse_args(argv)
     if a.cmd == "template-draft":
         return template_draft.main(a)
     errors = []
+    say = _progress(a.quiet)
+    t0 = time.perf_counter()
     try:
         lib, rules, notes = library.load(_inputs(a), a.checks or list(ALL))
-        findings, ctx, per_check = runner.run(lib, rules, a.checks, a.workdir, {"pex": not a.no_pex})
+        say(f"read: {len(lib.views)} view(s) ({', '.join(lib.views)}), {len(lib.cell_names)} cell(s), "
+            f"{time.perf_counter() - t0:.1f} s")
+        findings, ctx, per_check = runner.run(lib, rules, a.checks, a.workdir, {"pex": not a.no_pex},
+                                              progress=lambda st: say(st.text()))
     except CheckError as e:   # every check still ran: report it all, then the errors
         findings, ctx, per_check, errors = e.findings, e.ctx, e.per_check, e.errors
     except InputError as e:
@@ -82,6 +110,8 @@ def main(argv: list[str] | None = None) -> int:
     except RuntimeError as e:
         print(f"naclint: error: {str(e).splitlines()[0]}", file=sys.stderr)
         return 2
+    say(f"done: {len(per_check)} check(s), {len(findings)} finding(s), {len(errors)} error(s), "
+        f"{time.perf_counter() - t0:.1f} s")
     _report(a, findings, notes, ctx, per_check, errors)
     if errors:
         return 2

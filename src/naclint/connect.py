@@ -1,9 +1,16 @@
-"""Connectivity of a layout cell as a networkx graph.
+"""Connectivity of a layout cell.
 
-Nodes are merged polygons of conductor layers (``sd`` = diffusion outside
-gates, ``tap``, ``poly`` and the tech LEF's routing layers); edges join two
-nodes a cut shape overlaps (licon below li1, then each tech LEF cut layer
-between the routing layers it separates).  Pin labels name the components.
+Nets are traced by klayout.db's net extractor (`LayoutToNetlist`, flat), in C++:
+conductor layers (``sd`` = diffusion outside gates, ``tap``, ``poly`` and the tech
+LEF's routing layers) joined by cut layers (licon below li1, then each tech LEF
+cut layer between the routing layers it separates).  A cut joins the conductors
+it overlaps, never one it only touches: each cut shape is shrunk by one database
+unit, so it touches exactly what it overlapped.  Pin labels name the nets.
+
+The node view (`Nets.poly`: merged polygons per conductor layer, their net and
+component), which the device comparison and the bias check read, is built on
+first use only: a big cell whose checks ask only for named nets' shapes never
+holds one Python object per shape.
 """
 from __future__ import annotations
 
@@ -12,7 +19,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 import networkx as nx
 
-from .model import Cell
+from .model import DBU, Cell
 from .readers.techlef import Tech
 
 FEOL = ("sd", "tap", "poly")          # conductors below the first routing layer
@@ -21,32 +28,75 @@ FEOL_CUT = "licon"                    # joins FEOL conductors to the first routi
 
 @dataclass
 class Nets:
-    """The graph, node polygons and the net name of each node ('' = unnamed)."""
+    """The extracted nets of one cell: shapes by net name, and (on first use) the
+    node view: merged polygons per conductor layer, with their net and component."""
 
-    graph: nx.Graph
-    poly: dict[tuple[str, int], kdb.Polygon]
-    net: dict[tuple[str, int], str] = field(default_factory=dict)
-    comp: dict[tuple[str, int], int] = field(default_factory=dict)   # connected component of each node
-    shorts: list[tuple[set[str], tuple[str, int]]] = field(default_factory=list)
+    l2n: kdb.LayoutToNetlist
+    layers: dict[str, kdb.Region]                  # conductor layer -> its (registered) shapes
+    by_name: dict[str, list] = field(default_factory=dict)      # net name -> extracted nets
+    names: dict[int, set[str]] = field(default_factory=dict)    # component -> its label names
+    shorts: list[tuple[set[str], int]] = field(default_factory=list)   # (names, component)
     gates: list | None = None     # the MOS devices, once found (`gates`)
+    _nodes: tuple | None = None
+    _regions: dict = field(default_factory=dict)
 
     def region(self, net: str, layer: str | None = None) -> kdb.Region:
-        r = kdb.Region()
-        for n, nm in self.net.items():
-            if nm == net and (layer is None or n[0] == layer):
-                r.insert(self.poly[n])
-        return r
+        """Net `net`'s merged shapes on `layer` (every conductor layer when None)."""
+        key = (net, layer)
+        if key not in self._regions:
+            r = kdb.Region()
+            for lay in ((layer,) if layer is not None else tuple(self.layers)):
+                if lay in self.layers:
+                    part = kdb.Region()
+                    for n in self.by_name.get(net, ()):
+                        part += self.l2n.shapes_of_net(n, self.layers[lay], True)
+                    r += part.merged()
+            self._regions[key] = r
+        return self._regions[key].dup()
 
-    def node_at(self, layer: str, x: int, y: int) -> tuple[str, int] | None:
-        p = kdb.Point(x, y)
-        for n, pg in self.poly.items():
-            if n[0] == layer and pg.bbox().contains(p) and (pg.inside(p) or _on_edge(pg, p)):
-                return n
-        return None
+    def _node_view(self) -> tuple:
+        if self._nodes is None:
+            poly: dict[tuple[str, int], kdb.Polygon] = {}
+            comp: dict[tuple[str, int], int] = {}
+            net: dict[tuple[str, int], str] = {}
+            for layer, r in self.layers.items():
+                for i, pg in enumerate(r.merged().each()):
+                    node = (layer, i)
+                    poly[node] = pg
+                    found = self.l2n.probe_net(r, next(pg.each_point_hull()))
+                    comp[node] = found.cluster_id if found is not None else -1 - len(comp)
+                    names = self.names.get(comp[node])
+                    if names:
+                        net[node] = "/".join(sorted(names))
+            self._nodes = (poly, comp, net)
+        return self._nodes
 
+    @property
+    def poly(self) -> dict[tuple[str, int], kdb.Polygon]:
+        """Merged polygon of every node (layer, index)."""
+        return self._node_view()[0]
 
-def _on_edge(pg: kdb.Polygon, p: kdb.Point) -> bool:
-    return any(e.contains(p) for e in pg.each_edge())
+    @property
+    def comp(self) -> dict[tuple[str, int], int]:
+        """Component (net) of every node."""
+        return self._node_view()[1]
+
+    @property
+    def net(self) -> dict[tuple[str, int], str]:
+        """Net name of every named node."""
+        return self._node_view()[2]
+
+    def component_at(self, layer: str, x: int, y: int) -> int | None:
+        """The component of the `layer` shape at (x, y) (dbu; inside or on its edge)."""
+        r = self.layers.get(layer)
+        if r is None:
+            return None
+        found = self.l2n.probe_net(r, kdb.Point(x, y))
+        return None if found is None else found.cluster_id
+
+    def node_of(self, k: int) -> tuple[str, int] | None:
+        """The first node (conductor layer order, then position) of component `k`."""
+        return next((n for n, c in self.comp.items() if c == k), None)
 
 
 def stack(tech: Tech, cell: Cell) -> tuple[list[str], list[tuple[str, list[str], str]]]:
@@ -74,56 +124,52 @@ def conductor_regions(cell: Cell) -> dict[str, kdb.Region]:
 
 def extract(cell: Cell, tech: Tech, ties=()) -> Nets:
     conductors, cuts = stack(tech, cell)
+    l2n = kdb.LayoutToNetlist(cell.name or "TOP", DBU)
+    # the extractor keeps its own copy of what is registered: ours go as soon as it has them
     regs = conductor_regions(cell)
-    g = nx.Graph()
-    poly: dict[tuple[str, int], kdb.Polygon] = {}
     for layer in conductors:
         r = regs.get(layer)
-        if r is None or r.is_empty():
-            continue
-        for i, pg in enumerate(r.merged().each()):
-            poly[(layer, i)] = pg
-            g.add_node((layer, i), layer=layer)
-    by_layer: dict[str, list[tuple[str, int]]] = {}
-    for n in poly:
-        by_layer.setdefault(n[0], []).append(n)
-    for cut, lows, high in cuts:
+        if r is not None and not r.is_empty():
+            l2n.register(r, layer)
+    for cut, _, high in cuts:
         cr = regs.get(cut)
-        if cr is None or cr.is_empty():
+        if cr is None or cr.is_empty() or l2n.layer_by_name(high) is None:
             continue
-        for cp in cr.merged().each():
-            creg = kdb.Region(cp)
-            cb = cp.bbox()
-            lo = [n for l in lows for n in by_layer.get(l, ())
-                  if poly[n].bbox().overlaps(cb) and not (kdb.Region(poly[n]) & creg).is_empty()]
-            hi = [n for n in by_layer.get(high, ())
-                  if poly[n].bbox().overlaps(cb) and not (kdb.Region(poly[n]) & creg).is_empty()]
-            for a in lo:
-                for b in hi:
-                    g.add_edge(a, b, cut=cut)
-    nets = Nets(g, poly)
+        # overlap, not touch: each cut shape shrunk by 1 dbu touches exactly what it overlapped
+        raw = cr.dup()
+        raw.merged_semantics = False
+        l2n.register(raw.sized(-1), cut)
+    del regs
+    layers = {n: l2n.layer_by_name(n) for n in conductors if l2n.layer_by_name(n) is not None}
+    for r in layers.values():
+        l2n.connect(r)
+    for cut, lows, high in cuts:
+        cr = l2n.layer_by_name(cut)
+        if cr is None:
+            continue
+        for lo in lows:
+            if lo in layers:
+                l2n.connect(layers[lo], cr)
+        l2n.connect(cr, layers[high])
+    l2n.extract_netlist()
+    nets = Nets(l2n, layers)
+    found: dict[int, object] = {}
     names: dict[int, set[str]] = {}
-    comp_of: dict[tuple[str, int], int] = {}
-    for k, comp in enumerate(nx.connected_components(g)):
-        for n in comp:
-            comp_of[n] = k
-    nets.comp = comp_of
     for text, layer, x, y in cell.labels:
-        n = nets.node_at(layer, x, y)
+        r = layers.get(layer)
+        n = l2n.probe_net(r, kdb.Point(x, y)) if r is not None else None
         if n is not None:
-            names.setdefault(comp_of[n], set()).add(text)
+            found[n.cluster_id] = n
+            names.setdefault(n.cluster_id, set()).add(text)
     # a declared tie (pin, net): the pin's label names that net, not a short
     tied = dict(ties)
     for k, nm in names.items():
         names[k] = {tied[t] if tied.get(t) in nm else t for t in nm}
-    for n, k in comp_of.items():
-        nm = names.get(k)
-        if nm:
-            nets.net[n] = "/".join(sorted(nm))
+    nets.names = names
     for k, nm in names.items():
+        nets.by_name.setdefault("/".join(sorted(nm)), []).append(found[k])
         if len(nm) > 1:
-            any_node = next(n for n, kk in comp_of.items() if kk == k)
-            nets.shorts.append((nm, any_node))
+            nets.shorts.append((nm, k))
     return nets
 
 

@@ -159,7 +159,7 @@ def faults(ctx, c: Cell, depth: dict[str, int], layers=None) -> list[EdgeFault]:
     for layer, exp in cell_profile(ctx, c).items():
         if layers is not None and layer not in layers:
             continue
-        reg = c.region(layer).merged()
+        reg = c.region(layer)     # as drawn: each boolean below merges what it needs, never the whole layer
         want = [(b.y0, b.y1) for b in exp]
         for side, xe in (("left", b.left), ("right", b.right)):
             got = crossings(reg, xe, xe + 1) if side == "left" else crossings(reg, xe - 1, xe)

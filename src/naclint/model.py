@@ -56,7 +56,9 @@ class Cell:
     `size` is (width, height) um; `boundary` the prBoundary/OUTLINE box (dbu);
     `layers` the drawing shapes by kit layer; `obs` LEF obstructions;
     `labels` (text, kit layer, x dbu, y dbu) of a layout view;
-    `area` the Liberty area (um^2); `ports` ordered netlist ports.
+    `area` the Liberty area (um^2); `ports` ordered netlist ports;
+    `layout` the klayout layout a layout view's `layers` read in place; `cache`
+    what the checks compute once per cell and share (e.g. shapes near the pins).
     """
 
     name: str
@@ -76,10 +78,16 @@ class Cell:
     devices: list[Device] = field(default_factory=list)
     complements: dict[str, str] = field(default_factory=dict)   # Liberty complementary_pin
     top: bool = False             # a top cell of its layout file (no other cell places it)
+    # the klayout layout a layout view's Regions read their shapes from, in place
+    layout: object = field(default=None, repr=False, compare=False)
+    cache: dict = field(default_factory=dict, repr=False, compare=False)   # work the checks share
 
     def region(self, layer: str) -> kdb.Region:
-        """Drawing shapes on `layer` (an empty Region when none)."""
-        return self.layers.get(layer, kdb.Region())
+        """Drawing shapes on `layer` (an empty Region when none), as a Region of the
+        caller's own: what klayout keeps on it (a merged copy of the layer, after an
+        operation that merges) is freed with it, not kept for the whole run.  A
+        layout view's copy costs nothing: it still reads the shapes in place."""
+        return self.layers.get(layer, kdb.Region()).dup()
 
 
 @dataclass

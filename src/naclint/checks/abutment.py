@@ -36,6 +36,8 @@ ID = "abutment"
 SEAM_LAYERS = ("li1", "met1", "met2", "nwell", "nsdm", "psdm", "diff", "poly")
 WINDOW = 3.0   # um each side of a seam: larger than every width/space rule used
 BAND = 0.34    # um: height of the y-bands a seam is cut into for sharing work
+TILE = 10.0    # um: width of the x-tiles a wide cell's row seam is checked in ...
+WHOLE = 100.0  # um: ... when wider than this (a library cell's is checked whole)
 
 
 @dataclass
@@ -150,8 +152,52 @@ def _beside(hits: list, layer: str, ws: dict[str, tuple[Rule, Rule]]) -> str:
     return f"; beside {names[0]}{more} the merged {layer} breaks {rules} across the seam"
 
 
-def _errors(reg: kdb.Region, w: int, s: int) -> list[tuple[kdb.Region, str]]:
-    """Width and spacing violations of merged `reg`: [(region, 'width'|'spacing')]."""
+def _errors(reg: kdb.Region, w: int, s: int, window: kdb.Box | None = None) -> list[tuple[kdb.Region, str]]:
+    """Width and spacing violations of merged `reg`: [(region, 'width'|'spacing')].
+
+    Over a `window` wider than WHOLE they are found tile by tile, the same
+    result: a long merged shape (a rail with the contacts on it) is otherwise
+    measured against every other shape of a wide row, in time that grows with the
+    row's width squared.  Each x-tile is checked with a margin; its violations that
+    reach into its own span are kept whole.  The checks are local, so those are the
+    whole window's, unless one comes near where the tile's margin cut the shapes:
+    then the window is checked whole."""
+    tile = u(TILE)
+    if window is None or window.width() <= u(WHOLE):
+        return _errors_whole(reg, w, s)
+    guard = 2 * max(w, s) + 2
+    margin = 2 * guard
+    out = {"width": kdb.Region(), "spacing": kdb.Region()}
+    inf = 10**9
+    starts = range(window.left, window.right, tile)
+    # each shape to the tiles whose span with margins it reaches: one pass, not one clip of all per tile
+    by_tile: dict[int, list] = defaultdict(list)
+    for pg in reg.each():
+        b = pg.bbox()
+        lo = max(0, (b.left - margin - window.left) // tile - 1)
+        hi = min(len(starts) - 1, (b.right + margin - window.left) // tile + 1)
+        for i in range(lo, hi + 1):
+            by_tile[i].append(pg)
+    for i, x in enumerate(starts):
+        if i not in by_tile:
+            continue
+        first, last = i == 0, i == len(starts) - 1
+        x0, x1 = (-inf if first else x - margin), (inf if last else x + tile + margin)
+        core = kdb.Region(kdb.Box(-inf if first else x, -inf, inf if last else x + tile, inf))
+        cut = kdb.Region()     # where the margin cut shapes: a violation near it may be cut too
+        if not first:
+            cut.insert(kdb.Box(x0, -inf, x0 + guard, inf))
+        if not last:
+            cut.insert(kdb.Box(x1 - guard, -inf, x1, inf))
+        for e, kind in _errors_whole(kdb.Region(by_tile[i]) & kdb.Region(kdb.Box(x0, -inf, x1, inf)), w, s):
+            keep = e.interacting(core)
+            if not keep.interacting(cut).is_empty():
+                return _errors_whole(reg, w, s)
+            out[kind] += keep
+    return [(out["width"].merged(), "width"), (out["spacing"].merged(), "spacing")]
+
+
+def _errors_whole(reg: kdb.Region, w: int, s: int) -> list[tuple[kdb.Region, str]]:
     m = reg.merged()
     return [(m.width_check(w).polygons(1).merged(), "width"), (m.space_check(s).polygons(1).merged(), "spacing")]
 
@@ -163,11 +209,11 @@ def _new_errors(ra: kdb.Region, rb: kdb.Region, window: kdb.Box, w: int, s: int)
     that is the cell's own fault, not the pair's."""
     alone = {"width": kdb.Region(), "spacing": kdb.Region()}
     for reg in (ra, rb):
-        for e, kind in _errors(reg, w, s):
+        for e, kind in _errors(reg, w, s, window):
             alone[kind] += e
     inner = kdb.Region(window.enlarged(-1, -1))
     out = []
-    for e, kind in _errors(ra + rb, w, s):
+    for e, kind in _errors(ra + rb, w, s, window):
         for p in ((e - alone[kind]) & inner).merged().each():
             piece = kdb.Region(p)
             if piece.interacting(alone[kind]).is_empty():
@@ -187,7 +233,8 @@ def _flipped_rows(ctx: Context, n: str, c: Cell, ws: dict[str, tuple[Rule, Rule]
         wreg = kdb.Region(window)
         for layer, (wr, sr) in ws.items():
             ra = c.region(layer) & wreg
-            rb = c.region(layer).transformed(flip) & wreg
+            # clipped first, then flipped: never a flipped copy of a whole layer
+            rb = (c.region(layer) & kdb.Region(window.transformed(flip.inverted()))).transformed(flip)
             if ra.is_empty() and rb.is_empty():
                 continue
             for v, kind in _new_errors(ra, rb, window, u(wr.value), u(sr.value)):
@@ -246,19 +293,24 @@ def _side_by_side(ctx: Context, ok: dict[str, Cell], ws: dict[str, tuple[Rule, R
                             continue
                         d, mg = depth[l] + over[l] + 1, depth[l] + u(0.05)
                         x0, x1 = (-d, 0) if sd == "R" else (0, d)
-                        strip = reg.transformed(tr) & kdb.Region(kdb.Box(x0, -half, x1, top + half))
+                        # the edge strip, clipped in the cell's own frame, then placed
+                        box = kdb.Box(x0, -half, x1, top + half)
+                        strip = (reg & kdb.Region(box.transformed(tr.inverted()))).transformed(tr)
                         if strip.is_empty():
                             continue
-                        for k in ks:
+                        for k, shapes in _bands(strip, ks, bh, mg):
                             y0 = k * bh
-                            piece = (strip & kdb.Region(kdb.Box(x0, y0 - mg, x1, y0 + bh + mg))).moved(0, -y0)
+                            piece = (kdb.Region(shapes) & kdb.Region(kdb.Box(x0, y0 - mg, x1, y0 + bh + mg)))
                             if piece.is_empty():
                                 continue
-                            piece = piece.merged()
+                            piece = piece.moved(0, -y0).merged()
                             key = ";".join(sorted(str(p) for p in piece.each()))
                             side.setdefault((l, sd, k), {}).setdefault(key, (piece, []))[1].append((n, m))
     found: dict[str, dict[tuple[str, str], _SeamFault]] = defaultdict(dict)
     blame_cache: dict[tuple, kdb.Region] = {}
+    # a pair of band contents breaks the same rules in every band it meets (contents are
+    # moved to y = 0): a tall cell's repeating rows are checked once
+    pair_cache: dict[tuple, list] = {}
     tag = lambda nm: f"{nm[0]}{' (mirrored)' if nm[1] else ''}"  # noqa: E731
     for (l, sd, k), rights in side.items():
         if sd != "R" or (l, "L", k) not in side:
@@ -274,8 +326,10 @@ def _side_by_side(ctx: Context, ok: dict[str, Cell], ws: dict[str, tuple[Rule, R
                 lb = lreg.bbox()
                 if lb.left - rb.right >= s or lb.bottom - rb.top >= s or rb.bottom - lb.top >= s:
                     continue   # apart by the spacing or more: neither merge nor a space error
-                errs = [(v, kind) for v, kind in _new_errors(rreg, lreg, window, w, s)
-                        if 0 <= v.bbox().center().y < bh]
+                if (l, rk, lk) not in pair_cache:
+                    pair_cache[(l, rk, lk)] = [(v, kind) for v, kind in _new_errors(rreg, lreg, window, w, s)
+                                               if 0 <= v.bbox().center().y < bh]
+                errs = pair_cache[(l, rk, lk)]
                 for v, kind in errs:
                     grown = v.sized(1)
                     blamed = []   # (side, placements, offending region, the other side's placements)
@@ -304,6 +358,20 @@ def _side_by_side(ctx: Context, ok: dict[str, Cell], ws: dict[str, tuple[Rule, R
                             sf.region += mine
                             sf.hits.append((mine, neighbours, kind, rule))
     return found
+
+
+def _bands(strip: kdb.Region, ks: range, bh: int, mg: int):
+    """(k, the strip's shapes reaching band k: y k*bh - mg .. (k+1)*bh + mg), for
+    every band k in `ks` some shape reaches; each shape is looked at once."""
+    by_k: dict[int, list] = defaultdict(list)
+    for pg in strip.each():
+        b = pg.bbox()
+        # a band or so more each way: the clip to the band decides (a shape it only touches adds nothing)
+        lo = max(ks.start, (b.bottom - mg) // bh - 1)
+        hi = min(ks.stop - 1, (b.top + mg) // bh + 1)
+        for k in range(lo, hi + 1):
+            by_k[k].append(pg)
+    return sorted(by_k.items())
 
 
 def _blame(reg: kdb.Region, prof: list[edges.Band], sd: str, y0: int, s: int,

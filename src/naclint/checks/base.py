@@ -164,7 +164,14 @@ def pin_shape(c: Cell, pin: str, layer: str) -> kdb.Region:
     marker = c.pins[pin].shapes.get(layer, kdb.Region())
     if c.view != "gds" or marker.is_empty():
         return marker
-    return (marker + c.region(layer).interacting(marker)).merged()
+    # the layer's shapes at any pin, found once per cell and layer: one pass over a big layer
+    near = c.cache.get(("at pins", layer))
+    if near is None:
+        markers = kdb.Region()
+        for p in c.pins.values():
+            markers += p.shapes.get(layer, kdb.Region())
+        near = c.cache[("at pins", layer)] = c.region(layer).interacting(markers)
+    return (marker + near.interacting(marker)).merged()
 
 
 def u(v: float) -> int:

@@ -1,13 +1,12 @@
 """Bias tracks: each template bias net (``[bias] <net>_y``) is one met2 track at its
 template y and width, spanning the cell edge to edge (where the layer itself
 crosses an x-edge wrongly, the abutment check's edge finding reports it), never
-touching a rail or another bias net; connectivity is traced through every layer and via as a
-networkx graph (`naclint.connect`).  A bias cell's pin declared as one net with
+touching a rail or another bias net; connectivity is traced through every layer and via
+(`naclint.connect`).  A bias cell's pin declared as one net with
 a bias net (registry `ties`, e.g. a current mirror's IREF = RFN) is that net."""
 from __future__ import annotations
 
 import klayout.db as kdb
-import networkx as nx
 
 from ..model import Finding
 from .. import edges
@@ -59,19 +58,17 @@ def run(ctx: Context) -> list[Finding]:
                 for pg in foreign.each():
                     out.append(at(name, ID, layer, pg, yr, f"other {layer} within spacing of the {net} track"))
             # connectivity: bias nets never share a component with a rail or each other
-            g = nets.graph
-            comp = {n: k for k, cc in enumerate(nx.connected_components(g)) for n in cc}
             names: dict[int, set[str]] = {}
             for text, lay, x, y in c.labels:
-                n = nets.node_at(lay, x, y)
-                if n is not None:
-                    names.setdefault(comp[n], set()).add(text)
+                k = nets.component_at(lay, x, y)
+                if k is not None:
+                    names.setdefault(k, set()).add(text)
             tied = dict(ctx.lib.ties.get(name, ()))   # a declared tie is not a short
             for k, nm in names.items():
                 nm = {tied[t] if tied.get(t) in nm else t for t in nm}
                 bias_here = nm & set(tracks)
                 if bias_here and len(nm) > 1:
-                    node = next(n for n, kk in comp.items() if kk == k)
+                    node = nets.node_of(k)
                     bad = sorted(nm - bias_here) or sorted(bias_here)
                     touching = "rail " if set(bad) & set(rails) else ""
                     out.append(at(name, ID, node[0], nets.poly[node], tracks[sorted(bias_here)[0]][0],

@@ -13,19 +13,28 @@ ID = "offgrid"
 SIGNAL_SKIP = {"power", "ground"}
 
 
-def _vertices(c: Cell) -> list[tuple[str, kdb.Point, kdb.Polygon]]:
-    """(layer, vertex, its polygon) of every shape, the boundary included."""
+def _off_grid(c: Cell, g: int) -> list[tuple[str, kdb.Point, kdb.Polygon]]:
+    """(layer, vertex, its polygon) of every vertex off the grid `g` (dbu), of every
+    shape, the boundary included.  klayout's grid check finds the off-grid vertices
+    of each shape as drawn (not merged); only the shapes at those vertices are then
+    looked at one by one."""
     regs = list(c.layers.items()) + list(c.obs.items())
     for p in c.pins.values():
         regs += list(p.shapes.items())
     out = []
     for layer, reg in regs:
-        for pg in reg.each():
+        raw = reg.dup()
+        raw.merged_semantics = False      # each shape as drawn: merging hides an inner vertex
+        marks = raw.grid_check(g, g)
+        if marks.is_empty():
+            continue
+        for pg in raw.interacting(marks.polygons(1)).each():
             for pt in pg.each_point_hull():
-                out.append((layer, pt, pg))
+                if pt.x % g or pt.y % g:
+                    out.append((layer, pt, pg))
     if c.boundary is not None:
         bp = kdb.Polygon(c.boundary)
-        out += [("boundary", c.boundary.p1, bp), ("boundary", c.boundary.p2, bp)]
+        out += [("boundary", pt, bp) for pt in (c.boundary.p1, c.boundary.p2) if pt.x % g or pt.y % g]
     return out
 
 
@@ -59,11 +68,10 @@ def check_cell(ctx: Context, c: Cell) -> tuple[list[Finding], dict]:
     out: list[Finding] = []
     # one finding per shape with vertices off the grid (a shape moved off grid is one fault)
     off_grid: dict[tuple[str, str], tuple[kdb.Polygon, list[kdb.Point]]] = {}
-    for layer, pt, pg in _vertices(c):
-        if pt.x % g or pt.y % g:
-            pts = off_grid.setdefault((layer, str(pg)), (pg, []))[1]
-            if pt not in pts:
-                pts.append(pt)
+    for layer, pt, pg in _off_grid(c, g):
+        pts = off_grid.setdefault((layer, str(pg)), (pg, []))[1]
+        if pt not in pts:
+            pts.append(pt)
     for (layer, _), (pg, pts) in off_grid.items():
         edges = [e for e in pg.each_edge() if e.p1 in pts or e.p2 in pts]
         first = min(pts, key=lambda p: (p.x, p.y))

@@ -63,22 +63,32 @@ def access_points(ctx: Context, c: Cell, pin: str, layer: str,
     enc_b = ctx.rules.lef(cut, "enclosure_below").value if C.enclosure_below else (0.0, 0.0)
     enc_a = ctx.rules.lef(cut, "enclosure_above").value
     us = u(ctx.rules.lef(upper, "spacing").value)
-    nets = ctx.nets(c.name)
-    shape = pin_shape(c, pin, layer) + nets.region(pin, layer)
-    shape = shape.merged()
-    other_upper = c.region(upper) - nets.region(pin, upper)
-    cuts_other = kdb.Region()
-    for pg in c.region(cut).each():
-        rr = kdb.Region(pg)
-        if (rr & nets.region(pin, layer)).is_empty() and (rr & nets.region(pin, upper)).is_empty():
-            cuts_other.insert(pg)
     along_x = U.direction == "HORIZONTAL"
     ea_long, ea_short = u(max(enc_a)), u(min(enc_a))
     eb = u(min(enc_b))
     good, bad = [], []
-    bb = pin_shape(c, pin, layer).bbox()
+    pin_reg = pin_shape(c, pin, layer)
+    bb = pin_reg.bbox()
     if bb.empty():
         return [], []
+    # every box a point of this pin is judged by lies within `reach` of the pin: only
+    # the shapes there are looked at (a big cell's layers are never walked per pin)
+    reach = cw + eb + cs + ea_long + us
+    win = kdb.Region(bb.enlarged(reach, reach))
+    near_upper, near_cuts = _near_pins(c, layer, upper, cut, reach)
+    nets = ctx.nets(c.name)
+    net_lo, net_hi = nets.region(pin, layer), nets.region(pin, upper)
+    shape = ((pin_reg + net_lo) & win).merged()     # a box inside win lies in shape iff in this
+    other_upper = near_upper.interacting(win) - net_hi
+    local_cuts = near_cuts.interacting(win)         # as drawn (merged semantics off)
+    cuts_other = kdb.Region()
+    if not local_cuts.is_empty():
+        around = kdb.Region(local_cuts.bbox())
+        net_lo_c, net_hi_c = net_lo & around, net_hi & around
+        for pg in local_cuts.each():
+            rr = kdb.Region(pg)
+            if (rr & net_lo_c).is_empty() and (rr & net_hi_c).is_empty():
+                cuts_other.insert(pg)
     h = cw // 2
     for x in _tracks(bb.left, bb.right, xp, xo):
         for y in _tracks(bb.bottom, bb.top, yp, yo):
@@ -97,6 +107,25 @@ def access_points(ctx: Context, c: Cell, pin: str, layer: str,
                     blockers += hit
             (good if ok else bad).append(kdb.Point(x, y))
     return good, bad
+
+
+def _near_pins(c: Cell, layer: str, upper: str, cut: str, reach: int) -> tuple[kdb.Region, kdb.Region]:
+    """(the `upper` layer's merged shapes, the `cut` layer's shapes as drawn) within
+    `reach` of any pin on `layer`: one pass over each layer per cell, kept."""
+    key = ("pin access", layer, reach)
+    if key not in c.cache:
+        wins = kdb.Region()
+        for name, pin in c.pins.items():
+            if not pin.shapes.get(layer, kdb.Region()).is_empty():
+                bb = pin_shape(c, name, layer).bbox()
+                if not bb.empty():
+                    wins.insert(bb.enlarged(reach, reach))
+        cuts = c.region(cut).dup()
+        cuts.merged_semantics = False
+        cuts = cuts.interacting(wins)
+        cuts.merged_semantics = False
+        c.cache[key] = (c.region(upper).interacting(wins), cuts)
+    return c.cache[key]
 
 
 def check_cell(ctx: Context, c: Cell, minimum) -> list[Finding]:

@@ -5,6 +5,10 @@ pin's shapes are the ``.pin`` purpose shapes of that layer touching the label.
 The cell boundary is the prBoundary (``prBoundary.boundary``) box, else the
 outline layer the kit's library cells use (``boundary``, 236/0; Magic reads it
 as OUTLINE).
+
+A cell's layer Regions read the shapes in place from the (non-editable) layout
+the GDS was read into, which the cell keeps: a shape costs what klayout's
+layout stores for it (a box: a few tens of bytes), not a polygon copy per shape.
 """
 from __future__ import annotations
 
@@ -34,7 +38,7 @@ def read(path: Path | str, table: _layers.LayerTable | None = None,
     table = table or _layers.load()
     if not path.is_file():
         raise InputError(path, "GDS file not found")
-    layout = kdb.Layout()
+    layout = kdb.Layout(False)    # not editable: compact shape storage, read-only anyway
     opt = kdb.LoadLayoutOptions()
     if layers is not None:
         lm = kdb.LayerMap()
@@ -67,34 +71,43 @@ def read(path: Path | str, table: _layers.LayerTable | None = None,
     return out
 
 
+def _region(layout: kdb.Layout, ci: kdb.Cell, lis: list[int], scale: float) -> kdb.Region:
+    """The shapes of `ci` and its subcells on layers `lis`, read in place (dbu DBU)."""
+    it = ci.begin_shapes_rec(lis[0]) if len(lis) == 1 else kdb.RecursiveShapeIterator(layout, ci, lis)
+    reg = kdb.Region(it)
+    return reg.transformed(kdb.ICplxTrans(scale)) if scale != 1.0 else reg
+
+
 def _cell(layout: kdb.Layout, ci: kdb.Cell, path: Path, table: _layers.LayerTable,
           scale: float) -> Cell:
-    c = Cell(ci.name, "gds", path, top=ci.is_top())
+    c = Cell(ci.name, "gds", path, top=ci.is_top(), layout=layout)
     pinshapes: dict[str, kdb.Region] = {}
     outline = None
+    # kit (name, purpose) -> its GDS layers (a kit layer may have several)
+    groups: dict[tuple[str, str], list[int]] = {}
     for li in layout.layer_indexes():
         info = layout.get_info(li)
         nm = table.name(info.layer, info.datatype)
-        if nm is None:
+        if nm is not None:
+            groups.setdefault(nm, []).append(li)
+    for (name, purpose), lis in groups.items():
+        reg = _region(layout, ci, lis, scale)
+        if reg.is_empty():
+            continue
+        if (name, purpose) == BOUNDARY:
+            c.boundary = reg.bbox()
+        elif (name, purpose) == OUTLINE:
+            outline = reg.bbox()
+        elif purpose == "drawing":
+            c.layers[name] = reg
+        elif purpose in RESISTOR_PURPOSES:
+            c.layers[f"{name}.{purpose}"] = reg   # a resistor body: the conductor is cut there
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        nm = table.name(info.layer, info.datatype)
+        if nm is None or nm in (BOUNDARY, OUTLINE):
             continue
         name, purpose = nm
-        reg = kdb.Region()
-        reg.insert(ci.begin_shapes_rec(li))
-        if scale != 1.0:
-            reg = reg.transformed(kdb.ICplxTrans(scale))
-        if (name, purpose) == BOUNDARY:
-            if not reg.is_empty():
-                c.boundary = reg.bbox()
-            continue
-        if (name, purpose) == OUTLINE:
-            if not reg.is_empty():
-                outline = reg.bbox()
-            continue
-        if purpose == "drawing" and not reg.is_empty():
-            c.layers[name] = c.layers.get(name, kdb.Region()) + reg
-        elif purpose in RESISTOR_PURPOSES and not reg.is_empty():
-            key = f"{name}.{purpose}"   # a resistor body: the conductor is cut there
-            c.layers[key] = c.layers.get(key, kdb.Region()) + reg
         if purpose in PIN_PURPOSES:
             # zero-area pin boxes (point pins) survive as tiny boxes for lookup
             pr = kdb.Region()

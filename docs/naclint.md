@@ -13,7 +13,8 @@ never from naclint's code. Every finding names the file its rule came from.
 - [Inputs: flags and manifest](#inputs-flags-and-manifest)
 - [The template](#the-template)
 - [The checks](#the-checks)
-- [Output](#output): text, JSON, KLayout marker database
+- [Output](#output): text, JSON, KLayout marker database, progress
+- [Big cells](#big-cells): time and memory in proportion to the shapes
 - [Exit codes and errors](#exit-codes-and-errors)
 
 ## Lint your own library in two commands
@@ -66,13 +67,27 @@ sky130_fd_sc_hd__inv_1: [pin_access] li1 at (0.485, 1.195) um: pin A has 0 on-gr
 sky130_fd_sc_hd__inv_1: [pin_access] li1 at (0.885, 1.360) um: pin Y has 0 on-grid access point(s) (0 on-grid point(s) rejected), needs 1 (rule [naclint] min_pin_access, from hd_template.toml)
 ```
 
-On stderr it says which checks did not apply and why, then a summary:
+On stderr it prints a line as each stage finishes (reading the views, then each check: the
+cells it ran on, its findings, errors and seconds) and a summary of the run, then which checks
+did not apply and why, then a summary of the findings (seconds vary):
 
 ```text
+naclint: read: 4 view(s) (liberty, cdl, gds, lef), 3 cell(s), 2.0 s
+naclint: abutment: 3 of 3 cell(s), 2 finding(s), 0 error(s), 0.1 s
+naclint: wells: 3 of 3 cell(s), 0 finding(s), 0 error(s), 0.0 s
+naclint: offgrid: 3 of 3 cell(s), 2 finding(s), 0 error(s), 0.0 s
+naclint: pin_access: 3 of 3 cell(s), 2 finding(s), 0 error(s), 0.0 s
+naclint: views: 3 of 3 cell(s), 1 finding(s), 0 error(s), 0.0 s
+naclint: differential: 0 of 3 cell(s) (3 not applicable), 0 finding(s), 0 error(s), 0.0 s
+naclint: bias: 0 of 3 cell(s) (3 not applicable), 0 finding(s), 0 error(s), 0.0 s
+naclint: done: 7 check(s), 7 finding(s), 0 error(s), 2.2 s
 naclint: note: check bias not applicable to 3 cell(s) (...): MCML check: the template (hd_template.toml) declares no bias tracks
 naclint: note: check differential not applicable to 3 cell(s) (...): MCML check: no declared true/complement pairs (no registry, Liberty complementary_pin)
 naclint: 7 finding(s) in 3 cell(s)
 ```
+
+`--quiet` leaves out the progress lines (`read:` to `done:`); the notes, the findings, the last
+summary and any errors stay.
 
 What these findings say about the kit:
 - **a2111oi_0 and dfsbp_2:** their p-implant starts higher at the cell edge than in most of the
@@ -119,7 +134,8 @@ Other flags:
 - `--checks C ...`: run only these checks.
 - `--no-pex`: skip the Magic extraction of output-pair capacitance. The skipped part is reported as not applicable.
 - `--workdir`: where the Magic runs go (default `build/naclint`).
-- `--json`, `--lyrdb F`, `--stats`: see [Output](#output).
+- `--json`, `--lyrdb F`, `--stats`, `--quiet`: see [Output](#output).
+- `naclint --version` prints `naclint <version>` (the installed package's) and exits 0.
 
 The kit files default to the kit `$PDK_ROOT/$PDK` names. A `PDK` that names no kit on the
 machine stops naclint with one line naming it.
@@ -259,10 +275,11 @@ points.
   differ), and every LEF pin shape is covered by layout geometry of its net.
 - **Liberty:** its area equals the LEF (or layout) area.
 - **Layout against netlist:** the layout's transistors match the netlist's. Connectivity is traced
-  with networkx through every layer and via. Devices that differ terminal by terminal are one
-  finding per gate, naming the layout's and the netlist's source/drain nets, marked at the layout's
-  gates. Same devices wired differently are one finding naming the nets and devices that differ,
-  and where: e.g. `nets S, S_N differ (the layout matches the netlist with S/S_N exchanged):
+  by klayout's net extractor through every layer and via (a cut joins the shapes it overlaps, not
+  one it only touches); the device graphs are compared with networkx. Devices that differ terminal
+  by terminal are one finding per gate, naming the layout's and the netlist's source/drain nets,
+  marked at the layout's gates. Same devices wired differently are one finding naming the nets and
+  devices that differ, and where: e.g. `nets S, S_N differ (the layout matches the netlist with S/S_N exchanged):
   layout nmos gate S shares s/d with gates A0, A0_N, netlist with gates A1, A1_N; ...`.
 
 **differential** (MCML): declared true/complement pairs.
@@ -294,7 +311,8 @@ Text on stdout, one line per finding:
 - **X, Y** are the centre of the finding's marker, in the cell's own coordinates.
 - **Cell-level:** a finding with no place in the layout (e.g. a pin missing from the LEF, or a
   Liberty area) is cell-level, never a point at (0, 0).
-- **stderr:** notes on what did not apply, `--stats` (seconds per cell and per check), the
+- **stderr:** a progress line as each stage finishes (`read:`, one per check, `done:`; `--quiet`
+  leaves them out), notes on what did not apply, `--stats` (seconds per cell and per check), the
   summary line, and one line per check error.
 
 `--json` prints instead `{"findings": [...], "count", "notes", "not_applicable", "missing",
@@ -314,6 +332,16 @@ Text on stdout, one line per finding:
 - cell-level findings carry the tag `cell-level` and are marked by the cell's boundary.
 
 Open it with `klayout LIB.gds -m F`.
+
+## Big cells
+
+naclint reads a layout's shapes in place from klayout's layout (no copy per shape), traces nets
+with klayout's net extractor, and looks at a cell's edges, row seams and pins through windows
+around them, never at a whole layer once per pin or per placement. Time and memory grow in
+proportion to the shapes. One flat cell of 2 million shapes is linted in about half a minute
+and under 1 GB; `python -m naclint.bench --big` measures it on synthetic cells
+(`python -m naclint.bigcell`) of 0.5, 1 and 2 million shapes, and `reports/hd_lint.md` shows the
+figures. Most of the memory is the net extraction (pin_access and views ask for the pins' nets).
 
 ## Exit codes and errors
 
