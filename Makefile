@@ -113,19 +113,27 @@ damage: $(VPY)
 ci-time: $(VPY)
 	$(VPY) -m nac130.signoff.ci_time --cpus $(or $(CPUS),0,1) --out reports/ci_time.md
 
-# naclint over the kit's own sky130_fd_sc_hd (issue 9), read in place from $PDK_ROOT.
-# hd-lint: counts, full JSON (build/hd/hd_lint.json), reviewed sample with Magic and
-# the KLayout deck run on the reviewed spots -> reports/hd_lint.md (~1 min).
-# hd-bench: naclint vs sky130A_mr.drc on half and all cells (~1.5 min); run before
-# hd-lint so the report carries the figures.
-.PHONY: hd-lint hd-bench
+# naclint over the kit's own sky130_fd_sc_hd, read in place from $PDK_ROOT.
+# hd-lint (main job, build/ only): counts, full JSON and the reviewed sample with Magic
+#   and the KLayout deck run on the reviewed spots -> build/hd/hd_lint.md (~1 min).
+# hd-bench: naclint vs sky130A_mr.drc on half and all cells (~1.5 min), and naclint on
+#   one synthetic cell of 0.5, 1 and 2 M shapes (~1.5 min) -> build/hd/*.json.
+# hd-report: the committed reports/hd_lint.md with both benchmarks; refused (exit 2)
+#   while either benchmark file is missing (run hd-bench first).
+.PHONY: hd-lint hd-bench hd-report
 HD_MANIFEST := tests/cases/hd/sky130_fd_sc_hd.toml
+HD_LINT     := $(VPY) -m naclint.hd_report $(HD_MANIFEST) --review tests/cases/hd/hd_review.toml \
+		--json build/hd/hd_lint.json
 hd-lint: $(VPY)
-	$(VPY) -m naclint.hd_report $(HD_MANIFEST) --review tests/cases/hd/hd_review.toml \
-		--out reports/hd_lint.md --json build/hd/hd_lint.json --bench build/hd/bench.json
+	$(HD_LINT) --out build/hd/hd_lint.md --no-bench
 
 hd-bench: $(VPY)
 	$(VPY) -m naclint.bench $(HD_MANIFEST) --deck-threads 2 --out build/hd/bench.json
+	$(VPY) -m naclint.bench --big --out build/hd/bigcell_bench.json
+
+hd-report: $(VPY)
+	$(HD_LINT) --out reports/hd_lint.md --bench build/hd/bench.json \
+		--big-bench build/hd/bigcell_bench.json
 
 # Issue 4: CMOS<->MCML converters and the RFN / RFP bias cells through every
 # sign-off stage, converter delays and bias accuracy tables.

@@ -21,7 +21,7 @@ repository generates every cell from data, signs each one off, writes its views 
 ## naclint on your own library
 
 Install it with `pip install .` from this folder (packages `naclint` and `nac130`; the nac130
-template ships inside), then:
+template ships inside; `naclint --version` names the installed version), then:
 
 ```
 naclint template-draft --lef LIB.lef --gds LIB.gds --out LIB_template.toml   # review it
@@ -36,6 +36,9 @@ writes a KLayout marker database: each finding is filed under its cell and marke
 shape or edge (`klayout LIB.gds -m LIB.lyrdb`). The user guide,
 [docs/naclint.md](docs/naclint.md), has every check and its rule sources, the manifest keys, the
 template tables, the output formats and a worked example on the kit's `sky130_fd_sc_hd`.
+Big cells are read in place and traced by KLayout, so memory grows with the cell, not with a
+copy per shape: the benchmark section of `reports/hd_lint.md` has the seconds and peak memory
+for one cell of 0.5, 1 and 2 million shapes.
 
 ## Cells
 
@@ -121,8 +124,9 @@ are the same either way.
 | `make compare-hd` | `reports/compare_hd.md`: area, delay, static power, dynamic energy per transition and supply-current ripple against sky130_fd_sc_hd |
 | `make kitxor` | no library cell reproduces a sky130_fd_sc_hd cell: diff/poly/li1/met1 XOR in all eight orientations (part of `make`; the test suite also plants a copy and sees it caught) |
 | `make damage` | `reports/damage.md`: ten damaged copies of the library (spacing cut, a node's only contact removed, MUX2 select swap / BUF inner node cut, LEF pin moved, Liberty delay halved; each on two cells) run through DRC, LVS, extracted simulation, naclint views and Liberty re-simulation; names the stage that caught each (the test suite runs it too) |
-| `make hd-lint` | naclint over the kit's own sky130_fd_sc_hd read in place from `$PDK_ROOT` (manifest and row template in `tests/cases/hd/`): `reports/hd_lint.md` with counts per check, cells not checked and why, and a reviewed sample with Magic and KLayout-deck markers at each spot; full list in `build/hd/hd_lint.json` (~1 min) |
-| `make hd-bench` | naclint against the kit's KLayout deck over the same hd cells, half and all of them: times, ratio, cells/s, peak memory (`build/hd/bench.json`; run before `make hd-lint`) |
+| `make hd-lint` | naclint over the kit's own sky130_fd_sc_hd read in place from `$PDK_ROOT` (manifest and row template in `tests/cases/hd/`): `build/hd/hd_lint.md` with counts per check, cells not checked and why, and a reviewed sample with Magic and KLayout-deck markers at each spot; full list in `build/hd/hd_lint.json` (~1 min) |
+| `make hd-bench` | two benchmarks into `build/hd/`: naclint against the kit's KLayout deck over the same hd cells, half and all of them (times, ratio, cells/s, peak memory; `bench.json`), and naclint on one synthetic cell of 0.5, 1 and 2 million shapes (seconds, seconds per million shapes, peak memory, planted faults found; `bigcell_bench.json`) (~3 min) |
+| `make hd-report` | the committed `reports/hd_lint.md`: `make hd-lint`'s report with both benchmarks; refused in one line while either file of `make hd-bench` is missing |
 | `make drafts` | sign-off of the draft cells into `reports/drafts.md` |
 | `make mcml-report` | `reports/mcml_cells.md`: per MCML cell (shipped and draft) at tt and ss after extraction: area, swing, swing ratio, DC gain, tp and trf of OUT/OUTB rise/fall, trf/tp, skew, static current, each judged against the template limits; folds in `reports/mcml_seq.md` (`make seq-report`) and `reports/mcml_bias.md` (`make mcml-bias`) |
 | `python -m nac130.balance CELL` | extracted OUT/OUTB capacitance of an MCML cell's candidate placements |
