@@ -1,8 +1,8 @@
 # nac130 damaged copies (issue 8)
 
-Regenerate: `make damage` (runs `python -m signoff.damage --jobs 2 --report reports/damage.md`).
+Regenerate: `make damage` (runs `python -m nac130.signoff.damage --jobs 2 --report reports/damage.md`).
 
-Run: 10 damaged copies + 5 clean controls, 2 jobs on 8 CPUs, wall time **67.5 s**.
+Run: 10 damaged copies + 5 clean controls, 2 jobs on 2 CPUs, wall time **79.2 s**.
 
 Each copy is the whole generated library (GDS of every cell, `nac130.lef.library()`, `lib/nac130_tt.lib`) with one edit, in `build/damage/<id>/`. Stages run on a copy when they read the damaged view (`-`: the view they read is the clean one, covered by the clean control). drc_magic / drc_klayout: Magic `drc(full)` and the kit's `sky130A_mr.drc` on the cell between taps; lvs: Magic extraction vs `cells/schematics/` in netgen; sim_tt: parasitic extraction, ngspice tt vs the Verilog model (and the MCML swing/skew limits); naclint_views: `naclint` views check (LEF vs GDS vs Liberty vs schematic); liberty_regen: the cell re-characterised at tt from the clean layout and compared with the copy's Liberty (rtol 0.001).
 
@@ -29,7 +29,7 @@ Each copy is the whole generated library (GDS of every cell, `nac130.lef.library
 | 4 | nac130_inv_1 | LEF PIN A (3 RECTs on li1) moved by (+0.00, +0.34) um, off every A shape | - | - | - | - | **FAIL** | - | naclint_views | naclint_views (met) |
 | 4 | nac130_mcml_xor2_1 | LEF PIN B (3 RECTs on li1) moved by (+0.00, +0.34) um, off every B shape | - | - | - | - | **FAIL** | - | naclint_views | naclint_views (met) |
 | 5 | nac130_inv_1 | first cell_rise value 0.0265138 ns -> 0.0132569 ns | - | - | - | - | pass | **FAIL** | liberty_regen | liberty_regen (met) |
-| 5 | nac130_mcml_buf_1 | first cell_rise value 0.0993557 ns -> 0.0496779 ns | - | - | - | - | pass | **FAIL** | liberty_regen | liberty_regen (met) |
+| 5 | nac130_mcml_buf_1 | first cell_rise value 0.101305 ns -> 0.0506525 ns | - | - | - | - | pass | **FAIL** | liberty_regen | liberty_regen (met) |
 
 ## What the catching stage said
 
@@ -38,21 +38,21 @@ Each copy is the whole generated library (GDS of every cell, `nac130.lef.library
 - 1-spacing-nac130_mcml_xor2_1 drc_magic: 4 DRC error boxes in 1 rules: Local interconnect spacing < 0.17um (li.3) x4
 - 1-spacing-nac130_mcml_xor2_1 drc_klayout: 1 items in 1 categories: li.3 x1
 - 2-contact-nac130_inv_1 lvs: Final result: Top level cell failed pin matching.
-- 2-contact-nac130_inv_1 sim_tt: step 0 {'A': 0}: Y = 0.302 V, model says 1; step 2 {'A': 0}: Y = 0.302 V, model says 1; step 4 {'A': 0}: Y = 0.302 V, model says 1; step 5 {'A': 0}: Y = 0.302 V, model says 1
-- 2-contact-nac130_inv_1 naclint_views: netlist has 1 nmos gate A s/d VGND/Y the layout lacks; netlist has 1 pmos gate A s/d VPWR/Y the layout lacks; layout has 1 nmos gate * s/d VGND/Y the netlist lacks
+- 2-contact-nac130_inv_1 sim_tt: step 0 {'A': 0}: Y = 0.302 V, model says 1; step 2 {'A': 0}: Y = 0.301 V, model says 1; step 4 {'A': 0}: Y = 0.301 V, model says 1; step 5 {'A': 0}: Y = 0.301 V, model says 1
+- 2-contact-nac130_inv_1 naclint_views: layout has nmos gate * with 1 x s/d VGND/Y the netlist lacks; layout has pmos gate * with 1 x s/d VPWR/Y the netlist lacks; netlist has nmos gate A with 1 x s/d VGND/Y the layout lacks
 - 2-contact-nac130_mcml_xor2_1 lvs: Final result: Top level cell failed pin matching.; Netlists match uniquely with property errors.
-- 2-contact-nac130_mcml_xor2_1 sim_tt: step 1 {'A': 0, 'A_N': 1, 'B': 1, 'B_N': 0}: Z = -0.365 V, model says 1; step 2 {'A': 1, 'A_N': 0, 'B': 1, 'B_N': 0}: Z = 0.365 V, model says 0; step 8 {'A': 0, 'A_N': 1, 'B': 1, 'B_N': 0}: Z = -0.365
-- 2-contact-nac130_mcml_xor2_1 naclint_views: netlist has 1 nmos gate B s/d */* the layout lacks; layout has 1 nmos gate * s/d */* the netlist lacks
+- 2-contact-nac130_mcml_xor2_1 sim_tt: Error: measure  x_g_b_z_2  when(WHEN) : out of interval
+- 2-contact-nac130_mcml_xor2_1 naclint_views: layout has nmos gate * with 1 x s/d */* the netlist lacks; netlist has nmos gate B with 1 x s/d */* the layout lacks
 - 3-swap-nac130_mcml_mux2_1 lvs: Final result: Netlists do not match.
-- 3-swap-nac130_mcml_mux2_1 sim_tt: step 2 {'A0': 0, 'A0_N': 1, 'A1': 1, 'A1_N': 0, 'S': 1, 'S_N': 0}: Z = -0.389 V, model says 1; step 3 {'A0': 0, 'A0_N': 1, 'A1': 1, 'A1_N': 0, 'S': 0, 'S_N': 1}: Z = 0.388 V, model says 0; step 6 {'A0
-- 3-swap-nac130_mcml_mux2_1 naclint_views: LEF pin S shape not covered by layout geometry of net S; LEF pin S_N shape not covered by layout geometry of net S_N; layout devices connect differently from the netlist (device/net graphs are not iso
+- 3-swap-nac130_mcml_mux2_1 sim_tt: Error: measure  x_g_a0_z_0  when(WHEN) : out of interval
+- 3-swap-nac130_mcml_mux2_1 naclint_views: LEF pin S shape not covered by layout geometry of net S; LEF pin S_N shape not covered by layout geometry of net S_N; layout devices connect differently from the netlist: nets S, S_N differ (the layou
 - 3-cut-nac130_buf_1 lvs: Final result: Netlists do not match.
-- 3-cut-nac130_buf_1 sim_tt: step 1 {'A': 1}: X = 0.265 V, model says 1; step 3 {'A': 1}: X = 0.265 V, model says 1
-- 3-cut-nac130_buf_1 naclint_views: layout devices connect differently from the netlist (device/net graphs are not isomorphic)
+- 3-cut-nac130_buf_1 sim_tt: step 1 {'A': 1}: X = 0.264 V, model says 1; step 3 {'A': 1}: X = 0.264 V, model says 1
+- 3-cut-nac130_buf_1 naclint_views: layout devices connect differently from the netlist: nets A, VGND, VPWR, X differ: layout nmos gate A shares s/d with gates A, netlist with gates *, A; layout pmos gate A shares s/d with gates A, netl
 - 4-lef_pin-nac130_inv_1 naclint_views: LEF pin A shape not covered by layout geometry of net A
 - 4-lef_pin-nac130_mcml_xor2_1 naclint_views: LEF pin B shape not covered by layout geometry of net B
 - 5-liberty_delay-nac130_inv_1 liberty_regen: values: 0.0132569 vs 0.0265138 (rel 5.00e-01)
-- 5-liberty_delay-nac130_mcml_buf_1 liberty_regen: values: 0.0496779 vs 0.0993557 (rel 5.00e-01)
+- 5-liberty_delay-nac130_mcml_buf_1 liberty_regen: values: 0.0506525 vs 0.101305 (rel 5.00e-01)
 
 ## Problems
 
