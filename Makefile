@@ -110,8 +110,9 @@ damage: $(VPY)
 
 # CI time (issue 8): clean clone of HEAD, .ci/run pinned to two CPUs, time per stage.
 .PHONY: ci-time
+CPUS ?= 0,1
 ci-time: $(VPY)
-	$(VPY) -m nac130.signoff.ci_time --cpus $(or $(CPUS),0,1) --out reports/ci_time.md
+	$(VPY) -m nac130.signoff.ci_time --cpus $(CPUS) --out reports/ci_time.md
 
 # naclint over the kit's own sky130_fd_sc_hd, read in place from $PDK_ROOT.
 # hd-lint (main job, build/ only): counts, full JSON and the reviewed sample with Magic

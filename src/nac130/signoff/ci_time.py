@@ -43,6 +43,15 @@ def per_module(junit: Path) -> dict[str, tuple[int, int, float]]:
     return {k: tuple(v) for k, v in out.items()}
 
 
+def cpu_list(spec: str) -> list[int]:
+    """taskset's CPU list ('0,1', '2-3') as CPU numbers."""
+    cpus: list[int] = []
+    for part in spec.split(","):
+        lo, _, hi = part.partition("-")
+        cpus += range(int(lo), int(hi or lo) + 1)
+    return sorted(set(cpus))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--home", type=Path, default=None,
@@ -51,6 +60,14 @@ def main(argv=None) -> int:
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "ci_clone")
     ap.add_argument("--out", type=Path, default=ROOT / "reports" / "ci_time.md")
     a = ap.parse_args(argv)
+    try:
+        cpus = cpu_list(a.cpus)
+    except ValueError:
+        cpus = []
+    if len(cpus) != 2:        # the budget is stated for two cores: time it on two, no other count
+        print(f"ci_time: --cpus {a.cpus!r} names {len(cpus)} CPU(s); the CI budget is for 2",
+              file=sys.stderr)
+        return 2
 
     rev = clone(a.work)
     junit = a.work / "build" / "junit.xml"
