@@ -70,16 +70,23 @@ class FlipFlop:
 ENABLE = "CLK"                    # the clock pin of every clocked cell (nac130.cells.mcml_seq)
 
 
+def _clocked_pins(spec: CellSpec, ci: CellInfo, kind: str) -> tuple[str, str, str]:
+    """(D, Q, Q_N) of a clocked cell: the one free input besides the clock and
+    the one output pair."""
+    data = [p for p in ci.free if p != ENABLE]
+    pairs = [(t, c) for t, c in spec.pairs if t in spec.outputs]
+    if ENABLE not in ci.free or len(data) != 1 or len(pairs) != 1:
+        raise CharError(f"{spec.name}: {kind} needs {ENABLE}, one data input and one output pair")
+    (d,), ((q, qn),) = data, pairs
+    return d, q, qn
+
+
 def _latch(spec: CellSpec, ci: CellInfo) -> CellInfo:
     """Latch pins and arcs.  Its Verilog model holds Q at x while closed, so
     nothing comes from the truth table: D moves Q (Q_N) positively
     (negatively) while CLK is high; clock-to-Q and setup/hold are measured
     by the sequential bench, not as combinational arcs."""
-    data = [p for p in ci.free if p != ENABLE]
-    pairs = [(t, c) for t, c in spec.pairs if t in spec.outputs]
-    if ENABLE not in ci.free or len(data) != 1 or len(pairs) != 1:
-        raise CharError(f"{spec.name}: a latch needs {ENABLE}, one data input and one output pair")
-    (d,), ((q, qn),) = data, pairs
+    d, q, qn = _clocked_pins(spec, ci, "a latch")
     ci.latch = Latch(ENABLE, d, q, qn)
     ci.functions = {q: "IQ", qn: "IQN"}
     side = ((ENABLE, 1),)
@@ -93,11 +100,7 @@ def _flip_flop(spec: CellSpec, ci: CellInfo) -> CellInfo:
     clock edge; clock-to-Q and setup/hold come from the sequential bench).
     Input capacitance: CLK's with D high, D's with CLK low (the master
     transparent, so D sees its Miller load)."""
-    data = [p for p in ci.free if p != ENABLE]
-    pairs = [(t, c) for t, c in spec.pairs if t in spec.outputs]
-    if ENABLE not in ci.free or len(data) != 1 or len(pairs) != 1:
-        raise CharError(f"{spec.name}: a flip-flop needs {ENABLE}, one data input and one output pair")
-    (d,), ((q, qn),) = data, pairs
+    d, q, qn = _clocked_pins(spec, ci, "a flip-flop")
     ci.ff = FlipFlop(ENABLE, d, q, qn)
     ci.functions = {q: "IQ", qn: "IQN"}
     ci.arcs = []

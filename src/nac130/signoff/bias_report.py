@@ -12,6 +12,7 @@ from pathlib import Path
 from nac130 import cells as _cells, template as _template
 
 from . import bias_bench, flow, magic, ngspice
+from .report import write_with_failures
 from .tools import exit_unless_kit
 
 CONVERTERS = ("nac130_mcml_c2m_1", "nac130_mcml_m2c_1")
@@ -159,10 +160,7 @@ def write(res: dict, seconds: float, sweep: dict, stab: dict, path: Path, tpl) -
     for c in flow.BIAS_CORNERS:
         L.append(f"| {c} | " + " | ".join("{:.1f} / {:.1f}".format(*(v * 1e3 for v in stab[(c, cl)]))
                                            for cl in LOADS_F) + " |")
-    fails = [(n, k, s) for n, st in res.items() for k, s in st.items() if s.ok is False]
-    L += ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L) + "\n")
+    write_with_failures(L, res, path)
 
 
 def main(argv: list[str] | None = None) -> int:

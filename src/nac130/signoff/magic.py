@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nac130.signoff.tools import ToolError, pdk_file, run_tool
+from nac130.signoff.tools import ToolError, pdk_file, run_tool, tcl_word
 
 SENTINEL = "SIGNOFF_MAGIC_DONE"
 _RULE_TAG = "SIGNOFF_RULE"
@@ -44,24 +44,20 @@ class ExtractResult:
     message: str = ""
 
 
-def _tcl_path(path: Path) -> str:
-    """Quote an absolute path for Tcl (braces; reject braces in the path)."""
-    text = str(path)
-    if "{" in text or "}" in text:
-        raise ToolError(f"path contains braces, cannot quote for Tcl: {text}")
-    return "{" + text + "}"
-
-
-def _check_abs(*paths: Path) -> None:
-    for p in paths:
+def _gds_problem(gds: Path, workdir: Path) -> str:
+    """Why Magic cannot read `gds` into `workdir` ('' when it can); makes
+    `workdir`.  ToolError for a relative path (Magic runs in `workdir`)."""
+    for p in (gds, workdir):
         if not Path(p).is_absolute():
             raise ToolError(f"path must be absolute: {p}")
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    return "" if Path(gds).is_file() else f"GDS not found: {gds}"
 
 
 def _magic_prologue(gds: Path, top: str) -> str:
     """Tcl that reads the GDS, checks the top cell exists and loads it."""
     return f"""\
-gds read {_tcl_path(gds)}
+gds read {tcl_word(gds)}
 if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} {{
     puts "{_NOCELL_TAG}"
     quit -noprompt
@@ -102,10 +98,9 @@ def drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     start = time.monotonic()
     workdir = Path(workdir)
     try:
-        _check_abs(gds, workdir)
-        workdir.mkdir(parents=True, exist_ok=True)
-        if not Path(gds).is_file():
-            return DrcResult(False, 0, message=f"GDS not found: {gds}")
+        missing = _gds_problem(gds, workdir)
+        if missing:
+            return DrcResult(False, 0, message=missing)
         script = workdir / f"drc_{top}.tcl"
         script.write_text(
             _magic_prologue(gds, top)
@@ -152,10 +147,9 @@ def extract(
     start = time.monotonic()
     workdir = Path(workdir)
     try:
-        _check_abs(gds, workdir)
-        workdir.mkdir(parents=True, exist_ok=True)
-        if not Path(gds).is_file():
-            return ExtractResult(False, None, 1, message=f"GDS not found: {gds}")
+        missing = _gds_problem(gds, workdir)
+        if missing:
+            return ExtractResult(False, None, 1, message=missing)
         tag = "pex" if parasitic else "lvs"
         spice = workdir / f"{top}_{tag}.spice"
         if spice.exists():
@@ -170,7 +164,7 @@ def extract(
         script.write_text(
             _magic_prologue(gds, top)
             + body
-            + f"ext2spice -o {_tcl_path(spice)}\nputs \"{SENTINEL}\"\nquit -noprompt\n"
+            + f"ext2spice -o {tcl_word(spice)}\nputs \"{SENTINEL}\"\nquit -noprompt\n"
         )
         cmd = _magic_cmd(script)
     except ToolError as exc:

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nac130.signoff.tools import ToolError, pdk_file, run_tool
+from nac130.signoff.tools import ToolError, pdk_file, run_tool, tcl_word
 
 MATCH = "Final result: Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found."
@@ -29,13 +29,6 @@ class LvsResult:
     report: Path | None = None
     seconds: float = 0.0
     message: str = ""
-
-
-def _tcl_word(path: Path) -> str:
-    text = str(path)
-    if "{" in text or "}" in text:
-        raise ToolError(f"path contains braces: {text}")
-    return "{" + text + "}"
 
 
 def judge_report(text: str) -> tuple[bool, list[str]]:
@@ -78,8 +71,8 @@ def lvs(
             if not Path(p).is_file():
                 raise ToolError(f"netlist not found: {p}")
         setup = pdk_file("libs.tech", "netgen", "sky130A_setup.tcl")
-        left = f"{_tcl_word(layout_spice)} {layout_cell}"
-        right = f"{_tcl_word(schematic_spice)} {schematic_cell}"
+        left = f"{tcl_word(layout_spice)} {layout_cell}"
+        right = f"{tcl_word(schematic_spice)} {schematic_cell}"
     except ToolError as exc:
         return LvsResult(False, 1, [str(exc)], seconds=time.monotonic() - start,
                          message=str(exc))

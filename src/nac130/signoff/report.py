@@ -64,7 +64,13 @@ def write_report(out: dict, path: Path, drafts: bool = False) -> None:
                 L.append(f"| {n} | {c} | {f.get('swing', 0):.3f} | "
                          f"{_ps(min(tps) if tps else None)} / {_ps(max(tps) if tps else None)} | "
                          f"{sk[worst]:.1%} | {worst} |" if worst else f"| {n} | {c} | - | - | - | - |")
+    write_with_failures(L, res, path)
+
+
+def write_with_failures(L: list[str], res: dict, path: Path) -> None:
+    """Write a report's lines to `path`, ending with its Failures section: every
+    stage of every cell in `res` (cell -> stage -> result) that failed, or none."""
     fails = [(n, k, s) for n, st in res.items() for k, s in st.items() if s.ok is False]
-    L += ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
+    L = L + ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")

@@ -38,6 +38,7 @@ from . import bias_point
 from .tools import exit_unless_kit
 from .figures import Fails, note
 from .ngspice import model_lib_line
+from .report import write_with_failures
 
 EDGE = 50e-12
 NS = 1e-9
@@ -481,10 +482,7 @@ def write_report(out: dict, path: Path, tpl) -> None:
                 continue
             L.append(f"| {n} | {c} | {'pass' if ok else '**FAIL**'} | {ps(f['tcq_rise'])} / {ps(f['tcq_fall'])} | "
                      f"{ps(f['setup'])} | {ps(f['hold'])} | {f['gain']:.2f} | {f['swing']:.3f} |")
-    fails = [(n, k, s) for n, st in res.items() for k, s in st.items() if s.ok is False]
-    L += ["", "## Failures", ""] + ([f"- {n} {k}: {s.message}" for n, k, s in fails] or ["none"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L) + "\n")
+    write_with_failures(L, res, path)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -38,6 +38,15 @@ class ToolRun:
         return iter((self.returncode, self.text, self.seconds))
 
 
+def tcl_word(path: Path) -> str:
+    """A path as one Tcl word for Magic and netgen scripts (braced; a path holding
+    a brace cannot be braced safely and is refused)."""
+    text = str(path)
+    if "{" in text or "}" in text:
+        raise ToolError(f"path contains braces, cannot quote for Tcl: {text}")
+    return "{" + text + "}"
+
+
 def cpus() -> int:
     """CPUs this process may run on (its affinity mask, e.g. under taskset)."""
     return len(os.sched_getaffinity(0))

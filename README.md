@@ -99,13 +99,21 @@ the RFN and RFP met2 tracks as feed-through pins.
 ## Progress while it runs
 
 The sign-off (`make`, `make signoff-report`, `make drafts`), the characterisation
-(`make views`, `python -m nac130.charlib`), the block flow (`make block`) and `naclint check`
-print one line to stderr as each cell (each stage, for the block and for naclint) finishes:
-name, pass or FAIL, seconds, the stages that passed and failed; then a summary line:
+(`make views`, `python -m nac130.charlib`) and the block flow (`make block`) print one line to
+stderr as each cell (each stage, for the block) finishes: name, pass or FAIL, seconds, the
+stages that passed and failed; then a summary line:
 
 ```
 signoff: [3/20] nac130_inv_1 pass 22.6 s  pass: drc_magic drc_klayout lvs sim_tt sim_ss
 signoff: 19 passed, 1 failed of 20 layouts in 1012.4 s; failed: nac130_mcml_fa_1
+```
+
+`naclint check` prints a line when the views are read and one as each check finishes (cells
+it ran on, findings, errors, seconds), then a summary:
+
+```
+naclint: read: 4 view(s) (liberty, cdl, gds, lef), 19 cell(s), 6.9 s
+naclint: abutment: 19 of 19 cell(s), 0 finding(s), 0 error(s), 0.3 s
 ```
 
 `--quiet` on any of them turns these lines off (errors still print); stdout and the reports
